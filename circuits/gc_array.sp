@@ -1,0 +1,136 @@
+* gc_array
+
+* timing cell, read device gate held at vdd
+.subckt gc_timing_cell wwlb wbl rwlb tbl vdd vss
+* write device kept for the same layout and bitline load as a data cell
+xmw vdd vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* three times a data cell's read current, so the timing bitline falls three times faster
+xmr tbl vdd rwlb vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
+.ends gc_timing_cell
+
+* one row: timing cell, 16 data cells, replica cell, edge dummy
+.subckt gc_row wwlb rwlb wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11
++ wbl12 wbl13 wbl14 wbl15 wbl16 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10
++ rbl11 rbl12 rbl13 rbl14 rbl15 rbl16 tbl vdd vss
+xt wwlb vss rwlb tbl vdd vss gc_timing_cell
+xc0 wwlb wbl0 rwlb rbl0 vdd vss gc_cell
+xc1 wwlb wbl1 rwlb rbl1 vdd vss gc_cell
+xc2 wwlb wbl2 rwlb rbl2 vdd vss gc_cell
+xc3 wwlb wbl3 rwlb rbl3 vdd vss gc_cell
+xc4 wwlb wbl4 rwlb rbl4 vdd vss gc_cell
+xc5 wwlb wbl5 rwlb rbl5 vdd vss gc_cell
+xc6 wwlb wbl6 rwlb rbl6 vdd vss gc_cell
+xc7 wwlb wbl7 rwlb rbl7 vdd vss gc_cell
+xc8 wwlb wbl8 rwlb rbl8 vdd vss gc_cell
+xc9 wwlb wbl9 rwlb rbl9 vdd vss gc_cell
+xc10 wwlb wbl10 rwlb rbl10 vdd vss gc_cell
+xc11 wwlb wbl11 rwlb rbl11 vdd vss gc_cell
+xc12 wwlb wbl12 rwlb rbl12 vdd vss gc_cell
+xc13 wwlb wbl13 rwlb rbl13 vdd vss gc_cell
+xc14 wwlb wbl14 rwlb rbl14 vdd vss gc_cell
+xc15 wwlb wbl15 rwlb rbl15 vdd vss gc_cell
+xc16 wwlb wbl16 rwlb rbl16 vdd vss gc_cell
+* edge dummy with every terminal tied off
+xd vdd vss vdd vdd vdd vss gc_cell
+* wordline wires, 19 cells at 4 um in met1 (estimate)
+cww wwlb vss 9f
+crw rwlb vss 9f
+.ends gc_row
+
+* 16 rows, a dummy row at each end, timing bitline on the left
+.subckt gc_array wwlb0 wwlb1 wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8 wwlb9 wwlb10
++ wwlb11 wwlb12 wwlb13 wwlb14 wwlb15 rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7
++ rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5
++ wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 wbl16 rbl0 rbl1 rbl2 rbl3 rbl4
++ rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rbl16 tbl vdd vss
+xdb vdd vdd wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13
++ wbl14 wbl15 wbl16 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12
++ rbl13 rbl14 rbl15 rbl16 tbl vdd vss gc_row
+xr0 wwlb0 rwlb0 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12
++ wbl13 wbl14 wbl15 wbl16 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11
++ rbl12 rbl13 rbl14 rbl15 rbl16 tbl vdd vss gc_row
+xr1 wwlb1 rwlb1 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12
++ wbl13 wbl14 wbl15 wbl16 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11
++ rbl12 rbl13 rbl14 rbl15 rbl16 tbl vdd vss gc_row
+xr2 wwlb2 rwlb2 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12
++ wbl13 wbl14 wbl15 wbl16 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11
++ rbl12 rbl13 rbl14 rbl15 rbl16 tbl vdd vss gc_row
+xr3 wwlb3 rwlb3 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12
++ wbl13 wbl14 wbl15 wbl16 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11
++ rbl12 rbl13 rbl14 rbl15 rbl16 tbl vdd vss gc_row
+xr4 wwlb4 rwlb4 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12
++ wbl13 wbl14 wbl15 wbl16 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11
++ rbl12 rbl13 rbl14 rbl15 rbl16 tbl vdd vss gc_row
+xr5 wwlb5 rwlb5 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12
++ wbl13 wbl14 wbl15 wbl16 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11
++ rbl12 rbl13 rbl14 rbl15 rbl16 tbl vdd vss gc_row
+xr6 wwlb6 rwlb6 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12
++ wbl13 wbl14 wbl15 wbl16 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11
++ rbl12 rbl13 rbl14 rbl15 rbl16 tbl vdd vss gc_row
+xr7 wwlb7 rwlb7 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12
++ wbl13 wbl14 wbl15 wbl16 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11
++ rbl12 rbl13 rbl14 rbl15 rbl16 tbl vdd vss gc_row
+xr8 wwlb8 rwlb8 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12
++ wbl13 wbl14 wbl15 wbl16 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11
++ rbl12 rbl13 rbl14 rbl15 rbl16 tbl vdd vss gc_row
+xr9 wwlb9 rwlb9 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12
++ wbl13 wbl14 wbl15 wbl16 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11
++ rbl12 rbl13 rbl14 rbl15 rbl16 tbl vdd vss gc_row
+xr10 wwlb10 rwlb10 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12
++ wbl13 wbl14 wbl15 wbl16 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11
++ rbl12 rbl13 rbl14 rbl15 rbl16 tbl vdd vss gc_row
+xr11 wwlb11 rwlb11 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12
++ wbl13 wbl14 wbl15 wbl16 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11
++ rbl12 rbl13 rbl14 rbl15 rbl16 tbl vdd vss gc_row
+xr12 wwlb12 rwlb12 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12
++ wbl13 wbl14 wbl15 wbl16 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11
++ rbl12 rbl13 rbl14 rbl15 rbl16 tbl vdd vss gc_row
+xr13 wwlb13 rwlb13 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12
++ wbl13 wbl14 wbl15 wbl16 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11
++ rbl12 rbl13 rbl14 rbl15 rbl16 tbl vdd vss gc_row
+xr14 wwlb14 rwlb14 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12
++ wbl13 wbl14 wbl15 wbl16 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11
++ rbl12 rbl13 rbl14 rbl15 rbl16 tbl vdd vss gc_row
+xr15 wwlb15 rwlb15 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12
++ wbl13 wbl14 wbl15 wbl16 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11
++ rbl12 rbl13 rbl14 rbl15 rbl16 tbl vdd vss gc_row
+xdt vdd vdd wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13
++ wbl14 wbl15 wbl16 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12
++ rbl13 rbl14 rbl15 rbl16 tbl vdd vss gc_row
+* bitline wires, 18 rows at 4 um in met2 (estimate)
+cwb0 wbl0 vss 8f
+crb0 rbl0 vss 8f
+cwb1 wbl1 vss 8f
+crb1 rbl1 vss 8f
+cwb2 wbl2 vss 8f
+crb2 rbl2 vss 8f
+cwb3 wbl3 vss 8f
+crb3 rbl3 vss 8f
+cwb4 wbl4 vss 8f
+crb4 rbl4 vss 8f
+cwb5 wbl5 vss 8f
+crb5 rbl5 vss 8f
+cwb6 wbl6 vss 8f
+crb6 rbl6 vss 8f
+cwb7 wbl7 vss 8f
+crb7 rbl7 vss 8f
+cwb8 wbl8 vss 8f
+crb8 rbl8 vss 8f
+cwb9 wbl9 vss 8f
+crb9 rbl9 vss 8f
+cwb10 wbl10 vss 8f
+crb10 rbl10 vss 8f
+cwb11 wbl11 vss 8f
+crb11 rbl11 vss 8f
+cwb12 wbl12 vss 8f
+crb12 rbl12 vss 8f
+cwb13 wbl13 vss 8f
+crb13 rbl13 vss 8f
+cwb14 wbl14 vss 8f
+crb14 rbl14 vss 8f
+cwb15 wbl15 vss 8f
+crb15 rbl15 vss 8f
+cwb16 wbl16 vss 8f
+crb16 rbl16 vss 8f
+ctb tbl vss 8f
+.ends gc_array
