@@ -1,4 +1,4 @@
-"""Waveform files written by ngspice's wrdata."""
+"""Waveform files written by ngspice (wrdata text and binary raw)."""
 
 from pathlib import Path
 
@@ -55,3 +55,54 @@ def read(path):
     if not np.all(np.diff(data[:, 0]) >= 0):
         raise WaveError(f"{path}: time is not monotonic")
     return Waves(["time"] + names[1:], data)
+
+
+def read_raw(path):
+    """Read a real-valued binary raw file written by ngspice's write command."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveError(f"{path} is missing")
+    blob = path.read_bytes()
+    marker = b"Binary:\n"
+    start = blob.find(marker)
+    if start < 0:
+        raise WaveError(f"{path} is not a binary raw file")
+
+    # header
+    header = blob[:start].decode("ascii", "replace").splitlines()
+    fields = {}
+    names = []
+    in_variables = False
+    for line in header:
+        if in_variables:
+            parts = line.split()
+            if len(parts) < 3:
+                raise WaveError(f"{path}: garbled variable line {line!r}")
+            names.append(parts[1])
+            continue
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+        if key.strip() == "Variables":
+            in_variables = True
+    if "complex" in fields.get("Flags", ""):
+        raise WaveError(f"{path} holds complex data")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise WaveError(f"{path}: header lacks the variable or point count") from None
+    if count != len(names) or count < 2:
+        raise WaveError(f"{path}: {len(names)} variables listed, {count} declared")
+
+    # data, one row a point
+    body = blob[start + len(marker):]
+    if len(body) < points * count * 8:
+        raise WaveError(f"{path}: {len(body)} bytes of data, {points * count * 8} expected")
+    data = np.frombuffer(body[:points * count * 8], dtype="<f8").reshape(points, count)
+    if points < 2:
+        raise WaveError(f"{path} holds no data")
+    if not np.all(np.isfinite(data)):
+        raise WaveError(f"{path}: non-finite samples")
+    if not np.all(np.diff(data[:, 0]) >= 0):
+        raise WaveError(f"{path}: time is not monotonic")
+    return Waves(["time"] + names[1:], data.copy())

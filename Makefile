@@ -1,0 +1,35 @@
+# meetmargin build and checks
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+RTL := build/rtl/macro_ctrl.vvp
+
+.PHONY: deps rtl macro test check readme clean
+
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# The ivlng shim takes the first root module as the model, so the top is named.
+rtl: $(RTL)
+
+$(RTL): benches/macro_ctrl.sv rtl/gc_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s macro_ctrl -o $@ benches/macro_ctrl.sv rtl/gc_ctrl.sv
+
+# whole macro at the typical corner
+macro: deps rtl
+	signoff sim signoff/meetmargin.toml macro --corner tt
+
+# measurement tests, then every configuration
+test: deps rtl
+	$(PYTHON) -m pytest -q tests
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+readme: deps
+	$(PYTHON) scripts/readme_table.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,272 @@
+"""Retention of the macro at the calibrated reference"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from meetmargin import wave
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 50e-9
+EDGE = 0.3e-9
+ROWS = 16
+COLUMNS = 17
+PROBE = 3
+
+# Hold records, long enough for the 27 C retention of a typical cell.
+HOLD = 5e-3
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+class RetentionError(RuntimeError):
+    """A simulation failed or its record does not hold what the figures need."""
+
+
+def log(message):
+    print(f"retention: {message}", file=sys.stderr, flush=True)
+
+
+def storage_node(row, column):
+    return f"xmacro.xarray.xr{row}.xc{column}.sn"
+
+
+def pwl(levels, vdd):
+    """PWL source text for a level per cycle, moving at the falling edge before each cycle."""
+    points = [(0.0, levels[0] * vdd)]
+    for cycle, level in enumerate(levels):
+        when = (cycle + 0.5) * PERIOD
+        points += [(when, points[-1][1]), (when + EDGE, level * vdd)]
+    return "pwl(" + " ".join(f"{time:.4e} {value:.4g}" for time, value in points) + ")"
+
+
+def macro_deck(title, program, vdd, code, half, initial, control):
+    """A deck that runs gc_macro through a program of cycles, one dict of levels a cycle."""
+    names = ["ce", "we", "rfsh", "rwe", "a0", "a1", "a2", "a3", "rdin", "din"]
+    lines = [title,
+             f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}",
+             f".include {ROOT / 'circuits/gc_macro.sp'}",
+             f".include {ROOT / 'benches/bench_cells.sp'}",
+             "vsupply vdd 0 {vdd}",
+             f"vclock clock_source 0 pulse(0 {vdd} {PERIOD} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
+             "rclock clock_source clock_in 1k",
+             "xclock clock_in clk vdd 0 clock_buffer"]
+
+    # inputs, through real drivers
+    for name in names:
+        levels = [cycle.get(name, 0) for cycle in program]
+        lines.append(f"vs{name} s{name} 0 {pwl(levels, vdd)}")
+        lines.append(f"xb{name} s{name} {name} vdd 0 input_buffer")
+    for bit in range(4):
+        lines.append(f"vscode{bit} scode{bit} 0 {vdd * ((code >> bit) & 1)}")
+        lines.append(f"xbcode{bit} scode{bit} code{bit} vdd 0 input_buffer")
+    lines.append(f"vshalf shalf 0 {vdd * half}")
+    lines.append("xbhalf shalf half vdd 0 input_buffer")
+
+    # macro, every data column from one din
+    outputs = " ".join(f"dout{index}" for index in range(16))
+    lines.append(f"xmacro clk ce we rfsh rwe a0 a1 a2 a3 {'din ' * 16}rdin code0 code1 code2 code3 "
+                 f"half {outputs} rdout vdd 0 gc_macro")
+    for index in range(16):
+        lines.append(f"cdout{index} dout{index} 0 10f")
+    lines.append("cdoutr rdout 0 10f")
+
+    # storage nodes set at the start
+    for node, level in initial.items():
+        lines.append(f".ic v({node})={level:.4f}")
+    lines += [".option klu", ".control", *control, ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run(deck, name, workdir):
+    """Run one deck with ngspice in workdir and return its log; fail on any error."""
+    path = workdir / f"{name}.sp"
+    path.write_text(deck)
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+    log(f"simulating {name}")
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True,
+                            text=True)
+    text = result.stdout + result.stderr
+    (workdir / f"{name}.log").write_text(text)
+    if result.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
+        raise RetentionError(f"{name}: ngspice failed, see {workdir / (name + '.log')}")
+    return text
+
+
+def calibrate(workdir, vdd):
+    """Write the pattern, read both replicas, and place the code between their levels."""
+    program = [dict(ce=1, we=1, din=1, rdin=1)]
+    program.append(dict(ce=1, we=1, din=0, rdin=0, a0=1))
+    for row in range(2, ROWS):
+        program.append(dict(ce=1, we=1, din=1, rdin=1, **address(row)))
+    program.append(dict())
+    program.append(dict(ce=1))
+    program.append(dict(ce=1, a0=1))
+    program.append(dict())
+    reads = (ROWS + 2, ROWS + 3)
+    stop = (len(program) + 1) * PERIOD
+    nodes = [storage_node(0, PROBE), storage_node(1, PROBE)]
+    save = ["v(clk)", "v(xmacro.sae)", "v(xmacro.rbl16)", "v(xmacro.rbl3)", "v(xmacro.vref)",
+            "v(xmacro.xref.t0)", "v(xmacro.xref.t15)"] + [f"v({node})" for node in nodes]
+    control = ["save " + " ".join(save), f"tran 0.1n {stop:.4e} 0 0.5n", "write calibrate.raw"]
+    run(macro_deck("retention calibration", program, vdd, 8, 0, {}, control), "calibrate", workdir)
+    waves = wave.read_raw(workdir / "calibrate.raw")
+
+    # levels at SAE of the two replica reads
+    levels = []
+    for cycle in reads:
+        start = (cycle + 1) * PERIOD
+        when = first_rise(waves, "v(xmacro.sae)", vdd / 2, start, start + PERIOD / 2)
+        levels.append({name: float(waves.at(f"v(xmacro.{name})", when))
+                       for name in ("rbl16", "rbl3", "xref.t0", "xref.t15")})
+    one, zero = levels[0]["rbl16"], levels[1]["rbl16"]
+    tap0 = np.mean([level["xref.t0"] for level in levels])
+    lsb = np.mean([(level["xref.t15"] - level["xref.t0"]) / 15 for level in levels])
+    code, half = place(one, zero, tap0, lsb)
+    end = (ROWS + 1) * PERIOD
+    held = {"one": float(waves.at(f"v({nodes[0]})", end)),
+            "zero": float(waves.at(f"v({nodes[1]})", end))}
+    log(f"replica 1 at {one:.4f} V, replica 0 at {zero:.4f} V, LSB {lsb * 1e3:.2f} mV, "
+        f"code {code} half {half}, SN {held['one']:.3f} V and {held['zero']:.3f} V")
+    return code, half, one, zero, held
+
+
+def address(row):
+    return {f"a{bit}": (row >> bit) & 1 for bit in range(4)}
+
+
+def first_rise(waves, name, level, start, stop):
+    values = waves[name]
+    mask = (waves.time >= start) & (waves.time <= stop)
+    index = np.flatnonzero(mask[:-1] & (values[:-1] <= level) & (values[1:] > level))
+    if len(index) == 0:
+        raise RetentionError(f"{name} never rises between {start * 1e9:.0f} and {stop * 1e9:.0f} ns")
+    return float(waves.time[index[0] + 1])
+
+
+def place(one, zero, tap0, lsb):
+    """Code and half nearest the replica midpoint, in half-LSB steps from tap 0 with half off."""
+    if not lsb > 0:
+        raise RetentionError("the reference taps do not rise")
+    steps = int(np.clip(np.round(2 * ((one + zero) / 2 - tap0) / lsb), 0, 30))
+    return (steps + 1) // 2, steps % 2
+
+
+def trip_level(workdir, vdd, code, half, one_level, low, high, name):
+    """Storage level at which a read of row 0 flips, from one read of 16 cells set to a ramp."""
+    levels = np.linspace(low, high, 16)
+    initial = {storage_node(row, column): one_level for row in range(1, ROWS)
+               for column in range(COLUMNS)}
+    initial.update({storage_node(0, column): float(levels[column]) for column in range(16)})
+    initial[storage_node(0, 16)] = one_level
+    program = [dict(ce=1), dict()]
+    control = ["save v(clk) " + " ".join(f"v(dout{index})" for index in range(16)),
+               f"tran 0.1n {3 * PERIOD:.4e} 0 0.5n", f"write {name}.raw"]
+    run(macro_deck(f"retention {name}", program, vdd, code, half, initial, control), name, workdir)
+    waves = wave.read_raw(workdir / f"{name}.raw")
+    sample = 1.5 * PERIOD - 1e-9
+    reads = np.array([waves.at(f"v(dout{index})", sample) > vdd / 2 for index in range(16)])
+    if reads[0] or not reads[-1]:
+        raise RetentionError(f"{name}: levels from {low:.3f} to {high:.3f} V do not bracket the trip "
+                             f"(reads {reads.astype(int)})")
+    if not all(reads[index] <= reads[index + 1] for index in range(15)):
+        log(f"{name}: reads are not monotonic in the storage level: {reads.astype(int)}")
+    first = int(np.argmax(reads))
+    return float(levels[first - 1]), float(levels[first])
+
+
+def hold(workdir, one, zero):
+    """Storage nodes of lone cells held from their written levels, idle and under write disturb."""
+    lines = ["retention hold",
+             f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}",
+             "vsupply vdd 0 {vdd}",
+             "* idle: WBL at 0 V, wordlines and RBL at vdd",
+             "xone vdd 0 vdd vdd vdd 0 gc_cell",
+             "xzero vdd 0 vdd vdd vdd 0 gc_cell",
+             "* write disturb: writes of 1 in the other rows hold WBL at vdd (bound)",
+             "xdisturb vdd vdd vdd vdd vdd 0 gc_cell",
+             f".ic v(xone.sn)={one:.4f} v(xzero.sn)={zero:.4f} v(xdisturb.sn)={zero:.4f}",
+             ".control",
+             "save v(xone.sn) v(xzero.sn) v(xdisturb.sn)",
+             f"tran {HOLD / 5000:.4e} {HOLD:.4e} 0 {HOLD / 2000:.4e}",
+             "write hold.raw", ".endc", ".end", ""]
+    run("\n".join(lines), "hold", workdir)
+    return wave.read_raw(workdir / "hold.raw")
+
+
+def crossing(time, values, level, falling):
+    """First time values pass level, or None within the record."""
+    passed = values < level if falling else values > level
+    index = np.flatnonzero(passed)
+    if len(index) == 0:
+        return None
+    if index[0] == 0:
+        return 0.0
+    before, after = index[0] - 1, index[0]
+    fraction = (level - values[before]) / (values[after] - values[before])
+    return float(time[before] + fraction * (time[after] - time[before]))
+
+
+def figures(hold_waves, trip, held_one, held_zero):
+    """Retention times in us: the first crossing of the trip level by either stored level."""
+    time = hold_waves.time
+    times = {
+        "one": crossing(time, hold_waves["v(xone.sn)"], trip, falling=True),
+        "zero": crossing(time, hold_waves["v(xzero.sn)"], trip, falling=False),
+        "zero_disturb": crossing(time, hold_waves["v(xdisturb.sn)"], trip, falling=False),
+    }
+    record = float(time[-1])
+    for name, value in times.items():
+        if value is None:
+            log(f"the stored {name.replace('_', ' ')} holds past the {record * 1e3:.1f} ms record, "
+                "which is counted as its retention")
+            times[name] = record
+    idle = min(times["one"], times["zero"])
+    disturb = min(times["one"], times["zero_disturb"])
+    return {
+        "retention_us": min(idle, disturb) * 1e6,
+        "retention_idle_us": idle * 1e6,
+        "retention_disturb_us": disturb * 1e6,
+        "trip_v": trip,
+        "sn_one_v": held_one,
+        "sn_zero_v": held_zero,
+    }
+
+
+def main():
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        if name not in os.environ:
+            log(f"{name} is not set; run this through signoff")
+            return 2
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        # calibrate on the replica levels
+        code, half, one, zero, held = calibrate(workdir, vdd)
+
+        # coarse then fine trip level of a data cell at that code
+        low, high = trip_level(workdir, vdd, code, half, held["one"], 0.5, vdd + 0.1, "trip_coarse")
+        low, high = trip_level(workdir, vdd, code, half, held["one"], low, high, "trip_fine")
+        trip = (low + high) / 2
+        log(f"a read flips between SN {low:.4f} and {high:.4f} V")
+
+        # hold the written levels
+        waves = hold(workdir, held["one"], held["zero"])
+        results = figures(waves, trip, held["one"], held["zero"])
+    except (RetentionError, wave.WaveError) as error:
+        log(f"error: {error}")
+        return 1
+    results.update(cal_code=code - half / 2, replica_one_v=one, replica_zero_v=zero)
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,77 @@
+"""Tests of the retention measurement"""
+
+import numpy as np
+import pytest
+
+from meetmargin import retention, wave
+
+TRIP = 1.3
+
+
+def hold_record(one_tau, zero_rate, disturb_rate, stop=1e-3):
+    """Exponential decay of a 1 from 1.8 V and linear rises of a 0 from 0.9 V."""
+    time = np.linspace(0, stop, 2001)
+    one = 1.8 * np.exp(-time / one_tau)
+    zero = 0.9 + zero_rate * time
+    disturb = 0.9 + disturb_rate * time
+    data = np.column_stack([time, one, zero, disturb])
+    return wave.Waves(["time", "v(xone.sn)", "v(xzero.sn)", "v(xdisturb.sn)"], data)
+
+
+def test_first_crossing_of_a_known_decay():
+    print("a 1 decaying with a 1 ms time constant")
+    results = retention.figures(hold_record(1e-3, 100.0, 200.0), TRIP, 1.8, 0.9)
+    expected = -1e-3 * np.log(TRIP / 1.8) * 1e6
+    assert results["retention_idle_us"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_smaller_of_the_two_levels_in_both_orders():
+    # the 0 reaches the trip first: 0.4 V at 2000 V/s is 200 us
+    results = retention.figures(hold_record(10e-3, 2000.0, 2000.0), TRIP, 1.8, 0.9)
+    assert results["retention_us"] == pytest.approx(200.0, rel=1e-2)
+
+    # the 1 reaches the trip first
+    results = retention.figures(hold_record(0.2e-3, 10.0, 10.0), TRIP, 1.8, 0.9)
+    assert results["retention_us"] == pytest.approx(-0.2e-3 * np.log(TRIP / 1.8) * 1e6, rel=1e-2)
+
+
+def test_write_disturb_sets_the_figure_when_it_is_worse():
+    results = retention.figures(hold_record(10e-3, 100.0, 4000.0), TRIP, 1.8, 0.9)
+    assert results["retention_disturb_us"] == pytest.approx(100.0, rel=1e-2)
+    assert results["retention_idle_us"] > results["retention_disturb_us"]
+    assert results["retention_us"] == results["retention_disturb_us"]
+
+
+def test_a_level_that_never_crosses_counts_the_record():
+    results = retention.figures(hold_record(1.0, 0.0, 0.0), TRIP, 1.8, 0.9)
+    assert results["retention_us"] == pytest.approx(1e3)
+
+
+def test_code_placement_in_half_steps():
+    lsb = 0.03
+    tap0 = 1.35
+    # midpoint exactly on tap 7
+    assert retention.place(tap0 + 7.5 * lsb, tap0 + 6.5 * lsb, tap0, lsb) == (7, 0)
+    # midpoint half an LSB below tap 7: code 7 with half
+    assert retention.place(tap0 + 7.0 * lsb, tap0 + 6.0 * lsb, tap0, lsb) == (7, 1)
+    # order of the levels does not matter
+    assert retention.place(tap0 + 6.0 * lsb, tap0 + 7.0 * lsb, tap0, lsb) == (7, 1)
+    # clamped at both ends
+    assert retention.place(tap0 - lsb, tap0 - lsb, tap0, lsb) == (0, 0)
+    assert retention.place(tap0 + 20 * lsb, tap0 + 20 * lsb, tap0, lsb) == (15, 0)
+    with pytest.raises(retention.RetentionError):
+        retention.place(1.0, 1.0, tap0, 0.0)
+
+
+def test_pwl_moves_at_falling_edges():
+    text = retention.pwl([0, 1, 1, 0], 1.8)
+    values = [float(field) for field in text[4:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    assert times[1] == pytest.approx(0.5 * retention.PERIOD)
+    assert levels[0] == 0 and levels[-1] == 0 and max(levels) == pytest.approx(1.8)
+    assert all(b >= a for a, b in zip(times, times[1:]))
+
+
+def test_missing_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert retention.main() == 2
