@@ -34,7 +34,7 @@ actrl [d_clk d_rst_n d_dout15 d_dout14 d_dout13 d_dout12 d_dout11 d_dout10 d_dou
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/macro_ctrl.vvp"] delay=200p
 
 * controller outputs
-.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p input_load=1f
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p input_load=1f
 aoutputs [d_ce d_we d_rfsh d_rwe d_a3 d_a2 d_a1 d_a0 d_din15 d_din14 d_din13 d_din12 d_din11
 + d_din10 d_din9 d_din8 d_din7 d_din6 d_din5 d_din4 d_din3 d_din2 d_din1 d_din0 d_rdin d_code3
 + d_code2 d_code1 d_code0 d_half d_cal_done d_done]
