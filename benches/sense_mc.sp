@@ -1,0 +1,195 @@
+meetmargin sense_mc: replica search and a read of both levels in every column
+
+.include ../circuits/gc_macro.sp
+.include bench_cells.sp
+.param period=50n edge=0.3n
+
+* Rows 0 and 1 take ones and zeros and rows 2 to 15 ones. The code of each replica is
+* then searched in the control loop below, which sets every input at the falling edge
+* before its cycle, so the sample's mismatch is kept for the whole search.
+
+* supply and clock
+vsupply vdd 0 {vdd}
+vclock clock_source 0 pulse(0 {vdd} {period} {edge} {edge} {period/2-edge} {period})
+rclock clock_source clock_in 1k
+xclock clock_in clk vdd 0 clock_buffer
+
+* inputs of the first cycle, a write of ones into row 0
+vsce sce 0 {vdd}
+vswe swe 0 {vdd}
+vsrfsh srfsh 0 0
+vsrwe srwe 0 0
+vsa0 sa0 0 0
+vsa1 sa1 0 0
+vsa2 sa2 0 0
+vsa3 sa3 0 0
+vsdin sdin 0 {vdd}
+vsrdin srdin 0 {vdd}
+vscode0 scode0 0 0
+vscode1 scode1 0 0
+vscode2 scode2 0 0
+vscode3 scode3 0 0
+vshalf shalf 0 0
+
+* drivers into the macro
+xbce sce ce vdd 0 input_buffer
+xbwe swe we vdd 0 input_buffer
+xbrfsh srfsh rfsh vdd 0 input_buffer
+xbrwe srwe rwe vdd 0 input_buffer
+xba0 sa0 a0 vdd 0 input_buffer
+xba1 sa1 a1 vdd 0 input_buffer
+xba2 sa2 a2 vdd 0 input_buffer
+xba3 sa3 a3 vdd 0 input_buffer
+xbdin sdin din vdd 0 input_buffer
+xbrdin srdin rdin vdd 0 input_buffer
+xbcode0 scode0 code0 vdd 0 input_buffer
+xbcode1 scode1 code1 vdd 0 input_buffer
+xbcode2 scode2 code2 vdd 0 input_buffer
+xbcode3 scode3 code3 vdd 0 input_buffer
+xbhalf shalf half vdd 0 input_buffer
+
+* macro, every data column from one din
+xmacro clk ce we rfsh rwe a0 a1 a2 a3 din din din din din din din din din din din din din din din din rdin code0 code1 code2 code3 half
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 rdout vdd 0 gc_macro
+
+* output wires (estimate)
+cdout0 dout0 0 10f
+cdout1 dout1 0 10f
+cdout2 dout2 0 10f
+cdout3 dout3 0 10f
+cdout4 dout4 0 10f
+cdout5 dout5 0 10f
+cdout6 dout6 0 10f
+cdout7 dout7 0 10f
+cdout8 dout8 0 10f
+cdout9 dout9 0 10f
+cdout10 dout10 0 10f
+cdout11 dout11 0 10f
+cdout12 dout12 0 10f
+cdout13 dout13 0 10f
+cdout14 dout14 0 10f
+cdout15 dout15 0 10f
+cdoutr rdout 0 10f
+
+.option klu
+.control
+set num_threads=1
+save v(vdd) v(clk) v(xmacro.sae) v(xmacro.vref) v(xmacro.rbl0) v(xmacro.rbl1) v(xmacro.rbl2)
++ v(xmacro.rbl3) v(xmacro.rbl4) v(xmacro.rbl5) v(xmacro.rbl6) v(xmacro.rbl7) v(xmacro.rbl8)
++ v(xmacro.rbl9) v(xmacro.rbl10) v(xmacro.rbl11) v(xmacro.rbl12) v(xmacro.rbl13)
++ v(xmacro.rbl14) v(xmacro.rbl15) v(xmacro.rbl16) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4)
++ v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13)
++ v(dout14) v(dout15) v(rdout) v(code0) v(code1) v(code2) v(code3) v(half)
+
+* search state in half-LSB steps: index i sets code floor(i/2), half 1 - i mod 2
+let tone = 0
+let tzero = 0
+let weight = 16
+let index = 0
+let k = 0
+let t = 75n
+stop when time > $&t
+tran 0.1n 1.5u 0 0.5n
+let supply = v(vdd)[length(v(vdd))-1]
+
+while k < 28
+  * replica latch of cycle k, read just after its falling edge
+  let result = v(rdout)[length(v(rdout))-1] gt supply / 2
+
+  * advance the replica searches with the read of cycle k
+  if k ge 16
+    if k le 25
+      let step = floor((k - 16) / 2)
+      let row = k - 16 - 2 * step
+      if result eq 0
+        if row eq 0
+          let tone = tone + weight
+        else
+          let tzero = tzero + weight
+        end
+      end
+      if row eq 1
+        let weight = weight / 2
+      end
+    end
+  end
+
+  * inputs of cycle k + 1
+  let next = k + 1
+  let ce = 1
+  let we = 0
+  let din = 0
+  let row = 0
+  if next le 15
+    let we = 1
+    let row = next
+    let din = next ne 1
+  end
+  if next ge 16
+    if next le 25
+      let row = next - 16 - 2 * floor((next - 16) / 2)
+      let index = tone + weight - 1
+      if row eq 1
+        let index = tzero + weight - 1
+      end
+    end
+  end
+  if next eq 26
+    let middle = (tone + tzero) / 2 - 0.5
+    let index = floor(middle + 0.5)
+    if index lt 0
+      let index = 0
+    end
+    if index gt 31
+      let index = 31
+    end
+  end
+  if next eq 27
+    let row = 1
+  end
+  if next ge 28
+    let ce = 0
+  end
+  let code = floor(index / 2)
+  let half = 1 - (index - 2 * floor(index / 2))
+
+  * apply them through the bench's drivers
+  let level = ce * supply
+  alter vsce dc = $&level
+  let level = we * supply
+  alter vswe dc = $&level
+  let level = din * supply
+  alter vsdin dc = $&level
+  alter vsrdin dc = $&level
+  let level = (row - 2 * floor(row / 2)) * supply
+  alter vsa0 dc = $&level
+  let level = (floor(row / 2) - 2 * floor(row / 4)) * supply
+  alter vsa1 dc = $&level
+  let level = (floor(row / 4) - 2 * floor(row / 8)) * supply
+  alter vsa2 dc = $&level
+  let level = floor(row / 8) * supply
+  alter vsa3 dc = $&level
+  let level = (code - 2 * floor(code / 2)) * supply
+  alter vscode0 dc = $&level
+  let level = (floor(code / 2) - 2 * floor(code / 4)) * supply
+  alter vscode1 dc = $&level
+  let level = (floor(code / 4) - 2 * floor(code / 8)) * supply
+  alter vscode2 dc = $&level
+  let level = floor(code / 8) * supply
+  alter vscode3 dc = $&level
+  let level = half * supply
+  alter vshalf dc = $&level
+
+  * run to the falling edge after cycle k + 1
+  delete all
+  let k = k + 1
+  let t = (k + 1.5) * 50n
+  stop when time > $&t
+  resume
+end
+delete all
+resume
+write sense_mc.raw
+.endc
+
+.end

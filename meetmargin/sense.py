@@ -1,0 +1,85 @@
+"""Sense path figures of the mismatch bench"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from meetmargin import wave
+from meetmargin.macro import crossings
+
+COLUMNS = 17
+
+# Cycles of the bench that read row 0 (ones) and row 1 (zeros) at the calibrated code.
+FINAL_READS = {26: 1, 27: 0}
+
+# Read data is taken this long before the falling edge that ends the access.
+SAMPLE_GUARD = 1e-9
+
+
+class SenseError(RuntimeError):
+    """The record does not hold what the figures need."""
+
+
+def output(column):
+    return "v(rdout)" if column == 16 else f"v(dout{column})"
+
+
+def figures(waves):
+    """Columns that misread either level, and the smallest latch input difference."""
+    vdd = float(np.median(waves["v(vdd)"]))
+    threshold = vdd / 2
+    rises = crossings(waves.time, waves["v(clk)"], threshold, rising=True)
+    if len(rises) <= max(FINAL_READS):
+        raise SenseError(f"{len(rises)} rising clock edges, the final reads need "
+                         f"{max(FINAL_READS) + 1}")
+    period = float(np.median(np.diff(rises)))
+
+    wrong = np.zeros(COLUMNS, dtype=bool)
+    smallest = np.inf
+    codes = []
+    for cycle, level in FINAL_READS.items():
+        start = rises[cycle]
+        sense = crossings(waves.time, waves["v(xmacro.sae)"], threshold, True, start,
+                          start + period / 2)
+        if len(sense) == 0:
+            raise SenseError(f"the read of cycle {cycle} has no SAE")
+        vref = waves.at("v(xmacro.vref)", sense[0])
+        sample = start + period / 2 - SAMPLE_GUARD
+        for column in range(COLUMNS):
+            difference = abs(waves.at(f"v(xmacro.rbl{column})", sense[0]) - vref)
+            smallest = min(smallest, difference)
+            read = waves.at(output(column), sample) > threshold
+            wrong[column] |= read != bool(level)
+        codes.append(sum(int(waves.at(f"v(code{bit})", start) > threshold) << bit
+                         for bit in range(4))
+                     - 0.5 * int(waves.at("v(half)", start) > threshold))
+    if codes[0] != codes[1]:
+        raise SenseError(f"the final reads use different codes {codes}")
+    return {"errors": int(wrong.sum()), "min_input_mv": smallest * 1e3, "cal_code": codes[0]}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m meetmargin.sense RAWFILE", file=sys.stderr)
+        return 2
+    path = Path(argv[0])
+    if not path.is_absolute() and "SIGNOFF_DIR" in os.environ:
+        path = Path(os.environ["SIGNOFF_DIR"]) / path
+
+    # read and measure
+    print(f"sense: reading {path}", file=sys.stderr)
+    try:
+        results = figures(wave.read_raw(path))
+    except (wave.WaveError, SenseError) as error:
+        print(f"sense: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

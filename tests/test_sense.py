@@ -1,0 +1,99 @@
+"""Tests of the sense path measurement"""
+
+import numpy as np
+import pytest
+
+from meetmargin import sense, wave
+
+VDD = 1.8
+PERIOD = 50e-9
+STEP = 0.1e-9
+VREF = 1.65
+
+
+def build(ones=None, zeros=None, reads_one=None, reads_zero=None, codes=(8, 8), sae=True):
+    """Thirty cycles, with the final reads of row 0 and row 1 in cycles 26 and 27."""
+    ones = np.full(17, 1.45) if ones is None else np.asarray(ones)
+    zeros = np.full(17, 1.78) if zeros is None else np.asarray(zeros)
+    reads_one = np.ones(17) if reads_one is None else np.asarray(reads_one)
+    reads_zero = np.zeros(17) if reads_zero is None else np.asarray(reads_zero)
+    time = np.arange(0, 31 * PERIOD, STEP)
+    phase = (time % PERIOD) / PERIOD
+    columns = {"v(vdd)": np.full_like(time, VDD),
+               "v(clk)": np.where(phase < 0.5, 0.0, VDD),
+               "v(xmacro.vref)": np.full_like(time, VREF),
+               "v(xmacro.sae)": np.zeros_like(time)}
+    for column in range(17):
+        columns[f"v(xmacro.rbl{column})"] = np.full_like(time, VDD)
+        name = "v(rdout)" if column == 16 else f"v(dout{column})"
+        columns[name] = np.zeros_like(time)
+    for bit in range(4):
+        columns[f"v(code{bit})"] = np.zeros_like(time)
+    columns["v(half)"] = np.zeros_like(time)
+
+    # cycle k rises at (k + 0.5) periods, its code set at the falling edge before
+    for cycle, levels, reads, code in ((26, ones, reads_one, codes[0]),
+                                       (27, zeros, reads_zero, codes[1])):
+        start = (cycle + 0.5) * PERIOD
+        inside = (time >= start) & (time < start + PERIOD)
+        if sae:
+            columns["v(xmacro.sae)"][inside & (time >= start + 3e-9) & (time < start + 6e-9)] = VDD
+        for column in range(17):
+            columns[f"v(xmacro.rbl{column})"][inside] = levels[column]
+            name = "v(rdout)" if column == 16 else f"v(dout{column})"
+            columns[name][inside] = VDD * reads[column]
+        held = (time >= start - PERIOD / 2) & (time < start + PERIOD / 2)
+        for bit in range(4):
+            columns[f"v(code{bit})"][held] = VDD * ((int(code) >> bit) & 1)
+    names = ["time"] + list(columns)
+    return wave.Waves(names, np.column_stack([time] + list(columns.values())))
+
+
+def test_clean_reads():
+    print("seventeen columns reading both levels correctly")
+    results = sense.figures(build())
+    assert results["errors"] == 0
+    assert results["min_input_mv"] == pytest.approx(130.0, abs=0.5)
+    assert results["cal_code"] == 8
+
+
+def test_column_that_misreads_either_level_counts_once():
+    reads_one = np.ones(17)
+    reads_one[3] = 0
+    reads_zero = np.zeros(17)
+    reads_zero[3] = 1
+    reads_zero[16] = 1
+    results = sense.figures(build(reads_one=reads_one, reads_zero=reads_zero))
+    assert results["errors"] == 2
+
+
+def test_smallest_input_in_both_orders():
+    ones = np.full(17, 1.45)
+    ones[5] = 1.62
+    results = sense.figures(build(ones=ones))
+    assert results["min_input_mv"] == pytest.approx(30.0, abs=0.5)
+    zeros = np.full(17, 1.78)
+    zeros[12] = 1.67
+    results = sense.figures(build(zeros=zeros))
+    assert results["min_input_mv"] == pytest.approx(20.0, abs=0.5)
+
+
+def test_missing_sense_enable_fails():
+    with pytest.raises(sense.SenseError, match="no SAE"):
+        sense.figures(build(sae=False))
+
+
+def test_different_final_codes_fail():
+    with pytest.raises(sense.SenseError, match="different codes"):
+        sense.figures(build(codes=(8, 9)))
+
+
+def test_short_record_fails():
+    waves = build()
+    short = wave.Waves(waves.names, waves.data[: len(waves.time) // 2])
+    with pytest.raises(sense.SenseError, match="rising clock edges"):
+        sense.figures(short)
+
+
+def test_missing_file_fails(tmp_path):
+    assert sense.main([str(tmp_path / "absent.raw")]) == 1
