@@ -1,84 +1,48 @@
 ref_dac testbench
 
-* Each code is held for one step. The record starts with ce low from the operating
-* point, where the standby current is taken.
-.param step=60n edge=0.5n
+* The code counts from 0 to 15 once with half low and once with half high, one code
+* a step. The record starts with ce low, where the standby current is taken.
+.param step=100n edge=0.5n
 
-* supplies
+* supplies, the reference alone on vdac
 vdac vdd 0 {vdd}
-vmid mid 0 0.9
+vcol vcol 0 {vdd}
 
 * reference DAC
 xdac vref code0 code1 code2 code3 half ce vdd 0 ref_dac
-
-* latch inputs of 17 columns
-xl1 mid vref mid 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl2 mid vref mid 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl3 mid vref mid 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl4 mid vref mid 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl5 mid vref mid 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl6 mid vref mid 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl7 mid vref mid 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl8 mid vref mid 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl9 mid vref mid 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl10 mid vref mid 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl11 mid vref mid 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl12 mid vref mid 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl13 mid vref mid 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl14 mid vref mid 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl15 mid vref mid 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl16 mid vref mid 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl17 mid vref mid 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cwire vref 0 30f $ wire estimate across 17 columns
 
-* controls, each through 1 kohm
-vce ce_src 0 pwl(
-+ 0 0 {2*step} 0 {2*step+edge} {vdd} {21*step} {vdd} {21*step+edge} 0
-+ {23*step} 0 {23*step+edge} {vdd})
-vhalf half_src 0 pwl(
-+ 0 0 {22*step} 0 {22*step+edge} {vdd})
-vcode0 code0_src 0 pwl(
-+ 0 0 {3*step} 0 {3*step+edge} {vdd} {4*step} {vdd} {4*step+edge} 0
-+ {5*step} 0 {5*step+edge} {vdd} {6*step} {vdd} {6*step+edge} 0
-+ {7*step} 0 {7*step+edge} {vdd} {8*step} {vdd} {8*step+edge} 0
-+ {9*step} 0 {9*step+edge} {vdd} {10*step} {vdd} {10*step+edge} 0
-+ {11*step} 0 {11*step+edge} {vdd} {12*step} {vdd} {12*step+edge} 0
-+ {13*step} 0 {13*step+edge} {vdd} {14*step} {vdd} {14*step+edge} 0
-+ {15*step} 0 {15*step+edge} {vdd} {16*step} {vdd} {16*step+edge} 0
-+ {17*step} 0 {17*step+edge} {vdd} {18*step} {vdd} {18*step+edge} 0
-+ {19*step} 0 {19*step+edge} {vdd} {20*step} {vdd} {20*step+edge} 0
-+ {24*step} 0 {24*step+edge} {vdd} {25*step} {vdd} {25*step+edge} 0
-+ {26*step} 0 {26*step+edge} {vdd} {27*step} {vdd} {27*step+edge} 0
-+ {28*step} 0 {28*step+edge} {vdd} {29*step} {vdd} {29*step+edge} 0
-+ {30*step} 0 {30*step+edge} {vdd} {31*step} {vdd} {31*step+edge} 0
-+ {32*step} 0 {32*step+edge} {vdd} {33*step} {vdd} {33*step+edge} 0
-+ {34*step} 0 {34*step+edge} {vdd} {35*step} {vdd} {35*step+edge} 0
-+ {36*step} 0 {36*step+edge} {vdd} {37*step} {vdd} {37*step+edge} 0
-+ {38*step} 0 {38*step+edge} {vdd} {39*step} {vdd} {39*step+edge} 0
-+ {40*step} 0 {40*step+edge} {vdd})
-vcode1 code1_src 0 pwl(
-+ 0 0 {4*step} 0 {4*step+edge} {vdd} {6*step} {vdd} {6*step+edge} 0
-+ {8*step} 0 {8*step+edge} {vdd} {10*step} {vdd} {10*step+edge} 0
-+ {12*step} 0 {12*step+edge} {vdd} {14*step} {vdd} {14*step+edge} 0
-+ {16*step} 0 {16*step+edge} {vdd} {18*step} {vdd} {18*step+edge} 0
-+ {19*step} 0 {19*step+edge} {vdd} {20*step} {vdd} {20*step+edge} 0
-+ {25*step} 0 {25*step+edge} {vdd} {27*step} {vdd} {27*step+edge} 0
-+ {29*step} 0 {29*step+edge} {vdd} {31*step} {vdd} {31*step+edge} 0
-+ {33*step} 0 {33*step+edge} {vdd} {35*step} {vdd} {35*step+edge} 0
-+ {37*step} 0 {37*step+edge} {vdd} {39*step} {vdd} {39*step+edge} 0
-+ {40*step} 0 {40*step+edge} {vdd})
-vcode2 code2_src 0 pwl(
-+ 0 0 {6*step} 0 {6*step+edge} {vdd} {10*step} {vdd} {10*step+edge} 0
-+ {14*step} 0 {14*step+edge} {vdd} {18*step} {vdd} {18*step+edge} 0
-+ {19*step} 0 {19*step+edge} {vdd} {20*step} {vdd} {20*step+edge} 0
-+ {27*step} 0 {27*step+edge} {vdd} {31*step} {vdd} {31*step+edge} 0
-+ {35*step} 0 {35*step+edge} {vdd} {39*step} {vdd} {39*step+edge} 0
-+ {40*step} 0 {40*step+edge} {vdd})
-vcode3 code3_src 0 pwl(
-+ 0 0 {10*step} 0 {10*step+edge} {vdd} {18*step} {vdd} {18*step+edge} 0
-+ {19*step} 0 {19*step+edge} {vdd} {20*step} {vdd} {20*step+edge} 0
-+ {31*step} 0 {31*step+edge} {vdd} {39*step} {vdd} {39*step+edge} 0
-+ {40*step} 0 {40*step+edge} {vdd})
+* 17 columns as the load, bitlines precharged and references sampled, latches reset
+xcol0 rbl0 wbl0 vref 0 0 0 0 0 dout0 vcol 0 column_io
+xcol1 rbl1 wbl1 vref 0 0 0 0 0 dout1 vcol 0 column_io
+xcol2 rbl2 wbl2 vref 0 0 0 0 0 dout2 vcol 0 column_io
+xcol3 rbl3 wbl3 vref 0 0 0 0 0 dout3 vcol 0 column_io
+xcol4 rbl4 wbl4 vref 0 0 0 0 0 dout4 vcol 0 column_io
+xcol5 rbl5 wbl5 vref 0 0 0 0 0 dout5 vcol 0 column_io
+xcol6 rbl6 wbl6 vref 0 0 0 0 0 dout6 vcol 0 column_io
+xcol7 rbl7 wbl7 vref 0 0 0 0 0 dout7 vcol 0 column_io
+xcol8 rbl8 wbl8 vref 0 0 0 0 0 dout8 vcol 0 column_io
+xcol9 rbl9 wbl9 vref 0 0 0 0 0 dout9 vcol 0 column_io
+xcol10 rbl10 wbl10 vref 0 0 0 0 0 dout10 vcol 0 column_io
+xcol11 rbl11 wbl11 vref 0 0 0 0 0 dout11 vcol 0 column_io
+xcol12 rbl12 wbl12 vref 0 0 0 0 0 dout12 vcol 0 column_io
+xcol13 rbl13 wbl13 vref 0 0 0 0 0 dout13 vcol 0 column_io
+xcol14 rbl14 wbl14 vref 0 0 0 0 0 dout14 vcol 0 column_io
+xcol15 rbl15 wbl15 vref 0 0 0 0 0 dout15 vcol 0 column_io
+xcol16 rbl16 wbl16 vref 0 0 0 0 0 dout16 vcol 0 column_io
+
+* enable and half
+vce ce_src 0 pwl(0 0 {2*step} 0 {2*step+edge} {vdd} {18*step} {vdd} {18*step+edge} 0
++ {20*step} 0 {20*step+edge} {vdd})
+vhalf half_src 0 pwl(0 0 {19*step} 0 {19*step+edge} {vdd})
+
+* code counter from ce's first rise, so codes 2 to 15 and 0 to 1 follow its second
+vcode0 code0_src 0 pulse(0 {vdd} {3*step} {edge} {edge} {step-edge} {2*step})
+vcode1 code1_src 0 pulse(0 {vdd} {4*step} {edge} {edge} {2*step-edge} {4*step})
+vcode2 code2_src 0 pulse(0 {vdd} {6*step} {edge} {edge} {4*step-edge} {8*step})
+vcode3 code3_src 0 pulse(0 {vdd} {10*step} {edge} {edge} {8*step-edge} {16*step})
+
+* controls through 1 kohm
 rce ce_src ce 1k
 rhalf half_src half 1k
 rcode0 code0_src code0 1k
@@ -89,7 +53,7 @@ rcode3 code3_src code3 1k
 * figures come from python3 -m meetmargin.dac dac.txt
 .control
 save v(vref) v(vdd) v(ce) v(half) v(code0) v(code1) v(code2) v(code3) i(vdac)
-tran 0.1n 2.46u
+tran 0.1n 3.6u 0 0.2n
 set wr_singlescale
 set wr_vecnames
 wrdata dac.txt v(vref) v(vdd) v(ce) v(half) v(code0) v(code1) v(code2) v(code3) i(vdac)

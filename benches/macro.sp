@@ -102,6 +102,10 @@ cdoutr rdout 0 10f
 .option klu
 .control
 set num_threads=1
+
+* keep the analog truncation tolerance: ngspice lowers trtol to 1 for the whole circuit
+* when an XSPICE device is present, which made every cycle 2.5 times slower
+set xtrtol=7
 save v(vdd) v(clk) v(rst_n) v(cal_done) v(done) v(ce) v(we) v(rfsh) v(rwe) v(a0) v(a1) v(a2)
 + v(a3) v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7) v(din8) v(din9)
 + v(din10) v(din11) v(din12) v(din13) v(din14) v(din15) v(rdin) v(code0) v(code1) v(code2)

@@ -1,74 +1,93 @@
 * timing_ctrl
 
-* delay stage, long-channel inverter pair with a MOS load between them
-.subckt timing_delay a y vdd vss
-xi1 a mid vdd vss logic_inv wn=0.42 wp=0.84 l=1
-* gate-oxide load of about 25 fF sets roughly 1 ns a stage at tt
-xcap vss mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* delay stage
+* Only the rising edge is timed. The long-channel nfet discharges the MOS load, so the
+* rise delay spreads little over the corners, while the fall (the reset) is slower.
+.subckt timing_delay a y vdd vss l=2 cw=1
+xi1 a mid vdd vss logic_inv wn=0.42 wp=0.84 l={l}
+xcap vss mid vss vss sky130_fd_pr__nfet_01v8 w={cw} l=1 ad={0.29*cw} as={0.29*cw} pd={2*cw+0.58} ps={2*cw+0.58}
 xi2 mid y vdd vss logic_inv wn=0.42 wp=0.84
 .ends timing_delay
 
-.subckt timing_ctrl clk ce we rfsh rwe tbl precharge_b kick rwl_en wwl_en sae wbl_en dac_en
-+ din_sel rdin_sel vdd vss
+.subckt timing_ctrl clk ce we rfsh rwe tbl precharge_b rwl_en wwl_en sae wbl_en dac_en din_sel
++ rdin_sel vdd vss
 
-* clock and precharge
+* buffer the clock
 xck1 clk clk_b vdd vss logic_inv wn=0.64 wp=1.28
-* drives 18 precharge pfets and the read enable gate, about 60 fF
-xck2 clk_b precharge_b vdd vss logic_inv wn=2 wp=4
-xkick precharge_b kick vdd vss logic_inv wn=1 wp=2
-* timing bitline precharge, three times a column's pull for three times the discharge
-xtp tbl precharge_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xck2 clk_b clk_int vdd vss logic_inv wn=0.64 wp=1.28
+xck3 clk_b precharge_b vdd vss logic_inv wn=2 wp=4 $ 18 precharge gates and wire, about 55 fF
 
-* timing bitline detector
-xdet tbl sensed vdd vss logic_inv wn=0.42 wp=0.84
-xdetb sensed sensed_b vdd vss logic_inv wn=0.42 wp=0.84
-
-* read wordline enable, ended by the detector
-xre precharge_b ce sensed_b read_b vdd vss logic_nand3
-xreb read_b rwl_en vdd vss logic_inv wn=1 wp=2
-
-* sense enable, held off in write cycles
+* decode the cycle
 xweb we we_b vdd vss logic_inv
-xsa sensed we_b sae_b vdd vss logic_nand2
-* drives 17 latch tails and a wire, about 80 fF
-xsab sae_b sae vdd vss logic_inv wn=2 wp=4
+xrfb rfsh rfsh_b vdd vss logic_inv
+xrd ce we_b read_b vdd vss logic_nand2
+xrdb read_b read vdd vss logic_inv
+xwr we_b rfsh_b write vdd vss logic_nand2
 
-* write sequence from the detector
-xd1 sensed step1 vdd vss timing_delay
-xd2 step1 step2 vdd vss logic_inv wn=0.42 wp=0.84 l=0.5
-xd2b step2 step2_d vdd vss logic_inv wn=0.42 wp=0.84 l=0.5
-xd3a step2_d step3a vdd vss timing_delay
-xd3b step3a step3b vdd vss timing_delay
-xd3c step3b step3c vdd vss timing_delay
-xd3d step3c step3 vdd vss timing_delay
-xd4 step3 step4 vdd vss timing_delay
+* precharge the timing bitline like a column
+* Note that tbl carries no copy of the comparator input, so it falls several times
+* faster than an RBL and the detector trips early in the read.
+xtp tbl precharge_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* detect the timing bitline
+xdp sensed tbl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trips 0.4 to 0.63 V below vdd, well above the RWLB floor
+xdn sensed tbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* latch the detection, cleared while clk is low
+* A write cycle sets the latch at the rising edge, so a write starts there.
+xsr sensed clk_int set_read_b vdd vss logic_nand2
+xsw we ce clk_int set_write_b vdd vss logic_nand3
+xq set_read_b set_write_b hold_b done vdd vss logic_nand3
+xh done clk_int hold_b vdd vss logic_nand2
+
+* enable the read wordline until the detection
+xre clk_int read hold_b rwl_en_b vdd vss logic_nand3
+xreb rwl_en_b rwl_en vdd vss logic_inv wn=1 wp=2 $ 16 decoder gates and wire, about 55 fF
+
+* sense once the detection is latched, never in a write
+xsa done read sae_b vdd vss logic_nand2
+xsab sae_b sae vdd vss logic_inv wn=3 wp=6 $ 17 comparator tails and wire, about 120 fF
+
+* time the write from the detection
+* The buffer keeps the long-channel load of the first stage off the detection latch.
+xdb1 done done_n vdd vss logic_inv
+xdb2 done_n done_buf vdd vss logic_inv
+xd1 done_buf step1 vdd vss timing_delay l=4 cw=1 $ the column latches decide before WBL is driven
+xd2 step1 step2 vdd vss timing_delay l=2 cw=1 $ WBL settles before WWLB falls
+xd3a step2 step3a vdd vss timing_delay l=4 cw=1 $ WWLB pulse, 4.3 ns at ff to 6.9 ns at ss
+xd3b step3a step3b vdd vss timing_delay l=4 cw=1
+xd3c step3b step3 vdd vss timing_delay l=1 cw=1
+xd4 step3 step4 vdd vss timing_delay l=2 cw=2 $ WWLB back at vdd 0.7 ns or more before WBL moves
 xs3b step3 step3_b vdd vss logic_inv
 xs4b step4 step4_b vdd vss logic_inv
 
-* write cycle: a write or a refresh
-xrfb rfsh rfsh_b vdd vss logic_inv
-xwr we_b rfsh_b write vdd vss logic_nand2
+* drive the write bitlines around the wordline pulse
+xwb write step1 step4_b wbl_en_b vdd vss logic_nand3
+xwbb wbl_en_b wbl_en vdd vss logic_inv wn=1.5 wp=3 $ 17 driver gates and wire, about 65 fF
 
-* bitline drive window encloses the wordline pulse
-xwb step1 step4_b write wbl_en_b vdd vss logic_nand3
-xwbb wbl_en_b wbl_en vdd vss logic_inv wn=1 wp=2
-xww step2_d step3_b write wwl_en_b vdd vss logic_nand3
-xwwb wwl_en_b wwl_en vdd vss logic_inv wn=1 wp=2
+* pulse the write wordline
+* The pulse also ends with the detection latch, so a clk fall that cuts the sequence short
+* ends WWLB one delay stage before WBL.
+xwg write done wgo_b vdd vss logic_nand2
+xwgb wgo_b wgo vdd vss logic_inv
+xww wgo step2 step3_b wwl_en_b vdd vss logic_nand3
+xwwb wwl_en_b wwl_en vdd vss logic_inv wn=1 wp=2 $ 16 decoder gates and wire, about 55 fF
 
-* reference on from ce until the latches have decided
+* power the reference from ce until the latches have decided
 xs1b step1 step1_b vdd vss logic_inv
 xde ce step1_b dac_en_b vdd vss logic_nand2
 xdeb dac_en_b dac_en vdd vss logic_inv
 
-* data source selects
-xds we_b din_sel vdd vss logic_inv wn=0.64 wp=1.28
+* select the write data
+xds we_b din_sel vdd vss logic_inv wn=1 wp=2 $ 16 column gates and wire, about 50 fF
 xrweb rwe rwe_b vdd vss logic_inv
 xrs we_b rwe_b rdin_sel vdd vss logic_nand2
 
 * control wires across 17 columns (estimate)
 cwpre precharge_b vss 15f
-cwkick kick vss 15f
 cwsae sae vss 15f
 cwwbl wbl_en vss 15f
 cwds din_sel vss 15f
+cwrw rwl_en vss 15f
+cwww wwl_en vss 15f
 .ends timing_ctrl

@@ -1,5 +1,6 @@
 """Reference DAC figures"""
 
+import math
 import os
 import sys
 from collections import namedtuple
@@ -114,6 +115,9 @@ def figures(waves):
     vref = waves["v(vref)"]
     supply = -waves["i(vdac)"]
     power = supply * waves["v(vdd)"]
+    for name in waves.names:
+        if not np.all(np.isfinite(waves[name])):
+            raise DacError(f"{name} holds a value that is not finite")
     pieces = segments(time, logic(waves))
 
     # transfer curve
@@ -154,7 +158,7 @@ def figures(waves):
         stop = following[0] if following else time[-1]
         recharge = max(recharge, energy(time, power, fall, stop))
 
-    return {
+    results = {
         "lsb_mv": step.max() * 1e3,
         "lsb_min_mv": step.min() * 1e3,
         "span_mv": (off[-1] - off[0]) * 1e3,
@@ -165,6 +169,10 @@ def figures(waves):
         "energy_pj": access * 1e12,
         "recharge_pj": recharge * 1e12,
     }
+    for name, value in results.items():
+        if not math.isfinite(value):
+            raise DacError(f"{name} is not finite")
+    return results
 
 
 def main(argv=None):

@@ -20,26 +20,36 @@ OFF = 2e-9
 RECHARGE = 20e-6
 
 
-def schedule():
-    """The testbench's order of states: (step index, ce, half, code)."""
+def schedule(second_fall=False):
+    """The testbench's order of states: (step index, ce, half, code).
+
+    The code counts up one a step from ce's first rise, as the four pulse sources do.
+    """
     states = [(0, 0, 0, 0), (2, 1, 0, 0)]
     states += [(2 + code, 1, 0, code) for code in range(1, 16)]
-    states += [(18, 1, 0, 0), (19, 1, 0, 15), (20, 1, 0, 0), (21, 0, 0, 0), (22, 0, 1, 0), (23, 1, 1, 0)]
-    states += [(23 + code, 1, 1, code) for code in range(1, 16)]
-    states += [(39, 1, 1, 0), (40, 1, 1, 15)]
-    return states, 41
+    states += [(18, 0, 0, 0), (19, 0, 1, 1), (20, 1, 1, 2)]
+    states += [(18 + code, 1, 1, code) for code in range(3, 16)]
+    states += [(34, 1, 1, 0), (35, 1, 1, 1)]
+    if second_fall:
+        states += [(36, 0, 1, 1), (38, 1, 1, 1)]
+        return states, 39
+    return states, 36
 
 
 def level(code, half, lsb=LSB, bump=None):
     value = VDD - (15 - code) * lsb - (HALF if half else 0.0)
-    if bump and code >= bump[0]:
+    if bump and code >= bump[0] and (len(bump) < 3 or bump[2] == half):
         value += bump[1]
     return value
 
 
-def synthetic(taus=None, bump=None):
-    """A record in which VREF settles exponentially to known levels after every event."""
-    states, steps = schedule()
+def synthetic(taus=None, bump=None, on=None, recharge=None, second_fall=False):
+    """A record in which VREF settles exponentially to known levels after every event.
+
+    on and recharge map a state's number to its supply current, with ce high and in
+    the 10 ns after ce falls.
+    """
+    states, steps = schedule(second_fall)
     time = np.arange(0, steps * STEP + SAMPLE / 2, SAMPLE)
     vref = np.full_like(time, VDD)
     supply = np.full_like(time, OFF)
@@ -53,9 +63,10 @@ def synthetic(taus=None, bump=None):
         tau = taus[number] if taus else 2e-9
         vref[mask] = target + (value - target) * np.exp(-(time[mask] - start) / tau)
         value = target + (value - target) * math.exp(-(stop - start) / tau)
-        supply[mask] = ON if ce else OFF
+        supply[mask] = (on or {}).get(number, ON) if ce else OFF
         if number and states[number - 1][1] and not ce:
-            supply[mask & (time >= start + 1e-9) & (time < start + 11e-9)] = RECHARGE
+            current = (recharge or {}).get(number, RECHARGE)
+            supply[mask & (time >= start + 1e-9) & (time < start + 11e-9)] = current
         bits = {"ce": ce, "half": half}
         bits.update({f"code{bit}": (code >> bit) & 1 for bit in range(4)})
         for name, bit in bits.items():
@@ -131,8 +142,8 @@ def test_figures_of_synthetic_record():
     assert result["energy_pj"] == pytest.approx(VDD * ON * 50e-9 * 1e12, rel=1e-3)
     assert result["recharge_pj"] == pytest.approx(VDD * RECHARGE * 10e-9 * 1e12, rel=1e-2)
 
-    # the worst event is a 15.5 LSB step with half on
-    expected = tau * math.log(15.5 * LSB / (LSB / 8)) * 1e9
+    # the worst events are 15 LSB steps, ce's first rise and the wrap from 15 to 0
+    expected = tau * math.log(15 * LSB / (LSB / 8)) * 1e9
     assert result["settle_ns"] == pytest.approx(expected, rel=0.02)
 
 
@@ -156,6 +167,62 @@ def test_uneven_steps_both_orders(bump):
     result = dac.figures(synthetic(bump=bump))
     assert result["lsb_mv"] == pytest.approx(36.0 + max(bump[1], 0) * 1e3, rel=1e-4)
     assert result["lsb_min_mv"] == pytest.approx(36.0 + min(bump[1], 0) * 1e3, rel=1e-4)
+
+
+@pytest.mark.parametrize("bump", [(1, 0.004), (15, 0.004), (1, -0.004), (15, -0.004)])
+def test_lsb_covers_every_step(bump):
+    print(f"step into code {bump[0]} moved by {bump[1] * 1e3:+.0f} mV")
+    result = dac.figures(synthetic(bump=bump))
+    assert result["lsb_mv"] == pytest.approx(36.0 + max(bump[1], 0) * 1e3, rel=1e-4)
+    assert result["lsb_min_mv"] == pytest.approx(36.0 + min(bump[1], 0) * 1e3, rel=1e-4)
+
+
+def test_lsb_ignores_half_on():
+    print("a large step with half high leaves lsb_mv alone")
+    result = dac.figures(synthetic(bump=(8, 0.01, True)))
+    assert result["lsb_mv"] == pytest.approx(36.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_on_current_picks_largest(first):
+    print(f"larger string current {'first' if first else 'last'}")
+    states, _ = schedule()
+    number = 3 if first else len(states) - 1
+    result = dac.figures(synthetic(on={number: 19e-6}))
+    assert result["on_ua"] == pytest.approx(19.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_energy_picks_largest_access(first):
+    print(f"larger access energy after the {'first' if first else 'second'} rise of ce")
+    states, _ = schedule()
+    number = 1 if first else [index for index, state in enumerate(states) if state[0] == 20][0]
+    result = dac.figures(synthetic(on={number: 18e-6}))
+    assert result["energy_pj"] == pytest.approx(VDD * 18e-6 * 50e-9 * 1e12, rel=1e-3)
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_recharge_picks_largest(first):
+    print(f"larger recharge after the {'first' if first else 'second'} fall of ce")
+    states, _ = schedule(second_fall=True)
+    falls = [number for number in range(1, len(states)) if states[number - 1][1] and not states[number][1]]
+    assert len(falls) == 2
+    currents = {falls[0]: 30e-6, falls[1]: 10e-6} if first else {falls[0]: 10e-6, falls[1]: 30e-6}
+    result = dac.figures(synthetic(recharge=currents, second_fall=True))
+    assert result["recharge_pj"] == pytest.approx(VDD * 30e-6 * 10e-9 * 1e12, rel=1e-2)
+
+
+def test_nan_in_vref_fails(tmp_path, capsys, monkeypatch):
+    print("record with a NaN in VREF")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    waves = synthetic()
+    waves.data[len(waves.time) // 2, waves.names.index("v(vref)")] = float("nan")
+    path = tmp_path / "dac.txt"
+    write(path, waves)
+    assert dac.main([str(path)]) == 1
+    captured = capsys.readouterr()
+    assert "v(vref) holds a value that is not finite" in captured.err
+    assert " = " not in captured.out
 
 
 def test_main_prints_figures(tmp_path, capsys, monkeypatch):
@@ -208,11 +275,11 @@ def test_missing_vector_fails(tmp_path, capsys):
 
 
 def test_missing_code_fails():
-    print("record that never holds code 15 with half on")
+    print("record that stops before the counter wraps with half on")
     waves = synthetic()
-    cut = waves.time < 38 * STEP
+    cut = waves.time < 34 * STEP
     short = wave.Waves(waves.names, waves.data[cut])
-    with pytest.raises(dac.DacError, match="code 15 with half on"):
+    with pytest.raises(dac.DacError, match="code 0 with half on"):
         dac.figures(short)
 
 

@@ -1,0 +1,60 @@
+* column_io
+
+* StrongARM comparator
+* outv falls when inp is below inn, outr falls when inp is above it.
+.subckt sense_latch inp inn sae outr outv vdd vss
+xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ decides 20 mV in 0.24 ns at ss
+xinr xr inp tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 um2, 4.5 mV threshold sigma each at tt
+xinv xv inn tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xinr
+xnr outr outv xr vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnv outv outr xv vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpr outr outv vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpv outv outr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reset while sae is low
+* The inner nodes are reset as well, so every decision starts from the same charge
+* and the kickback on inn does not depend on the last decision.
+xrr outr sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrv outv sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrxr xr sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrxv xv sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends sense_latch
+
+.subckt column_io rbl wbl vref precharge_b sae wbl_en din_sel din dout vdd vss
+
+* read bitline precharge
+xpre rbl precharge_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small, so its turn-off step matches xsample's
+
+* reference sample
+* vref is sampled onto a local node that is disconnected with the precharge, so the
+* comparator's kickback stays off the shared reference. The switch matches xpre. The
+* hold capacitor is kept small because 17 of them load the string between a code change
+* and the sample, and its larger turn-off step is the same in every column, replica
+* included, so calibration takes it out.
+xsample vref precharge_b vhold vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches xpre
+xhold vss vhold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 5.5 fF, so the string settles within the 25 ns low phase
+
+* comparator, dout = 1 when rbl is below vref
+xsense rbl vhold sae outr outv vdd vss sense_latch
+
+* output latch, holds through write cycles
+* Buffer both comparator outputs first. A NAND input's capacitance depends on the
+* latch's state, which would pull the next decision towards the last one.
+xbv1 outv outv_b vdd vss logic_inv
+xbv2 outv_b setb vdd vss logic_inv
+xbr1 outr outr_b vdd vss logic_inv
+xbr2 outr_b clrb vdd vss logic_inv
+xset setb qb q vdd vss logic_nand2
+xclr clrb q qb vdd vss logic_nand2
+xout qb dout vdd vss logic_inv wn=0.84 wp=1.68 $ 10 fF of wire and the controller's input
+
+* write data select
+xselb din_sel din_sel_b vdd vss logic_inv
+xuser din din_sel user_b vdd vss logic_nand2
+xback q din_sel_b back_b vdd vss logic_nand2
+xdata user_b back_b data vdd vss logic_nand2
+
+* write bitline driver, two stages from wbl_en
+xgate data wbl_en wbl_b vdd vss logic_nand2 wn=1 wp=1
+xwbl wbl_b wbl vdd vss logic_inv wn=1 wp=2 $ about 14 fF of wire and drains
+.ends column_io
