@@ -111,7 +111,7 @@ save v(vdd) v(clk) v(rst_n) v(cal_done) v(done) v(ce) v(we) v(rfsh) v(rwe) v(a0)
 + v(din10) v(din11) v(din12) v(din13) v(din14) v(din15) v(rdin) v(code0) v(code1) v(code2)
 + v(code3) v(half) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(rdout)
-+ v(xmacro.sae) v(xmacro.vref) v(xmacro.rbl16) v(xmacro.xref.t0) v(xmacro.xref.t15)
++ v(xmacro.sae) v(xmacro.vref) v(xmacro.xcol16.vhold) v(xmacro.rbl16) v(xmacro.xref.t0) v(xmacro.xref.t15)
 + v(xmacro.wbl0) v(xmacro.wbl1) v(xmacro.wbl16)
 + v(xmacro.rwlb0) v(xmacro.rwlb1) v(xmacro.rwlb2) v(xmacro.rwlb3) v(xmacro.rwlb4)
 + v(xmacro.rwlb5) v(xmacro.rwlb6) v(xmacro.rwlb7) v(xmacro.rwlb8) v(xmacro.rwlb9)

@@ -7,7 +7,8 @@ meetmargin refresh: energy of one row refresh with every row at 1
 * Cycles 0 to 15 write ones into rows 0 to 15, cycle 16 idles, cycle 17 refreshes row 0,
 * cycle 18 idles and cycle 19 reads row 0 back. Inputs move at falling edges, and the
 * first rising edge is at one period.
-.param code0=0 code1=0 code2=0 code3=1 half=1
+* code 11 with half, where gc_ctrl placed the reference at tt (macro bench)
+.param code0=1 code1=1 code2=0 code3=1 half=1
 .param fall0={period/2}
 
 * supplies, the macro on its own source so that its energy is read alone

@@ -32,7 +32,7 @@ xpre rbl precharge_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 * and the sample, and its larger turn-off step is the same in every column, replica
 * included, so calibration takes it out.
 xsample vref precharge_b vhold vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches xpre
-xhold vss vhold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 5.5 fF, so the string settles within the 25 ns low phase
+xhold vss vhold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 5.5 fF, a third of the bitline, so the string settles in about 30 ns at tt instead of 57
 
 * comparator, dout = 1 when rbl is below vref
 xsense rbl vhold sae outr outv vdd vss sense_latch

@@ -128,3 +128,119 @@ finding belongs to a part that is not built yet, the row says so, and the part s
      - moderate
      - Cell mismatch is part of the sense_mc samples.
      - sense_mc at ss and ff (20 samples each)
+   * - 21
+     - The timing bitline stalls above its trip point: idle timing devices pull it back up,
+       so SAE never fires at 6 of 8 corners and RWLB stays low for the whole high phase.
+     - serious
+     - One lvt timing device a row, its gate on the row's read select (rsel), so only the
+       selected row's device conducts. The dummy rows tie rsel to vss. The detector trips
+       0.4 to 0.63 V below vdd.
+     - array block bench at all five corners (SAE once per read); macro bench ``bit_errors``
+   * - 22
+     - The detection is not latched: at ss the read wordline fires three times in a cycle,
+       and a write chain crosses the falling edge.
+     - serious
+     - A NAND detection latch, set by the detector (or by a write at the rising edge) and
+       cleared while clk is low. Read enable, SAE and the write chain run from it, and a
+       cycle cut short ends WWLB one stage before WBL.
+     - array block bench at all five corners; macro bench ``write_gap_ns``
+   * - 23
+     - WWLB's rising edge lifts SN by 0.3 to 0.5 V with the read device's gate as the only
+       storage capacitance.
+     - serious
+     - A 1 by 1 um MOS capacitor on SN. The step on a 1 is 68 to 109 mV over the corners
+       and SN stays within 0.11 V of vdd.
+     - array block bench at all five corners; to be printed by a bench figure with the
+       extracted array
+   * - 24
+     - Retention at fs 1.62 V 70 C is 0.9 us.
+     - serious
+     - The storage capacitor of finding 23 and a write device of L 0.5 um.
+     - retention bench ``retention_us`` at every corner
+   * - 25
+     - The DAC's largest step exceeds 40 mV under mismatch at ff.
+     - serious
+     - A string of 56 units, so the LSB is vdd/56 (35.4 mV at ff).
+     - dac bench ``lsb_mv``; the mismatch run of the step is not built yet
+   * - 26
+     - gc_ctrl resets asynchronously and moves the macro's inputs during a write.
+     - serious
+     - A two-flop synchroniser on the falling edge; every register resets from it.
+     - Icarus bench of gc_ctrl (reset 10 ns into a high phase)
+   * - 27
+     - The read wordline's low level is set by charge sharing on a shared clamp.
+     - moderate
+     - Each row driver pulls RWLB down through its own lvt pfet source follower. The
+       level is 0.45 to 0.77 V, and an all-ones row sits 0.08 to 0.21 V above an all-zeros
+       row, against the 50 mV aim. The timing device shares the row's RWLB, so the swing of
+       a 1 at SAE still tracks. Not closed: the aim is open.
+     - array block bench at all five corners; a printed bench figure is not built yet
+   * - 28
+     - The worst background for reading a 1 is ones in the other rows.
+     - moderate
+     - Benches read a 1 over ones: sense_mc fills rows 2 to 15 with ones, and the refresh
+       bench holds ones in every row.
+     - sense_mc; refresh bench
+   * - 29
+     - The end-of-write gap is 0.33 ns at ff.
+     - moderate
+     - WBL's drive ends one delay stage after WWLB. The gap is 0.74 to 1.19 ns over the
+       corners.
+     - macro bench ``write_gap_ns``
+   * - 30
+     - The DAC figures accept a NaN, and their worst-case picks are not tested.
+     - moderate
+     - A non-finite value fails, and every pick is tested with unequal values in both
+       orders.
+     - ``tests/test_dac.py``
+   * - 31
+     - A user access and a refresh collide and one of them is lost.
+     - moderate
+     - ready output; a pending refresh takes the next cycle with ready low.
+     - Icarus bench of gc_ctrl (streaming requests with refreshes)
+   * - 32
+     - Stopping the clock after a refresh burst can leave the DAC on.
+     - moderate
+     - busy covers the request until ce is low again.
+     - Icarus bench of gc_ctrl (clock stopped with busy low, ce low)
+   * - 33
+     - Refresh write-back of mixed data is not checked.
+     - moderate
+     - The macro bench refreshes every row after writing each pattern and before reading
+       it, and the refresh reads count in ``bit_errors``.
+     - macro bench ``bit_errors`` and ``refresh_reads``
+   * - 34
+     - The replica 1 is read over the kindest background.
+     - moderate
+     - rdin is 0 on row 1 and 1 elsewhere, and calibration first refreshes all 16 rows
+       with rwe.
+     - Icarus bench of gc_ctrl; macro bench ``cal_error_lsb``
+   * - 35
+     - Refresh requests are lost while the clock is stopped.
+     - serious
+     - Four-phase handshakes on rfsh_req and cal_req with busy.
+     - Icarus bench of gc_ctrl (request lowered and raised with the clock stopped)
+   * - 36
+     - The standby budget left out gc_ctrl's clock.
+     - serious
+     - One request refreshes all 16 rows in a burst. Clock gating of the registers that a
+       refresh does not use is not in the RTL yet.
+     - not built yet: standby bench, flow and model (``signoff/pending``)
+   * - 37
+     - The calibration error's allowances fill the limit before the replica latch's offset.
+     - serious
+     - The final setting keeps half, so the midpoint is placed to half an LSB. The
+       replica latch's offset is not printed yet.
+     - macro bench ``cal_error_lsb``
+   * - 38
+     - sense_mc on the whole macro would take about 300 CPU minutes.
+     - moderate
+     - sense_mc searches the code in the deck's own control loop on one transient per
+       sample. It still simulates the whole gc_macro (with its decoder), which is over the
+       plan's budget; see the design notes.
+     - CPU times in the design notes
+   * - 39
+     - 3 fF does not hold the coupling step to 0.15 V.
+     - moderate
+     - About 8 fF on SN (finding 23).
+     - array block bench at all five corners

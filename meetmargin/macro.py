@@ -18,6 +18,10 @@ SAMPLE_GUARD = 1e-9
 # WWLB counts as back at vdd, and WBL as moving, at this share of vdd.
 WRITE_LEVEL = 0.9
 
+# The latch decides as SAE turns its tail on, while a read 1 still falls at about 1 V/ns,
+# so the latch inputs are read where SAE crosses this share of vdd, not at its middle.
+DECISION = 0.3
+
 Cycle = namedtuple("Cycle", "start end ce we rfsh rwe addr din rdin code half cal_done")
 
 
@@ -101,15 +105,15 @@ def access_time(waves, cycle, period, threshold):
     return max(settled) - wordline[0]
 
 
-def sense_levels(waves, cycle, period, threshold):
-    """Replica RBL, VREF and the end taps of the string at the rising edge of SAE."""
-    rises = crossings(waves.time, waves["v(xmacro.sae)"], threshold, True,
+def sense_levels(waves, cycle, period, vdd):
+    """Replica latch inputs, VREF and the end taps of the string as SAE starts the decision."""
+    rises = crossings(waves.time, waves["v(xmacro.sae)"], DECISION * vdd, True,
                       cycle.start, cycle.start + period / 2)
     if len(rises) == 0:
         return None
     when = rises[0]
     return {name: float(waves.at(f"v(xmacro.{name})", when))
-            for name in ("rbl16", "vref", "xref.t0", "xref.t15")}
+            for name in ("rbl16", "xcol16.vhold", "vref", "xref.t0", "xref.t15")}
 
 
 def write_gap(waves, cycle, period, vdd):
@@ -157,7 +161,7 @@ def figures(waves):
     replica = {0: [], 1: []}
     for cycle in cycles:
         if cycle.ce and not cycle.cal_done and not (cycle.we or cycle.rfsh) and cycle.addr in replica:
-            levels = sense_levels(waves, cycle, period, threshold)
+            levels = sense_levels(waves, cycle, period, vdd)
             if levels is None:
                 raise MacroError(f"calibration read at {cycle.start * 1e9:.1f} ns has no SAE")
             replica[cycle.addr].append(levels)
@@ -197,7 +201,7 @@ def figures(waves):
         delay = access_time(waves, cycle, period, threshold)
         if delay is not None:
             access.append(delay)
-        levels = sense_levels(waves, cycle, period, threshold)
+        levels = sense_levels(waves, cycle, period, vdd)
         if levels is not None:
             final.append((levels, cycle.half))
     if reads == 0:
@@ -207,10 +211,11 @@ def figures(waves):
     if not gaps:
         raise MacroError("no write drove a bitline high, so no end-of-write gap")
 
-    # reference at the calibrated code against the replica midpoint
+    # reference at the calibrated code, as the replica latch holds it, against the midpoint
     one = float(np.median([levels["rbl16"] for levels in replica[0]]))
     zero = float(np.median([levels["rbl16"] for levels in replica[1]]))
-    vref = float(np.median([levels["vref"] for levels, _ in final]))
+    held = float(np.median([levels["xcol16.vhold"] for levels, _ in final]))
+    step = float(np.median([levels["xcol16.vhold"] - levels["vref"] for levels, _ in final]))
     lsb = float(np.median([(levels["xref.t15"] - levels["xref.t0"]) / 15 for levels, _ in final]))
     if not lsb > 0:
         raise MacroError("the reference string's taps do not rise")
@@ -222,10 +227,11 @@ def figures(waves):
         "refresh_reads": refreshes,
         "t_access_ns": max(access) * 1e9,
         "cal_cycles": cal_cycles,
-        "cal_error_lsb": abs(vref - (one + zero) / 2) / lsb,
+        "cal_error_lsb": abs(held - (one + zero) / 2) / lsb,
         "replica_one_lsb": (one - base) / lsb,
         "replica_zero_lsb": (zero - base) / lsb,
         "lsb_mv": lsb * 1e3,
+        "sample_step_mv": step * 1e3,
         "write_gap_ns": min(gaps) * 1e9,
     }
     for name, value in results.items():

@@ -17,6 +17,9 @@ ROWS = 16
 COLUMNS = 17
 PROBE = 3
 
+# The latch decides as SAE crosses this share of vdd.
+DECISION = 0.3
+
 # Hold records, long enough for the 27 C retention of a typical cell.
 HOLD = 5e-3
 
@@ -108,30 +111,32 @@ def calibrate(workdir, vdd):
     program.append(dict(ce=1))
     program.append(dict(ce=1, a0=1))
     program.append(dict())
-    reads = (ROWS + 2, ROWS + 3)
+    reads = (ROWS + 1, ROWS + 2)
     stop = (len(program) + 1) * PERIOD
     nodes = [storage_node(0, PROBE), storage_node(1, PROBE)]
-    save = ["v(clk)", "v(xmacro.sae)", "v(xmacro.rbl16)", "v(xmacro.rbl3)", "v(xmacro.vref)",
+    save = ["v(clk)", "v(xmacro.sae)", "v(xmacro.rbl16)", "v(xmacro.xcol16.vhold)", "v(xmacro.vref)",
             "v(xmacro.xref.t0)", "v(xmacro.xref.t15)"] + [f"v({node})" for node in nodes]
     control = ["save " + " ".join(save), f"tran 0.1n {stop:.4e} 0 0.5n", "write calibrate.raw"]
     run(macro_deck("retention calibration", program, vdd, 8, 0, {}, control), "calibrate", workdir)
     waves = wave.read_raw(workdir / "calibrate.raw")
 
-    # levels at SAE of the two replica reads
+    # latch inputs of the two replica reads as SAE starts the decision
     levels = []
     for cycle in reads:
         start = (cycle + 1) * PERIOD
-        when = first_rise(waves, "v(xmacro.sae)", vdd / 2, start, start + PERIOD / 2)
+        when = first_rise(waves, "v(xmacro.sae)", DECISION * vdd, start, start + PERIOD / 2)
         levels.append({name: float(waves.at(f"v(xmacro.{name})", when))
-                       for name in ("rbl16", "rbl3", "xref.t0", "xref.t15")})
+                       for name in ("rbl16", "xcol16.vhold", "vref", "xref.t0", "xref.t15")})
     one, zero = levels[0]["rbl16"], levels[1]["rbl16"]
+    step = np.mean([level["xcol16.vhold"] - level["vref"] for level in levels])
     tap0 = np.mean([level["xref.t0"] for level in levels])
     lsb = np.mean([(level["xref.t15"] - level["xref.t0"]) / 15 for level in levels])
-    code, half = place(one, zero, tap0, lsb)
+    code, half = place(one - step, zero - step, tap0, lsb)
     end = (ROWS + 1) * PERIOD
     held = {"one": float(waves.at(f"v({nodes[0]})", end)),
             "zero": float(waves.at(f"v({nodes[1]})", end))}
-    log(f"replica 1 at {one:.4f} V, replica 0 at {zero:.4f} V, LSB {lsb * 1e3:.2f} mV, "
+    log(f"replica 1 at {one:.4f} V, replica 0 at {zero:.4f} V, sample step {step * 1e3:.1f} mV, "
+        f"LSB {lsb * 1e3:.2f} mV, "
         f"code {code} half {half}, SN {held['one']:.3f} V and {held['zero']:.3f} V")
     return code, half, one, zero, held
 
@@ -150,10 +155,15 @@ def first_rise(waves, name, level, start, stop):
 
 
 def place(one, zero, tap0, lsb):
-    """Code and half nearest the replica midpoint, in half-LSB steps from tap 0 with half off."""
+    """Code and half nearest the replica midpoint, in half-LSB steps from tap 0 with half off.
+
+    Each level is first held to the range that gc_ctrl's search resolves, half a step beyond
+    the lowest and highest settings, so that a 0 above tap 15 counts as gc_ctrl sees it.
+    """
     if not lsb > 0:
         raise RetentionError("the reference taps do not rise")
-    steps = int(np.clip(np.round(2 * ((one + zero) / 2 - tap0) / lsb), 0, 30))
+    positions = np.clip([2 * (one - tap0) / lsb, 2 * (zero - tap0) / lsb], -1.5, 30.5)
+    steps = int(np.clip(np.floor(positions.mean() + 0.5), -1, 30))
     return (steps + 1) // 2, steps % 2
 
 

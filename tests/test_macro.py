@@ -13,6 +13,7 @@ EDGE = 0.1e-9
 STEP = 0.05e-9
 LSB = 0.032
 TAP0 = VDD - 15 * LSB
+STEP_HELD = 0.02
 
 
 class Record:
@@ -62,6 +63,7 @@ def build(access=(3e-9, 3e-9), gaps=(1e-9, 2e-9), one=VDD - 0.30, zero=VDD - 0.0
     record.set("xmacro.xref.t15", 0.0, VDD)
     midpoint = (one + zero) / 2 if code_level is None else code_level
     record.set("xmacro.vref", 0.0, midpoint)
+    record.set("xmacro.xcol16.vhold", 0.0, midpoint + STEP_HELD)
 
     # clock, rising at the end of each period
     for cycle in range(8):
@@ -132,7 +134,8 @@ def test_clean_record():
     assert results["reads"] == 2
     assert results["refresh_reads"] == 1
     assert results["t_access_ns"] == pytest.approx(3.0, abs=0.1)
-    assert results["cal_error_lsb"] == pytest.approx(0.0, abs=0.05)
+    assert results["cal_error_lsb"] == pytest.approx(STEP_HELD / LSB, abs=0.05)
+    assert results["sample_step_mv"] == pytest.approx(STEP_HELD * 1e3, abs=0.5)
     assert results["lsb_mv"] == pytest.approx(LSB * 1e3, rel=1e-3)
     assert results["write_gap_ns"] == pytest.approx(1.0, abs=0.1)
 
@@ -158,7 +161,7 @@ def test_bit_errors_are_counted():
 
 def test_calibration_error_and_replica_levels():
     one, zero = VDD - 0.30, VDD - 0.02
-    results = macro.figures(build(one=one, zero=zero, code_level=(one + zero) / 2 + 0.5 * LSB))
+    results = macro.figures(build(one=one, zero=zero, code_level=(one + zero) / 2 + 0.5 * LSB - STEP_HELD))
     assert results["cal_error_lsb"] == pytest.approx(0.5, abs=0.02)
 
     # half kept: tap 0 sits half an LSB low, and the levels are placed on the half-off scale

@@ -56,9 +56,11 @@ def test_code_placement_in_half_steps():
     assert retention.place(tap0 + 7.0 * lsb, tap0 + 6.0 * lsb, tap0, lsb) == (7, 1)
     # order of the levels does not matter
     assert retention.place(tap0 + 6.0 * lsb, tap0 + 7.0 * lsb, tap0, lsb) == (7, 1)
-    # clamped at both ends
-    assert retention.place(tap0 - lsb, tap0 - lsb, tap0, lsb) == (0, 0)
+    # clamped at both ends: the lowest setting is code 0 with half
+    assert retention.place(tap0 - lsb, tap0 - lsb, tap0, lsb) == (0, 1)
     assert retention.place(tap0 + 20 * lsb, tap0 + 20 * lsb, tap0, lsb) == (15, 0)
+    # a 0 far above tap 15 counts as just above it, as the search sees it
+    assert retention.place(tap0 + 5 * lsb, tap0 + 40 * lsb, tap0, lsb) == (10, 0)
     with pytest.raises(retention.RetentionError):
         retention.place(1.0, 1.0, tap0, 0.0)
 

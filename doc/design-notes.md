@@ -16,6 +16,6 @@ Each note is a failure met while the macro was built, with its cause and the fix
 
 **Seventeen StrongARM latches kicked the shared reference by 0.2 to 0.9 V.** With every latch input on VREF, the decision of each latch moved VREF within 0.2 ns and every column read 0 (column bench at tt). Fix: each column samples VREF onto a hold capacitor through a pfet that opens with the precharge, so the latch compares RBL with the held sample and the shared VREF moves by at most 0.03 mV.
 
-**The held samples slowed the reference.** With a 17 fF hold capacitor in each column, VREF took 50 to 66 ns to settle within 1/8 LSB after ce rose or the code changed (dac bench, tt, ss and ff), longer than the 25 ns low phase before the sample is taken. Fix: the hold capacitor was cut to about 5.5 fF. Its larger turn-off step is the same in every column and in the replica, so calibration takes it out.
+**The held samples slowed the reference.** With a 17 fF hold capacitor in each column, VREF took 50 to 66 ns to settle within 1/8 LSB after ce rose or the code changed (dac bench, tt, ss and ff), longer than the 25 ns low phase before the sample is taken. Fix, in part: the hold capacitor was cut to about 5.5 fF, which brings the settling to 30 ns at tt (`signoff sim` dac, tt), still above the 20 ns budget. Its larger turn-off step is the same in every column and in the replica, so calibration takes it out.
 
 **A latch decision leaned towards the previous one.** The NAND inputs of the SR latch present a capacitance that depends on the stored state, so a +20 mV input read 1 after a 1 and 0 after a 0 (column bench, tt). Fix: two inverters buffer each comparator output before the SR latch.
