@@ -1,6 +1,6 @@
 # meetmargin build and checks
 PYTHON ?= python3
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := build/rtl/macro_ctrl.vvp
 
 .PHONY: deps rtl macro test check readme clean

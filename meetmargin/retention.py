@@ -167,24 +167,30 @@ def place(one, zero, tap0, lsb):
     return (steps + 1) // 2, steps % 2
 
 
-def trip_level(workdir, vdd, code, half, one_level, low, high, name):
-    """Storage level at which a read of row 0 flips, from one read of 16 cells set to a ramp."""
-    levels = np.linspace(low, high, 16)
-    initial = {storage_node(row, column): one_level for row in range(1, ROWS)
+def trip_level(workdir, vdd, code, half, low, high, name):
+    """Storage level at which a read flips, from reads of 16 rows each set to one level of a ramp.
+
+    Every cell of a row holds the same level, because a row of mixed levels moves its own
+    read wordline and with it the trip of every cell on it.
+    """
+    levels = np.linspace(low, high, ROWS)
+    initial = {storage_node(row, column): float(levels[row]) for row in range(ROWS)
                for column in range(COLUMNS)}
-    initial.update({storage_node(0, column): float(levels[column]) for column in range(16)})
-    initial[storage_node(0, 16)] = one_level
-    program = [dict(ce=1), dict()]
+    program = [dict(ce=1, **address(row)) for row in range(ROWS)] + [dict()]
     control = ["save v(clk) " + " ".join(f"v(dout{index})" for index in range(16)),
-               f"tran 0.1n {3 * PERIOD:.4e} 0 0.5n", f"write {name}.raw"]
+               f"tran 0.1n {(ROWS + 1.5) * PERIOD:.4e} 0 0.5n", f"write {name}.raw"]
     run(macro_deck(f"retention {name}", program, vdd, code, half, initial, control), name, workdir)
     waves = wave.read_raw(workdir / f"{name}.raw")
-    sample = 1.5 * PERIOD - 1e-9
-    reads = np.array([waves.at(f"v(dout{index})", sample) > vdd / 2 for index in range(16)])
+    reads = []
+    for row in range(ROWS):
+        sample = (row + 1.5) * PERIOD - 1e-9
+        ones = sum(waves.at(f"v(dout{index})", sample) > vdd / 2 for index in range(16))
+        reads.append(ones > 8)
+    reads = np.array(reads)
     if reads[0] or not reads[-1]:
         raise RetentionError(f"{name}: levels from {low:.3f} to {high:.3f} V do not bracket the trip "
                              f"(reads {reads.astype(int)})")
-    if not all(reads[index] <= reads[index + 1] for index in range(15)):
+    if not all(reads[index] <= reads[index + 1] for index in range(ROWS - 1)):
         log(f"{name}: reads are not monotonic in the storage level: {reads.astype(int)}")
     first = int(np.argmax(reads))
     return float(levels[first - 1]), float(levels[first])
@@ -261,8 +267,8 @@ def main():
         code, half, one, zero, held = calibrate(workdir, vdd)
 
         # coarse then fine trip level of a data cell at that code
-        low, high = trip_level(workdir, vdd, code, half, held["one"], 0.5, vdd + 0.1, "trip_coarse")
-        low, high = trip_level(workdir, vdd, code, half, held["one"], low, high, "trip_fine")
+        low, high = trip_level(workdir, vdd, code, half, 0.5, vdd + 0.1, "trip_coarse")
+        low, high = trip_level(workdir, vdd, code, half, low, high, "trip_fine")
         trip = (low + high) / 2
         log(f"a read flips between SN {low:.4f} and {high:.4f} V")
 
