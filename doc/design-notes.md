@@ -43,3 +43,19 @@ A read 0 does not discharge its RBL before SAE at any corner, so I(0)/I(1) is be
 ## Calibration
 
 **The replica levels at the middle of SAE were off by several LSB.** A read 1 still falls at about 1 V/ns when SAE rises, and the latch has decided before SAE reaches half the supply, so the RBL read there lay 0.2 V below the level that the latch saw. The first macro run at tt gave cal_error_lsb 4.6 from those levels, although the search had found the trip of the replica 1 between codes 5.5 and 6 and no read failed. Fix: the macro and retention benches read the replica latch's inputs (RBL and the held sample of VREF in the replica column) where SAE crosses 0.3 vdd, as the latch's tail turns on.
+
+**A smaller hold capacitor made the replica latch's decisions erratic.** After the hold capacitor was cut to about 5.5 fF, the macro still read every bit right at tt, but at ss (sense_mc without mismatch, `signoff sim` sense_mc, ss) the replica 1 read 1 at code 7 in one cycle and 0 at the same code eight cycles later with the same RBL level, and every column then misread at the calibrated code. The retention bench's reads of uniform rows at a fixed code were not monotonic in the storage level either (tt, 27 and 70 C). The held sample of the replica column sat 13 mV above VREF at tt in the macro bench but 259 mV below it at tt 70 C in the retention bench, so the latch's kick onto the small hold node, which no longer matches the bitline's, was suspected. It is not the whole cause: with the 17 fF hold capacitor restored, sense_mc at ss still gave 17 misreading columns (at code 5, smallest latch input 45 mV). Not fixed yet. The next steps are a read of the latch's own inputs and outputs through the search cycles at ss, and a reference that settles within the low phase.
+
+## CPU time
+
+Each bench was timed once at tt on this 8-core machine while other runs shared it (`signoff sim`, wall time of one run on one thread).
+
+| Bench | Runs in `signoff run` | Time of one run |
+|---|---|---|
+| macro | 5 | 19.7 min (about 2 min of it loading the netlist) |
+| sense_mc | 40 (20 samples at ss and at ff) | 4.2 min at ss without mismatch |
+| retention | 6 (five corners and tt at 70 C) | about 3.5 min |
+| refresh | 1 | 3.5 min |
+| dac | 5 | 0.5 min at tt, up to 5 min at ff |
+
+The sum is about 330 CPU minutes, over the 180 that CI must stay under to land on a 2-core machine. sense_mc is the largest part, because every sample loads the whole macro for about 2 minutes before its 29 cycles.
