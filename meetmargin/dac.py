@@ -1,10 +1,8 @@
 """Reference DAC figures"""
 
 import math
-import os
 import sys
 from collections import namedtuple
-from pathlib import Path
 
 import numpy as np
 
@@ -177,26 +175,7 @@ def figures(waves):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python3 -m meetmargin.dac WAVEFILE", file=sys.stderr)
-        return 2
-    path = Path(argv[0])
-    if not path.is_absolute() and "SIGNOFF_DIR" in os.environ:
-        path = Path(os.environ["SIGNOFF_DIR"]) / path
-
-    # read and measure
-    print(f"dac: reading {path}", file=sys.stderr)
-    try:
-        waves = wave.read(path)
-        print(f"dac: {len(waves.time)} samples, measuring", file=sys.stderr)
-        results = figures(waves)
-    except (wave.WaveError, DacError) as error:
-        print(f"dac: error: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return wave.post("dac", argv, wave.read, figures, (DacError,))
 
 
 if __name__ == "__main__":

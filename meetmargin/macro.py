@@ -1,9 +1,7 @@
 """Macro bench figures"""
 
-import os
 import sys
 from collections import namedtuple
-from pathlib import Path
 
 import numpy as np
 
@@ -242,26 +240,7 @@ def figures(waves):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python3 -m meetmargin.macro RAWFILE", file=sys.stderr)
-        return 2
-    path = Path(argv[0])
-    if not path.is_absolute() and "SIGNOFF_DIR" in os.environ:
-        path = Path(os.environ["SIGNOFF_DIR"]) / path
-
-    # read and measure
-    print(f"macro: reading {path}", file=sys.stderr)
-    try:
-        waves = wave.read_raw(path)
-        print(f"macro: {len(waves.time)} samples, measuring", file=sys.stderr)
-        results = figures(waves)
-    except (wave.WaveError, MacroError) as error:
-        print(f"macro: error: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return wave.post("macro", argv, wave.read_raw, figures, (MacroError,))
 
 
 if __name__ == "__main__":

@@ -1,8 +1,6 @@
 """Sense path figures of the mismatch bench"""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -62,23 +60,7 @@ def figures(waves):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python3 -m meetmargin.sense RAWFILE", file=sys.stderr)
-        return 2
-    path = Path(argv[0])
-    if not path.is_absolute() and "SIGNOFF_DIR" in os.environ:
-        path = Path(os.environ["SIGNOFF_DIR"]) / path
-
-    # read and measure
-    print(f"sense: reading {path}", file=sys.stderr)
-    try:
-        results = figures(wave.read_raw(path))
-    except (wave.WaveError, SenseError) as error:
-        print(f"sense: error: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return wave.post("sense", argv, wave.read_raw, figures, (SenseError,))
 
 
 if __name__ == "__main__":

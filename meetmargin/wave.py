@@ -1,5 +1,7 @@
 """Waveform files written by ngspice (wrdata text and binary raw)."""
 
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -106,3 +108,26 @@ def read_raw(path):
     if not np.all(np.diff(data[:, 0]) >= 0):
         raise WaveError(f"{path}: time is not monotonic")
     return Waves(["time"] + names[1:], data.copy())
+
+
+def post(name, argv, reader, figures, errors):
+    """Command line of a bench's post script: read one record, print its figures as name = value."""
+    if len(argv) != 1:
+        print(f"usage: python3 -m meetmargin.{name} WAVEFILE", file=sys.stderr)
+        return 2
+    path = Path(argv[0])
+    if not path.is_absolute() and "SIGNOFF_DIR" in os.environ:
+        path = Path(os.environ["SIGNOFF_DIR"]) / path
+
+    # read and measure
+    print(f"{name}: reading {path}", file=sys.stderr)
+    try:
+        waves = reader(path)
+        print(f"{name}: {len(waves.time)} samples, measuring", file=sys.stderr)
+        results = figures(waves)
+    except (WaveError, *errors) as error:
+        print(f"{name}: error: {error}", file=sys.stderr)
+        return 1
+    for key, value in results.items():
+        print(f"{key} = {value:.6g}")
+    return 0
