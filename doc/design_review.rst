@@ -184,8 +184,8 @@ finding belongs to a part that is not built yet, the row says so, and the part s
    * - 29
      - The end-of-write gap is 0.33 ns at ff.
      - moderate
-     - WBL's drive ends one delay stage after WWLB. The gap is 0.74 to 1.19 ns over the
-       corners.
+     - WBL's drive ends one delay stage after WWLB. The smallest gap in the macro bench
+       is 0.70 ns at ff and 0.94 ns at sf (``signoff run``, schematic).
      - macro bench ``write_gap_ns``
    * - 30
      - The DAC figures accept a NaN, and their worst-case picks are not tested.
@@ -229,8 +229,9 @@ finding belongs to a part that is not built yet, the row says so, and the part s
    * - 37
      - The calibration error's allowances fill the limit before the replica latch's offset.
      - serious
-     - The final setting keeps half, so the midpoint is placed to half an LSB. The
-       replica latch's offset is not printed yet.
+     - The final setting keeps half, so the midpoint is placed to half an LSB. Not closed:
+       cal_error_lsb is 1.54 to 3.55 LSB over the corners, and the replica latch's offset
+       is not printed yet.
      - macro bench ``cal_error_lsb``
    * - 38
      - sense_mc on the whole macro would take about 300 CPU minutes.
