@@ -26,7 +26,10 @@ meetmargin is a 256-bit gain-cell eDRAM macro for SKY130, 16 rows by 16 columns,
 The table below is the last `signoff run signoff/meetmargin.toml` on this tree, copied by `scripts/readme_table.py` from the run's `spec/table.md`. Each status says whether the figure comes from the schematic or an extracted layout. Rows that are not met yet, and parts of the specification that are not built yet, are listed with their best figure and reason in `signoff/pending`.
 
 <!-- results: begin -->
+No run has been copied into this table yet. Run `make readme` after `signoff run signoff/meetmargin.toml`.
 <!-- results: end -->
+
+The first cut meets the pattern row at the typical corner. At ss and sf the replica latch decides erratically, so the calibrated code and the reads at it fail there, and the retention bench finds no trip level yet. `signoff/pending` says where each row stands.
 
 ## Tools
 
