@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := build/rtl/macro_ctrl.vvp
 
-.PHONY: deps rtl macro test check readme clean
+.PHONY: deps rtl macro test readme clean
 
 deps: build/deps.stamp
 
