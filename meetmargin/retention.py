@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from meetmargin import wave
+from meetmargin.macro import DECISION
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 50e-9
@@ -16,9 +17,6 @@ EDGE = 0.3e-9
 ROWS = 16
 COLUMNS = 17
 PROBE = 3
-
-# The latch decides as SAE crosses this share of vdd.
-DECISION = 0.3
 
 # Hold records, long enough for the 27 C retention of a typical cell.
 HOLD = 5e-3
