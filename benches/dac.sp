@@ -13,23 +13,23 @@ xdac vref code0 code1 code2 code3 half ce vdd 0 ref_dac
 cwire vref 0 30f $ wire estimate across 17 columns
 
 * 17 columns as the load, bitlines precharged and references sampled, latches reset
-xcol0 rbl0 wbl0 vref 0 0 0 0 0 dout0 vcol 0 column_io
-xcol1 rbl1 wbl1 vref 0 0 0 0 0 dout1 vcol 0 column_io
-xcol2 rbl2 wbl2 vref 0 0 0 0 0 dout2 vcol 0 column_io
-xcol3 rbl3 wbl3 vref 0 0 0 0 0 dout3 vcol 0 column_io
-xcol4 rbl4 wbl4 vref 0 0 0 0 0 dout4 vcol 0 column_io
-xcol5 rbl5 wbl5 vref 0 0 0 0 0 dout5 vcol 0 column_io
-xcol6 rbl6 wbl6 vref 0 0 0 0 0 dout6 vcol 0 column_io
-xcol7 rbl7 wbl7 vref 0 0 0 0 0 dout7 vcol 0 column_io
-xcol8 rbl8 wbl8 vref 0 0 0 0 0 dout8 vcol 0 column_io
-xcol9 rbl9 wbl9 vref 0 0 0 0 0 dout9 vcol 0 column_io
-xcol10 rbl10 wbl10 vref 0 0 0 0 0 dout10 vcol 0 column_io
-xcol11 rbl11 wbl11 vref 0 0 0 0 0 dout11 vcol 0 column_io
-xcol12 rbl12 wbl12 vref 0 0 0 0 0 dout12 vcol 0 column_io
-xcol13 rbl13 wbl13 vref 0 0 0 0 0 dout13 vcol 0 column_io
-xcol14 rbl14 wbl14 vref 0 0 0 0 0 dout14 vcol 0 column_io
-xcol15 rbl15 wbl15 vref 0 0 0 0 0 dout15 vcol 0 column_io
-xcol16 rbl16 wbl16 vref 0 0 0 0 0 dout16 vcol 0 column_io
+xcol0 rbl0 wbl0 vref 0 0 0 0 0 0 dout0 vcol 0 column_io
+xcol1 rbl1 wbl1 vref 0 0 0 0 0 0 dout1 vcol 0 column_io
+xcol2 rbl2 wbl2 vref 0 0 0 0 0 0 dout2 vcol 0 column_io
+xcol3 rbl3 wbl3 vref 0 0 0 0 0 0 dout3 vcol 0 column_io
+xcol4 rbl4 wbl4 vref 0 0 0 0 0 0 dout4 vcol 0 column_io
+xcol5 rbl5 wbl5 vref 0 0 0 0 0 0 dout5 vcol 0 column_io
+xcol6 rbl6 wbl6 vref 0 0 0 0 0 0 dout6 vcol 0 column_io
+xcol7 rbl7 wbl7 vref 0 0 0 0 0 0 dout7 vcol 0 column_io
+xcol8 rbl8 wbl8 vref 0 0 0 0 0 0 dout8 vcol 0 column_io
+xcol9 rbl9 wbl9 vref 0 0 0 0 0 0 dout9 vcol 0 column_io
+xcol10 rbl10 wbl10 vref 0 0 0 0 0 0 dout10 vcol 0 column_io
+xcol11 rbl11 wbl11 vref 0 0 0 0 0 0 dout11 vcol 0 column_io
+xcol12 rbl12 wbl12 vref 0 0 0 0 0 0 dout12 vcol 0 column_io
+xcol13 rbl13 wbl13 vref 0 0 0 0 0 0 dout13 vcol 0 column_io
+xcol14 rbl14 wbl14 vref 0 0 0 0 0 0 dout14 vcol 0 column_io
+xcol15 rbl15 wbl15 vref 0 0 0 0 0 0 dout15 vcol 0 column_io
+xcol16 rbl16 wbl16 vref 0 0 0 0 0 0 dout16 vcol 0 column_io
 
 * enable and half
 vce ce_src 0 pwl(0 0 {2*step} 0 {2*step+edge} {vdd} {18*step} {vdd} {18*step+edge} 0

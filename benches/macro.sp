@@ -99,19 +99,20 @@ cdout14 dout14 0 10f
 cdout15 dout15 0 10f
 cdoutr rdout 0 10f
 
-.option klu
+* a charge tolerance below a latch node's charge keeps the step short through SAE
+.option klu chgtol=1e-16
 .control
 set num_threads=1
 
-* keep the analog truncation tolerance: ngspice lowers trtol to 1 for the whole circuit
-* when an XSPICE device is present, which made every cycle 2.5 times slower
+* ngspice lowers trtol to 1 for the whole circuit when an XSPICE device is present, which
+* slows every cycle. The latches are kept accurate by chgtol instead.
 set xtrtol=7
 save v(vdd) v(clk) v(rst_n) v(cal_done) v(done) v(ce) v(we) v(rfsh) v(rwe) v(a0) v(a1) v(a2)
 + v(a3) v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7) v(din8) v(din9)
 + v(din10) v(din11) v(din12) v(din13) v(din14) v(din15) v(rdin) v(code0) v(code1) v(code2)
 + v(code3) v(half) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(rdout)
-+ v(xmacro.sae) v(xmacro.vref) v(xmacro.xcol16.vhold) v(xmacro.rbl16) v(xmacro.xref.t0) v(xmacro.xref.t15)
++ v(xmacro.sae) v(xmacro.vref) v(xmacro.xcol16.vhold) v(xmacro.xcol16.rhold) v(xmacro.xref.t0) v(xmacro.xref.t15)
 + v(xmacro.wbl0) v(xmacro.wbl1) v(xmacro.wbl16)
 + v(xmacro.rwlb0) v(xmacro.rwlb1) v(xmacro.rwlb2) v(xmacro.rwlb3) v(xmacro.rwlb4)
 + v(xmacro.rwlb5) v(xmacro.rwlb6) v(xmacro.rwlb7) v(xmacro.rwlb8) v(xmacro.rwlb9)

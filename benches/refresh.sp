@@ -7,8 +7,8 @@ meetmargin refresh: energy of one row refresh with every row at 1
 * Cycles 0 to 15 write ones into rows 0 to 15, cycle 16 idles, cycle 17 refreshes row 0,
 * cycle 18 idles and cycle 19 reads row 0 back. Inputs move at falling edges, and the
 * first rising edge is at one period.
-* code 11 with half, where gc_ctrl placed the reference at tt (macro bench)
-.param code0=1 code1=1 code2=0 code3=1 half=1
+* code 12, the replica midpoint at tt (sense_mc without mismatch)
+.param code0=0 code1=0 code2=1 code3=1 half=0
 .param fall0={period/2}
 
 * supplies, the macro on its own source so that its energy is read alone
@@ -81,7 +81,8 @@ cdout14 dout14 0 10f
 cdout15 dout15 0 10f
 cdoutr rdout 0 10f
 
-.option klu
+* a charge tolerance below a latch node's charge keeps the step short through SAE
+.option klu chgtol=1e-16
 .control
 set num_threads=1
 save v(vdd) v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8)

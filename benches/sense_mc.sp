@@ -4,9 +4,10 @@ meetmargin sense_mc: replica search and a read of both levels in every column
 .include bench_cells.sp
 .param period=50n edge=0.3n
 
-* Rows 0 and 1 take ones and zeros and rows 2 to 15 ones. The code of each replica is
-* then searched in the control loop below, which sets every input at the falling edge
-* before its cycle, so the sample's mismatch is kept for the whole search.
+* Rows 0 and 1 are written with ones and zeros, and rows 2 to 15 start out holding ones.
+* The code of each replica is then searched in the control loop below, which sets every
+* input at the falling edge before its cycle, so the sample's mismatch is kept for the
+* whole search.
 
 * supply and clock
 vsupply vdd 0 {vdd}
@@ -52,6 +53,136 @@ xbhalf shalf half vdd 0 input_buffer
 xmacro clk ce we rfsh rwe a0 a1 a2 a3 din din din din din din din din din din din din din din din din rdin code0 code1 code2 code3 half
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 rdout vdd 0 gc_macro
 
+* background of ones in rows 2 to 15
+* A held 1 sits up to about 0.1 V above vdd after its write, and a higher background is
+* the harder one for a read 1.
+.ic v(xmacro.xarray.xr2.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr2.xc1.sn)={vdd+0.1}
++ v(xmacro.xarray.xr2.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr2.xc3.sn)={vdd+0.1}
++ v(xmacro.xarray.xr2.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr2.xc5.sn)={vdd+0.1}
++ v(xmacro.xarray.xr2.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr2.xc7.sn)={vdd+0.1}
++ v(xmacro.xarray.xr2.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr2.xc9.sn)={vdd+0.1}
++ v(xmacro.xarray.xr2.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr2.xc11.sn)={vdd+0.1}
++ v(xmacro.xarray.xr2.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr2.xc13.sn)={vdd+0.1}
++ v(xmacro.xarray.xr2.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr2.xc15.sn)={vdd+0.1}
++ v(xmacro.xarray.xr2.xc16.sn)={vdd+0.1}
+.ic v(xmacro.xarray.xr3.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr3.xc1.sn)={vdd+0.1}
++ v(xmacro.xarray.xr3.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr3.xc3.sn)={vdd+0.1}
++ v(xmacro.xarray.xr3.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr3.xc5.sn)={vdd+0.1}
++ v(xmacro.xarray.xr3.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr3.xc7.sn)={vdd+0.1}
++ v(xmacro.xarray.xr3.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr3.xc9.sn)={vdd+0.1}
++ v(xmacro.xarray.xr3.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr3.xc11.sn)={vdd+0.1}
++ v(xmacro.xarray.xr3.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr3.xc13.sn)={vdd+0.1}
++ v(xmacro.xarray.xr3.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr3.xc15.sn)={vdd+0.1}
++ v(xmacro.xarray.xr3.xc16.sn)={vdd+0.1}
+.ic v(xmacro.xarray.xr4.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr4.xc1.sn)={vdd+0.1}
++ v(xmacro.xarray.xr4.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr4.xc3.sn)={vdd+0.1}
++ v(xmacro.xarray.xr4.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr4.xc5.sn)={vdd+0.1}
++ v(xmacro.xarray.xr4.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr4.xc7.sn)={vdd+0.1}
++ v(xmacro.xarray.xr4.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr4.xc9.sn)={vdd+0.1}
++ v(xmacro.xarray.xr4.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr4.xc11.sn)={vdd+0.1}
++ v(xmacro.xarray.xr4.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr4.xc13.sn)={vdd+0.1}
++ v(xmacro.xarray.xr4.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr4.xc15.sn)={vdd+0.1}
++ v(xmacro.xarray.xr4.xc16.sn)={vdd+0.1}
+.ic v(xmacro.xarray.xr5.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr5.xc1.sn)={vdd+0.1}
++ v(xmacro.xarray.xr5.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr5.xc3.sn)={vdd+0.1}
++ v(xmacro.xarray.xr5.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr5.xc5.sn)={vdd+0.1}
++ v(xmacro.xarray.xr5.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr5.xc7.sn)={vdd+0.1}
++ v(xmacro.xarray.xr5.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr5.xc9.sn)={vdd+0.1}
++ v(xmacro.xarray.xr5.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr5.xc11.sn)={vdd+0.1}
++ v(xmacro.xarray.xr5.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr5.xc13.sn)={vdd+0.1}
++ v(xmacro.xarray.xr5.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr5.xc15.sn)={vdd+0.1}
++ v(xmacro.xarray.xr5.xc16.sn)={vdd+0.1}
+.ic v(xmacro.xarray.xr6.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr6.xc1.sn)={vdd+0.1}
++ v(xmacro.xarray.xr6.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr6.xc3.sn)={vdd+0.1}
++ v(xmacro.xarray.xr6.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr6.xc5.sn)={vdd+0.1}
++ v(xmacro.xarray.xr6.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr6.xc7.sn)={vdd+0.1}
++ v(xmacro.xarray.xr6.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr6.xc9.sn)={vdd+0.1}
++ v(xmacro.xarray.xr6.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr6.xc11.sn)={vdd+0.1}
++ v(xmacro.xarray.xr6.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr6.xc13.sn)={vdd+0.1}
++ v(xmacro.xarray.xr6.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr6.xc15.sn)={vdd+0.1}
++ v(xmacro.xarray.xr6.xc16.sn)={vdd+0.1}
+.ic v(xmacro.xarray.xr7.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr7.xc1.sn)={vdd+0.1}
++ v(xmacro.xarray.xr7.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr7.xc3.sn)={vdd+0.1}
++ v(xmacro.xarray.xr7.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr7.xc5.sn)={vdd+0.1}
++ v(xmacro.xarray.xr7.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr7.xc7.sn)={vdd+0.1}
++ v(xmacro.xarray.xr7.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr7.xc9.sn)={vdd+0.1}
++ v(xmacro.xarray.xr7.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr7.xc11.sn)={vdd+0.1}
++ v(xmacro.xarray.xr7.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr7.xc13.sn)={vdd+0.1}
++ v(xmacro.xarray.xr7.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr7.xc15.sn)={vdd+0.1}
++ v(xmacro.xarray.xr7.xc16.sn)={vdd+0.1}
+.ic v(xmacro.xarray.xr8.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr8.xc1.sn)={vdd+0.1}
++ v(xmacro.xarray.xr8.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr8.xc3.sn)={vdd+0.1}
++ v(xmacro.xarray.xr8.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr8.xc5.sn)={vdd+0.1}
++ v(xmacro.xarray.xr8.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr8.xc7.sn)={vdd+0.1}
++ v(xmacro.xarray.xr8.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr8.xc9.sn)={vdd+0.1}
++ v(xmacro.xarray.xr8.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr8.xc11.sn)={vdd+0.1}
++ v(xmacro.xarray.xr8.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr8.xc13.sn)={vdd+0.1}
++ v(xmacro.xarray.xr8.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr8.xc15.sn)={vdd+0.1}
++ v(xmacro.xarray.xr8.xc16.sn)={vdd+0.1}
+.ic v(xmacro.xarray.xr9.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr9.xc1.sn)={vdd+0.1}
++ v(xmacro.xarray.xr9.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr9.xc3.sn)={vdd+0.1}
++ v(xmacro.xarray.xr9.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr9.xc5.sn)={vdd+0.1}
++ v(xmacro.xarray.xr9.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr9.xc7.sn)={vdd+0.1}
++ v(xmacro.xarray.xr9.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr9.xc9.sn)={vdd+0.1}
++ v(xmacro.xarray.xr9.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr9.xc11.sn)={vdd+0.1}
++ v(xmacro.xarray.xr9.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr9.xc13.sn)={vdd+0.1}
++ v(xmacro.xarray.xr9.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr9.xc15.sn)={vdd+0.1}
++ v(xmacro.xarray.xr9.xc16.sn)={vdd+0.1}
+.ic v(xmacro.xarray.xr10.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr10.xc1.sn)={vdd+0.1}
++ v(xmacro.xarray.xr10.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr10.xc3.sn)={vdd+0.1}
++ v(xmacro.xarray.xr10.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr10.xc5.sn)={vdd+0.1}
++ v(xmacro.xarray.xr10.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr10.xc7.sn)={vdd+0.1}
++ v(xmacro.xarray.xr10.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr10.xc9.sn)={vdd+0.1}
++ v(xmacro.xarray.xr10.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr10.xc11.sn)={vdd+0.1}
++ v(xmacro.xarray.xr10.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr10.xc13.sn)={vdd+0.1}
++ v(xmacro.xarray.xr10.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr10.xc15.sn)={vdd+0.1}
++ v(xmacro.xarray.xr10.xc16.sn)={vdd+0.1}
+.ic v(xmacro.xarray.xr11.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr11.xc1.sn)={vdd+0.1}
++ v(xmacro.xarray.xr11.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr11.xc3.sn)={vdd+0.1}
++ v(xmacro.xarray.xr11.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr11.xc5.sn)={vdd+0.1}
++ v(xmacro.xarray.xr11.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr11.xc7.sn)={vdd+0.1}
++ v(xmacro.xarray.xr11.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr11.xc9.sn)={vdd+0.1}
++ v(xmacro.xarray.xr11.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr11.xc11.sn)={vdd+0.1}
++ v(xmacro.xarray.xr11.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr11.xc13.sn)={vdd+0.1}
++ v(xmacro.xarray.xr11.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr11.xc15.sn)={vdd+0.1}
++ v(xmacro.xarray.xr11.xc16.sn)={vdd+0.1}
+.ic v(xmacro.xarray.xr12.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr12.xc1.sn)={vdd+0.1}
++ v(xmacro.xarray.xr12.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr12.xc3.sn)={vdd+0.1}
++ v(xmacro.xarray.xr12.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr12.xc5.sn)={vdd+0.1}
++ v(xmacro.xarray.xr12.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr12.xc7.sn)={vdd+0.1}
++ v(xmacro.xarray.xr12.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr12.xc9.sn)={vdd+0.1}
++ v(xmacro.xarray.xr12.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr12.xc11.sn)={vdd+0.1}
++ v(xmacro.xarray.xr12.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr12.xc13.sn)={vdd+0.1}
++ v(xmacro.xarray.xr12.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr12.xc15.sn)={vdd+0.1}
++ v(xmacro.xarray.xr12.xc16.sn)={vdd+0.1}
+.ic v(xmacro.xarray.xr13.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr13.xc1.sn)={vdd+0.1}
++ v(xmacro.xarray.xr13.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr13.xc3.sn)={vdd+0.1}
++ v(xmacro.xarray.xr13.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr13.xc5.sn)={vdd+0.1}
++ v(xmacro.xarray.xr13.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr13.xc7.sn)={vdd+0.1}
++ v(xmacro.xarray.xr13.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr13.xc9.sn)={vdd+0.1}
++ v(xmacro.xarray.xr13.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr13.xc11.sn)={vdd+0.1}
++ v(xmacro.xarray.xr13.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr13.xc13.sn)={vdd+0.1}
++ v(xmacro.xarray.xr13.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr13.xc15.sn)={vdd+0.1}
++ v(xmacro.xarray.xr13.xc16.sn)={vdd+0.1}
+.ic v(xmacro.xarray.xr14.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr14.xc1.sn)={vdd+0.1}
++ v(xmacro.xarray.xr14.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr14.xc3.sn)={vdd+0.1}
++ v(xmacro.xarray.xr14.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr14.xc5.sn)={vdd+0.1}
++ v(xmacro.xarray.xr14.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr14.xc7.sn)={vdd+0.1}
++ v(xmacro.xarray.xr14.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr14.xc9.sn)={vdd+0.1}
++ v(xmacro.xarray.xr14.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr14.xc11.sn)={vdd+0.1}
++ v(xmacro.xarray.xr14.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr14.xc13.sn)={vdd+0.1}
++ v(xmacro.xarray.xr14.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr14.xc15.sn)={vdd+0.1}
++ v(xmacro.xarray.xr14.xc16.sn)={vdd+0.1}
+.ic v(xmacro.xarray.xr15.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr15.xc1.sn)={vdd+0.1}
++ v(xmacro.xarray.xr15.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr15.xc3.sn)={vdd+0.1}
++ v(xmacro.xarray.xr15.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr15.xc5.sn)={vdd+0.1}
++ v(xmacro.xarray.xr15.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr15.xc7.sn)={vdd+0.1}
++ v(xmacro.xarray.xr15.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr15.xc9.sn)={vdd+0.1}
++ v(xmacro.xarray.xr15.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr15.xc11.sn)={vdd+0.1}
++ v(xmacro.xarray.xr15.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr15.xc13.sn)={vdd+0.1}
++ v(xmacro.xarray.xr15.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr15.xc15.sn)={vdd+0.1}
++ v(xmacro.xarray.xr15.xc16.sn)={vdd+0.1}
+
 * output wires (estimate)
 cdout0 dout0 0 10f
 cdout1 dout1 0 10f
@@ -71,15 +202,24 @@ cdout14 dout14 0 10f
 cdout15 dout15 0 10f
 cdoutr rdout 0 10f
 
-.option klu
+* The latch regenerates within 0.2 ns. ngspice's default charge tolerance (chgtol
+* 1e-14 C) is more than a latch node holds, so the time step ran through SAE in steps of
+* up to 0.5 ns and decisions came out wrong for inputs of over 100 mV.
+.option klu chgtol=1e-16
 .control
 set num_threads=1
-save v(vdd) v(clk) v(xmacro.sae) v(xmacro.vref) v(xmacro.rbl0) v(xmacro.rbl1) v(xmacro.rbl2)
-+ v(xmacro.rbl3) v(xmacro.rbl4) v(xmacro.rbl5) v(xmacro.rbl6) v(xmacro.rbl7) v(xmacro.rbl8)
-+ v(xmacro.rbl9) v(xmacro.rbl10) v(xmacro.rbl11) v(xmacro.rbl12) v(xmacro.rbl13)
-+ v(xmacro.rbl14) v(xmacro.rbl15) v(xmacro.rbl16) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4)
-+ v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13)
-+ v(dout14) v(dout15) v(rdout) v(code0) v(code1) v(code2) v(code3) v(half)
+save v(vdd) v(clk) v(xmacro.sae) v(xmacro.vref) v(xmacro.xcol0.rhold) v(xmacro.xcol0.vhold)
++ v(xmacro.xcol1.rhold) v(xmacro.xcol1.vhold) v(xmacro.xcol2.rhold) v(xmacro.xcol2.vhold)
++ v(xmacro.xcol3.rhold) v(xmacro.xcol3.vhold) v(xmacro.xcol4.rhold) v(xmacro.xcol4.vhold)
++ v(xmacro.xcol5.rhold) v(xmacro.xcol5.vhold) v(xmacro.xcol6.rhold) v(xmacro.xcol6.vhold)
++ v(xmacro.xcol7.rhold) v(xmacro.xcol7.vhold) v(xmacro.xcol8.rhold) v(xmacro.xcol8.vhold)
++ v(xmacro.xcol9.rhold) v(xmacro.xcol9.vhold) v(xmacro.xcol10.rhold) v(xmacro.xcol10.vhold)
++ v(xmacro.xcol11.rhold) v(xmacro.xcol11.vhold) v(xmacro.xcol12.rhold) v(xmacro.xcol12.vhold)
++ v(xmacro.xcol13.rhold) v(xmacro.xcol13.vhold) v(xmacro.xcol14.rhold) v(xmacro.xcol14.vhold)
++ v(xmacro.xcol15.rhold) v(xmacro.xcol15.vhold) v(xmacro.xcol16.rhold) v(xmacro.xcol16.vhold)
++ v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
++ v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(rdout) v(code0) v(code1)
++ v(code2) v(code3) v(half)
 
 * search state in half-LSB steps: index i sets code floor(i/2), half 1 - i mod 2
 let tone = 0
@@ -89,18 +229,18 @@ let index = 0
 let k = 0
 let t = 75n
 stop when time > $&t
-tran 0.1n 1.5u 0 0.5n
+tran 0.1n 0.8u 0 0.5n
 let supply = v(vdd)[length(v(vdd))-1]
 
-while k < 28
+while k < 14
   * replica latch of cycle k, read just after its falling edge
   let result = v(rdout)[length(v(rdout))-1] gt supply / 2
 
   * advance the replica searches with the read of cycle k
-  if k ge 16
-    if k le 25
-      let step = floor((k - 16) / 2)
-      let row = k - 16 - 2 * step
+  if k ge 2
+    if k le 11
+      let step = floor((k - 2) / 2)
+      let row = k - 2 - 2 * step
       if result eq 0
         if row eq 0
           let tone = tone + weight
@@ -115,26 +255,27 @@ while k < 28
   end
 
   * inputs of cycle k + 1
+  * The loop's own vectors must not share a name with a saved node, or they replace it.
   let next = k + 1
-  let ce = 1
-  let we = 0
-  let din = 0
+  let enable = 1
+  let writing = 0
+  let data = 0
   let row = 0
-  if next le 15
-    let we = 1
+  if next le 1
+    let writing = 1
     let row = next
-    let din = next ne 1
+    let data = next ne 1
   end
-  if next ge 16
-    if next le 25
-      let row = next - 16 - 2 * floor((next - 16) / 2)
+  if next ge 2
+    if next le 11
+      let row = next - 2 - 2 * floor((next - 2) / 2)
       let index = tone + weight - 1
       if row eq 1
         let index = tzero + weight - 1
       end
     end
   end
-  if next eq 26
+  if next eq 12
     let middle = (tone + tzero) / 2 - 0.5
     let index = floor(middle + 0.5)
     if index lt 0
@@ -144,21 +285,21 @@ while k < 28
       let index = 31
     end
   end
-  if next eq 27
+  if next eq 13
     let row = 1
   end
-  if next ge 28
-    let ce = 0
+  if next ge 14
+    let enable = 0
   end
   let code = floor(index / 2)
-  let half = 1 - (index - 2 * floor(index / 2))
+  let shift = 1 - (index - 2 * floor(index / 2))
 
   * apply them through the bench's drivers
-  let level = ce * supply
+  let level = enable * supply
   alter vsce dc = $&level
-  let level = we * supply
+  let level = writing * supply
   alter vswe dc = $&level
-  let level = din * supply
+  let level = data * supply
   alter vsdin dc = $&level
   alter vsrdin dc = $&level
   let level = (row - 2 * floor(row / 2)) * supply
@@ -177,7 +318,7 @@ while k < 28
   alter vscode2 dc = $&level
   let level = floor(code / 8) * supply
   alter vscode3 dc = $&level
-  let level = half * supply
+  let level = shift * supply
   alter vshalf dc = $&level
 
   * run to the falling edge after cycle k + 1

@@ -20,22 +20,27 @@ xrxr xr sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 xrxv xv sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends sense_latch
 
-.subckt column_io rbl wbl vref precharge_b sae wbl_en din_sel din dout vdd vss
+.subckt column_io rbl wbl vref precharge_b track sae wbl_en din_sel din dout vdd vss
 
 * read bitline precharge
 xpre rbl precharge_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small, so its turn-off step matches xsample's
 
 * reference sample
 * vref is sampled onto a local node that is disconnected with the precharge, so the
-* comparator's kickback stays off the shared reference. The switch matches xpre. The
-* hold capacitor is kept small because 17 of them load the string between a code change
-* and the sample, and its larger turn-off step is the same in every column, replica
-* included, so calibration takes it out.
+* comparator's kickback stays off the shared reference.
 xsample vref precharge_b vhold vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches xpre
-xhold vss vhold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 5.5 fF, a third of the bitline, so the string settles in about 30 ns at tt instead of 57
+xhold vss vhold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 6 fF, so 17 of them let the string settle within the low phase
+
+* bitline sample
+* The bitline is tracked onto a copy of the reference's hold node and frozen at the
+* detection, just before SAE. Both latch inputs then carry the same capacitance and
+* take the same kickback, which on the bitline itself (about 45 fF with the unselected
+* cells conducting) against the small hold node gave 60 to 210 mV of offset.
+xtrack rbl track rhold vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches xsample
+xrhold vss rhold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xhold
 
 * comparator, dout = 1 when rbl is below vref
-xsense rbl vhold sae outr outv vdd vss sense_latch
+xsense rhold vhold sae outr outv vdd vss sense_latch
 
 * output latch, holds through write cycles
 * Buffer both comparator outputs first. A NAND input's capacitance depends on the

@@ -5,7 +5,7 @@
 + vss
 
 * control
-xtiming clk ce we rfsh rwe tbl precharge_b rwl_en wwl_en sae wbl_en dac_en din_sel rdin_sel vdd
+xtiming clk ce we rfsh rwe tbl precharge_b track rwl_en wwl_en sae wbl_en dac_en din_sel rdin_sel vdd
 + vss timing_ctrl
 xrows a0 a1 a2 a3 rwl_en wwl_en rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9
 + rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15 wwlb0 wwlb1 wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7
@@ -22,25 +22,25 @@ xarray wwlb0 wwlb1 wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8 wwlb9 wwlb10 wwlb11
 + rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rbl16 tbl vdd vss gc_array
 
 * data columns
-xcol0 rbl0 wbl0 vref precharge_b sae wbl_en din_sel din0 dout0 vdd vss column_io
-xcol1 rbl1 wbl1 vref precharge_b sae wbl_en din_sel din1 dout1 vdd vss column_io
-xcol2 rbl2 wbl2 vref precharge_b sae wbl_en din_sel din2 dout2 vdd vss column_io
-xcol3 rbl3 wbl3 vref precharge_b sae wbl_en din_sel din3 dout3 vdd vss column_io
-xcol4 rbl4 wbl4 vref precharge_b sae wbl_en din_sel din4 dout4 vdd vss column_io
-xcol5 rbl5 wbl5 vref precharge_b sae wbl_en din_sel din5 dout5 vdd vss column_io
-xcol6 rbl6 wbl6 vref precharge_b sae wbl_en din_sel din6 dout6 vdd vss column_io
-xcol7 rbl7 wbl7 vref precharge_b sae wbl_en din_sel din7 dout7 vdd vss column_io
-xcol8 rbl8 wbl8 vref precharge_b sae wbl_en din_sel din8 dout8 vdd vss column_io
-xcol9 rbl9 wbl9 vref precharge_b sae wbl_en din_sel din9 dout9 vdd vss column_io
-xcol10 rbl10 wbl10 vref precharge_b sae wbl_en din_sel din10 dout10 vdd vss column_io
-xcol11 rbl11 wbl11 vref precharge_b sae wbl_en din_sel din11 dout11 vdd vss column_io
-xcol12 rbl12 wbl12 vref precharge_b sae wbl_en din_sel din12 dout12 vdd vss column_io
-xcol13 rbl13 wbl13 vref precharge_b sae wbl_en din_sel din13 dout13 vdd vss column_io
-xcol14 rbl14 wbl14 vref precharge_b sae wbl_en din_sel din14 dout14 vdd vss column_io
-xcol15 rbl15 wbl15 vref precharge_b sae wbl_en din_sel din15 dout15 vdd vss column_io
+xcol0 rbl0 wbl0 vref precharge_b track sae wbl_en din_sel din0 dout0 vdd vss column_io
+xcol1 rbl1 wbl1 vref precharge_b track sae wbl_en din_sel din1 dout1 vdd vss column_io
+xcol2 rbl2 wbl2 vref precharge_b track sae wbl_en din_sel din2 dout2 vdd vss column_io
+xcol3 rbl3 wbl3 vref precharge_b track sae wbl_en din_sel din3 dout3 vdd vss column_io
+xcol4 rbl4 wbl4 vref precharge_b track sae wbl_en din_sel din4 dout4 vdd vss column_io
+xcol5 rbl5 wbl5 vref precharge_b track sae wbl_en din_sel din5 dout5 vdd vss column_io
+xcol6 rbl6 wbl6 vref precharge_b track sae wbl_en din_sel din6 dout6 vdd vss column_io
+xcol7 rbl7 wbl7 vref precharge_b track sae wbl_en din_sel din7 dout7 vdd vss column_io
+xcol8 rbl8 wbl8 vref precharge_b track sae wbl_en din_sel din8 dout8 vdd vss column_io
+xcol9 rbl9 wbl9 vref precharge_b track sae wbl_en din_sel din9 dout9 vdd vss column_io
+xcol10 rbl10 wbl10 vref precharge_b track sae wbl_en din_sel din10 dout10 vdd vss column_io
+xcol11 rbl11 wbl11 vref precharge_b track sae wbl_en din_sel din11 dout11 vdd vss column_io
+xcol12 rbl12 wbl12 vref precharge_b track sae wbl_en din_sel din12 dout12 vdd vss column_io
+xcol13 rbl13 wbl13 vref precharge_b track sae wbl_en din_sel din13 dout13 vdd vss column_io
+xcol14 rbl14 wbl14 vref precharge_b track sae wbl_en din_sel din14 dout14 vdd vss column_io
+xcol15 rbl15 wbl15 vref precharge_b track sae wbl_en din_sel din15 dout15 vdd vss column_io
 
 * replica column
-xcol16 rbl16 wbl16 vref precharge_b sae wbl_en rdin_sel rdin rdout vdd vss column_io
+xcol16 rbl16 wbl16 vref precharge_b track sae wbl_en rdin_sel rdin rdout vdd vss column_io
 
 * reference wire across 17 columns (estimate)
 cvref vref vss 20f

@@ -9,7 +9,7 @@ xcap vss mid vss vss sky130_fd_pr__nfet_01v8 w={cw} l=1 ad={0.29*cw} as={0.29*cw
 xi2 mid y vdd vss logic_inv wn=0.42 wp=0.84
 .ends timing_delay
 
-.subckt timing_ctrl clk ce we rfsh rwe tbl precharge_b rwl_en wwl_en sae wbl_en dac_en din_sel
+.subckt timing_ctrl clk ce we rfsh rwe tbl precharge_b track rwl_en wwl_en sae wbl_en dac_en din_sel
 + rdin_sel vdd vss
 
 * buffer the clock
@@ -44,8 +44,12 @@ xh done clk_int hold_b vdd vss logic_nand2
 xre clk_int read hold_b rwl_en_b vdd vss logic_nand3
 xreb rwl_en_b rwl_en vdd vss logic_inv wn=1 wp=2 $ 16 decoder gates and wire, about 55 fF
 
-* sense once the detection is latched, never in a write
-xsa done read sae_b vdd vss logic_nand2
+* freeze the bitline samples at the detection
+xtr1 done track_b vdd vss logic_inv
+xtr2 track_b track vdd vss logic_inv wn=1 wp=2 $ 17 switch gates and wire, about 25 fF
+
+* sense once the samples are frozen, never in a write
+xsa track read sae_b vdd vss logic_nand2
 xsab sae_b sae vdd vss logic_inv wn=3 wp=6 $ 17 comparator tails and wire, about 120 fF
 
 * time the write from the detection
@@ -74,8 +78,10 @@ xww wgo step2 step3_b wwl_en_b vdd vss logic_nand3
 xwwb wwl_en_b wwl_en vdd vss logic_inv wn=1 wp=2 $ 16 decoder gates and wire, about 55 fF
 
 * power the reference from ce until the latches have decided
-xs1b step1 step1_b vdd vss logic_inv
-xde ce step1_b dac_en_b vdd vss logic_nand2
+* The decision is gated with clk so that the reference turns on at the falling edge,
+* without waiting for the slow reset of the delay chain.
+xs1g step1 clk_int decided_b vdd vss logic_nand2
+xde ce decided_b dac_en_b vdd vss logic_nand2
 xdeb dac_en_b dac_en vdd vss logic_inv
 
 * select the write data
@@ -86,6 +92,7 @@ xrs we_b rwe_b rdin_sel vdd vss logic_nand2
 * control wires across 17 columns (estimate)
 cwpre precharge_b vss 15f
 cwsae sae vss 15f
+cwtrk track vss 15f
 cwwbl wbl_en vss 15f
 cwds din_sel vss 15f
 cwrw rwl_en vss 15f

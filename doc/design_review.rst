@@ -229,16 +229,21 @@ finding belongs to a part that is not built yet, the row says so, and the part s
    * - 37
      - The calibration error's allowances fill the limit before the replica latch's offset.
      - serious
-     - The final setting keeps half, so the midpoint is placed to half an LSB. Not closed:
-       cal_error_lsb is 1.54 to 3.55 LSB over the corners, and the replica latch's offset
-       is not printed yet.
-     - macro bench ``cal_error_lsb``
+     - The final setting keeps half, so the midpoint is placed to half an LSB. Most of the
+       replica latch's offset came from unequal kickback on its inputs, the bitline against
+       a small hold node (60 to 210 mV, see the design notes). Each column now freezes its
+       bitline on a hold node that matches the reference's before SAE, and the replica
+       latch tripped within about 10 mV of zero input in sense_mc without mismatch at tt,
+       ss and ff (``signoff sim``, one run each). The reference also starts to settle at
+       the falling edge. A printed offset figure is not built yet.
+     - macro bench ``cal_error_lsb``; sense_mc
    * - 38
      - sense_mc on the whole macro would take about 300 CPU minutes.
      - moderate
      - sense_mc searches the code in the deck's own control loop on one transient per
-       sample. It still simulates the whole gc_macro (with its decoder), which is over the
-       plan's budget; see the design notes.
+       sample, and rows 2 to 15 start out holding ones instead of being written, so a
+       sample runs 14 cycles. It still simulates the whole gc_macro (with its decoder), and
+       the whole of CI is over the plan's CPU budget; see the design notes.
      - CPU times in the design notes
    * - 39
      - 3 fF does not hold the coupling step to 0.15 V.

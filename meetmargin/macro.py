@@ -104,14 +104,14 @@ def access_time(waves, cycle, period, threshold):
 
 
 def sense_levels(waves, cycle, period, vdd):
-    """Replica latch inputs, VREF and the end taps of the string as SAE starts the decision."""
+    """Replica latch inputs (held bitline and reference), VREF and the end taps as SAE rises."""
     rises = crossings(waves.time, waves["v(xmacro.sae)"], DECISION * vdd, True,
                       cycle.start, cycle.start + period / 2)
     if len(rises) == 0:
         return None
     when = rises[0]
     return {name: float(waves.at(f"v(xmacro.{name})", when))
-            for name in ("rbl16", "xcol16.vhold", "vref", "xref.t0", "xref.t15")}
+            for name in ("xcol16.rhold", "xcol16.vhold", "vref", "xref.t0", "xref.t15")}
 
 
 def write_gap(waves, cycle, period, vdd):
@@ -210,8 +210,8 @@ def figures(waves):
         raise MacroError("no write drove a bitline high, so no end-of-write gap")
 
     # reference at the calibrated code, as the replica latch holds it, against the midpoint
-    one = float(np.median([levels["rbl16"] for levels in replica[0]]))
-    zero = float(np.median([levels["rbl16"] for levels in replica[1]]))
+    one = float(np.median([levels["xcol16.rhold"] for levels in replica[0]]))
+    zero = float(np.median([levels["xcol16.rhold"] for levels in replica[1]]))
     held = float(np.median([levels["xcol16.vhold"] for levels, _ in final]))
     step = float(np.median([levels["xcol16.vhold"] - levels["vref"] for levels, _ in final]))
     lsb = float(np.median([(levels["xref.t15"] - levels["xref.t0"]) / 15 for levels, _ in final]))
@@ -226,8 +226,8 @@ def figures(waves):
         "t_access_ns": max(access) * 1e9,
         "cal_cycles": cal_cycles,
         "cal_error_lsb": abs(held - (one + zero) / 2) / lsb,
-        "replica_one_lsb": (one - base) / lsb,
-        "replica_zero_lsb": (zero - base) / lsb,
+        "replica_one_lsb": (one - step - base) / lsb,
+        "replica_zero_lsb": (zero - step - base) / lsb,
         "lsb_mv": lsb * 1e3,
         "sample_step_mv": step * 1e3,
         "write_gap_ns": min(gaps) * 1e9,

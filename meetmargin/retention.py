@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -18,8 +19,13 @@ ROWS = 16
 COLUMNS = 17
 PROBE = 3
 
+# A written 1 sits up to about 0.1 V above vdd.
+BACKGROUND = 0.1
+
 # Hold records, long enough for the 27 C retention of a typical cell.
 HOLD = 5e-3
+
+STARTED = time.monotonic()
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
@@ -29,7 +35,7 @@ class RetentionError(RuntimeError):
 
 
 def log(message):
-    print(f"retention: {message}", file=sys.stderr, flush=True)
+    print(f"retention: {time.monotonic() - STARTED:6.0f} s: {message}", file=sys.stderr, flush=True)
 
 
 def storage_node(row, column):
@@ -80,7 +86,8 @@ def macro_deck(title, program, vdd, code, half, initial, control):
     # storage nodes set at the start
     for node, level in initial.items():
         lines.append(f".ic v({node})={level:.4f}")
-    lines += [".option klu", ".control", *control, ".endc", ".end", ""]
+    # a charge tolerance below a latch node's charge keeps the step short through SAE
+    lines += [".option klu chgtol=1e-16", ".control", *control, ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -103,19 +110,23 @@ def calibrate(workdir, vdd):
     """Write the pattern, read both replicas, and place the code between their levels."""
     program = [dict(ce=1, we=1, din=1, rdin=1)]
     program.append(dict(ce=1, we=1, din=0, rdin=0, a0=1))
-    for row in range(2, ROWS):
-        program.append(dict(ce=1, we=1, din=1, rdin=1, **address(row)))
     program.append(dict())
     program.append(dict(ce=1))
     program.append(dict(ce=1, a0=1))
     program.append(dict())
-    reads = (ROWS + 1, ROWS + 2)
+    reads = (3, 4)
+    written = 3 * PERIOD
+
+    # rows 2 to 15 start out holding ones a little above vdd, the harder background
+    background = {storage_node(row, column): vdd + BACKGROUND for row in range(2, ROWS)
+                  for column in range(COLUMNS)}
     stop = (len(program) + 1) * PERIOD
     nodes = [storage_node(0, PROBE), storage_node(1, PROBE)]
-    save = ["v(clk)", "v(xmacro.sae)", "v(xmacro.rbl16)", "v(xmacro.xcol16.vhold)", "v(xmacro.vref)",
+    save = ["v(clk)", "v(xmacro.sae)", "v(xmacro.xcol16.rhold)", "v(xmacro.xcol16.vhold)", "v(xmacro.vref)",
             "v(xmacro.xref.t0)", "v(xmacro.xref.t15)"] + [f"v({node})" for node in nodes]
     control = ["save " + " ".join(save), f"tran 0.1n {stop:.4e} 0 0.5n", "write calibrate.raw"]
-    run(macro_deck("retention calibration", program, vdd, 8, 0, {}, control), "calibrate", workdir)
+    run(macro_deck("retention calibration", program, vdd, 8, 0, background, control), "calibrate",
+        workdir)
     waves = wave.read_raw(workdir / "calibrate.raw")
 
     # latch inputs of the two replica reads as SAE starts the decision
@@ -124,15 +135,14 @@ def calibrate(workdir, vdd):
         start = (cycle + 1) * PERIOD
         when = first_rise(waves, "v(xmacro.sae)", DECISION * vdd, start, start + PERIOD / 2)
         levels.append({name: float(waves.at(f"v(xmacro.{name})", when))
-                       for name in ("rbl16", "xcol16.vhold", "vref", "xref.t0", "xref.t15")})
-    one, zero = levels[0]["rbl16"], levels[1]["rbl16"]
+                       for name in ("xcol16.rhold", "xcol16.vhold", "vref", "xref.t0", "xref.t15")})
+    one, zero = levels[0]["xcol16.rhold"], levels[1]["xcol16.rhold"]
     step = np.mean([level["xcol16.vhold"] - level["vref"] for level in levels])
     tap0 = np.mean([level["xref.t0"] for level in levels])
     lsb = np.mean([(level["xref.t15"] - level["xref.t0"]) / 15 for level in levels])
     code, half = place(one - step, zero - step, tap0, lsb)
-    end = (ROWS + 1) * PERIOD
-    held = {"one": float(waves.at(f"v({nodes[0]})", end)),
-            "zero": float(waves.at(f"v({nodes[1]})", end))}
+    held = {"one": float(waves.at(f"v({nodes[0]})", written)),
+            "zero": float(waves.at(f"v({nodes[1]})", written))}
     log(f"replica 1 at {one:.4f} V, replica 0 at {zero:.4f} V, sample step {step * 1e3:.1f} mV, "
         f"LSB {lsb * 1e3:.2f} mV, "
         f"code {code} half {half}, SN {held['one']:.3f} V and {held['zero']:.3f} V")

@@ -5,12 +5,12 @@ import sys
 import numpy as np
 
 from meetmargin import wave
-from meetmargin.macro import crossings
+from meetmargin.macro import DECISION, crossings
 
 COLUMNS = 17
 
 # Cycles of the bench that read row 0 (ones) and row 1 (zeros) at the calibrated code.
-FINAL_READS = {26: 1, 27: 0}
+FINAL_READS = {12: 1, 13: 0}
 
 # Read data is taken this long before the falling edge that ends the access.
 SAMPLE_GUARD = 1e-9
@@ -39,14 +39,14 @@ def figures(waves):
     codes = []
     for cycle, level in FINAL_READS.items():
         start = rises[cycle]
-        sense = crossings(waves.time, waves["v(xmacro.sae)"], threshold, True, start,
+        sense = crossings(waves.time, waves["v(xmacro.sae)"], DECISION * vdd, True, start,
                           start + period / 2)
         if len(sense) == 0:
             raise SenseError(f"the read of cycle {cycle} has no SAE")
-        vref = waves.at("v(xmacro.vref)", sense[0])
         sample = start + period / 2 - SAMPLE_GUARD
         for column in range(COLUMNS):
-            difference = abs(waves.at(f"v(xmacro.rbl{column})", sense[0]) - vref)
+            difference = abs(waves.at(f"v(xmacro.xcol{column}.rhold)", sense[0])
+                             - waves.at(f"v(xmacro.xcol{column}.vhold)", sense[0]))
             smallest = min(smallest, difference)
             read = waves.at(output(column), sample) > threshold
             wrong[column] |= read != bool(level)

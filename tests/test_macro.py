@@ -57,7 +57,7 @@ def build(access=(3e-9, 3e-9), gaps=(1e-9, 2e-9), one=VDD - 0.30, zero=VDD - 0.0
             + ["xmacro.wbl0", "xmacro.wbl1", "xmacro.wbl16"]:
         record.set(name, 0.0, 0.0)
     for name in [f"xmacro.rwlb{i}" for i in range(16)] + [f"xmacro.wwlb{i}" for i in range(16)] \
-            + ["xmacro.rbl16", "vdd"]:
+            + ["xmacro.xcol16.rhold", "vdd"]:
         record.set(name, 0.0, VDD)
     record.set("xmacro.xref.t0", 0.0, TAP0)
     record.set("xmacro.xref.t15", 0.0, VDD)
@@ -84,8 +84,8 @@ def build(access=(3e-9, 3e-9), gaps=(1e-9, 2e-9), one=VDD - 0.30, zero=VDD - 0.0
     def sense(cycle, level):
         record.set("xmacro.sae", rise(cycle) + 3e-9, VDD)
         record.set("xmacro.sae", rise(cycle) + 6e-9, 0.0)
-        record.set("xmacro.rbl16", rise(cycle) + 2e-9, level)
-        record.set("xmacro.rbl16", rise(cycle) + 8e-9, VDD)
+        record.set("xmacro.xcol16.rhold", rise(cycle) + 2e-9, level)
+        record.set("xmacro.xcol16.rhold", rise(cycle) + 8e-9, VDD)
 
     def read(cycle, addr, data, delay):
         record.set(f"xmacro.rwlb{addr}", rise(cycle) + 2e-9, 0.4)
@@ -165,7 +165,8 @@ def test_calibration_error_and_replica_levels():
     assert results["cal_error_lsb"] == pytest.approx(0.5, abs=0.02)
 
     # half kept: tap 0 sits half an LSB low, and the levels are placed on the half-off scale
-    base = TAP0 + LSB / 2
+    # of the string, less the step that the held reference takes as it is sampled
+    base = TAP0 + LSB / 2 + STEP_HELD
     assert results["replica_one_lsb"] == pytest.approx((one - base) / LSB, abs=0.02)
     assert results["replica_zero_lsb"] == pytest.approx((zero - base) / LSB, abs=0.02)
     assert results["replica_zero_lsb"] > results["replica_one_lsb"]

@@ -12,7 +12,7 @@ VREF = 1.65
 
 
 def build(ones=None, zeros=None, reads_one=None, reads_zero=None, codes=(8, 8), sae=True):
-    """Thirty cycles, with the final reads of row 0 and row 1 in cycles 26 and 27."""
+    """Thirty-one cycles, with the final reads of row 0 and row 1 in cycles 12 and 13."""
     ones = np.full(17, 1.45) if ones is None else np.asarray(ones)
     zeros = np.full(17, 1.78) if zeros is None else np.asarray(zeros)
     reads_one = np.ones(17) if reads_one is None else np.asarray(reads_one)
@@ -21,10 +21,10 @@ def build(ones=None, zeros=None, reads_one=None, reads_zero=None, codes=(8, 8), 
     phase = (time % PERIOD) / PERIOD
     columns = {"v(vdd)": np.full_like(time, VDD),
                "v(clk)": np.where(phase < 0.5, 0.0, VDD),
-               "v(xmacro.vref)": np.full_like(time, VREF),
                "v(xmacro.sae)": np.zeros_like(time)}
     for column in range(17):
-        columns[f"v(xmacro.rbl{column})"] = np.full_like(time, VDD)
+        columns[f"v(xmacro.xcol{column}.rhold)"] = np.full_like(time, VDD)
+        columns[f"v(xmacro.xcol{column}.vhold)"] = np.full_like(time, VREF)
         name = "v(rdout)" if column == 16 else f"v(dout{column})"
         columns[name] = np.zeros_like(time)
     for bit in range(4):
@@ -32,14 +32,14 @@ def build(ones=None, zeros=None, reads_one=None, reads_zero=None, codes=(8, 8), 
     columns["v(half)"] = np.zeros_like(time)
 
     # cycle k rises at (k + 0.5) periods, its code set at the falling edge before
-    for cycle, levels, reads, code in ((26, ones, reads_one, codes[0]),
-                                       (27, zeros, reads_zero, codes[1])):
+    for cycle, levels, reads, code in ((12, ones, reads_one, codes[0]),
+                                       (13, zeros, reads_zero, codes[1])):
         start = (cycle + 0.5) * PERIOD
         inside = (time >= start) & (time < start + PERIOD)
         if sae:
             columns["v(xmacro.sae)"][inside & (time >= start + 3e-9) & (time < start + 6e-9)] = VDD
         for column in range(17):
-            columns[f"v(xmacro.rbl{column})"][inside] = levels[column]
+            columns[f"v(xmacro.xcol{column}.rhold)"][inside] = levels[column]
             name = "v(rdout)" if column == 16 else f"v(dout{column})"
             columns[name][inside] = VDD * reads[column]
         held = (time >= start - PERIOD / 2) & (time < start + PERIOD / 2)
@@ -90,7 +90,7 @@ def test_different_final_codes_fail():
 
 def test_short_record_fails():
     waves = build()
-    short = wave.Waves(waves.names, waves.data[: len(waves.time) // 2])
+    short = wave.Waves(waves.names, waves.data[: len(waves.time) // 3])
     with pytest.raises(sense.SenseError, match="rising clock edges"):
         sense.figures(short)
 

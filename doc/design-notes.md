@@ -8,15 +8,21 @@ Each note is a failure met while the macro was built, with its cause and the fix
 
 **A command bench's progress lines were read as figures.** signoff reads every line of a command's standard output that looks like `name = value`. Fix: the retention bench writes its progress to standard error and only its figures to standard output.
 
+**The kit's models took over two minutes to load.** Reading the assembled macro (about 2,100 devices) took 160 s at ss before the first time step. With `set ngbehavior=hsa` and `set ng_nomodcheck` in the configuration's [spice] init it took 60 s, and a sense_mc run at ss gave the same figures to the last digit.
+
 **A stop condition on time stays true.** In the sense_mc control loop, `stop when time > T` fired again at once after `resume`. Fix: `delete all` clears the breakpoint before the next one is set.
 
-**The macro bench ran 2.5 times slower than the plan's estimate.** With gc_ctrl in the deck through d_cosim, ngspice lowers the truncation tolerance trtol from 7 to 1 for the whole circuit, and a refresh cycle of the assembled macro at tt took about 22 s of CPU (8 cycles in 175 s, `ngspice -b` on the deck that `signoff sim` wrote, `rusage all`). Fix: `set xtrtol=7` in the bench's control section keeps the analog tolerance, and the same 600 ns took 81 s instead of 202 s. Loading the netlist costs a further 2 minutes, almost all of it in subcircuit and parameter expansion of the kit's device models.
+**A control variable replaced a saved node.** The sense_mc loop kept its half-LSB setting in a vector named half, and `let half` replaced the saved node v(half) in the record, so the printed code lost its half step. Fix: the loop's vectors have names that no node uses.
+
+**The macro bench ran 2.5 times slower than the plan's estimate.** With gc_ctrl in the deck through d_cosim, ngspice lowers the truncation tolerance trtol from 7 to 1 for the whole circuit, and a refresh cycle of the assembled macro at tt took about 22 s of CPU (8 cycles in 175 s, `ngspice -b` on the deck that `signoff sim` wrote, `rusage all`). `set xtrtol=7` brought the same 600 ns down to 81 s, but the looser tolerance made the latches' decisions wrong (see the sense path below), so the bench runs at trtol 1 again and its time is in the table at the end. Loading the netlist costs a further 2 minutes, almost all of it in subcircuit and parameter expansion of the kit's device models.
 
 ## Sense path
 
 **Seventeen StrongARM latches kicked the shared reference by 0.2 to 0.9 V.** With every latch input on VREF, the decision of each latch moved VREF within 0.2 ns and every column read 0 (column bench at tt). Fix: each column samples VREF onto a hold capacitor through a pfet that opens with the precharge, so the latch compares RBL with the held sample and the shared VREF moves by at most 0.03 mV.
 
-**The held samples slowed the reference.** With a 17 fF hold capacitor in each column, VREF took 50 to 66 ns to settle within 1/8 LSB after ce rose or the code changed (dac bench, tt, ss and ff), longer than the 25 ns low phase before the sample is taken. Fix, in part: the hold capacitor was cut to about 5.5 fF, which brings the settling to 30 ns at tt (`signoff sim` dac, tt), still above the 20 ns budget. Its larger turn-off step is the same in every column and in the replica, so calibration takes it out.
+**The held samples slowed the reference.** With a 17 fF hold capacitor in each column, VREF took 50 to 66 ns to settle within 1/8 LSB after ce rose or the code changed (dac bench, tt, ss and ff), longer than the 25 ns low phase before the sample is taken. Fix: the hold capacitor was cut to about 6 fF (nfet 1 by 0.7 um).
+
+**The reference was switched on 7 ns into the low phase.** dac_en came from ce and the first stage of the write chain, whose reset after the falling edge is slow, so the string only started to settle about 18 ns before the sample (sense_mc, ss, probed). Fix: the chain's output is gated with clk, so the string turns on at the falling edge.
 
 **A latch decision leaned towards the previous one.** The NAND inputs of the SR latch present a capacitance that depends on the stored state, so a +20 mV input read 1 after a 1 and 0 after a 0 (column bench, tt). Fix: two inverters buffer each comparator output before the SR latch.
 
@@ -42,9 +48,11 @@ A read 0 does not discharge its RBL before SAE at any corner, so I(0)/I(1) is be
 
 ## Calibration
 
-**The replica levels at the middle of SAE were off by several LSB.** A read 1 still falls at about 1 V/ns when SAE rises, and the latch has decided before SAE reaches half the supply, so the RBL read there lay 0.2 V below the level that the latch saw. The first macro run at tt gave cal_error_lsb 4.6 from those levels, although the search had found the trip of the replica 1 between codes 5.5 and 6 and no read failed. Fix: the macro and retention benches read the replica latch's inputs (RBL and the held sample of VREF in the replica column) where SAE crosses 0.3 vdd, as the latch's tail turns on.
+**The replica levels at the middle of SAE were off by several LSB.** A read 1 still falls at about 1 V/ns when SAE rises, and the latch has decided before SAE reaches half the supply, so the RBL read there lay 0.2 V below the level that the latch saw. The first macro run at tt gave cal_error_lsb 4.6 from those levels, although the search had found the trip of the replica 1 between codes 5.5 and 6 and no read failed. Fix: the macro and retention benches read the replica latch's inputs where SAE crosses 0.3 vdd, as the latch's tail turns on. Since the bitline is frozen onto its own hold node before SAE (below), those inputs are the two held samples in the replica column.
 
-**A smaller hold capacitor made the replica latch's decisions erratic.** After the hold capacitor was cut to about 5.5 fF, the macro still read every bit right at tt, but at ss (sense_mc without mismatch, `signoff sim` sense_mc, ss) the replica 1 read 1 at code 7 in one cycle and 0 at the same code eight cycles later with the same RBL level, and every column then misread at the calibrated code. The retention bench's reads of uniform rows at a fixed code were not monotonic in the storage level either (tt, 27 and 70 C). The held sample of the replica column sat 13 mV above VREF at tt in the macro bench but 259 mV below it at tt 70 C in the retention bench, so the latch's kick onto the small hold node, which no longer matches the bitline's, was suspected. It is not the whole cause: with the 17 fF hold capacitor restored, sense_mc at ss still gave 17 misreading columns (at code 5, smallest latch input 45 mV). Not fixed yet. The next steps are a read of the latch's own inputs and outputs through the search cycles at ss, and a reference that settles within the low phase.
+**The latch decisions were wrong in simulation, not in the circuit.** At ss the replica 1 read 1 at code 7 in one cycle and 0 at the same code eight cycles later, one decision went the wrong way with 126 mV at the latch inputs, and the retention bench's reads were not monotonic in the storage level. The record showed time steps of 0.3 to 0.5 ns straight through SAE and the latch's regeneration. ngspice's default charge tolerance (chgtol, 1e-14 C) is larger than the whole charge of a latch node (a few fF at under 2 V), so the truncation error of those nodes never limited the step. Four sense_mc runs at ss without mismatch were compared cycle by cycle (`signoff sim`): with trtol 1, the same with a 0.1 ns maximum step, and with chgtol 1e-16 at the default trtol, every decision agreed, SAE repeated within 20 ps and the latch inputs within 3 mV, against a 0.4 ns spread of SAE before. trtol 3 and chgtol 1e-15 left 60 to 80 ps of spread. Fix: every bench that reads the array sets chgtol=1e-16. A run costs about 1.5 to 2.4 times its former CPU time.
+
+**Kickback on the small hold node offset the latch by 60 to 210 mV.** With the tolerance fixed, the replica latch at ss tripped only when RBL sat about 135 mV below the held reference. As SAE pulls the latch's tail from about 0.95 V to 0 V, each input device couples about 4 fC onto its gate node. The hold node (about 6 fF plus the gate) then moved by 0.44 V and the bitline, which carries about 45 fF while the unselected 1 cells conduct, by 0.2 V. A column deck with one column_io on a bitline of 18 cells, an ideal VREF through 5 kohm and a bisection on VREF gave these offsets at ss, 0 C, 1.62 V: 213 mV with the 6 fF hold, 107 mV with 12 fF, 64 mV with 17.6 fF and 32 mV with 25 fF. Only the 0's trip moves out of the span with it, because the 0 sits at vdd, so the midpoint lost half of the offset. Fix: each column tracks its bitline onto a second hold node that matches the reference's, through a matching pfet, and freezes it at the detection. SAE follows the freeze by two gates. Both latch inputs then take the same kickback, and the same deck gave an offset of 5 mV. In sense_mc without mismatch the replica latch then tripped between -12 and +4 mV at tt, -4.5 and +4.2 mV at ss, and -1.1 and +17 mV at ff (`signoff sim` sense_mc, one run each). The bitline also stops moving at the latch's input, so the decision no longer depends on how fast RBL falls through SAE.
 
 ## CPU time
 
