@@ -156,7 +156,8 @@ finding belongs to a part that is not built yet, the row says so, and the part s
      - Retention at fs 1.62 V 70 C is 0.9 us.
      - serious
      - The storage capacitor of finding 23 and a write device of L 0.5 um.
-     - retention bench ``retention_us`` at every corner
+     - retention bench ``retention_us`` at every corner: both levels hold past the 5 ms
+       record at tt, ss, ff and fs at 70 C; no figure at sf yet (``signoff/pending``)
    * - 25
      - The DAC's largest step exceeds 40 mV under mismatch at ff.
      - serious
@@ -235,7 +236,8 @@ finding belongs to a part that is not built yet, the row says so, and the part s
        bitline on a hold node that matches the reference's before SAE, and the replica
        latch tripped within about 10 mV of zero input in sense_mc without mismatch at tt,
        ss and ff (``signoff sim``, one run each). The reference also starts to settle at
-       the falling edge. A printed offset figure is not built yet.
+       the falling edge. cal_error_lsb is 0.04 to 0.43 LSB over the five corners
+       (``signoff run``, schematic). A printed offset figure is not built yet.
      - macro bench ``cal_error_lsb``; sense_mc
    * - 38
      - sense_mc on the whole macro would take about 300 CPU minutes.

@@ -54,16 +54,22 @@ A read 0 does not discharge its RBL before SAE at any corner, so I(0)/I(1) is be
 
 **Kickback on the small hold node offset the latch by 60 to 210 mV.** With the tolerance fixed, the replica latch at ss tripped only when RBL sat about 135 mV below the held reference. As SAE pulls the latch's tail from about 0.95 V to 0 V, each input device couples about 4 fC onto its gate node. The hold node (about 6 fF plus the gate) then moved by 0.44 V and the bitline, which carries about 45 fF while the unselected 1 cells conduct, by 0.2 V. A column deck with one column_io on a bitline of 18 cells, an ideal VREF through 5 kohm and a bisection on VREF gave these offsets at ss, 0 C, 1.62 V: 213 mV with the 6 fF hold, 107 mV with 12 fF, 64 mV with 17.6 fF and 32 mV with 25 fF. Only the 0's trip moves out of the span with it, because the 0 sits at vdd, so the midpoint lost half of the offset. Fix: each column tracks its bitline onto a second hold node that matches the reference's, through a matching pfet, and freezes it at the detection. SAE follows the freeze by two gates. Both latch inputs then take the same kickback, and the same deck gave an offset of 5 mV. In sense_mc without mismatch the replica latch then tripped between -12 and +4 mV at tt, -4.5 and +4.2 mV at ss, and -1.1 and +17 mV at ff (`signoff sim` sense_mc, one run each). The bitline also stops moving at the latch's input, so the decision no longer depends on how fast RBL falls through SAE.
 
+**The replica 0 sits just above tap 15.** A 0 leaves its bitline at the precharge level, and the precharge pfet's and the track switch's turn-off steps lift it 25 to 40 mV above vdd. Seen through the two held samples, the replica 0 lies at 15.6 to 16.0 LSB against tap 15 at 15 LSB (macro bench, every corner, `signoff run`), so the search for the 0 ends at the top code and the midpoint falls up to 0.5 LSB low. The calibration error still stays within 0.04 to 0.43 LSB. Not changed yet.
+
+## Retention
+
+**The trip search reads levels that disagree between its passes.** The bench finds the storage level at which a read flips by reading 16 rows held at 16 levels in one run, a coarse pass over 0.5 V to vdd + 0.1 V and then a fine pass between the two coarse levels around the flip. A row's read depends on the levels in the other rows, because unselected cells above a falling bitline conduct (finding 28 of the review), so the fine pass, where every row is near the trip, sees a different background than the coarse pass. At tt 27 C the fine pass read every level from 1.713 to 1.807 V as a 1, and at sf 70 C its lowest level read as a 1 (`signoff run` retention). Not fixed yet. The search needs a fixed background, for example one row under test at a time against rows held at the worst level.
+
 ## CPU time
 
-Each bench was timed once at tt on this 8-core machine while other runs shared it (`signoff sim`, wall time of one run on one thread).
+The last clean-clone `make test` on this 8-core machine took 67 minutes of wall time and 508 CPU minutes. signoff schedules the runs of every bench on all cores at once. Times of single runs in that session:
 
 | Bench | Runs in `signoff run` | Time of one run |
 |---|---|---|
-| macro | 5 | 19.7 min (about 2 min of it loading the netlist) |
-| sense_mc | 40 (20 samples at ss and at ff) | 4.2 min at ss without mismatch |
-| retention | 6 (five corners and tt at 70 C) | about 3.5 min |
-| refresh | 1 | 3.5 min |
-| dac | 5 | 0.5 min at tt, up to 5 min at ff |
+| macro | 5 | 43 to 45 min |
+| sense_mc | 40 (20 samples at ss and at ff) | about 6 min |
+| retention | 6 (five corners at 70 C and tt at 27 C) | about 16 min |
+| refresh | 1 | about 7 min |
+| dac | 5 | 1 to 5 min |
 
-The sum is about 330 CPU minutes, over the 180 that CI must stay under to land on a 2-core machine. sense_mc is the largest part, because every sample loads the whole macro for about 2 minutes before its 29 cycles.
+This is well over the 180 CPU minutes that CI must stay under to land on a 2-core machine. Most of it is the macro's 125 cycles and the 40 sense_mc samples, each of which loads the whole gc_macro.
