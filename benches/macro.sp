@@ -99,8 +99,8 @@ cdout14 dout14 0 10f
 cdout15 dout15 0 10f
 cdoutr rdout 0 10f
 
-* a charge tolerance below a latch node's charge keeps the step short through SAE
-.option klu chgtol=1e-16
+* KLU solves the macro's matrix faster; chgtol is set for every bench in the configuration
+.option klu
 .control
 set num_threads=1
 

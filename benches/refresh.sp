@@ -4,11 +4,11 @@ meetmargin refresh: energy of one row refresh with every row at 1
 .include bench_cells.sp
 .param period=50n edge=0.3n
 
-* Cycles 0 to 15 write ones into rows 0 to 15, cycle 16 idles, cycle 17 refreshes row 0,
-* cycle 18 idles and cycle 19 reads row 0 back. Inputs move at falling edges, and the
-* first rising edge is at one period.
-* code 12, the replica midpoint at tt (sense_mc without mismatch)
-.param code0=0 code1=0 code2=1 code3=1 half=0
+* Cycle 0 writes ones into row 0, cycle 1 idles, cycle 2 refreshes row 0, cycle 3 idles
+* and cycle 4 reads row 0 back. Rows 1 to 15 start out holding ones. Inputs move at
+* falling edges, and the first rising edge is at one period.
+* code 11 with half (10.5 LSB), the replica midpoint at tt (macro bench: 7.32 and 13.76 LSB)
+.param code0=1 code1=1 code2=0 code3=1 half=1
 .param fall0={period/2}
 
 * supplies, the macro on its own source so that its energy is read alone
@@ -20,19 +20,19 @@ vclock clock_source 0 pulse(0 {vdd} {period} {edge} {edge} {period/2-edge} {peri
 rclock clock_source clock_in 1k
 xclock clock_in clk vdd 0 clock_buffer
 
-* address counts through the rows once, then stays at row 0
-va0 sa0 0 pulse(0 {vdd} {fall0+period} {edge} {edge} {period-edge} {2*period} 8)
-va1 sa1 0 pulse(0 {vdd} {fall0+2*period} {edge} {edge} {2*period-edge} {4*period} 4)
-va2 sa2 0 pulse(0 {vdd} {fall0+4*period} {edge} {edge} {4*period-edge} {8*period} 2)
-va3 sa3 0 pulse(0 {vdd} {fall0+8*period} {edge} {edge} {8*period-edge} {16*period} 1)
+* row 0 throughout
+va0 sa0 0 0
+va1 sa1 0 0
+va2 sa2 0 0
+va3 sa3 0 0
 
 * cycle kinds
-vce sce 0 pwl(0 0 {fall0} 0 {fall0+edge} {vdd} {fall0+16*period} {vdd} {fall0+16*period+edge} 0
-+ {fall0+17*period} 0 {fall0+17*period+edge} {vdd} {fall0+18*period} {vdd} {fall0+18*period+edge} 0
-+ {fall0+19*period} 0 {fall0+19*period+edge} {vdd} {fall0+20*period} {vdd} {fall0+20*period+edge} 0)
-vwe swe 0 pwl(0 0 {fall0} 0 {fall0+edge} {vdd} {fall0+16*period} {vdd} {fall0+16*period+edge} 0)
-vrfsh srfsh 0 pwl(0 0 {fall0+17*period} 0 {fall0+17*period+edge} {vdd} {fall0+18*period} {vdd}
-+ {fall0+18*period+edge} 0)
+vce sce 0 pwl(0 0 {fall0} 0 {fall0+edge} {vdd} {fall0+period} {vdd} {fall0+period+edge} 0
++ {fall0+2*period} 0 {fall0+2*period+edge} {vdd} {fall0+3*period} {vdd} {fall0+3*period+edge} 0
++ {fall0+4*period} 0 {fall0+4*period+edge} {vdd} {fall0+5*period} {vdd} {fall0+5*period+edge} 0)
+vwe swe 0 pwl(0 0 {fall0} 0 {fall0+edge} {vdd} {fall0+period} {vdd} {fall0+period+edge} 0)
+vrfsh srfsh 0 pwl(0 0 {fall0+2*period} 0 {fall0+2*period+edge} {vdd} {fall0+3*period} {vdd}
++ {fall0+3*period+edge} 0)
 vdin sdin 0 {vdd}
 vrwe srwe 0 0
 vcode0 scode0 0 {vdd*code0}
@@ -62,6 +62,144 @@ xmacro clk ce we rfsh rwe a0 a1 a2 a3 din din din din din din din din din din di
 + din din din code0 code1 code2 code3 half dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
 + dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 rdout vdd_macro 0 gc_macro
 
+* rows 1 to 15 holding ones
+* A held 1 sits up to about 0.1 V above vdd after its write, as in sense_mc.
+.ic v(xmacro.xarray.xr1.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr1.xc1.sn)={vdd+0.1}
++ v(xmacro.xarray.xr1.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr1.xc3.sn)={vdd+0.1}
++ v(xmacro.xarray.xr1.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr1.xc5.sn)={vdd+0.1}
++ v(xmacro.xarray.xr1.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr1.xc7.sn)={vdd+0.1}
++ v(xmacro.xarray.xr1.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr1.xc9.sn)={vdd+0.1}
++ v(xmacro.xarray.xr1.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr1.xc11.sn)={vdd+0.1}
++ v(xmacro.xarray.xr1.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr1.xc13.sn)={vdd+0.1}
++ v(xmacro.xarray.xr1.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr1.xc15.sn)={vdd+0.1}
++ v(xmacro.xarray.xr1.xc16.sn)={vdd+0.1}
+.ic v(xmacro.xarray.xr2.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr2.xc1.sn)={vdd+0.1}
++ v(xmacro.xarray.xr2.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr2.xc3.sn)={vdd+0.1}
++ v(xmacro.xarray.xr2.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr2.xc5.sn)={vdd+0.1}
++ v(xmacro.xarray.xr2.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr2.xc7.sn)={vdd+0.1}
++ v(xmacro.xarray.xr2.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr2.xc9.sn)={vdd+0.1}
++ v(xmacro.xarray.xr2.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr2.xc11.sn)={vdd+0.1}
++ v(xmacro.xarray.xr2.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr2.xc13.sn)={vdd+0.1}
++ v(xmacro.xarray.xr2.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr2.xc15.sn)={vdd+0.1}
++ v(xmacro.xarray.xr2.xc16.sn)={vdd+0.1}
+.ic v(xmacro.xarray.xr3.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr3.xc1.sn)={vdd+0.1}
++ v(xmacro.xarray.xr3.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr3.xc3.sn)={vdd+0.1}
++ v(xmacro.xarray.xr3.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr3.xc5.sn)={vdd+0.1}
++ v(xmacro.xarray.xr3.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr3.xc7.sn)={vdd+0.1}
++ v(xmacro.xarray.xr3.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr3.xc9.sn)={vdd+0.1}
++ v(xmacro.xarray.xr3.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr3.xc11.sn)={vdd+0.1}
++ v(xmacro.xarray.xr3.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr3.xc13.sn)={vdd+0.1}
++ v(xmacro.xarray.xr3.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr3.xc15.sn)={vdd+0.1}
++ v(xmacro.xarray.xr3.xc16.sn)={vdd+0.1}
+.ic v(xmacro.xarray.xr4.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr4.xc1.sn)={vdd+0.1}
++ v(xmacro.xarray.xr4.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr4.xc3.sn)={vdd+0.1}
++ v(xmacro.xarray.xr4.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr4.xc5.sn)={vdd+0.1}
++ v(xmacro.xarray.xr4.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr4.xc7.sn)={vdd+0.1}
++ v(xmacro.xarray.xr4.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr4.xc9.sn)={vdd+0.1}
++ v(xmacro.xarray.xr4.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr4.xc11.sn)={vdd+0.1}
++ v(xmacro.xarray.xr4.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr4.xc13.sn)={vdd+0.1}
++ v(xmacro.xarray.xr4.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr4.xc15.sn)={vdd+0.1}
++ v(xmacro.xarray.xr4.xc16.sn)={vdd+0.1}
+.ic v(xmacro.xarray.xr5.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr5.xc1.sn)={vdd+0.1}
++ v(xmacro.xarray.xr5.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr5.xc3.sn)={vdd+0.1}
++ v(xmacro.xarray.xr5.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr5.xc5.sn)={vdd+0.1}
++ v(xmacro.xarray.xr5.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr5.xc7.sn)={vdd+0.1}
++ v(xmacro.xarray.xr5.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr5.xc9.sn)={vdd+0.1}
++ v(xmacro.xarray.xr5.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr5.xc11.sn)={vdd+0.1}
++ v(xmacro.xarray.xr5.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr5.xc13.sn)={vdd+0.1}
++ v(xmacro.xarray.xr5.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr5.xc15.sn)={vdd+0.1}
++ v(xmacro.xarray.xr5.xc16.sn)={vdd+0.1}
+.ic v(xmacro.xarray.xr6.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr6.xc1.sn)={vdd+0.1}
++ v(xmacro.xarray.xr6.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr6.xc3.sn)={vdd+0.1}
++ v(xmacro.xarray.xr6.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr6.xc5.sn)={vdd+0.1}
++ v(xmacro.xarray.xr6.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr6.xc7.sn)={vdd+0.1}
++ v(xmacro.xarray.xr6.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr6.xc9.sn)={vdd+0.1}
++ v(xmacro.xarray.xr6.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr6.xc11.sn)={vdd+0.1}
++ v(xmacro.xarray.xr6.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr6.xc13.sn)={vdd+0.1}
++ v(xmacro.xarray.xr6.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr6.xc15.sn)={vdd+0.1}
++ v(xmacro.xarray.xr6.xc16.sn)={vdd+0.1}
+.ic v(xmacro.xarray.xr7.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr7.xc1.sn)={vdd+0.1}
++ v(xmacro.xarray.xr7.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr7.xc3.sn)={vdd+0.1}
++ v(xmacro.xarray.xr7.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr7.xc5.sn)={vdd+0.1}
++ v(xmacro.xarray.xr7.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr7.xc7.sn)={vdd+0.1}
++ v(xmacro.xarray.xr7.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr7.xc9.sn)={vdd+0.1}
++ v(xmacro.xarray.xr7.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr7.xc11.sn)={vdd+0.1}
++ v(xmacro.xarray.xr7.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr7.xc13.sn)={vdd+0.1}
++ v(xmacro.xarray.xr7.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr7.xc15.sn)={vdd+0.1}
++ v(xmacro.xarray.xr7.xc16.sn)={vdd+0.1}
+.ic v(xmacro.xarray.xr8.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr8.xc1.sn)={vdd+0.1}
++ v(xmacro.xarray.xr8.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr8.xc3.sn)={vdd+0.1}
++ v(xmacro.xarray.xr8.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr8.xc5.sn)={vdd+0.1}
++ v(xmacro.xarray.xr8.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr8.xc7.sn)={vdd+0.1}
++ v(xmacro.xarray.xr8.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr8.xc9.sn)={vdd+0.1}
++ v(xmacro.xarray.xr8.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr8.xc11.sn)={vdd+0.1}
++ v(xmacro.xarray.xr8.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr8.xc13.sn)={vdd+0.1}
++ v(xmacro.xarray.xr8.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr8.xc15.sn)={vdd+0.1}
++ v(xmacro.xarray.xr8.xc16.sn)={vdd+0.1}
+.ic v(xmacro.xarray.xr9.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr9.xc1.sn)={vdd+0.1}
++ v(xmacro.xarray.xr9.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr9.xc3.sn)={vdd+0.1}
++ v(xmacro.xarray.xr9.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr9.xc5.sn)={vdd+0.1}
++ v(xmacro.xarray.xr9.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr9.xc7.sn)={vdd+0.1}
++ v(xmacro.xarray.xr9.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr9.xc9.sn)={vdd+0.1}
++ v(xmacro.xarray.xr9.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr9.xc11.sn)={vdd+0.1}
++ v(xmacro.xarray.xr9.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr9.xc13.sn)={vdd+0.1}
++ v(xmacro.xarray.xr9.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr9.xc15.sn)={vdd+0.1}
++ v(xmacro.xarray.xr9.xc16.sn)={vdd+0.1}
+.ic v(xmacro.xarray.xr10.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr10.xc1.sn)={vdd+0.1}
++ v(xmacro.xarray.xr10.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr10.xc3.sn)={vdd+0.1}
++ v(xmacro.xarray.xr10.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr10.xc5.sn)={vdd+0.1}
++ v(xmacro.xarray.xr10.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr10.xc7.sn)={vdd+0.1}
++ v(xmacro.xarray.xr10.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr10.xc9.sn)={vdd+0.1}
++ v(xmacro.xarray.xr10.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr10.xc11.sn)={vdd+0.1}
++ v(xmacro.xarray.xr10.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr10.xc13.sn)={vdd+0.1}
++ v(xmacro.xarray.xr10.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr10.xc15.sn)={vdd+0.1}
++ v(xmacro.xarray.xr10.xc16.sn)={vdd+0.1}
+.ic v(xmacro.xarray.xr11.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr11.xc1.sn)={vdd+0.1}
++ v(xmacro.xarray.xr11.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr11.xc3.sn)={vdd+0.1}
++ v(xmacro.xarray.xr11.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr11.xc5.sn)={vdd+0.1}
++ v(xmacro.xarray.xr11.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr11.xc7.sn)={vdd+0.1}
++ v(xmacro.xarray.xr11.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr11.xc9.sn)={vdd+0.1}
++ v(xmacro.xarray.xr11.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr11.xc11.sn)={vdd+0.1}
++ v(xmacro.xarray.xr11.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr11.xc13.sn)={vdd+0.1}
++ v(xmacro.xarray.xr11.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr11.xc15.sn)={vdd+0.1}
++ v(xmacro.xarray.xr11.xc16.sn)={vdd+0.1}
+.ic v(xmacro.xarray.xr12.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr12.xc1.sn)={vdd+0.1}
++ v(xmacro.xarray.xr12.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr12.xc3.sn)={vdd+0.1}
++ v(xmacro.xarray.xr12.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr12.xc5.sn)={vdd+0.1}
++ v(xmacro.xarray.xr12.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr12.xc7.sn)={vdd+0.1}
++ v(xmacro.xarray.xr12.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr12.xc9.sn)={vdd+0.1}
++ v(xmacro.xarray.xr12.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr12.xc11.sn)={vdd+0.1}
++ v(xmacro.xarray.xr12.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr12.xc13.sn)={vdd+0.1}
++ v(xmacro.xarray.xr12.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr12.xc15.sn)={vdd+0.1}
++ v(xmacro.xarray.xr12.xc16.sn)={vdd+0.1}
+.ic v(xmacro.xarray.xr13.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr13.xc1.sn)={vdd+0.1}
++ v(xmacro.xarray.xr13.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr13.xc3.sn)={vdd+0.1}
++ v(xmacro.xarray.xr13.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr13.xc5.sn)={vdd+0.1}
++ v(xmacro.xarray.xr13.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr13.xc7.sn)={vdd+0.1}
++ v(xmacro.xarray.xr13.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr13.xc9.sn)={vdd+0.1}
++ v(xmacro.xarray.xr13.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr13.xc11.sn)={vdd+0.1}
++ v(xmacro.xarray.xr13.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr13.xc13.sn)={vdd+0.1}
++ v(xmacro.xarray.xr13.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr13.xc15.sn)={vdd+0.1}
++ v(xmacro.xarray.xr13.xc16.sn)={vdd+0.1}
+.ic v(xmacro.xarray.xr14.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr14.xc1.sn)={vdd+0.1}
++ v(xmacro.xarray.xr14.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr14.xc3.sn)={vdd+0.1}
++ v(xmacro.xarray.xr14.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr14.xc5.sn)={vdd+0.1}
++ v(xmacro.xarray.xr14.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr14.xc7.sn)={vdd+0.1}
++ v(xmacro.xarray.xr14.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr14.xc9.sn)={vdd+0.1}
++ v(xmacro.xarray.xr14.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr14.xc11.sn)={vdd+0.1}
++ v(xmacro.xarray.xr14.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr14.xc13.sn)={vdd+0.1}
++ v(xmacro.xarray.xr14.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr14.xc15.sn)={vdd+0.1}
++ v(xmacro.xarray.xr14.xc16.sn)={vdd+0.1}
+.ic v(xmacro.xarray.xr15.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr15.xc1.sn)={vdd+0.1}
++ v(xmacro.xarray.xr15.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr15.xc3.sn)={vdd+0.1}
++ v(xmacro.xarray.xr15.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr15.xc5.sn)={vdd+0.1}
++ v(xmacro.xarray.xr15.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr15.xc7.sn)={vdd+0.1}
++ v(xmacro.xarray.xr15.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr15.xc9.sn)={vdd+0.1}
++ v(xmacro.xarray.xr15.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr15.xc11.sn)={vdd+0.1}
++ v(xmacro.xarray.xr15.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr15.xc13.sn)={vdd+0.1}
++ v(xmacro.xarray.xr15.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr15.xc15.sn)={vdd+0.1}
++ v(xmacro.xarray.xr15.xc16.sn)={vdd+0.1}
+
 * output wires (estimate)
 cdout0 dout0 0 10f
 cdout1 dout1 0 10f
@@ -81,22 +219,22 @@ cdout14 dout14 0 10f
 cdout15 dout15 0 10f
 cdoutr rdout 0 10f
 
-* a charge tolerance below a latch node's charge keeps the step short through SAE
-.option klu chgtol=1e-16
+* KLU solves the macro's matrix faster; chgtol is set for every bench in the configuration
+.option klu
 .control
 set num_threads=1
 save v(vdd) v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8)
 + v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(rdout) i(vmacro)
 + v(xmacro.rwlb0) v(xmacro.wwlb0)
-tran 0.1n 1.05u 0 0.5n
+tran 0.1n 0.3u 0 0.5n
 
-* energy from the falling edge that raises ce (875 ns) to the end of the next precharge
-meas tran charge integ i(vmacro) from=875n to=950n
+* energy from the falling edge that raises ce (125 ns) to the end of the next precharge
+meas tran charge integ i(vmacro) from=125n to=200n
 let supply = v(vdd)[0]
 let energy_pj = -charge * supply * 1e12
 
-* read back row 0 just before the falling edge of cycle 19
-let sample = 1024n
+* read back row 0 just before the falling edge of cycle 4
+let sample = 274n
 let ones = 0
 foreach name dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 rdout
   meas tran level find v($name) at=$&sample

@@ -202,13 +202,11 @@ cdout14 dout14 0 10f
 cdout15 dout15 0 10f
 cdoutr rdout 0 10f
 
-* The latch regenerates within 0.2 ns. ngspice's default charge tolerance (chgtol
-* 1e-14 C) is more than a latch node holds, so the time step ran through SAE in steps of
-* up to 0.5 ns and decisions came out wrong for inputs of over 100 mV.
-.option klu chgtol=1e-16
+* KLU solves the macro's matrix faster; chgtol is set for every bench in the configuration
+.option klu
 .control
 set num_threads=1
-save v(vdd) v(clk) v(xmacro.sae) v(xmacro.vref) v(xmacro.xcol0.rhold) v(xmacro.xcol0.vhold)
+save v(vdd) v(clk) v(xmacro.sae) v(xmacro.xcol0.rhold) v(xmacro.xcol0.vhold)
 + v(xmacro.xcol1.rhold) v(xmacro.xcol1.vhold) v(xmacro.xcol2.rhold) v(xmacro.xcol2.vhold)
 + v(xmacro.xcol3.rhold) v(xmacro.xcol3.vhold) v(xmacro.xcol4.rhold) v(xmacro.xcol4.vhold)
 + v(xmacro.xcol5.rhold) v(xmacro.xcol5.vhold) v(xmacro.xcol6.rhold) v(xmacro.xcol6.vhold)

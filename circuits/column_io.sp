@@ -25,6 +25,14 @@ xrxv xv sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 * read bitline precharge
 xpre rbl precharge_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small, so its turn-off step matches xsample's
 
+* precharge step compensation
+* xpre's turn-off lifts the bitline about 15 mV and a 0 leaves it there, so the replica 0
+* sat 0.6 to 1.0 LSB above tap 15 and its search ended at the top code. The overlaps of an
+* off nfet couple the falling complement of the precharge onto the bitline after xpre is
+* off, and move the 0 and the 1 down alike.
+xpreb precharge_b precharge vdd vss logic_inv
+xkick rbl precharge rbl vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ about 50 mV down at tt, the 0 about 1 LSB inside tap 15; off, as its gate stays at or below vdd
+
 * reference sample
 * vref is sampled onto a local node that is disconnected with the precharge, so the
 * comparator's kickback stays off the shared reference.

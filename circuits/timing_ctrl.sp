@@ -15,7 +15,7 @@ xi2 mid y vdd vss logic_inv wn=0.42 wp=0.84
 * buffer the clock
 xck1 clk clk_b vdd vss logic_inv wn=0.64 wp=1.28
 xck2 clk_b clk_int vdd vss logic_inv wn=0.64 wp=1.28
-xck3 clk_b precharge_b vdd vss logic_inv wn=2 wp=4 $ 18 precharge gates and wire, about 55 fF
+xck3 clk_b precharge_b vdd vss logic_inv wn=2 wp=4 $ 18 precharge and 17 sample gates, 17 kick inverters and wire, about 95 fF
 
 * decode the cycle
 xweb we we_b vdd vss logic_inv

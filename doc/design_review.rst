@@ -31,8 +31,10 @@ finding belongs to a part that is not built yet, the row says so, and the part s
        code 0.
      - serious
      - SAE from the timing bitline sets a data 1's swing, tap 15 sits at vdd and the LSB is
-       vdd/56.
-     - macro bench prints ``replica_one_lsb`` and ``replica_zero_lsb`` at each corner
+       vdd/56. The precharge's turn-off step, which had lifted a 0 above tap 15, is coupled
+       back off each bitline by an off nfet driven from the precharge's complement.
+     - macro bench prints ``replica_one_lsb`` and ``replica_zero_lsb`` at each corner, as
+       the replica latch sees them
    * - 3
      - End of write races the falling edge: WBL returns to 0 V while WWLB is still low.
      - serious
@@ -156,8 +158,8 @@ finding belongs to a part that is not built yet, the row says so, and the part s
      - Retention at fs 1.62 V 70 C is 0.9 us.
      - serious
      - The storage capacitor of finding 23 and a write device of L 0.5 um.
-     - retention bench ``retention_us`` at every corner: both levels hold past the 5 ms
-       record at tt, ss, ff and fs at 70 C; no figure at sf yet (``signoff/pending``)
+     - retention bench ``retention_us`` at every corner, the smaller of the idle and the
+       write-disturb case (``retention_idle_us``, ``retention_disturb_us``)
    * - 25
      - The DAC's largest step exceeds 40 mV under mismatch at ff.
      - serious
@@ -179,9 +181,10 @@ finding belongs to a part that is not built yet, the row says so, and the part s
    * - 28
      - The worst background for reading a 1 is ones in the other rows.
      - moderate
-     - Benches read a 1 over ones: sense_mc fills rows 2 to 15 with ones, and the refresh
-       bench holds ones in every row.
-     - sense_mc; refresh bench
+     - Benches read a 1 over ones: sense_mc fills rows 2 to 15 with ones, the refresh
+       bench holds ones in every row, and the retention bench finds the trip of a 1 over
+       ones in every other row and the trip of a 0 over zeros.
+     - sense_mc; refresh bench; retention bench (``trip_one_v``, ``trip_zero_v``)
    * - 29
      - The end-of-write gap is 0.33 ns at ff.
      - moderate

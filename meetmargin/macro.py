@@ -209,10 +209,16 @@ def figures(waves):
     if not gaps:
         raise MacroError("no write drove a bitline high, so no end-of-write gap")
 
-    # reference at the calibrated code, as the replica latch holds it, against the midpoint
-    one = float(np.median([levels["xcol16.rhold"] for levels in replica[0]]))
-    zero = float(np.median([levels["xcol16.rhold"] for levels in replica[1]]))
-    held = float(np.median([levels["xcol16.vhold"] for levels, _ in final]))
+    # Replica levels as the replica latch sees them: VREF plus the difference of its held
+    # inputs, at the last read of each search, which lies next to that replica's trip. The
+    # step that the held reference takes as it is sampled grows with the code, so it is
+    # taken at each read's own code rather than at the calibrated one.
+    def level(levels):
+        return levels["vref"] + levels["xcol16.rhold"] - levels["xcol16.vhold"]
+
+    one = level(replica[0][-1])
+    zero = level(replica[1][-1])
+    held = float(np.median([levels["vref"] for levels, _ in final]))
     step = float(np.median([levels["xcol16.vhold"] - levels["vref"] for levels, _ in final]))
     lsb = float(np.median([(levels["xref.t15"] - levels["xref.t0"]) / 15 for levels, _ in final]))
     if not lsb > 0:
@@ -226,8 +232,8 @@ def figures(waves):
         "t_access_ns": max(access) * 1e9,
         "cal_cycles": cal_cycles,
         "cal_error_lsb": abs(held - (one + zero) / 2) / lsb,
-        "replica_one_lsb": (one - step - base) / lsb,
-        "replica_zero_lsb": (zero - step - base) / lsb,
+        "replica_one_lsb": (one - base) / lsb,
+        "replica_zero_lsb": (zero - base) / lsb,
         "lsb_mv": lsb * 1e3,
         "sample_step_mv": step * 1e3,
         "write_gap_ns": min(gaps) * 1e9,

@@ -52,7 +52,10 @@ def pwl(levels, vdd):
 
 
 def macro_deck(title, program, vdd, code, half, initial, control):
-    """A deck that runs gc_macro through a program of cycles, one dict of levels a cycle."""
+    """A deck that runs gc_macro through a program of cycles, one dict of levels a cycle.
+
+    A cycle's dict may also hold its own code and half, in place of the given ones.
+    """
     names = ["ce", "we", "rfsh", "rwe", "a0", "a1", "a2", "a3", "rdin", "din"]
     lines = [title,
              f".include {os.environ['SIGNOFF_HEADER']}",
@@ -69,10 +72,13 @@ def macro_deck(title, program, vdd, code, half, initial, control):
         levels = [cycle.get(name, 0) for cycle in program]
         lines.append(f"vs{name} s{name} 0 {pwl(levels, vdd)}")
         lines.append(f"xb{name} s{name} {name} vdd 0 input_buffer")
+    # reference code, the given one unless a cycle names its own
     for bit in range(4):
-        lines.append(f"vscode{bit} scode{bit} 0 {vdd * ((code >> bit) & 1)}")
+        levels = [(cycle.get("code", code) >> bit) & 1 for cycle in program]
+        lines.append(f"vscode{bit} scode{bit} 0 {pwl(levels, vdd)}")
         lines.append(f"xbcode{bit} scode{bit} code{bit} vdd 0 input_buffer")
-    lines.append(f"vshalf shalf 0 {vdd * half}")
+    levels = [cycle.get("half", half) for cycle in program]
+    lines.append(f"vshalf shalf 0 {pwl(levels, vdd)}")
     lines.append("xbhalf shalf half vdd 0 input_buffer")
 
     # macro, every data column from one din
@@ -86,8 +92,8 @@ def macro_deck(title, program, vdd, code, half, initial, control):
     # storage nodes set at the start
     for node, level in initial.items():
         lines.append(f".ic v({node})={level:.4f}")
-    # a charge tolerance below a latch node's charge keeps the step short through SAE
-    lines += [".option klu chgtol=1e-16", ".control", *control, ".endc", ".end", ""]
+    # the header carries the configuration's options, chgtol among them
+    lines += [".option klu", ".control", *control, ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -107,12 +113,16 @@ def run(deck, name, workdir):
 
 
 def calibrate(workdir, vdd):
-    """Write the pattern, read both replicas, and place the code between their levels."""
+    """Write the pattern, read both replicas near their trips, and place the code between them.
+
+    The 1 is read at code 8 and the 0 at code 15, near where gc_ctrl's search ends for each,
+    because the step that the held reference takes as it is sampled grows with the code.
+    """
     program = [dict(ce=1, we=1, din=1, rdin=1)]
     program.append(dict(ce=1, we=1, din=0, rdin=0, a0=1))
     program.append(dict())
-    program.append(dict(ce=1))
-    program.append(dict(ce=1, a0=1))
+    program.append(dict(ce=1, code=8))
+    program.append(dict(ce=1, a0=1, code=15))
     program.append(dict())
     reads = (3, 4)
     written = 3 * PERIOD
@@ -129,22 +139,22 @@ def calibrate(workdir, vdd):
         workdir)
     waves = wave.read_raw(workdir / "calibrate.raw")
 
-    # latch inputs of the two replica reads as SAE starts the decision
+    # each replica as its latch sees it: VREF plus the difference of the held inputs, as SAE
+    # starts the decision
     levels = []
     for cycle in reads:
         start = (cycle + 1) * PERIOD
         when = first_rise(waves, "v(xmacro.sae)", DECISION * vdd, start, start + PERIOD / 2)
         levels.append({name: float(waves.at(f"v(xmacro.{name})", when))
                        for name in ("xcol16.rhold", "xcol16.vhold", "vref", "xref.t0", "xref.t15")})
-    one, zero = levels[0]["xcol16.rhold"], levels[1]["xcol16.rhold"]
-    step = np.mean([level["xcol16.vhold"] - level["vref"] for level in levels])
+    one, zero = (level["vref"] + level["xcol16.rhold"] - level["xcol16.vhold"] for level in levels)
     tap0 = np.mean([level["xref.t0"] for level in levels])
     lsb = np.mean([(level["xref.t15"] - level["xref.t0"]) / 15 for level in levels])
-    code, half = place(one - step, zero - step, tap0, lsb)
+    code, half = place(one, zero, tap0, lsb)
     held = {"one": float(waves.at(f"v({nodes[0]})", written)),
             "zero": float(waves.at(f"v({nodes[1]})", written))}
-    log(f"replica 1 at {one:.4f} V, replica 0 at {zero:.4f} V, sample step {step * 1e3:.1f} mV, "
-        f"LSB {lsb * 1e3:.2f} mV, "
+    log(f"replica 1 at {one:.4f} V ({(one - tap0) / lsb:.2f} LSB), replica 0 at {zero:.4f} V "
+        f"({(zero - tap0) / lsb:.2f} LSB), LSB {lsb * 1e3:.2f} mV, "
         f"code {code} half {half}, SN {held['one']:.3f} V and {held['zero']:.3f} V")
     return code, half, one, zero, held
 
@@ -175,33 +185,43 @@ def place(one, zero, tap0, lsb):
     return (steps + 1) // 2, steps % 2
 
 
-def trip_level(workdir, vdd, code, half, low, high, name):
-    """Storage level at which a read flips, from reads of 16 rows each set to one level of a ramp.
+def trip_level(workdir, vdd, code, half, low, high, background, name):
+    """Storage level at which a read flips, from one read of row 0 holding a ramp of levels.
 
-    Every cell of a row holds the same level, because a row of mixed levels moves its own
-    read wordline and with it the trip of every cell on it.
+    Each data column of row 0 holds one level of the ramp, and rows 1 to 15 hold the fixed
+    background level in every column, so that each column's bitline sees the same unselected
+    cells whatever level is under test. The replica column holds the background too.
     """
-    levels = np.linspace(low, high, ROWS)
-    initial = {storage_node(row, column): float(levels[row]) for row in range(ROWS)
+    levels = np.linspace(low, high, 16)
+    initial = {storage_node(row, column): background for row in range(1, ROWS)
                for column in range(COLUMNS)}
-    program = [dict(ce=1, **address(row)) for row in range(ROWS)] + [dict()]
+    initial.update({storage_node(0, column): float(levels[column]) for column in range(16)})
+    initial[storage_node(0, 16)] = background
+    program = [dict(ce=1), dict()]
     control = ["save v(clk) " + " ".join(f"v(dout{index})" for index in range(16)),
-               f"tran 0.1n {(ROWS + 1.5) * PERIOD:.4e} 0 0.5n", f"write {name}.raw"]
+               f"tran 0.1n {2.5 * PERIOD:.4e} 0 0.5n", f"write {name}.raw"]
     run(macro_deck(f"retention {name}", program, vdd, code, half, initial, control), name, workdir)
     waves = wave.read_raw(workdir / f"{name}.raw")
-    reads = []
-    for row in range(ROWS):
-        sample = (row + 1.5) * PERIOD - 1e-9
-        ones = sum(waves.at(f"v(dout{index})", sample) > vdd / 2 for index in range(16))
-        reads.append(ones > 8)
-    reads = np.array(reads)
+    sample = 1.5 * PERIOD - 1e-9
+    reads = np.array([waves.at(f"v(dout{index})", sample) > vdd / 2 for index in range(16)])
     if reads[0] or not reads[-1]:
         raise RetentionError(f"{name}: levels from {low:.3f} to {high:.3f} V do not bracket the trip "
                              f"(reads {reads.astype(int)})")
-    if not all(reads[index] <= reads[index + 1] for index in range(ROWS - 1)):
-        log(f"{name}: reads are not monotonic in the storage level: {reads.astype(int)}")
+    if not all(reads[index] <= reads[index + 1] for index in range(15)):
+        raise RetentionError(f"{name}: reads are not monotonic in the storage level: "
+                             f"{reads.astype(int)}")
     first = int(np.argmax(reads))
+    log(f"{name}: a read flips between SN {levels[first - 1]:.4f} and {levels[first]:.4f} V")
     return float(levels[first - 1]), float(levels[first])
+
+
+def trip(workdir, vdd, code, half, background, name):
+    """Trip level against one background: a coarse ramp, then a fine one around its flip."""
+    low, high = trip_level(workdir, vdd, code, half, 0.5, vdd + 0.1, background, f"{name}_coarse")
+    margin = (high - low) / 2
+    low, high = trip_level(workdir, vdd, code, half, low - margin, high + margin, background,
+                           f"{name}_fine")
+    return (low + high) / 2
 
 
 def hold(workdir, one, zero):
@@ -237,13 +257,17 @@ def crossing(time, values, level, falling):
     return float(time[before] + fraction * (time[after] - time[before]))
 
 
-def figures(hold_waves, trip, held_one, held_zero):
-    """Retention times in us: the first crossing of the trip level by either stored level."""
+def figures(hold_waves, trip_one, trip_zero, held_one, held_zero):
+    """Retention times in us: the first crossing of its trip level by either stored level.
+
+    A 1 is lost when it falls below the trip found against a background of ones, and a 0
+    when it rises above the trip found against a background of zeros.
+    """
     time = hold_waves.time
     times = {
-        "one": crossing(time, hold_waves["v(xone.sn)"], trip, falling=True),
-        "zero": crossing(time, hold_waves["v(xzero.sn)"], trip, falling=False),
-        "zero_disturb": crossing(time, hold_waves["v(xdisturb.sn)"], trip, falling=False),
+        "one": crossing(time, hold_waves["v(xone.sn)"], trip_one, falling=True),
+        "zero": crossing(time, hold_waves["v(xzero.sn)"], trip_zero, falling=False),
+        "zero_disturb": crossing(time, hold_waves["v(xdisturb.sn)"], trip_zero, falling=False),
     }
     record = float(time[-1])
     for name, value in times.items():
@@ -257,7 +281,8 @@ def figures(hold_waves, trip, held_one, held_zero):
         "retention_us": min(idle, disturb) * 1e6,
         "retention_idle_us": idle * 1e6,
         "retention_disturb_us": disturb * 1e6,
-        "trip_v": trip,
+        "trip_one_v": trip_one,
+        "trip_zero_v": trip_zero,
         "sn_one_v": held_one,
         "sn_zero_v": held_zero,
     }
@@ -274,15 +299,14 @@ def main():
         # calibrate on the replica levels
         code, half, one, zero, held = calibrate(workdir, vdd)
 
-        # coarse then fine trip level of a data cell at that code
-        low, high = trip_level(workdir, vdd, code, half, 0.5, vdd + 0.1, "trip_coarse")
-        low, high = trip_level(workdir, vdd, code, half, low, high, "trip_fine")
-        trip = (low + high) / 2
-        log(f"a read flips between SN {low:.4f} and {high:.4f} V")
+        # trip levels of a data cell at that code, each against its worst background:
+        # unselected ones lift a bitline that a 1 must pull down, and zeros leave a 0 alone
+        trip_one = trip(workdir, vdd, code, half, vdd + BACKGROUND, "trip_one")
+        trip_zero = trip(workdir, vdd, code, half, held["zero"], "trip_zero")
 
         # hold the written levels
         waves = hold(workdir, held["one"], held["zero"])
-        results = figures(waves, trip, held["one"], held["zero"])
+        results = figures(waves, trip_one, trip_zero, held["one"], held["zero"])
     except (RetentionError, wave.WaveError) as error:
         log(f"error: {error}")
         return 1

@@ -48,7 +48,7 @@ def rise(cycle):
 
 
 def build(access=(3e-9, 3e-9), gaps=(1e-9, 2e-9), one=VDD - 0.30, zero=VDD - 0.01,
-          code_level=None, flip=None, half=True):
+          code_level=None, flip=None, half=True, early_zero=None):
     """A short record: two calibration reads, two writes, two reads and a refresh."""
     record = Record(10)
     for name in ["clk", "rst_n", "cal_done", "done", "ce", "we", "rfsh", "rwe", "rdin", "half",
@@ -99,7 +99,10 @@ def build(access=(3e-9, 3e-9), gaps=(1e-9, 2e-9), one=VDD - 0.30, zero=VDD - 0.0
         record.set(f"xmacro.wwlb{addr}", rise(cycle) + 10e-9, VDD)
         record.set(column, rise(cycle) + 10e-9 + gap, 0.0)
 
-    # calibration: replica 1 on row 0, replica 0 on row 1
+    # calibration: replica 1 on row 0, replica 0 on row 1, and an earlier search read of the 0
+    if early_zero is not None:
+        inputs(0, addr=1)
+        sense(0, early_zero)
     inputs(1, addr=0)
     sense(1, one)
     inputs(2, addr=1)
@@ -170,6 +173,14 @@ def test_calibration_error_and_replica_levels():
     assert results["replica_one_lsb"] == pytest.approx((one - base) / LSB, abs=0.02)
     assert results["replica_zero_lsb"] == pytest.approx((zero - base) / LSB, abs=0.02)
     assert results["replica_zero_lsb"] > results["replica_one_lsb"]
+
+
+def test_replica_level_from_the_last_search_read():
+    # an early read of the 0 far from its trip must not move the figure
+    plain = macro.figures(build())["replica_zero_lsb"]
+    early = macro.figures(build(early_zero=VDD - 0.2))["replica_zero_lsb"]
+    assert early == pytest.approx(plain, abs=1e-6)
+    assert plain == pytest.approx((VDD - 0.01 - STEP_HELD - TAP0 - LSB / 2) / LSB, abs=0.02)
 
 
 def test_access_time_tracks_a_doubled_delay():

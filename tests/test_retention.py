@@ -20,31 +20,42 @@ def hold_record(one_tau, zero_rate, disturb_rate, stop=1e-3):
 
 def test_first_crossing_of_a_known_decay():
     print("a 1 decaying with a 1 ms time constant")
-    results = retention.figures(hold_record(1e-3, 100.0, 200.0), TRIP, 1.8, 0.9)
+    results = retention.figures(hold_record(1e-3, 100.0, 200.0), TRIP, TRIP, 1.8, 0.9)
     expected = -1e-3 * np.log(TRIP / 1.8) * 1e6
     assert results["retention_idle_us"] == pytest.approx(expected, rel=1e-3)
 
 
 def test_smaller_of_the_two_levels_in_both_orders():
     # the 0 reaches the trip first: 0.4 V at 2000 V/s is 200 us
-    results = retention.figures(hold_record(10e-3, 2000.0, 2000.0), TRIP, 1.8, 0.9)
+    results = retention.figures(hold_record(10e-3, 2000.0, 2000.0), TRIP, TRIP, 1.8, 0.9)
     assert results["retention_us"] == pytest.approx(200.0, rel=1e-2)
 
     # the 1 reaches the trip first
-    results = retention.figures(hold_record(0.2e-3, 10.0, 10.0), TRIP, 1.8, 0.9)
+    results = retention.figures(hold_record(0.2e-3, 10.0, 10.0), TRIP, TRIP, 1.8, 0.9)
     assert results["retention_us"] == pytest.approx(-0.2e-3 * np.log(TRIP / 1.8) * 1e6, rel=1e-2)
 
 
 def test_write_disturb_sets_the_figure_when_it_is_worse():
-    results = retention.figures(hold_record(10e-3, 100.0, 4000.0), TRIP, 1.8, 0.9)
+    results = retention.figures(hold_record(10e-3, 100.0, 4000.0), TRIP, TRIP, 1.8, 0.9)
     assert results["retention_disturb_us"] == pytest.approx(100.0, rel=1e-2)
     assert results["retention_idle_us"] > results["retention_disturb_us"]
     assert results["retention_us"] == results["retention_disturb_us"]
 
 
 def test_a_level_that_never_crosses_counts_the_record():
-    results = retention.figures(hold_record(1.0, 0.0, 0.0), TRIP, 1.8, 0.9)
+    results = retention.figures(hold_record(1.0, 0.0, 0.0), TRIP, TRIP, 1.8, 0.9)
     assert results["retention_us"] == pytest.approx(1e3)
+
+
+def test_each_level_crosses_its_own_trip():
+    # a 1 with a 1 ms time constant and a 0 rising at 100 V/s, against trips set apart
+    one_trip, zero_trip = 1.5, 1.0
+    results = retention.figures(hold_record(1e-3, 100.0, 100.0), one_trip, zero_trip, 1.8, 0.9)
+    expected_one = -1e-3 * np.log(one_trip / 1.8) * 1e6
+    assert results["retention_us"] == pytest.approx(expected_one, rel=1e-3)
+    # swapped, the 1 reaches 1.0 V only after 588 us and the 0 reaches 1.5 V after 6 ms
+    results = retention.figures(hold_record(1e-3, 100.0, 100.0), zero_trip, one_trip, 1.8, 0.9)
+    assert results["retention_us"] == pytest.approx(-1e-3 * np.log(zero_trip / 1.8) * 1e6, rel=1e-3)
 
 
 def test_code_placement_in_half_steps():

@@ -54,11 +54,11 @@ A read 0 does not discharge its RBL before SAE at any corner, so I(0)/I(1) is be
 
 **Kickback on the small hold node offset the latch by 60 to 210 mV.** With the tolerance fixed, the replica latch at ss tripped only when RBL sat about 135 mV below the held reference. As SAE pulls the latch's tail from about 0.95 V to 0 V, each input device couples about 4 fC onto its gate node. The hold node (about 6 fF plus the gate) then moved by 0.44 V and the bitline, which carries about 45 fF while the unselected 1 cells conduct, by 0.2 V. A column deck with one column_io on a bitline of 18 cells, an ideal VREF through 5 kohm and a bisection on VREF gave these offsets at ss, 0 C, 1.62 V: 213 mV with the 6 fF hold, 107 mV with 12 fF, 64 mV with 17.6 fF and 32 mV with 25 fF. Only the 0's trip moves out of the span with it, because the 0 sits at vdd, so the midpoint lost half of the offset. Fix: each column tracks its bitline onto a second hold node that matches the reference's, through a matching pfet, and freezes it at the detection. SAE follows the freeze by two gates. Both latch inputs then take the same kickback, and the same deck gave an offset of 5 mV. In sense_mc without mismatch the replica latch then tripped between -12 and +4 mV at tt, -4.5 and +4.2 mV at ss, and -1.1 and +17 mV at ff (`signoff sim` sense_mc, one run each). The bitline also stops moving at the latch's input, so the decision no longer depends on how fast RBL falls through SAE.
 
-**The replica 0 sits just above tap 15.** A 0 leaves its bitline at the precharge level, and the precharge pfet's and the track switch's turn-off steps lift it 25 to 40 mV above vdd. Seen through the two held samples, the replica 0 lies at 15.6 to 16.0 LSB against tap 15 at 15 LSB (macro bench, every corner, `signoff run`), so the search for the 0 ends at the top code and the midpoint falls up to 0.5 LSB low. The calibration error still stays within 0.04 to 0.43 LSB. Not changed yet.
+**The replica 0 sat just above tap 15.** A 0 leaves its bitline at the precharge level, and the precharge pfet's turn-off lifts it about 15 mV above vdd (probe deck of two writes and three reads on the macro, tt, schematic). The track switch then puts 43 mV on the held bitline and the sample switch 54 mV on the held reference at code 15, so at tap 15 the replica latch saw the 0 about 7 mV above the reference and read 0: the search for the 0 ended at the top code, and the midpoint fell low. The printed level, 15.6 to 16.0 LSB (macro bench, every corner, `signoff run`), overstated it, because it subtracted the sample step at the calibrated code, and that step grows with the code (20.6 mV at code 8, 45 to 54 mV at code 15, both at tt). Fix: each column couples the falling complement of the precharge onto its bitline through the overlaps of an off nfet (W 1.26 um), which moves the 0 and the 1 down alike by about 50 mV at tt once the precharge is off. The macro bench and the retention calibration now place each replica as the latch sees it, VREF plus the difference of the held inputs, at a read near that replica's trip. With the fix the retention calibration places the 0 at 13.86 LSB at sf 70 C and 13.74 LSB at tt 27 C, and the 1 at 7.91 and 7.78 LSB (`signoff sim` retention, schematic). The macro bench at tt places the 1 at 7.32 LSB and the 0 at 13.76 LSB, both inside the span, with a calibration error of 0.14 LSB and no bit error (`signoff sim` macro, tt, schematic).
 
 ## Retention
 
-**The trip search reads levels that disagree between its passes.** The bench finds the storage level at which a read flips by reading 16 rows held at 16 levels in one run, a coarse pass over 0.5 V to vdd + 0.1 V and then a fine pass between the two coarse levels around the flip. A row's read depends on the levels in the other rows, because unselected cells above a falling bitline conduct (finding 28 of the review), so the fine pass, where every row is near the trip, sees a different background than the coarse pass. At tt 27 C the fine pass read every level from 1.713 to 1.807 V as a 1, and at sf 70 C its lowest level read as a 1 (`signoff run` retention). Not fixed yet. The search needs a fixed background, for example one row under test at a time against rows held at the worst level.
+**The trip search read levels that disagreed between its passes.** The bench found the storage level at which a read flips by reading 16 rows held at 16 levels in one run, a coarse pass over 0.5 V to vdd + 0.1 V and then a fine pass between the two coarse levels around the flip. A row's read depends on the levels in the other rows, because unselected cells above a falling bitline conduct (finding 28 of the review), so the fine pass, where every row is near the trip, saw a different background than the coarse pass. At tt 27 C the fine pass read every level from 1.713 to 1.807 V as a 1, and at sf 70 C its lowest level read as a 1 (`signoff run` retention). Fix: each pass reads row 0 once, with the levels of the ramp spread over its 16 data columns, while rows 1 to 15 and the replica column hold one fixed background. Each column's bitline then sees the same unselected cells whatever level it tests. The trip of a 1 is found over ones at vdd + 0.1 V and the trip of a 0 over zeros at the written 0's level, and each stored level is held to its own trip. The fine pass spans two coarse steps centred on the flip, 12 mV a level. At sf 70 C the trips are 1.549 V (1) and 1.538 V (0), at tt 70 C 1.679 and 1.667 V, and both levels hold past the 5 ms record (`signoff sim` retention, schematic).
 
 ## CPU time
 
