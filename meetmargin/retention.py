@@ -159,10 +159,6 @@ def calibrate(workdir, vdd):
     return code, half, one, zero, held
 
 
-def address(row):
-    return {f"a{bit}": (row >> bit) & 1 for bit in range(4)}
-
-
 def first_rise(waves, name, level, start, stop):
     values = waves[name]
     mask = (waves.time >= start) & (waves.time <= stop)
