@@ -101,6 +101,9 @@ cdoutr rdout 0 10f
 
 * KLU solves the macro's matrix faster; chgtol is set for every bench in the configuration
 .option klu
+* The run stops once done is past the measurement's threshold of half the supply. A fixed
+* 0.9 V stopped it below that at 1.98 V, and the record then held no end of the sequence.
+.csparam done_stop={0.75*vdd}
 .control
 set num_threads=1
 
@@ -121,7 +124,7 @@ save v(vdd) v(clk) v(rst_n) v(cal_done) v(done) v(ce) v(we) v(rfsh) v(rwe) v(a0)
 + v(xmacro.wwlb4) v(xmacro.wwlb5) v(xmacro.wwlb6) v(xmacro.wwlb7) v(xmacro.wwlb8)
 + v(xmacro.wwlb9) v(xmacro.wwlb10) v(xmacro.wwlb11) v(xmacro.wwlb12) v(xmacro.wwlb13)
 + v(xmacro.wwlb14) v(xmacro.wwlb15)
-stop when v(done) > 0.9
+stop when v(done) > $&done_stop
 tran 0.1n 9u 0 0.5n
 write macro.raw
 .endc

@@ -10,6 +10,8 @@ Each note is a failure met while the macro was built, with its cause and the fix
 
 **The kit's models took over two minutes to load.** Reading the assembled macro (about 2,100 devices) took 160 s at ss before the first time step. With `set ngbehavior=hsa` and `set ng_nomodcheck` in the configuration's [spice] init it took 60 s, and a sense_mc run at ss gave the same figures to the last digit.
 
+**A fixed stop level cut the ff record short.** The macro deck stopped its run when done passed 0.9 V, and the measurement looks for done at half the supply. At ff, 1.98 V, the run stopped at 6550.5 ns with done between the two, so the record held no end of the sequence and the bench printed no figure (clean-clone `signoff run`, macro ff); the earlier runs had passed only because a time step happened to land beyond 0.99 V. Measured from that record with the end forced, ff had no bit error. Fix: the deck takes its stop level as 0.75 of its own supply through `.csparam`.
+
 **A stop condition on time stays true.** In the sense_mc control loop, `stop when time > T` fired again at once after `resume`. Fix: `delete all` clears the breakpoint before the next one is set.
 
 **A control variable replaced a saved node.** The sense_mc loop kept its half-LSB setting in a vector named half, and `let half` replaced the saved node v(half) in the record, so the printed code lost its half step. Fix: the loop's vectors have names that no node uses.
