@@ -31,15 +31,15 @@ The table below is the last `signoff run signoff/meetmargin.toml` on this tree, 
 |---|---|---|---|---|---|---|---|
 | Checkerboard and inverse at 20 MHz after calibration, bit errors, typical (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Checkerboard and inverse at 20 MHz after calibration, bit errors (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Read access, read wordline asserted to latched output (extracted array) | at most 8 | 2.7547 | ns | ss | 0.94582 | 2.7547 | met on the schematic |
+| Read access, read wordline asserted to latched output (extracted array) | at most 8 | 2.753 | ns | ss | 0.94891 | 2.753 | met on the schematic |
 | Clock cycles from reset release to the end of the reference search (transistors) | at most 64 | 28 | cycles | tt | 28 | 28 | met on the schematic |
-| Calibrated reference against the replica midpoint (transistors) | at most 1 | 0.42821 | LSB | sf | 0.03767 | 0.42821 | met on the schematic |
+| Calibrated reference against the replica midpoint (transistors) | at most 1 | 0.25025 | LSB | ff | 0.0017363 | 0.25025 | met on the schematic |
 | Column latches that misread either replica level at the calibrated code, 20 mismatch samples (transistors) | at most 0 | 0 |  | ss sample 1 | 0 | 0 | met on the schematic |
 | Reference DAC step, largest of the 15 (transistors) | at most 40 | 35.361 | mV | ff | 28.832 | 35.361 | met on the schematic |
-| Retention at 70 C with the calibrated reference (extracted array) | at least 10 |  | us |  |  |  | not measured |
-| Retention at 27 C with the calibrated reference (extracted array) | at least 100 |  | us |  |  |  | not measured |
-| Retention at 70 C, stretch (extracted array) | at least 40 |  | us |  |  |  | not measured (stretch) |
-| Energy of one row refresh, all ones, 1.8 V and 27 C (extracted array) | at most 10 | 7.2842 | pJ | tt | 7.2842 | 7.2842 | met on the schematic |
+| Retention at 70 C with the calibrated reference (extracted array) | at least 10 | 5000 | us | tt temp=70 | 5000 | 5000 | met on the schematic |
+| Retention at 27 C with the calibrated reference (extracted array) | at least 100 | 5000 | us | tt | 5000 | 5000 | met on the schematic |
+| Retention at 70 C, stretch (extracted array) | at least 40 | 5000 | us | tt temp=70 | 5000 | 5000 | met on the schematic (stretch) |
+| Energy of one row refresh, all ones, 1.8 V and 27 C (extracted array) | at most 10 | 6.7844 | pJ | tt | 6.7844 | 6.7844 | met on the schematic |
 | Standby power with every row refreshed each 50 us, typical and 27 C (model) | at most 6 |  | uW |  |  |  | not measured |
 | Standby power with refresh at half the 27 C retention, stretch (model) | at most 1 |  | uW |  |  |  | not measured (stretch) |
 | Model retention against the extracted array at 70 C | at most 20 |  | % |  |  |  | not measured |
@@ -52,7 +52,7 @@ The table below is the last `signoff run signoff/meetmargin.toml` on this tree, 
 | Detailed-route and antenna violations of the routed controller | at most 0 |  |  |  |  |  | not measured |
 <!-- results: end -->
 
-The table comes from the clean-clone run of `make test` made at the end of this landing (67 minutes on 8 cores, about 510 CPU minutes). The macro reads the checkerboard and its inverse without a bit error at all five corners after calibrating itself, with the calibrated reference 0.04 to 0.43 LSB from the replica midpoint, and every column latch of the 40 mismatch samples reads both replica levels. The retention bench gives no figure at sf 70 C and at tt 27 C yet, because its trip search is not reliable, and the model, the standby and logic benches, the flow and the layout are not built. `signoff/pending` says where each row stands.
+The table comes from the clean-clone run of `make test` made at the end of this landing (64 minutes on 8 cores, about 484 CPU minutes). The macro reads the checkerboard and its inverse, every row refreshed before it is read, without a bit error at all five corners after calibrating itself. Both replica levels lie inside the DAC span, the 1 at 6.5 to 8.0 LSB and the 0 at 13.7 to 13.9 LSB against tap 15 at 15 LSB, and the calibrated reference sits 0.002 to 0.25 LSB from the replica midpoint. Every column latch of the 40 mismatch samples reads both replica levels, with at least 39 mV at its inputs. Both stored levels hold past the retention bench's 5 ms record at every corner at 70 C and at tt 27 C, so the retention figures are that record's length, a floor. All these figures come from the schematic. The model, the standby and logic benches, the flow and the layout are not built. `signoff/pending` says where each row stands.
 
 ## Tools
 

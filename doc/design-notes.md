@@ -56,7 +56,7 @@ A read 0 does not discharge its RBL before SAE at any corner, so I(0)/I(1) is be
 
 **Kickback on the small hold node offset the latch by 60 to 210 mV.** With the tolerance fixed, the replica latch at ss tripped only when RBL sat about 135 mV below the held reference. As SAE pulls the latch's tail from about 0.95 V to 0 V, each input device couples about 4 fC onto its gate node. The hold node (about 6 fF plus the gate) then moved by 0.44 V and the bitline, which carries about 45 fF while the unselected 1 cells conduct, by 0.2 V. A column deck with one column_io on a bitline of 18 cells, an ideal VREF through 5 kohm and a bisection on VREF gave these offsets at ss, 0 C, 1.62 V: 213 mV with the 6 fF hold, 107 mV with 12 fF, 64 mV with 17.6 fF and 32 mV with 25 fF. Only the 0's trip moves out of the span with it, because the 0 sits at vdd, so the midpoint lost half of the offset. Fix: each column tracks its bitline onto a second hold node that matches the reference's, through a matching pfet, and freezes it at the detection. SAE follows the freeze by two gates. Both latch inputs then take the same kickback, and the same deck gave an offset of 5 mV. In sense_mc without mismatch the replica latch then tripped between -12 and +4 mV at tt, -4.5 and +4.2 mV at ss, and -1.1 and +17 mV at ff (`signoff sim` sense_mc, one run each). The bitline also stops moving at the latch's input, so the decision no longer depends on how fast RBL falls through SAE.
 
-**The replica 0 sat just above tap 15.** A 0 leaves its bitline at the precharge level, and the precharge pfet's turn-off lifts it about 15 mV above vdd (probe deck of two writes and three reads on the macro, tt, schematic). The track switch then puts 43 mV on the held bitline and the sample switch 54 mV on the held reference at code 15, so at tap 15 the replica latch saw the 0 about 7 mV above the reference and read 0: the search for the 0 ended at the top code, and the midpoint fell low. The printed level, 15.6 to 16.0 LSB (macro bench, every corner, `signoff run`), overstated it, because it subtracted the sample step at the calibrated code, and that step grows with the code (20.6 mV at code 8, 45 to 54 mV at code 15, both at tt). Fix: each column couples the falling complement of the precharge onto its bitline through the overlaps of an off nfet (W 1.26 um), which moves the 0 and the 1 down alike by about 50 mV at tt once the precharge is off. The macro bench and the retention calibration now place each replica as the latch sees it, VREF plus the difference of the held inputs, at a read near that replica's trip. With the fix the retention calibration places the 0 at 13.86 LSB at sf 70 C and 13.74 LSB at tt 27 C, and the 1 at 7.91 and 7.78 LSB (`signoff sim` retention, schematic). The macro bench at tt places the 1 at 7.32 LSB and the 0 at 13.76 LSB, both inside the span, with a calibration error of 0.14 LSB and no bit error (`signoff sim` macro, tt, schematic).
+**The replica 0 sat just above tap 15.** A 0 leaves its bitline at the precharge level, and the precharge pfet's turn-off lifts it about 15 mV above vdd (probe deck of two writes and three reads on the macro, tt, schematic). The track switch then puts 43 mV on the held bitline and the sample switch 54 mV on the held reference at code 15, so at tap 15 the replica latch saw the 0 about 7 mV above the reference and read 0: the search for the 0 ended at the top code, and the midpoint fell low. The printed level, 15.6 to 16.0 LSB (macro bench, every corner, `signoff run`), overstated it, because it subtracted the sample step at the calibrated code, and that step grows with the code (20.6 mV at code 8, 45 to 54 mV at code 15, both at tt). Fix: each column couples the falling complement of the precharge onto its bitline through the overlaps of an off nfet (W 1.26 um), which moves the 0 and the 1 down alike by about 50 mV at tt once the precharge is off. The macro bench and the retention calibration now place each replica as the latch sees it, VREF plus the difference of the held inputs, at a read near that replica's trip. With the fix the retention calibration places the 0 at 13.86 LSB at sf 70 C and 13.74 LSB at tt 27 C, and the 1 at 7.91 and 7.78 LSB (`signoff sim` retention, schematic). In the clean-clone `signoff run` the macro bench places the 1 at 6.47 to 8.03 LSB and the 0 at 13.75 to 13.87 LSB at the five corners, both inside the span, with a calibration error of 0.002 to 0.25 LSB and no bit error (schematic).
 
 ## Retention
 
@@ -64,14 +64,14 @@ A read 0 does not discharge its RBL before SAE at any corner, so I(0)/I(1) is be
 
 ## CPU time
 
-The last clean-clone `make test` on this 8-core machine took 67 minutes of wall time and 508 CPU minutes. signoff schedules the runs of every bench on all cores at once. Times of single runs in that session:
+The last clean-clone `make test` on this 8-core machine took 64 minutes of wall time and 484 CPU minutes. signoff schedules the runs of every bench on all cores at once. CPU time of single runs in that run, read from the process table every 20 s (so each is short by up to 20 s):
 
-| Bench | Runs in `signoff run` | Time of one run |
+| Bench | Runs in `signoff run` | CPU time of one run |
 |---|---|---|
-| macro | 5 | 43 to 45 min |
-| sense_mc | 40 (20 samples at ss and at ff) | about 6 min |
-| retention | 6 (five corners at 70 C and tt at 27 C) | about 16 min |
-| refresh | 1 | about 7 min |
-| dac | 5 | 1 to 5 min |
+| macro | 5 | 38 to 41 min |
+| sense_mc | 40 (20 samples at ss and at ff) | 4.3 to 6.0 min |
+| retention | 6 (five corners at 70 C and tt at 27 C) | 8 to 9.5 min of wall time, six ngspice runs each |
+| refresh | 1 | about 2 min |
+| dac | 5 | 3.0 to 3.6 min |
 
-This is well over the 180 CPU minutes that CI must stay under to land on a 2-core machine. Most of it is the macro's 125 cycles and the 40 sense_mc samples, each of which loads the whole gc_macro.
+The refresh bench now starts rows 1 to 15 holding ones instead of writing them, 5 cycles in place of 20, and the retention bench reads one row per pass. The whole is still well over the 180 CPU minutes that CI must stay under to land on a 2-core machine. Most of it is the macro's 130 cycles and the 40 sense_mc samples, each of which loads the whole gc_macro.
