@@ -13,3 +13,8 @@ x1 in mid vdd vss logic_inv wn=0.84 wp=1.68
 x2 mid out vdd vss logic_inv wn=2 wp=4
 cwire out vss 20f
 .ends clock_buffer
+
+* level of the rows that start out holding ones
+* A held 1 sits up to about 0.1 V above vdd after its write, and a higher background is the
+* harder one for a read 1. The retention bench's BACKGROUND is the same level.
+.param background={vdd+0.1}

@@ -63,142 +63,142 @@ xmacro clk ce we rfsh rwe a0 a1 a2 a3 din din din din din din din din din din di
 + dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 rdout vdd_macro 0 gc_macro
 
 * rows 1 to 15 holding ones
-* A held 1 sits up to about 0.1 V above vdd after its write, as in sense_mc.
-.ic v(xmacro.xarray.xr1.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr1.xc1.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr1.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr1.xc3.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr1.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr1.xc5.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr1.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr1.xc7.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr1.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr1.xc9.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr1.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr1.xc11.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr1.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr1.xc13.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr1.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr1.xc15.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr1.xc16.sn)={vdd+0.1}
-.ic v(xmacro.xarray.xr2.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr2.xc1.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr2.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr2.xc3.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr2.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr2.xc5.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr2.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr2.xc7.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr2.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr2.xc9.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr2.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr2.xc11.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr2.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr2.xc13.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr2.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr2.xc15.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr2.xc16.sn)={vdd+0.1}
-.ic v(xmacro.xarray.xr3.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr3.xc1.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr3.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr3.xc3.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr3.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr3.xc5.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr3.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr3.xc7.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr3.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr3.xc9.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr3.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr3.xc11.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr3.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr3.xc13.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr3.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr3.xc15.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr3.xc16.sn)={vdd+0.1}
-.ic v(xmacro.xarray.xr4.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr4.xc1.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr4.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr4.xc3.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr4.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr4.xc5.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr4.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr4.xc7.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr4.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr4.xc9.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr4.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr4.xc11.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr4.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr4.xc13.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr4.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr4.xc15.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr4.xc16.sn)={vdd+0.1}
-.ic v(xmacro.xarray.xr5.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr5.xc1.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr5.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr5.xc3.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr5.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr5.xc5.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr5.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr5.xc7.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr5.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr5.xc9.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr5.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr5.xc11.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr5.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr5.xc13.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr5.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr5.xc15.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr5.xc16.sn)={vdd+0.1}
-.ic v(xmacro.xarray.xr6.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr6.xc1.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr6.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr6.xc3.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr6.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr6.xc5.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr6.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr6.xc7.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr6.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr6.xc9.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr6.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr6.xc11.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr6.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr6.xc13.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr6.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr6.xc15.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr6.xc16.sn)={vdd+0.1}
-.ic v(xmacro.xarray.xr7.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr7.xc1.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr7.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr7.xc3.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr7.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr7.xc5.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr7.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr7.xc7.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr7.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr7.xc9.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr7.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr7.xc11.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr7.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr7.xc13.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr7.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr7.xc15.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr7.xc16.sn)={vdd+0.1}
-.ic v(xmacro.xarray.xr8.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr8.xc1.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr8.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr8.xc3.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr8.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr8.xc5.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr8.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr8.xc7.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr8.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr8.xc9.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr8.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr8.xc11.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr8.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr8.xc13.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr8.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr8.xc15.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr8.xc16.sn)={vdd+0.1}
-.ic v(xmacro.xarray.xr9.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr9.xc1.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr9.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr9.xc3.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr9.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr9.xc5.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr9.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr9.xc7.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr9.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr9.xc9.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr9.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr9.xc11.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr9.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr9.xc13.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr9.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr9.xc15.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr9.xc16.sn)={vdd+0.1}
-.ic v(xmacro.xarray.xr10.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr10.xc1.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr10.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr10.xc3.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr10.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr10.xc5.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr10.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr10.xc7.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr10.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr10.xc9.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr10.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr10.xc11.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr10.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr10.xc13.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr10.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr10.xc15.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr10.xc16.sn)={vdd+0.1}
-.ic v(xmacro.xarray.xr11.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr11.xc1.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr11.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr11.xc3.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr11.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr11.xc5.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr11.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr11.xc7.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr11.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr11.xc9.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr11.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr11.xc11.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr11.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr11.xc13.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr11.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr11.xc15.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr11.xc16.sn)={vdd+0.1}
-.ic v(xmacro.xarray.xr12.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr12.xc1.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr12.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr12.xc3.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr12.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr12.xc5.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr12.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr12.xc7.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr12.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr12.xc9.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr12.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr12.xc11.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr12.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr12.xc13.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr12.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr12.xc15.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr12.xc16.sn)={vdd+0.1}
-.ic v(xmacro.xarray.xr13.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr13.xc1.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr13.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr13.xc3.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr13.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr13.xc5.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr13.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr13.xc7.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr13.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr13.xc9.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr13.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr13.xc11.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr13.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr13.xc13.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr13.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr13.xc15.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr13.xc16.sn)={vdd+0.1}
-.ic v(xmacro.xarray.xr14.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr14.xc1.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr14.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr14.xc3.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr14.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr14.xc5.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr14.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr14.xc7.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr14.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr14.xc9.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr14.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr14.xc11.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr14.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr14.xc13.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr14.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr14.xc15.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr14.xc16.sn)={vdd+0.1}
-.ic v(xmacro.xarray.xr15.xc0.sn)={vdd+0.1} v(xmacro.xarray.xr15.xc1.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr15.xc2.sn)={vdd+0.1} v(xmacro.xarray.xr15.xc3.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr15.xc4.sn)={vdd+0.1} v(xmacro.xarray.xr15.xc5.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr15.xc6.sn)={vdd+0.1} v(xmacro.xarray.xr15.xc7.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr15.xc8.sn)={vdd+0.1} v(xmacro.xarray.xr15.xc9.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr15.xc10.sn)={vdd+0.1} v(xmacro.xarray.xr15.xc11.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr15.xc12.sn)={vdd+0.1} v(xmacro.xarray.xr15.xc13.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr15.xc14.sn)={vdd+0.1} v(xmacro.xarray.xr15.xc15.sn)={vdd+0.1}
-+ v(xmacro.xarray.xr15.xc16.sn)={vdd+0.1}
+* Their level is set in bench_cells.sp, as for sense_mc.
+.ic v(xmacro.xarray.xr1.xc0.sn)={background} v(xmacro.xarray.xr1.xc1.sn)={background}
++ v(xmacro.xarray.xr1.xc2.sn)={background} v(xmacro.xarray.xr1.xc3.sn)={background}
++ v(xmacro.xarray.xr1.xc4.sn)={background} v(xmacro.xarray.xr1.xc5.sn)={background}
++ v(xmacro.xarray.xr1.xc6.sn)={background} v(xmacro.xarray.xr1.xc7.sn)={background}
++ v(xmacro.xarray.xr1.xc8.sn)={background} v(xmacro.xarray.xr1.xc9.sn)={background}
++ v(xmacro.xarray.xr1.xc10.sn)={background} v(xmacro.xarray.xr1.xc11.sn)={background}
++ v(xmacro.xarray.xr1.xc12.sn)={background} v(xmacro.xarray.xr1.xc13.sn)={background}
++ v(xmacro.xarray.xr1.xc14.sn)={background} v(xmacro.xarray.xr1.xc15.sn)={background}
++ v(xmacro.xarray.xr1.xc16.sn)={background}
+.ic v(xmacro.xarray.xr2.xc0.sn)={background} v(xmacro.xarray.xr2.xc1.sn)={background}
++ v(xmacro.xarray.xr2.xc2.sn)={background} v(xmacro.xarray.xr2.xc3.sn)={background}
++ v(xmacro.xarray.xr2.xc4.sn)={background} v(xmacro.xarray.xr2.xc5.sn)={background}
++ v(xmacro.xarray.xr2.xc6.sn)={background} v(xmacro.xarray.xr2.xc7.sn)={background}
++ v(xmacro.xarray.xr2.xc8.sn)={background} v(xmacro.xarray.xr2.xc9.sn)={background}
++ v(xmacro.xarray.xr2.xc10.sn)={background} v(xmacro.xarray.xr2.xc11.sn)={background}
++ v(xmacro.xarray.xr2.xc12.sn)={background} v(xmacro.xarray.xr2.xc13.sn)={background}
++ v(xmacro.xarray.xr2.xc14.sn)={background} v(xmacro.xarray.xr2.xc15.sn)={background}
++ v(xmacro.xarray.xr2.xc16.sn)={background}
+.ic v(xmacro.xarray.xr3.xc0.sn)={background} v(xmacro.xarray.xr3.xc1.sn)={background}
++ v(xmacro.xarray.xr3.xc2.sn)={background} v(xmacro.xarray.xr3.xc3.sn)={background}
++ v(xmacro.xarray.xr3.xc4.sn)={background} v(xmacro.xarray.xr3.xc5.sn)={background}
++ v(xmacro.xarray.xr3.xc6.sn)={background} v(xmacro.xarray.xr3.xc7.sn)={background}
++ v(xmacro.xarray.xr3.xc8.sn)={background} v(xmacro.xarray.xr3.xc9.sn)={background}
++ v(xmacro.xarray.xr3.xc10.sn)={background} v(xmacro.xarray.xr3.xc11.sn)={background}
++ v(xmacro.xarray.xr3.xc12.sn)={background} v(xmacro.xarray.xr3.xc13.sn)={background}
++ v(xmacro.xarray.xr3.xc14.sn)={background} v(xmacro.xarray.xr3.xc15.sn)={background}
++ v(xmacro.xarray.xr3.xc16.sn)={background}
+.ic v(xmacro.xarray.xr4.xc0.sn)={background} v(xmacro.xarray.xr4.xc1.sn)={background}
++ v(xmacro.xarray.xr4.xc2.sn)={background} v(xmacro.xarray.xr4.xc3.sn)={background}
++ v(xmacro.xarray.xr4.xc4.sn)={background} v(xmacro.xarray.xr4.xc5.sn)={background}
++ v(xmacro.xarray.xr4.xc6.sn)={background} v(xmacro.xarray.xr4.xc7.sn)={background}
++ v(xmacro.xarray.xr4.xc8.sn)={background} v(xmacro.xarray.xr4.xc9.sn)={background}
++ v(xmacro.xarray.xr4.xc10.sn)={background} v(xmacro.xarray.xr4.xc11.sn)={background}
++ v(xmacro.xarray.xr4.xc12.sn)={background} v(xmacro.xarray.xr4.xc13.sn)={background}
++ v(xmacro.xarray.xr4.xc14.sn)={background} v(xmacro.xarray.xr4.xc15.sn)={background}
++ v(xmacro.xarray.xr4.xc16.sn)={background}
+.ic v(xmacro.xarray.xr5.xc0.sn)={background} v(xmacro.xarray.xr5.xc1.sn)={background}
++ v(xmacro.xarray.xr5.xc2.sn)={background} v(xmacro.xarray.xr5.xc3.sn)={background}
++ v(xmacro.xarray.xr5.xc4.sn)={background} v(xmacro.xarray.xr5.xc5.sn)={background}
++ v(xmacro.xarray.xr5.xc6.sn)={background} v(xmacro.xarray.xr5.xc7.sn)={background}
++ v(xmacro.xarray.xr5.xc8.sn)={background} v(xmacro.xarray.xr5.xc9.sn)={background}
++ v(xmacro.xarray.xr5.xc10.sn)={background} v(xmacro.xarray.xr5.xc11.sn)={background}
++ v(xmacro.xarray.xr5.xc12.sn)={background} v(xmacro.xarray.xr5.xc13.sn)={background}
++ v(xmacro.xarray.xr5.xc14.sn)={background} v(xmacro.xarray.xr5.xc15.sn)={background}
++ v(xmacro.xarray.xr5.xc16.sn)={background}
+.ic v(xmacro.xarray.xr6.xc0.sn)={background} v(xmacro.xarray.xr6.xc1.sn)={background}
++ v(xmacro.xarray.xr6.xc2.sn)={background} v(xmacro.xarray.xr6.xc3.sn)={background}
++ v(xmacro.xarray.xr6.xc4.sn)={background} v(xmacro.xarray.xr6.xc5.sn)={background}
++ v(xmacro.xarray.xr6.xc6.sn)={background} v(xmacro.xarray.xr6.xc7.sn)={background}
++ v(xmacro.xarray.xr6.xc8.sn)={background} v(xmacro.xarray.xr6.xc9.sn)={background}
++ v(xmacro.xarray.xr6.xc10.sn)={background} v(xmacro.xarray.xr6.xc11.sn)={background}
++ v(xmacro.xarray.xr6.xc12.sn)={background} v(xmacro.xarray.xr6.xc13.sn)={background}
++ v(xmacro.xarray.xr6.xc14.sn)={background} v(xmacro.xarray.xr6.xc15.sn)={background}
++ v(xmacro.xarray.xr6.xc16.sn)={background}
+.ic v(xmacro.xarray.xr7.xc0.sn)={background} v(xmacro.xarray.xr7.xc1.sn)={background}
++ v(xmacro.xarray.xr7.xc2.sn)={background} v(xmacro.xarray.xr7.xc3.sn)={background}
++ v(xmacro.xarray.xr7.xc4.sn)={background} v(xmacro.xarray.xr7.xc5.sn)={background}
++ v(xmacro.xarray.xr7.xc6.sn)={background} v(xmacro.xarray.xr7.xc7.sn)={background}
++ v(xmacro.xarray.xr7.xc8.sn)={background} v(xmacro.xarray.xr7.xc9.sn)={background}
++ v(xmacro.xarray.xr7.xc10.sn)={background} v(xmacro.xarray.xr7.xc11.sn)={background}
++ v(xmacro.xarray.xr7.xc12.sn)={background} v(xmacro.xarray.xr7.xc13.sn)={background}
++ v(xmacro.xarray.xr7.xc14.sn)={background} v(xmacro.xarray.xr7.xc15.sn)={background}
++ v(xmacro.xarray.xr7.xc16.sn)={background}
+.ic v(xmacro.xarray.xr8.xc0.sn)={background} v(xmacro.xarray.xr8.xc1.sn)={background}
++ v(xmacro.xarray.xr8.xc2.sn)={background} v(xmacro.xarray.xr8.xc3.sn)={background}
++ v(xmacro.xarray.xr8.xc4.sn)={background} v(xmacro.xarray.xr8.xc5.sn)={background}
++ v(xmacro.xarray.xr8.xc6.sn)={background} v(xmacro.xarray.xr8.xc7.sn)={background}
++ v(xmacro.xarray.xr8.xc8.sn)={background} v(xmacro.xarray.xr8.xc9.sn)={background}
++ v(xmacro.xarray.xr8.xc10.sn)={background} v(xmacro.xarray.xr8.xc11.sn)={background}
++ v(xmacro.xarray.xr8.xc12.sn)={background} v(xmacro.xarray.xr8.xc13.sn)={background}
++ v(xmacro.xarray.xr8.xc14.sn)={background} v(xmacro.xarray.xr8.xc15.sn)={background}
++ v(xmacro.xarray.xr8.xc16.sn)={background}
+.ic v(xmacro.xarray.xr9.xc0.sn)={background} v(xmacro.xarray.xr9.xc1.sn)={background}
++ v(xmacro.xarray.xr9.xc2.sn)={background} v(xmacro.xarray.xr9.xc3.sn)={background}
++ v(xmacro.xarray.xr9.xc4.sn)={background} v(xmacro.xarray.xr9.xc5.sn)={background}
++ v(xmacro.xarray.xr9.xc6.sn)={background} v(xmacro.xarray.xr9.xc7.sn)={background}
++ v(xmacro.xarray.xr9.xc8.sn)={background} v(xmacro.xarray.xr9.xc9.sn)={background}
++ v(xmacro.xarray.xr9.xc10.sn)={background} v(xmacro.xarray.xr9.xc11.sn)={background}
++ v(xmacro.xarray.xr9.xc12.sn)={background} v(xmacro.xarray.xr9.xc13.sn)={background}
++ v(xmacro.xarray.xr9.xc14.sn)={background} v(xmacro.xarray.xr9.xc15.sn)={background}
++ v(xmacro.xarray.xr9.xc16.sn)={background}
+.ic v(xmacro.xarray.xr10.xc0.sn)={background} v(xmacro.xarray.xr10.xc1.sn)={background}
++ v(xmacro.xarray.xr10.xc2.sn)={background} v(xmacro.xarray.xr10.xc3.sn)={background}
++ v(xmacro.xarray.xr10.xc4.sn)={background} v(xmacro.xarray.xr10.xc5.sn)={background}
++ v(xmacro.xarray.xr10.xc6.sn)={background} v(xmacro.xarray.xr10.xc7.sn)={background}
++ v(xmacro.xarray.xr10.xc8.sn)={background} v(xmacro.xarray.xr10.xc9.sn)={background}
++ v(xmacro.xarray.xr10.xc10.sn)={background} v(xmacro.xarray.xr10.xc11.sn)={background}
++ v(xmacro.xarray.xr10.xc12.sn)={background} v(xmacro.xarray.xr10.xc13.sn)={background}
++ v(xmacro.xarray.xr10.xc14.sn)={background} v(xmacro.xarray.xr10.xc15.sn)={background}
++ v(xmacro.xarray.xr10.xc16.sn)={background}
+.ic v(xmacro.xarray.xr11.xc0.sn)={background} v(xmacro.xarray.xr11.xc1.sn)={background}
++ v(xmacro.xarray.xr11.xc2.sn)={background} v(xmacro.xarray.xr11.xc3.sn)={background}
++ v(xmacro.xarray.xr11.xc4.sn)={background} v(xmacro.xarray.xr11.xc5.sn)={background}
++ v(xmacro.xarray.xr11.xc6.sn)={background} v(xmacro.xarray.xr11.xc7.sn)={background}
++ v(xmacro.xarray.xr11.xc8.sn)={background} v(xmacro.xarray.xr11.xc9.sn)={background}
++ v(xmacro.xarray.xr11.xc10.sn)={background} v(xmacro.xarray.xr11.xc11.sn)={background}
++ v(xmacro.xarray.xr11.xc12.sn)={background} v(xmacro.xarray.xr11.xc13.sn)={background}
++ v(xmacro.xarray.xr11.xc14.sn)={background} v(xmacro.xarray.xr11.xc15.sn)={background}
++ v(xmacro.xarray.xr11.xc16.sn)={background}
+.ic v(xmacro.xarray.xr12.xc0.sn)={background} v(xmacro.xarray.xr12.xc1.sn)={background}
++ v(xmacro.xarray.xr12.xc2.sn)={background} v(xmacro.xarray.xr12.xc3.sn)={background}
++ v(xmacro.xarray.xr12.xc4.sn)={background} v(xmacro.xarray.xr12.xc5.sn)={background}
++ v(xmacro.xarray.xr12.xc6.sn)={background} v(xmacro.xarray.xr12.xc7.sn)={background}
++ v(xmacro.xarray.xr12.xc8.sn)={background} v(xmacro.xarray.xr12.xc9.sn)={background}
++ v(xmacro.xarray.xr12.xc10.sn)={background} v(xmacro.xarray.xr12.xc11.sn)={background}
++ v(xmacro.xarray.xr12.xc12.sn)={background} v(xmacro.xarray.xr12.xc13.sn)={background}
++ v(xmacro.xarray.xr12.xc14.sn)={background} v(xmacro.xarray.xr12.xc15.sn)={background}
++ v(xmacro.xarray.xr12.xc16.sn)={background}
+.ic v(xmacro.xarray.xr13.xc0.sn)={background} v(xmacro.xarray.xr13.xc1.sn)={background}
++ v(xmacro.xarray.xr13.xc2.sn)={background} v(xmacro.xarray.xr13.xc3.sn)={background}
++ v(xmacro.xarray.xr13.xc4.sn)={background} v(xmacro.xarray.xr13.xc5.sn)={background}
++ v(xmacro.xarray.xr13.xc6.sn)={background} v(xmacro.xarray.xr13.xc7.sn)={background}
++ v(xmacro.xarray.xr13.xc8.sn)={background} v(xmacro.xarray.xr13.xc9.sn)={background}
++ v(xmacro.xarray.xr13.xc10.sn)={background} v(xmacro.xarray.xr13.xc11.sn)={background}
++ v(xmacro.xarray.xr13.xc12.sn)={background} v(xmacro.xarray.xr13.xc13.sn)={background}
++ v(xmacro.xarray.xr13.xc14.sn)={background} v(xmacro.xarray.xr13.xc15.sn)={background}
++ v(xmacro.xarray.xr13.xc16.sn)={background}
+.ic v(xmacro.xarray.xr14.xc0.sn)={background} v(xmacro.xarray.xr14.xc1.sn)={background}
++ v(xmacro.xarray.xr14.xc2.sn)={background} v(xmacro.xarray.xr14.xc3.sn)={background}
++ v(xmacro.xarray.xr14.xc4.sn)={background} v(xmacro.xarray.xr14.xc5.sn)={background}
++ v(xmacro.xarray.xr14.xc6.sn)={background} v(xmacro.xarray.xr14.xc7.sn)={background}
++ v(xmacro.xarray.xr14.xc8.sn)={background} v(xmacro.xarray.xr14.xc9.sn)={background}
++ v(xmacro.xarray.xr14.xc10.sn)={background} v(xmacro.xarray.xr14.xc11.sn)={background}
++ v(xmacro.xarray.xr14.xc12.sn)={background} v(xmacro.xarray.xr14.xc13.sn)={background}
++ v(xmacro.xarray.xr14.xc14.sn)={background} v(xmacro.xarray.xr14.xc15.sn)={background}
++ v(xmacro.xarray.xr14.xc16.sn)={background}
+.ic v(xmacro.xarray.xr15.xc0.sn)={background} v(xmacro.xarray.xr15.xc1.sn)={background}
++ v(xmacro.xarray.xr15.xc2.sn)={background} v(xmacro.xarray.xr15.xc3.sn)={background}
++ v(xmacro.xarray.xr15.xc4.sn)={background} v(xmacro.xarray.xr15.xc5.sn)={background}
++ v(xmacro.xarray.xr15.xc6.sn)={background} v(xmacro.xarray.xr15.xc7.sn)={background}
++ v(xmacro.xarray.xr15.xc8.sn)={background} v(xmacro.xarray.xr15.xc9.sn)={background}
++ v(xmacro.xarray.xr15.xc10.sn)={background} v(xmacro.xarray.xr15.xc11.sn)={background}
++ v(xmacro.xarray.xr15.xc12.sn)={background} v(xmacro.xarray.xr15.xc13.sn)={background}
++ v(xmacro.xarray.xr15.xc14.sn)={background} v(xmacro.xarray.xr15.xc15.sn)={background}
++ v(xmacro.xarray.xr15.xc16.sn)={background}
 
 * output wires (estimate)
 cdout0 dout0 0 10f

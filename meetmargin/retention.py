@@ -19,7 +19,8 @@ ROWS = 16
 COLUMNS = 17
 PROBE = 3
 
-# A written 1 sits up to about 0.1 V above vdd.
+# A written 1 sits up to about 0.1 V above vdd: the background of ones above vdd, the
+# same level as the decks' background parameter in benches/bench_cells.sp.
 BACKGROUND = 0.1
 
 # Hold records, long enough for the 27 C retention of a typical cell.
