@@ -1,10 +1,5 @@
 * gc_array
 
-* timing cell, the read device of a stored 1 with its gate on the row select
-.subckt gc_timing_cell rwlb rsel tbl vdd vss
-xmr tbl rsel rwlb vss sky130_fd_pr__nfet_01v8_lvt w=2.94 l=0.5 ad=0.853 as=0.853 pd=6.46 ps=6.46 $ sized so that a 1 over ones has swung 0.25 to 0.38 V at SAE at every corner
-.ends gc_timing_cell
-
 * one row: timing cell, 16 data cells, replica cell, edge dummy
 .subckt gc_row wwlb rwlb rsel wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11
 + wbl12 wbl13 wbl14 wbl15 wbl16 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10
