@@ -52,8 +52,11 @@ rcode3 code3_src code3 1k
 
 * figures come from python3 -m meetmargin.dac dac.txt
 .control
+* The latches stay reset here, so the default charge tolerance serves and a 1 ns step
+* resolves the settling to a fraction of its 20 ns budget.
+option chgtol=1e-14
 save v(vref) v(vdd) v(ce) v(half) v(code0) v(code1) v(code2) v(code3) i(vdac)
-tran 0.1n 1.8u 0 0.2n
+tran 0.1n 1.8u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata dac.txt v(vref) v(vdd) v(ce) v(half) v(code0) v(code1) v(code2) v(code3) i(vdac)

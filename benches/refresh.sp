@@ -4,12 +4,19 @@ meetmargin refresh: energy of one row refresh with every row at 1
 .include bench_cells.sp
 .param period=50n edge=0.3n
 
-* Cycle 0 writes ones into row 0, cycle 1 idles, cycle 2 refreshes row 0, cycle 3 idles
-* and cycle 4 reads row 0 back. Rows 1 to 15 start out holding ones. Inputs move at
-* falling edges, and the first rising edge is at one period.
+* Row 0 starts as decayed ones, cycle 0 refreshes it, cycle 1 idles and cycle 2 reads it
+* back. Rows 1 to 15 start out holding ones. Inputs move at falling edges, and the first
+* rising edge is at one period.
 * code 11 with half (10.5 LSB), the replica midpoint at tt (macro bench: 7.32 and 13.76 LSB)
 .param code0=1 code1=1 code2=0 code3=1 half=1
 .param fall0={period/2}
+
+* decayed level of row 0
+* A 1 read back at this level needs no refresh, so the refresh must be seen to restore
+* every storage node of the row as well.
+.param decayed={vdd-0.04}
+* A refreshed 1 sits above vdd once WWLB has risen.
+.csparam restore_level={vdd}
 
 * supplies, the macro on its own source so that its energy is read alone
 vsupply vdd 0 {vdd}
@@ -28,11 +35,9 @@ va3 sa3 0 0
 
 * cycle kinds
 vce sce 0 pwl(0 0 {fall0} 0 {fall0+edge} {vdd} {fall0+period} {vdd} {fall0+period+edge} 0
-+ {fall0+2*period} 0 {fall0+2*period+edge} {vdd} {fall0+3*period} {vdd} {fall0+3*period+edge} 0
-+ {fall0+4*period} 0 {fall0+4*period+edge} {vdd} {fall0+5*period} {vdd} {fall0+5*period+edge} 0)
-vwe swe 0 pwl(0 0 {fall0} 0 {fall0+edge} {vdd} {fall0+period} {vdd} {fall0+period+edge} 0)
-vrfsh srfsh 0 pwl(0 0 {fall0+2*period} 0 {fall0+2*period+edge} {vdd} {fall0+3*period} {vdd}
-+ {fall0+3*period+edge} 0)
++ {fall0+2*period} 0 {fall0+2*period+edge} {vdd} {fall0+3*period} {vdd} {fall0+3*period+edge} 0)
+vwe swe 0 0
+vrfsh srfsh 0 pwl(0 0 {fall0} 0 {fall0+edge} {vdd} {fall0+period} {vdd} {fall0+period+edge} 0)
 vdin sdin 0 {vdd}
 vrwe srwe 0 0
 vcode0 scode0 0 {vdd*code0}
@@ -61,6 +66,17 @@ xbhalf shalf half vdd 0 input_buffer
 xmacro clk ce we rfsh rwe a0 a1 a2 a3 din din din din din din din din din din din din din din
 + din din din code0 code1 code2 code3 half dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
 + dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 rdout vdd_macro 0 gc_macro
+
+* row 0 decayed
+.ic v(xmacro.xarray.xr0.xc0.sn)={decayed} v(xmacro.xarray.xr0.xc1.sn)={decayed}
++ v(xmacro.xarray.xr0.xc2.sn)={decayed} v(xmacro.xarray.xr0.xc3.sn)={decayed}
++ v(xmacro.xarray.xr0.xc4.sn)={decayed} v(xmacro.xarray.xr0.xc5.sn)={decayed}
++ v(xmacro.xarray.xr0.xc6.sn)={decayed} v(xmacro.xarray.xr0.xc7.sn)={decayed}
++ v(xmacro.xarray.xr0.xc8.sn)={decayed} v(xmacro.xarray.xr0.xc9.sn)={decayed}
++ v(xmacro.xarray.xr0.xc10.sn)={decayed} v(xmacro.xarray.xr0.xc11.sn)={decayed}
++ v(xmacro.xarray.xr0.xc12.sn)={decayed} v(xmacro.xarray.xr0.xc13.sn)={decayed}
++ v(xmacro.xarray.xr0.xc14.sn)={decayed} v(xmacro.xarray.xr0.xc15.sn)={decayed}
++ v(xmacro.xarray.xr0.xc16.sn)={decayed}
 
 * rows 1 to 15 holding ones
 * Their level is set in bench_cells.sp, as for sense_mc.
@@ -226,15 +242,27 @@ set num_threads=1
 save v(vdd) v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8)
 + v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(rdout) i(vmacro)
 + v(xmacro.rwlb0) v(xmacro.wwlb0)
-tran 0.1n 0.3u 0 0.5n
++ v(xmacro.xarray.xr0.xc0.sn) v(xmacro.xarray.xr0.xc1.sn) v(xmacro.xarray.xr0.xc2.sn) v(xmacro.xarray.xr0.xc3.sn) v(xmacro.xarray.xr0.xc4.sn) v(xmacro.xarray.xr0.xc5.sn) v(xmacro.xarray.xr0.xc6.sn) v(xmacro.xarray.xr0.xc7.sn)
++ v(xmacro.xarray.xr0.xc8.sn) v(xmacro.xarray.xr0.xc9.sn) v(xmacro.xarray.xr0.xc10.sn) v(xmacro.xarray.xr0.xc11.sn) v(xmacro.xarray.xr0.xc12.sn) v(xmacro.xarray.xr0.xc13.sn) v(xmacro.xarray.xr0.xc14.sn) v(xmacro.xarray.xr0.xc15.sn) v(xmacro.xarray.xr0.xc16.sn)
+tran 0.1n 0.2u 0 0.5n
 
-* energy from the falling edge that raises ce (125 ns) to the end of the next precharge
-meas tran charge integ i(vmacro) from=125n to=200n
+* energy from the falling edge that raises ce (25 ns) to the end of the next precharge
+meas tran charge integ i(vmacro) from=25n to=100n
 let supply = v(vdd)[0]
 let energy_pj = -charge * supply * 1e12
 
-* read back row 0 just before the falling edge of cycle 4
-let sample = 274n
+* count the storage nodes of row 0 restored by the write-back, before the next access
+let restored = 0
+foreach node xmacro.xarray.xr0.xc0.sn xmacro.xarray.xr0.xc1.sn xmacro.xarray.xr0.xc2.sn xmacro.xarray.xr0.xc3.sn xmacro.xarray.xr0.xc4.sn xmacro.xarray.xr0.xc5.sn xmacro.xarray.xr0.xc6.sn xmacro.xarray.xr0.xc7.sn xmacro.xarray.xr0.xc8.sn xmacro.xarray.xr0.xc9.sn xmacro.xarray.xr0.xc10.sn xmacro.xarray.xr0.xc11.sn xmacro.xarray.xr0.xc12.sn xmacro.xarray.xr0.xc13.sn xmacro.xarray.xr0.xc14.sn xmacro.xarray.xr0.xc15.sn xmacro.xarray.xr0.xc16.sn
+  meas tran level find v($node) at=99n
+  if level gt restore_level
+    let restored = restored + 1
+  end
+end
+print restored
+
+* read back row 0 just before the falling edge of cycle 2
+let sample = 174n
 let ones = 0
 foreach name dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 rdout
   meas tran level find v($name) at=$&sample
@@ -244,7 +272,9 @@ foreach name dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 
 end
 print ones
 if ones eq 17
-  print energy_pj
+  if restored eq 17
+    print energy_pj
+  end
 end
 .endc
 

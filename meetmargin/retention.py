@@ -1,5 +1,6 @@
 """Retention of the macro at the calibrated reference"""
 
+import math
 import os
 import re
 import subprocess
@@ -23,8 +24,14 @@ PROBE = 3
 # same level as the decks' background parameter in benches/bench_cells.sp.
 BACKGROUND = 0.1
 
-# Hold records, long enough for the 27 C retention of a typical cell.
-HOLD = 5e-3
+# First hold record, long enough for a stored 0 to reach its trip at 27 C. The hold is
+# then run again over one and a half times the first crossing, to place it finely.
+HOLD = 60.0
+POINTS = 4000
+
+# The hold deck's own gmin. At the configuration's 1e-15 S, gmin across the drain junction
+# supplies about 40 % of a stored 0's pull-up at 27 C.
+HOLD_GMIN = 1e-18
 
 STARTED = time.monotonic()
 
@@ -221,7 +228,7 @@ def trip(workdir, vdd, code, half, background, name):
     return (low + high) / 2
 
 
-def hold(workdir, one, zero):
+def hold(workdir, one, zero, record, name="hold"):
     """Storage nodes of lone cells held from their written levels, idle and under write disturb."""
     lines = ["retention hold",
              f".include {os.environ['SIGNOFF_HEADER']}",
@@ -234,11 +241,12 @@ def hold(workdir, one, zero):
              "xdisturb vdd vdd vdd vdd vdd 0 gc_cell",
              f".ic v(xone.sn)={one:.4f} v(xzero.sn)={zero:.4f} v(xdisturb.sn)={zero:.4f}",
              ".control",
+             f"option gmin={HOLD_GMIN:g}",
              "save v(xone.sn) v(xzero.sn) v(xdisturb.sn)",
-             f"tran {HOLD / 5000:.4e} {HOLD:.4e} 0 {HOLD / 2000:.4e}",
-             "write hold.raw", ".endc", ".end", ""]
-    run("\n".join(lines), "hold", workdir)
-    return wave.read_raw(workdir / "hold.raw")
+             f"tran {record / POINTS:.4e} {record:.4e} 0 {record / POINTS:.4e}",
+             f"write {name}.raw", ".endc", ".end", ""]
+    run("\n".join(lines), name, workdir)
+    return wave.read_raw(workdir / f"{name}.raw")
 
 
 def crossing(time, values, level, falling):
@@ -254,35 +262,57 @@ def crossing(time, values, level, falling):
     return float(time[before] + fraction * (time[after] - time[before]))
 
 
-def figures(hold_waves, trip_one, trip_zero, held_one, held_zero):
-    """Retention times in us: the first crossing of its trip level by either stored level.
+def crossings(hold_waves, trip_one, trip_zero):
+    """First crossing of its trip by each stored level, None where it holds through the record.
 
     A 1 is lost when it falls below the trip found against a background of ones, and a 0
     when it rises above the trip found against a background of zeros.
     """
     time = hold_waves.time
-    times = {
+    return {
         "one": crossing(time, hold_waves["v(xone.sn)"], trip_one, falling=True),
         "zero": crossing(time, hold_waves["v(xzero.sn)"], trip_zero, falling=False),
         "zero_disturb": crossing(time, hold_waves["v(xdisturb.sn)"], trip_zero, falling=False),
     }
-    record = float(time[-1])
-    for name, value in times.items():
-        if value is None:
-            log(f"the stored {name.replace('_', ' ')} holds past the {record * 1e3:.1f} ms record, "
-                "which is counted as its retention")
-            times[name] = record
-    idle = min(times["one"], times["zero"])
-    disturb = min(times["one"], times["zero_disturb"])
+
+
+def figures(hold_waves, trip_one, trip_zero, held_one, held_zero):
+    """Retention times in us, and the resting 1's margin above its trip in mV.
+
+    A stored 1 that rests above its trip never limits retention. A stored 0 that never
+    reaches its trip within the record is an error, because the record then gives no time.
+    """
+    times = crossings(hold_waves, trip_one, trip_zero)
+    record = float(hold_waves.time[-1])
+    for name in ("zero", "zero_disturb"):
+        if times[name] is None:
+            raise RetentionError(f"the stored {name.replace('_', ' ')} holds past the "
+                                 f"{record:.3g} s record, so the record gives no retention")
+    one = times["one"] if times["one"] is not None else math.inf
+    idle = min(one, times["zero"])
+    disturb = min(one, times["zero_disturb"])
+    resting = float(hold_waves["v(xone.sn)"][-1])
     return {
         "retention_us": min(idle, disturb) * 1e6,
         "retention_idle_us": idle * 1e6,
         "retention_disturb_us": disturb * 1e6,
+        "one_margin_mv": (resting - trip_one) * 1e3,
         "trip_one_v": trip_one,
         "trip_zero_v": trip_zero,
         "sn_one_v": held_one,
         "sn_zero_v": held_zero,
     }
+
+
+def hold_to_crossing(workdir, held, trip_one, trip_zero):
+    """Hold over the long record, then again over 1.5 times the first crossing."""
+    waves = hold(workdir, held["one"], held["zero"], HOLD, "hold_long")
+    times = [value for value in crossings(waves, trip_one, trip_zero).values() if value]
+    if not times:
+        return waves
+    record = 1.5 * min(times)
+    log(f"first crossing near {min(times):.4g} s, holding again over {record:.4g} s")
+    return hold(workdir, held["one"], held["zero"], record)
 
 
 def main():
@@ -302,7 +332,7 @@ def main():
         trip_zero = trip(workdir, vdd, code, half, held["zero"], "trip_zero")
 
         # hold the written levels
-        waves = hold(workdir, held["one"], held["zero"])
+        waves = hold_to_crossing(workdir, held, trip_one, trip_zero)
         results = figures(waves, trip_one, trip_zero, held["one"], held["zero"])
     except (RetentionError, wave.WaveError) as error:
         log(f"error: {error}")

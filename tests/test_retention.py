@@ -20,41 +20,54 @@ def hold_record(one_tau, zero_rate, disturb_rate, stop=1e-3):
 
 def test_first_crossing_of_a_known_decay():
     print("a 1 decaying with a 1 ms time constant")
-    results = retention.figures(hold_record(1e-3, 100.0, 200.0), TRIP, TRIP, 1.8, 0.9)
+    results = retention.figures(hold_record(1e-3, 100.0, 200.0, stop=5e-3), TRIP, TRIP, 1.8, 0.9)
     expected = -1e-3 * np.log(TRIP / 1.8) * 1e6
     assert results["retention_idle_us"] == pytest.approx(expected, rel=1e-3)
 
 
 def test_smaller_of_the_two_levels_in_both_orders():
+    print("the 0 first, then the 1 first")
     # the 0 reaches the trip first: 0.4 V at 2000 V/s is 200 us
     results = retention.figures(hold_record(10e-3, 2000.0, 2000.0), TRIP, TRIP, 1.8, 0.9)
     assert results["retention_us"] == pytest.approx(200.0, rel=1e-2)
 
-    # the 1 reaches the trip first
-    results = retention.figures(hold_record(0.2e-3, 10.0, 10.0), TRIP, TRIP, 1.8, 0.9)
+    # the 1 reaches the trip first, after 65 us, and the 0 after 400 us
+    results = retention.figures(hold_record(0.2e-3, 1000.0, 1000.0), TRIP, TRIP, 1.8, 0.9)
     assert results["retention_us"] == pytest.approx(-0.2e-3 * np.log(TRIP / 1.8) * 1e6, rel=1e-2)
 
 
 def test_write_disturb_sets_the_figure_when_it_is_worse():
-    results = retention.figures(hold_record(10e-3, 100.0, 4000.0), TRIP, TRIP, 1.8, 0.9)
+    print("a 0 under write disturb rising four times faster")
+    results = retention.figures(hold_record(10e-3, 1000.0, 4000.0), TRIP, TRIP, 1.8, 0.9)
     assert results["retention_disturb_us"] == pytest.approx(100.0, rel=1e-2)
-    assert results["retention_idle_us"] > results["retention_disturb_us"]
+    assert results["retention_idle_us"] == pytest.approx(400.0, rel=1e-2)
     assert results["retention_us"] == results["retention_disturb_us"]
 
 
-def test_a_level_that_never_crosses_counts_the_record():
-    results = retention.figures(hold_record(1.0, 0.0, 0.0), TRIP, TRIP, 1.8, 0.9)
-    assert results["retention_us"] == pytest.approx(1e3)
+def test_a_resting_one_gives_its_margin():
+    print("a 1 that rests above its trip")
+    results = retention.figures(hold_record(1e3, 1000.0, 1000.0), TRIP, TRIP, 1.8, 0.9)
+    assert results["retention_us"] == pytest.approx(400.0, rel=1e-2)
+    assert results["one_margin_mv"] == pytest.approx((1.8 * np.exp(-1e-6) - TRIP) * 1e3, rel=1e-4)
+
+
+@pytest.mark.parametrize("rates", [(0.0, 1000.0), (1000.0, 0.0)])
+def test_a_zero_that_never_crosses_fails(rates):
+    print(f"a 0 rising at {rates[0]} V/s idle and {rates[1]} V/s disturbed")
+    with pytest.raises(retention.RetentionError):
+        retention.figures(hold_record(1e3, *rates), TRIP, TRIP, 1.8, 0.9)
 
 
 def test_each_level_crosses_its_own_trip():
+    print("trips of 1.5 V and 1.0 V, in both orders")
     # a 1 with a 1 ms time constant and a 0 rising at 100 V/s, against trips set apart
     one_trip, zero_trip = 1.5, 1.0
-    results = retention.figures(hold_record(1e-3, 100.0, 100.0), one_trip, zero_trip, 1.8, 0.9)
+    record = hold_record(1e-3, 100.0, 100.0, stop=10e-3)
+    results = retention.figures(record, one_trip, zero_trip, 1.8, 0.9)
     expected_one = -1e-3 * np.log(one_trip / 1.8) * 1e6
     assert results["retention_us"] == pytest.approx(expected_one, rel=1e-3)
     # swapped, the 1 reaches 1.0 V only after 588 us and the 0 reaches 1.5 V after 6 ms
-    results = retention.figures(hold_record(1e-3, 100.0, 100.0), zero_trip, one_trip, 1.8, 0.9)
+    results = retention.figures(record, zero_trip, one_trip, 1.8, 0.9)
     assert results["retention_us"] == pytest.approx(-1e-3 * np.log(zero_trip / 1.8) * 1e6, rel=1e-3)
 
 
