@@ -17,7 +17,13 @@ xrp rwlb rsel vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 * pfet's threshold, which sets a written 0, so the 0 cell stays off at sf and fs, and it
 * draws no standby current. The level still rises with the current of the 1 cells in the
 * row, and the timing device on the same RWLB follows that.
-xrf rwlb fall_b vss vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ sinks 17 cell currents and the timing device's
+xrf rwlb fall_b foot vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ sinks 17 cell currents and the timing device's
+
+* foot the follower while the row is idle
+* An idle follower sits at Vgs = 0 and its lvt leakage was most of the macro's standby
+* current. The footer opens only while the row is selected.
+xfi rsel_b foot_on vdd vss logic_inv wn=0.84 wp=1.68
+xfn foot foot_on vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ a few mV at the 17 cells' current, so the low level stays the follower's
 
 * drive the write wordline
 xwn pa pb wwl_en wsel_b vdd vss logic_nand3

@@ -9,6 +9,7 @@ import time
 from pathlib import Path
 
 import numpy as np
+from scipy import interpolate, optimize
 
 from meetmargin import wave
 from meetmargin.macro import DECISION
@@ -18,7 +19,9 @@ PERIOD = 50e-9
 EDGE = 0.3e-9
 ROWS = 16
 COLUMNS = 17
-PROBE = 3
+# cells whose written levels start the hold: a 1 in row 0 and a 0 in row 1
+PROBE_ONE = 3
+PROBE_ZERO = 11
 
 # A written 1 sits up to about 0.1 V above vdd: the background of ones above vdd, the
 # same level as the decks' background parameter in benches/bench_cells.sp.
@@ -32,6 +35,14 @@ POINTS = 4000
 # The hold deck's own gmin. At the configuration's 1e-15 S, gmin across the drain junction
 # supplies about 40 % of a stored 0's pull-up at 27 C.
 HOLD_GMIN = 1e-18
+
+# Storage levels of the trip read, from vdd, and how many in each half of row 0
+RAMP = (-0.8, 0.1)
+RAMP_POINTS = 8
+
+# Settings at which the ramp is read in the calibration deck, around the midpoints that the
+# macro bench places at the five corners (10.1 to 10.9 LSB)
+CANDIDATES = [(10, 0), (11, 1), (11, 0)]
 
 STARTED = time.monotonic()
 
@@ -62,9 +73,10 @@ def pwl(levels, vdd):
 def macro_deck(title, program, vdd, code, half, initial, control):
     """A deck that runs gc_macro through a program of cycles, one dict of levels a cycle.
 
-    A cycle's dict may also hold its own code and half, in place of the given ones.
+    A cycle's dict may also hold its own code and half, in place of the given ones. din
+    drives data columns 0 to 7 and dinh columns 8 to 15.
     """
-    names = ["ce", "we", "rfsh", "rwe", "a0", "a1", "a2", "a3", "rdin", "din"]
+    names = ["ce", "we", "rfsh", "rwe", "a0", "a1", "a2", "a3", "rdin", "din", "dinh"]
     lines = [title,
              f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
@@ -89,10 +101,10 @@ def macro_deck(title, program, vdd, code, half, initial, control):
     lines.append(f"vshalf shalf 0 {pwl(levels, vdd)}")
     lines.append("xbhalf shalf half vdd 0 input_buffer")
 
-    # macro, every data column from one din
+    # macro, data columns 0 to 7 from din and 8 to 15 from dinh
     outputs = " ".join(f"dout{index}" for index in range(16))
-    lines.append(f"xmacro clk ce we rfsh rwe a0 a1 a2 a3 {'din ' * 16}rdin code0 code1 code2 code3 "
-                 f"half {outputs} rdout vdd 0 gc_macro")
+    lines.append(f"xmacro clk ce we rfsh rwe a0 a1 a2 a3 {'din ' * 8}{'dinh ' * 8}rdin code0 code1 "
+                 f"code2 code3 half {outputs} rdout vdd 0 gc_macro")
     for index in range(16):
         lines.append(f"cdout{index} dout{index} 0 10f")
     lines.append("cdoutr rdout 0 10f")
@@ -121,50 +133,115 @@ def run(deck, name, workdir):
 
 
 def calibrate(workdir, vdd):
-    """Write the pattern, read both replicas near their trips, and place the code between them.
+    """Calibrate on the replicas, then read the trip ramp at the settings near the midpoint.
 
-    The 1 is read at code 8 and the 0 at code 15, near where gc_ctrl's search ends for each,
-    because the step that the held reference takes as it is sampled grows with the code.
+    Rows 0 and 1 take the replica pattern, ones in data columns 0 to 7 and zeros in 8 to
+    15, so that each half of the array holds one background through every row. The 1 is
+    read at code 8 and the 0 at code 15, near where gc_ctrl's search ends for each, because
+    the step that the held reference takes as it is sampled grows with the code. Row 2 holds
+    the trip ramp and is then read once at each setting of CANDIDATES. The code placed
+    between the replicas picks its read, so one deck serves both, and a code outside the
+    candidates is read again in a deck of its own.
     """
-    program = [dict(ce=1, we=1, din=1, rdin=1)]
-    program.append(dict(ce=1, we=1, din=0, rdin=0, a0=1))
-    program.append(dict())
+    program = [dict(ce=1, we=1, din=1, dinh=0, rdin=1)]
+    program.append(dict(ce=1, we=1, din=1, dinh=0, rdin=0, a0=1))
     program.append(dict(ce=1, code=8))
     program.append(dict(ce=1, a0=1, code=15))
+    for code, half in CANDIDATES:
+        program.append(dict(ce=1, a1=1, code=code, half=half))
     program.append(dict())
-    reads = (3, 4)
-    written = 3 * PERIOD
+    reads = (2, 3)
+    written = 3 * PERIOD - 1e-9
 
-    # rows 2 to 15 start out holding ones a little above vdd, the harder background
-    background = {storage_node(row, column): vdd + BACKGROUND for row in range(2, ROWS)
-                  for column in range(COLUMNS)}
-    stop = (len(program) + 1) * PERIOD
-    nodes = [storage_node(0, PROBE), storage_node(1, PROBE)]
+    levels, initial = ramp(vdd, 2)
+    stop = (len(program) + 0.5) * PERIOD
+    nodes = [storage_node(0, PROBE_ONE), storage_node(1, PROBE_ZERO)]
     save = ["v(clk)", "v(xmacro.sae)", "v(xmacro.xcol16.rhold)", "v(xmacro.xcol16.vhold)", "v(xmacro.vref)",
             "v(xmacro.xref.t0)", "v(xmacro.xref.t15)"] + [f"v({node})" for node in nodes]
+    save += ramp_save()
     control = ["save " + " ".join(save), f"tran 0.1n {stop:.4e} 0 0.5n", "write calibrate.raw"]
-    run(macro_deck("retention calibration", program, vdd, 8, 0, background, control), "calibrate",
+    run(macro_deck("retention calibration", program, vdd, 8, 0, initial, control), "calibrate",
         workdir)
     waves = wave.read_raw(workdir / "calibrate.raw")
 
     # each replica as its latch sees it: VREF plus the difference of the held inputs, as SAE
     # starts the decision
-    levels = []
+    found = []
     for cycle in reads:
         start = (cycle + 1) * PERIOD
         when = first_rise(waves, "v(xmacro.sae)", DECISION * vdd, start, start + PERIOD / 2)
-        levels.append({name: float(waves.at(f"v(xmacro.{name})", when))
-                       for name in ("xcol16.rhold", "xcol16.vhold", "vref", "xref.t0", "xref.t15")})
-    one, zero = (level["vref"] + level["xcol16.rhold"] - level["xcol16.vhold"] for level in levels)
-    tap0 = np.mean([level["xref.t0"] for level in levels])
-    lsb = np.mean([(level["xref.t15"] - level["xref.t0"]) / 15 for level in levels])
+        found.append({name: float(waves.at(f"v(xmacro.{name})", when))
+                      for name in ("xcol16.rhold", "xcol16.vhold", "vref", "xref.t0", "xref.t15")})
+    one, zero = (level["vref"] + level["xcol16.rhold"] - level["xcol16.vhold"] for level in found)
+    tap0 = np.mean([level["xref.t0"] for level in found])
+    lsb = np.mean([(level["xref.t15"] - level["xref.t0"]) / 15 for level in found])
     code, half = place(one, zero, tap0, lsb)
     held = {"one": float(waves.at(f"v({nodes[0]})", written)),
             "zero": float(waves.at(f"v({nodes[1]})", written))}
     log(f"replica 1 at {one:.4f} V ({(one - tap0) / lsb:.2f} LSB), replica 0 at {zero:.4f} V "
         f"({(zero - tap0) / lsb:.2f} LSB), LSB {lsb * 1e3:.2f} mV, "
         f"code {code} half {half}, SN {held['one']:.3f} V and {held['zero']:.3f} V")
-    return code, half, one, zero, held
+
+    # trips from the read at the placed code, or from a deck of their own
+    if (code, half) in CANDIDATES:
+        cycle = len(reads) + 2 + CANDIDATES.index((code, half))
+        trips = trips_from_read(waves, vdd, levels, cycle)
+    else:
+        log(f"code {code} half {half} is not among the candidate reads, reading the ramp again")
+        trips = trip_deck(workdir, vdd, code, half)
+    return code, half, one, zero, held, trips
+
+
+# Trip ramp in one row: columns 0 to 7 over ones in every other row, 8 to 15 over zeros. A
+# stored 0 sits at 0.83 to 1.06 V over the corners, and an unselected 0 anywhere in that
+# range is off, so the zeros' background is fixed.
+BACKGROUND_ZERO = 0.9
+GROUPS = {"one": range(0, 8), "zero": range(8, 16)}
+
+
+def ramp(vdd, row):
+    """Ramp levels and the initial storage levels with the ramp in one row."""
+    levels = vdd + np.linspace(*RAMP, RAMP_POINTS)
+    initial = {}
+    for other in range(ROWS):
+        for column in range(COLUMNS):
+            initial[storage_node(other, column)] = (BACKGROUND_ZERO if column in GROUPS["zero"]
+                                                    else vdd + BACKGROUND)
+    for columns in GROUPS.values():
+        for index, column in enumerate(columns):
+            initial[storage_node(row, column)] = float(levels[index])
+    return levels, initial
+
+
+def ramp_save():
+    names = [f"v(dout{index})" for index in range(16)]
+    names += [f"v(xmacro.xcol{index}.rhold) v(xmacro.xcol{index}.vhold)" for index in range(16)]
+    return names
+
+
+def trips_from_read(waves, vdd, levels, cycle):
+    """Trip of a 1 and of a 0 from the read of the ramp row in one cycle."""
+    start = (cycle + 1) * PERIOD
+    when = first_rise(waves, "v(xmacro.sae)", DECISION * vdd, start, start + PERIOD / 2)
+    sample = (cycle + 1.5) * PERIOD - 1e-9
+    found = {}
+    for name, columns in GROUPS.items():
+        reads = np.array([waves.at(f"v(dout{column})", sample) > vdd / 2 for column in columns])
+        inputs = np.array([float(waves.at(f"v(xmacro.xcol{column}.rhold)", when))
+                           - float(waves.at(f"v(xmacro.xcol{column}.vhold)", when))
+                           for column in columns])
+        found[name] = trip_from_ramp(levels, reads, inputs, name)
+    return found["one"], found["zero"]
+
+
+def trip_deck(workdir, vdd, code, half):
+    """Trips from one read of the ramp in row 0 at the given code."""
+    levels, initial = ramp(vdd, 0)
+    program = [dict(ce=1), dict()]
+    control = ["save v(clk) v(xmacro.sae) " + " ".join(ramp_save()),
+               f"tran 0.1n {2.5 * PERIOD:.4e} 0 0.5n", "write trip.raw"]
+    run(macro_deck("retention trip", program, vdd, code, half, initial, control), "trip", workdir)
+    return trips_from_read(wave.read_raw(workdir / "trip.raw"), vdd, levels, 0)
 
 
 def first_rise(waves, name, level, start, stop):
@@ -189,43 +266,35 @@ def place(one, zero, tap0, lsb):
     return (steps + 1) // 2, steps % 2
 
 
-def trip_level(workdir, vdd, code, half, low, high, background, name):
-    """Storage level at which a read flips, from one read of row 0 holding a ramp of levels.
+def trip_from_ramp(levels, reads, inputs, name):
+    """Trip level from the decisions along a rising ramp and their latch inputs.
 
-    Each data column of row 0 holds one level of the ramp, and rows 1 to 15 hold the fixed
-    background level in every column, so that each column's bitline sees the same unselected
-    cells whatever level is under test. The replica column holds the background too.
+    The reads must go from 0 to 1 once as the level rises. Within the bracketing pair the
+    trip is where the latch input, interpolated monotonically over the two levels on each
+    side of the flip (below the read device's threshold the inputs stay flat), crosses
+    the input at which the latch changed its decision: zero, or the mean of the pair's inputs
+    when their signs do not straddle zero (the latch's own offset).
     """
-    levels = np.linspace(low, high, 16)
-    initial = {storage_node(row, column): background for row in range(1, ROWS)
-               for column in range(COLUMNS)}
-    initial.update({storage_node(0, column): float(levels[column]) for column in range(16)})
-    initial[storage_node(0, 16)] = background
-    program = [dict(ce=1), dict()]
-    control = ["save v(clk) " + " ".join(f"v(dout{index})" for index in range(16)),
-               f"tran 0.1n {2.5 * PERIOD:.4e} 0 0.5n", f"write {name}.raw"]
-    run(macro_deck(f"retention {name}", program, vdd, code, half, initial, control), name, workdir)
-    waves = wave.read_raw(workdir / f"{name}.raw")
-    sample = 1.5 * PERIOD - 1e-9
-    reads = np.array([waves.at(f"v(dout{index})", sample) > vdd / 2 for index in range(16)])
     if reads[0] or not reads[-1]:
-        raise RetentionError(f"{name}: levels from {low:.3f} to {high:.3f} V do not bracket the trip "
-                             f"(reads {reads.astype(int)})")
-    if not all(reads[index] <= reads[index + 1] for index in range(15)):
-        raise RetentionError(f"{name}: reads are not monotonic in the storage level: "
+        raise RetentionError(f"trip {name}: levels from {levels[0]:.3f} to {levels[-1]:.3f} V "
+                             f"do not bracket the trip (reads {reads.astype(int)})")
+    if not all(reads[index] <= reads[index + 1] for index in range(len(reads) - 1)):
+        raise RetentionError(f"trip {name}: reads are not monotonic in the storage level: "
                              f"{reads.astype(int)}")
     first = int(np.argmax(reads))
-    log(f"{name}: a read flips between SN {levels[first - 1]:.4f} and {levels[first]:.4f} V")
-    return float(levels[first - 1]), float(levels[first])
-
-
-def trip(workdir, vdd, code, half, background, name):
-    """Trip level against one background: a coarse ramp, then a fine one around its flip."""
-    low, high = trip_level(workdir, vdd, code, half, 0.5, vdd + 0.1, background, f"{name}_coarse")
-    margin = (high - low) / 2
-    low, high = trip_level(workdir, vdd, code, half, low - margin, high + margin, background,
-                           f"{name}_fine")
-    return (low + high) / 2
+    low, high = float(levels[first - 1]), float(levels[first])
+    before, after = float(inputs[first - 1]), float(inputs[first])
+    window = slice(max(first - 2, 0), min(first + 2, len(levels)))
+    steps = np.diff(inputs[window])
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise RetentionError(f"trip {name}: latch inputs are not monotonic around the flip: "
+                             + " ".join(f"{value * 1e3:+.1f}" for value in inputs) + " mV")
+    threshold = 0.0 if before * after < 0 else (before + after) / 2
+    curve = interpolate.PchipInterpolator(levels[window], inputs[window] - threshold)
+    level = optimize.brentq(curve, low, high, xtol=1e-5)
+    log(f"trip {name}: a read flips between SN {low:.4f} and {high:.4f} V, "
+        f"latch inputs {before * 1e3:+.1f} and {after * 1e3:+.1f} mV, trip at {level:.4f} V")
+    return level
 
 
 def hold(workdir, one, zero, record, name="hold"):
@@ -323,13 +392,10 @@ def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        # calibrate on the replica levels
-        code, half, one, zero, held = calibrate(workdir, vdd)
-
-        # trip levels of a data cell at that code, each against its worst background:
-        # unselected ones lift a bitline that a 1 must pull down, and zeros leave a 0 alone
-        trip_one = trip(workdir, vdd, code, half, vdd + BACKGROUND, "trip_one")
-        trip_zero = trip(workdir, vdd, code, half, held["zero"], "trip_zero")
+        # calibrate, and find the trips of a data cell at that code, each against its worst
+        # background: unselected ones lift a bitline that a 1 must pull down, and zeros
+        # leave a 0 alone
+        code, half, one, zero, held, (trip_one, trip_zero) = calibrate(workdir, vdd)
 
         # hold the written levels
         waves = hold_to_crossing(workdir, held, trip_one, trip_zero)

@@ -101,3 +101,28 @@ def test_pwl_moves_at_falling_edges():
 def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert retention.main() == 2
+
+
+def test_trip_from_a_ramp_of_reads():
+    print("a latch input falling linearly through zero at 1.55 V")
+    levels = np.linspace(1.0, 1.9, 8)
+    inputs = (1.55 - levels) * 0.5
+    reads = levels > 1.55
+    assert retention.trip_from_ramp(levels, reads, inputs, "test") == pytest.approx(1.55, abs=1e-4)
+
+
+def test_trip_with_an_offset_inside_the_bracket():
+    print("the decision flips where both inputs are still positive")
+    levels = np.linspace(1.0, 1.9, 8)
+    inputs = (1.75 - levels) * 0.5
+    reads = levels > 1.55
+    level = retention.trip_from_ramp(levels, reads, inputs, "test")
+    assert levels[4] < level < levels[5]
+
+
+@pytest.mark.parametrize("reads", [[0] * 8, [1] * 8, [0, 0, 1, 0, 1, 1, 1, 1]])
+def test_a_ramp_that_does_not_bracket_once_fails(reads):
+    print(f"reads {reads}")
+    levels = np.linspace(1.0, 1.9, 8)
+    with pytest.raises(retention.RetentionError):
+        retention.trip_from_ramp(levels, np.array(reads, bool), 1.55 - levels, "test")
