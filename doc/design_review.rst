@@ -255,3 +255,123 @@ finding belongs to a part that is not built yet, the row says so, and the part s
      - moderate
      - About 8 fF on SN (finding 23).
      - array block bench at all five corners
+   * - 40
+     - retention_us was the length of the hold record, not a retention.
+     - serious
+     - The hold deck runs at gmin 1e-18 S, first over 60 s and then over one and a half
+       times the first crossing, and the bench fails when a stored 0 never reaches its
+       trip. A resting 1 prints its margin above its trip (``one_margin_mv``). The trips
+       are read in the calibration deck, from one row holding a ramp of levels over a
+       background of ones (columns 0 to 7) and of zeros (8 to 15). At tt the 0 under
+       write disturb crosses after 10.5 s at 27 C and 91.6 ms at 70 C, and the resting 1
+       sits 65 and 116 mV above its trip (``signoff sim`` retention tt, schematic).
+     - retention bench ``retention_us`` and ``one_margin_mv`` at every corner;
+       ``tests/test_retention.py`` (a 0 that never crosses fails)
+   * - 41
+     - The row clamps leaked 334 nA at tt 27 C and 36 uA at ff 70 C in standby.
+     - serious
+     - Each row's follower is footed by an nfet that opens only while the row is
+       selected. The idle bench stops the clock low with ce low after one read and prints
+       the supply: 83 nA (0.150 uW) at tt 27 C and 6.85 uA (13.6 uW) at ff 1.98 V 70 C
+       (``signoff sim`` idle, schematic). Both are over their bars, so
+       ``idle_power_typical`` and ``idle_power`` stand in ``signoff/pending``.
+     - idle bench ``idle_uw`` at every corner (rows ``idle_power_typical`` and
+       ``idle_power``)
+   * - 42
+     - The raised RWLB level follows the row's data, and calibration reads the replica 1 in
+       the kindest row.
+     - serious
+     - Not fixed. A raised level that the row's data cannot move needs a stiffer or
+       biased clamp, and the bench that prints the level for a row of ones against a row
+       of zeros is not built yet. Both stand in ``signoff/pending``.
+     - not built yet (``signoff/pending``)
+   * - 43
+     - The bitline is frozen about 0.3 ns before SAE while a 1 is still falling.
+     - moderate
+     - Not fixed. The freeze at the end of the read wordline and a bench that prints the
+       window at the latch inputs stand in ``signoff/pending``.
+     - not built yet (``signoff/pending``)
+   * - 44
+     - The latch's kickback comes back onto VREF at the falling edge.
+     - moderate
+     - See the macro bench notes in the design notes.
+     - macro bench
+   * - 45
+     - A written 1 sits higher than the benches' background of ones.
+     - moderate
+     - Not fixed. The benches still hold their background at vdd + 0.1 V, and printing the
+       written level and the coupling step at each corner stands in ``signoff/pending``.
+     - not built yet (``signoff/pending``)
+   * - 46
+     - The refresh bench could not see a missing write-back.
+     - serious
+     - Row 0 starts 40 mV below vdd, about 70 mV above its read trip at tt, and the bench
+       prints ``energy_pj`` only when all 17 storage nodes of row 0 are back above vdd
+       before the next access and the row reads back as ones. 6.77 pJ at tt (``signoff
+       sim`` refresh tt, schematic). A planted fault starts the write chain from we alone,
+       so a refresh leaves its row decayed, and the row must fail on it.
+     - refresh bench; fault ``tests/faults/refresh_no_writeback.patch`` on row
+       ``refresh_energy``
+   * - 47
+     - dac_lsb could not fail as configured.
+     - serious
+     - The taps come from a DC deck, and the project's own row ``dac_lsb_mismatch`` takes
+       the largest step over 20 mismatch samples at ss and at ff. The transient bench
+       ``dac_settle`` keeps settling and the off current.
+     - dac bench ``lsb_mv``; row ``dac_lsb_mismatch``; ``tests/test_taps.py``
+   * - 48
+     - A saturated search was not flagged, and sense.py took the absolute latch input.
+     - serious
+     - See the controller and sense path notes in the design notes.
+     - Icarus bench of gc_ctrl; ``tests/test_sense.py``
+   * - 49
+     - CI cost 484 CPU minutes, over 240 minutes on a 2-core machine.
+     - serious
+     - sense_mc on the sense path, the macro bench's cost cut, the DAC's taps from a DC
+       deck and the retention trips read in the calibration deck. CPU minutes per bench
+       are in the design notes.
+     - CPU times in the design notes
+   * - 50
+     - The DAC was powered before every write.
+     - moderate
+     - See the controller notes in the design notes.
+     - macro bench
+   * - 51
+     - A supply that rises between a write and a read loses every stored 1.
+     - serious
+     - Not fixed. SAE is timed from a device whose gate follows the new supply, while a
+       stored 1 keeps its written level. A timing cell written with its row, or a bench
+       that prints the largest rise a 1 survives, stands in ``signoff/pending``.
+     - not built yet (``signoff/pending``)
+
+Budgets beside the rows
+-----------------------
+
+A row that passes is not yet a margin. The plan's budget lines are printed here beside
+what the benches measure, from the runs named in each line (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 24 30 22
+
+   * - Budget line
+     - Plan
+     - Measured
+     - Run
+   * - Window at the bitlines, fresh data, worst background
+     - at least 250 mV at SAE, every corner
+     - not printed yet; the review measured 242 mV at the bitlines and 169 mV at the
+       latch inputs at ss
+     - not built yet (``signoff/pending``)
+   * - Raised RWLB level, row of ones against row of zeros
+     - within 50 mV, every corner
+     - 0.08 to 0.21 V apart over the corners (block deck during design, not a bench)
+     - not built yet (``signoff/pending``)
+   * - Idle leakage, tt 27 C
+     - at most 0.1 uW
+     - 0.150 uW
+     - ``signoff sim`` idle tt
+   * - CPU per run
+     - macro 10 min, sense_mc 1.5 min, retention 4 min, dac and refresh 2 min
+     - see the design notes
+     - clean-clone ``make test``
