@@ -62,6 +62,20 @@ A read 0 does not discharge its RBL before SAE at any corner, so I(0)/I(1) is be
 
 **The trip search read levels that disagreed between its passes.** The bench found the storage level at which a read flips by reading 16 rows held at 16 levels in one run, a coarse pass over 0.5 V to vdd + 0.1 V and then a fine pass between the two coarse levels around the flip. A row's read depends on the levels in the other rows, because unselected cells above a falling bitline conduct (finding 28 of the review), so the fine pass, where every row is near the trip, saw a different background than the coarse pass. At tt 27 C the fine pass read every level from 1.713 to 1.807 V as a 1, and at sf 70 C its lowest level read as a 1 (`signoff run` retention). Fix: each pass reads row 0 once, with the levels of the ramp spread over its 16 data columns, while rows 1 to 15 and the replica column hold one fixed background. Each column's bitline then sees the same unselected cells whatever level it tests. The trip of a 1 is found over ones at vdd + 0.1 V and the trip of a 0 over zeros at the written 0's level, and each stored level is held to its own trip. The fine pass spans two coarse steps centred on the flip, 12 mV a level. At sf 70 C the trips are 1.549 V (1) and 1.538 V (0), at tt 70 C 1.679 and 1.667 V, and both levels hold past the 5 ms record (`signoff sim` retention, schematic).
 
+**The retention figure was the record's length.** The hold ran for 5 ms and printed 5000 us wherever nothing crossed, so retention_us could not fail. Fix: the hold deck runs at gmin 1e-18 S (at 1e-15 S gmin supplied about 40 % of a stored 0's pull-up at 27 C), first over 60 s and then again over one and a half times the first crossing, and a stored 0 that never reaches its trip is an error. The trips are read in the calibration deck itself. Rows 0 and 1 take the replica pattern with ones in data columns 0 to 7 and zeros in 8 to 15, row 2 holds a ramp of eight storage levels in each half, and the ramp row is read at the three settings around the midpoints that the macro bench places (10, 10.5 and 11 LSB). The placed code picks its read, and the trip is interpolated from the latch inputs on both sides of the flip. A code outside the three is read again in a deck of its own. At tt the whole bench took 5.2 minutes of wall time a run on the loaded machine, against about 15 with four trip decks (`signoff sim` retention tt, both tt runs). The 0 under write disturb crosses its trip after 10.5 s at 27 C and 91.6 ms at 70 C, and the resting 1 sits 65 mV and 116 mV above its trip (schematic).
+
+**The first ramp of the one-deck trip read was judged flat.** Below the read device's threshold the latch inputs stay within a few millivolts of each other and wander, so a check for a monotonic ramp over all eight levels failed at tt. Fix: only the two levels on each side of the flip are interpolated and must be monotonic.
+
+**The held 0 was probed in a column written with a 1.** With the data halves written apart, row 1 holds a 1 in column 3, and the hold started its 0 at 1.89 V, above the trip, so every retention came out 0. Fix: the 0 is probed in column 11.
+
+## Standby
+
+**The row clamps leaked in standby.** Each row driver's lvt follower sat at Vgs = 0 while idle and drew most of the macro's idle current (the review measured 334 of 404 nA at tt 27 C). Fix: an nfet foots each follower and opens only while its row is selected. The idle bench (one read, then the clock stopped low with ce low) prints 83 nA (0.150 uW) at tt 27 C and 6.85 uA (13.6 uW) at ff 1.98 V 70 C (`signoff sim` idle, schematic). Both are still over their bars, 0.1 uW from the plan at tt and the standby limit at every corner, and stand in signoff/pending.
+
+## Refresh
+
+**The refresh bench could not see a missing write-back.** Row 0 had been written at full level just before, so a plain read printed the same figure. Fix: row 0 starts 40 mV below vdd, about 70 mV above its trip at tt, and the bench prints energy_pj only when all 17 storage nodes are back above vdd before the next access and the row reads back as ones. A first try at vdd - 80 mV read every cell as 0, below the trip at code 10.5. At tt the refresh costs 6.77 pJ (`signoff sim` refresh tt, schematic), above the 4.90 pJ of a row that needed no restoring.
+
 ## CPU time
 
 The last clean-clone `make test` on this 8-core machine took 64 minutes of wall time and 484 CPU minutes. signoff schedules the runs of every bench on all cores at once. CPU time of single runs in that run, read from the process table every 20 s (so each is short by up to 20 s):
