@@ -18,7 +18,7 @@ Each note is a failure met while the macro was built, with its cause and the fix
 
 **The macro bench ran 2.5 times slower than the plan's estimate.** With gc_ctrl in the deck through d_cosim, ngspice lowers the truncation tolerance trtol from 7 to 1 for the whole circuit, and a refresh cycle of the assembled macro at tt took about 22 s of CPU (8 cycles in 175 s, `ngspice -b` on the deck that `signoff sim` wrote, `rusage all`). `set xtrtol=7` brought the same 600 ns down to 81 s, but the looser tolerance made the latches' decisions wrong (see the sense path below), so the bench runs at trtol 1 again and its time is in the table at the end. Loading the netlist costs a further 2 minutes, almost all of it in subcircuit and parameter expansion of the kit's device models.
 
-**The DAC's step could not fail as configured.** Without mismatch the transient bench printed vdd/56, 35.36 mV at ff, the same in every run. Fix: the taps come from a DC deck (an operating point at each of the 32 settings, about 2 s a run), and the project's own row dac_lsb_mismatch takes the largest step over 20 mismatch samples at ss and at ff. Three samples at ff gave 35.99 to 36.49 mV (`signoff sim` dac ff, schematic). Settling and the off current stay in the transient bench dac_settle, which runs at ngspice's default charge tolerance with a 1 ns maximum step (34 s CPU at ss). It settles in 33.9 ns at ss against the plan's 20 ns, a margin that is not met and does not bind a row, since the sample is taken 25 ns after the string turns on and calibration places the replica levels as the latch sees them.
+**The DAC's step could not fail as configured.** Without mismatch the transient bench printed vdd/56, 35.36 mV at ff, the same in every run. Fix: the taps come from a DC deck (an operating point at each of the 32 settings, about 2 s a run), and the project's own row dac_lsb_mismatch takes the largest step over 20 mismatch samples at ss and at ff. Three samples at ff gave 35.99 to 36.49 mV (`signoff sim` dac ff, schematic). Settling and the off current stay in the transient bench dac_settle, which runs at ngspice's default charge tolerance with a 1 ns maximum step (34 s CPU at ss). It settles within 1/8 LSB in 33.9 ns at ss against the plan's 20 ns, which is longer than the 25 ns low phase before the sample is frozen. The replica and the data columns are compared with the same held sample, and calibration places the replica levels as the latch sees them, so the error moves both alike, but the plan's margin is not met and stands in signoff/pending.
 
 ## Sense path
 
