@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := build/rtl/macro_ctrl.vvp
 
-.PHONY: deps rtl macro test readme clean
+.PHONY: deps rtl layout macro test readme clean
 
 deps: build/deps.stamp
 
@@ -19,12 +19,18 @@ $(RTL): benches/macro_ctrl.sv rtl/gc_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s macro_ctrl -o $@ benches/macro_ctrl.sv rtl/gc_ctrl.sv
 
+# array core GDS, which signoff reads and never builds
+layout: build/layout/gc_array.gds
+
+build/layout/gc_array.gds: layout/gc_array.py
+	$(PYTHON) layout/gc_array.py $@
+
 # whole macro at the typical corner
 macro: deps rtl
 	signoff sim signoff/meetmargin.toml macro --corner tt
 
 # measurement tests, then every configuration
-test: deps rtl
+test: deps rtl layout
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 

@@ -23,12 +23,6 @@ xc14 wwlb wbl14 rwlb rbl14 vdd vss gc_cell
 xc15 wwlb wbl15 rwlb rbl15 vdd vss gc_cell
 xc16 wwlb wbl16 rwlb rbl16 vdd vss gc_cell
 xd vdd vss vdd vdd vdd vss gc_cell
-
-* wordline wires, 19 cells at 4 um in met1 (estimate)
-cww wwlb vss 9f
-crw rwlb vss 9f
-* select wire to the timing cell at the row's near end (estimate)
-crs rsel vss 1f
 .ends gc_row
 
 * 16 rows with a dummy row at each end, timing column on the left
@@ -93,40 +87,4 @@ xdt vdd vdd vss wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wb
 + wbl14 wbl15 wbl16 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12
 + rbl13 rbl14 rbl15 rbl16 tbl vdd vss gc_row
 
-* bitline wires, 18 rows at 4 um in met2 (estimate)
-cwb0 wbl0 vss 8f
-crb0 rbl0 vss 8f
-cwb1 wbl1 vss 8f
-crb1 rbl1 vss 8f
-cwb2 wbl2 vss 8f
-crb2 rbl2 vss 8f
-cwb3 wbl3 vss 8f
-crb3 rbl3 vss 8f
-cwb4 wbl4 vss 8f
-crb4 rbl4 vss 8f
-cwb5 wbl5 vss 8f
-crb5 rbl5 vss 8f
-cwb6 wbl6 vss 8f
-crb6 rbl6 vss 8f
-cwb7 wbl7 vss 8f
-crb7 rbl7 vss 8f
-cwb8 wbl8 vss 8f
-crb8 rbl8 vss 8f
-cwb9 wbl9 vss 8f
-crb9 rbl9 vss 8f
-cwb10 wbl10 vss 8f
-crb10 rbl10 vss 8f
-cwb11 wbl11 vss 8f
-crb11 rbl11 vss 8f
-cwb12 wbl12 vss 8f
-crb12 rbl12 vss 8f
-cwb13 wbl13 vss 8f
-crb13 rbl13 vss 8f
-cwb14 wbl14 vss 8f
-crb14 rbl14 vss 8f
-cwb15 wbl15 vss 8f
-crb15 rbl15 vss 8f
-cwb16 wbl16 vss 8f
-crb16 rbl16 vss 8f
-ctb tbl vss 8f
 .ends gc_array
