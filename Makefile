@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := build/rtl/macro_ctrl.vvp
 
-.PHONY: deps rtl layout macro test readme clean
+.PHONY: deps rtl layout picture macro test readme clean
 
 deps: build/deps.stamp
 
@@ -24,6 +24,12 @@ layout: build/layout/gc_array.gds
 
 build/layout/gc_array.gds: layout/gc_array.py
 	$(PYTHON) layout/gc_array.py $@
+
+# picture of the drawn array for the docs
+picture: doc/gc_array_layout.png
+
+doc/gc_array_layout.png: layout/gc_array.py
+	$(PYTHON) layout/gc_array.py build/layout/gc_array.gds --png $@
 
 # whole macro at the typical corner
 macro: deps rtl

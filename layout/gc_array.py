@@ -1,6 +1,6 @@
 # gc_array layout
+import argparse
 import os
-import sys
 
 import klayout.db as db
 
@@ -230,8 +230,42 @@ label(MET2_LABEL, "tbl", STRAP_W + X_TBL, 0.05)
 label(MET2_LABEL, "vdd", X_VDD_STRAP, 0.05)
 label(MET2_LABEL, "vss", X_VSS_STRAP, 0.05)
 
-# write the GDS
-path = sys.argv[1] if len(sys.argv) > 1 else "build/layout/gc_array.gds"
-os.makedirs(os.path.dirname(path), exist_ok=True)
-layout.write(path)
-print(f"gc_array: {width:.2f} x {height:.2f} um, cell {CELL_W} x {CELL_H} um, written to {path}")
+# write the GDS, and a picture if asked
+parser = argparse.ArgumentParser()
+parser.add_argument("gds", nargs="?", default="build/layout/gc_array.gds")
+parser.add_argument("--png", help="also render the drawn array to this PNG")
+args = parser.parse_args()
+os.makedirs(os.path.dirname(args.gds) or ".", exist_ok=True)
+layout.write(args.gds)
+print(f"gc_array: {width:.2f} x {height:.2f} um, cell {CELL_W} x {CELL_H} um, written to {args.gds}")
+
+if args.png:
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(args.gds, True)
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+
+    # colour the drawing layers and hide implants and markers
+    colours = {NWELL: 0xd8d8a0, DIFF: 0x30a030, TAP: 0x30a030, POLY: 0xd03030,
+               LI: 0x9060d0, MET1: 0x3070e0, MET2: 0xe070c0}
+    layer = view.begin_layers()
+    while not layer.at_end():
+        properties = layer.current()
+        key = (properties.source_layer, properties.source_datatype)
+        if key in colours:
+            properties.fill_color = colours[key]
+            properties.frame_color = colours[key]
+            properties.dither_pattern = 1 if key == NWELL else 5
+        else:
+            properties.visible = key in (LICON, MCON, VIA)
+            properties.fill_color = 0x202020
+            properties.frame_color = 0x202020
+        layer.next()
+
+    view.zoom_fit()
+    view.save_image(args.png, 700, 800)
+    print(f"gc_array: picture written to {args.png}")
