@@ -1,6 +1,15 @@
 meetmargin array_window: read 1 over ones against read 0 on the drawn array
 
+* The periphery is the bench's own schematic fixture, and only gc_array comes from the
+* configuration, extracted.
 .include ../circuits/gc_macro.sp
+.include ../circuits/row_decoder.sp
+.include ../circuits/timing_ctrl.sp
+.include ../circuits/ref_dac.sp
+.include ../circuits/column_io.sp
+.include ../circuits/logic_inv.sp
+.include ../circuits/logic_nand2.sp
+.include ../circuits/logic_nand3.sp
 .include bench_cells.sp
 .param period=50n edge=0.3n
 .param fall0={period/2}
