@@ -67,154 +67,154 @@ xmacro clk ce we rfsh rwe a0 a1 a2 a3 din din din din din din din din din din di
 + din din din code0 code1 code2 code3 half dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
 + dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 rdout vdd_macro 0 gc_macro
 
-* row 0 decayed
-.ic v(xmacro.xarray.xr0.xc0.sn)={decayed} v(xmacro.xarray.xr0.xc1.sn)={decayed}
-+ v(xmacro.xarray.xr0.xc2.sn)={decayed} v(xmacro.xarray.xr0.xc3.sn)={decayed}
-+ v(xmacro.xarray.xr0.xc4.sn)={decayed} v(xmacro.xarray.xr0.xc5.sn)={decayed}
-+ v(xmacro.xarray.xr0.xc6.sn)={decayed} v(xmacro.xarray.xr0.xc7.sn)={decayed}
-+ v(xmacro.xarray.xr0.xc8.sn)={decayed} v(xmacro.xarray.xr0.xc9.sn)={decayed}
-+ v(xmacro.xarray.xr0.xc10.sn)={decayed} v(xmacro.xarray.xr0.xc11.sn)={decayed}
-+ v(xmacro.xarray.xr0.xc12.sn)={decayed} v(xmacro.xarray.xr0.xc13.sn)={decayed}
-+ v(xmacro.xarray.xr0.xc14.sn)={decayed} v(xmacro.xarray.xr0.xc15.sn)={decayed}
-+ v(xmacro.xarray.xr0.xc16.sn)={decayed}
+* row 0 decayed, named as the extracted array names its storage nodes
+.ic v(xmacro.xarray.xr0_xc0_sn)={decayed} v(xmacro.xarray.xr0_xc1_sn)={decayed}
++ v(xmacro.xarray.xr0_xc2_sn)={decayed} v(xmacro.xarray.xr0_xc3_sn)={decayed}
++ v(xmacro.xarray.xr0_xc4_sn)={decayed} v(xmacro.xarray.xr0_xc5_sn)={decayed}
++ v(xmacro.xarray.xr0_xc6_sn)={decayed} v(xmacro.xarray.xr0_xc7_sn)={decayed}
++ v(xmacro.xarray.xr0_xc8_sn)={decayed} v(xmacro.xarray.xr0_xc9_sn)={decayed}
++ v(xmacro.xarray.xr0_xc10_sn)={decayed} v(xmacro.xarray.xr0_xc11_sn)={decayed}
++ v(xmacro.xarray.xr0_xc12_sn)={decayed} v(xmacro.xarray.xr0_xc13_sn)={decayed}
++ v(xmacro.xarray.xr0_xc14_sn)={decayed} v(xmacro.xarray.xr0_xc15_sn)={decayed}
++ v(xmacro.xarray.xr0_xc16_sn)={decayed}
 
 * rows 1 to 15 holding ones
 * Their level is set in bench_cells.sp, as for sense_mc.
-.ic v(xmacro.xarray.xr1.xc0.sn)={background} v(xmacro.xarray.xr1.xc1.sn)={background}
-+ v(xmacro.xarray.xr1.xc2.sn)={background} v(xmacro.xarray.xr1.xc3.sn)={background}
-+ v(xmacro.xarray.xr1.xc4.sn)={background} v(xmacro.xarray.xr1.xc5.sn)={background}
-+ v(xmacro.xarray.xr1.xc6.sn)={background} v(xmacro.xarray.xr1.xc7.sn)={background}
-+ v(xmacro.xarray.xr1.xc8.sn)={background} v(xmacro.xarray.xr1.xc9.sn)={background}
-+ v(xmacro.xarray.xr1.xc10.sn)={background} v(xmacro.xarray.xr1.xc11.sn)={background}
-+ v(xmacro.xarray.xr1.xc12.sn)={background} v(xmacro.xarray.xr1.xc13.sn)={background}
-+ v(xmacro.xarray.xr1.xc14.sn)={background} v(xmacro.xarray.xr1.xc15.sn)={background}
-+ v(xmacro.xarray.xr1.xc16.sn)={background}
-.ic v(xmacro.xarray.xr2.xc0.sn)={background} v(xmacro.xarray.xr2.xc1.sn)={background}
-+ v(xmacro.xarray.xr2.xc2.sn)={background} v(xmacro.xarray.xr2.xc3.sn)={background}
-+ v(xmacro.xarray.xr2.xc4.sn)={background} v(xmacro.xarray.xr2.xc5.sn)={background}
-+ v(xmacro.xarray.xr2.xc6.sn)={background} v(xmacro.xarray.xr2.xc7.sn)={background}
-+ v(xmacro.xarray.xr2.xc8.sn)={background} v(xmacro.xarray.xr2.xc9.sn)={background}
-+ v(xmacro.xarray.xr2.xc10.sn)={background} v(xmacro.xarray.xr2.xc11.sn)={background}
-+ v(xmacro.xarray.xr2.xc12.sn)={background} v(xmacro.xarray.xr2.xc13.sn)={background}
-+ v(xmacro.xarray.xr2.xc14.sn)={background} v(xmacro.xarray.xr2.xc15.sn)={background}
-+ v(xmacro.xarray.xr2.xc16.sn)={background}
-.ic v(xmacro.xarray.xr3.xc0.sn)={background} v(xmacro.xarray.xr3.xc1.sn)={background}
-+ v(xmacro.xarray.xr3.xc2.sn)={background} v(xmacro.xarray.xr3.xc3.sn)={background}
-+ v(xmacro.xarray.xr3.xc4.sn)={background} v(xmacro.xarray.xr3.xc5.sn)={background}
-+ v(xmacro.xarray.xr3.xc6.sn)={background} v(xmacro.xarray.xr3.xc7.sn)={background}
-+ v(xmacro.xarray.xr3.xc8.sn)={background} v(xmacro.xarray.xr3.xc9.sn)={background}
-+ v(xmacro.xarray.xr3.xc10.sn)={background} v(xmacro.xarray.xr3.xc11.sn)={background}
-+ v(xmacro.xarray.xr3.xc12.sn)={background} v(xmacro.xarray.xr3.xc13.sn)={background}
-+ v(xmacro.xarray.xr3.xc14.sn)={background} v(xmacro.xarray.xr3.xc15.sn)={background}
-+ v(xmacro.xarray.xr3.xc16.sn)={background}
-.ic v(xmacro.xarray.xr4.xc0.sn)={background} v(xmacro.xarray.xr4.xc1.sn)={background}
-+ v(xmacro.xarray.xr4.xc2.sn)={background} v(xmacro.xarray.xr4.xc3.sn)={background}
-+ v(xmacro.xarray.xr4.xc4.sn)={background} v(xmacro.xarray.xr4.xc5.sn)={background}
-+ v(xmacro.xarray.xr4.xc6.sn)={background} v(xmacro.xarray.xr4.xc7.sn)={background}
-+ v(xmacro.xarray.xr4.xc8.sn)={background} v(xmacro.xarray.xr4.xc9.sn)={background}
-+ v(xmacro.xarray.xr4.xc10.sn)={background} v(xmacro.xarray.xr4.xc11.sn)={background}
-+ v(xmacro.xarray.xr4.xc12.sn)={background} v(xmacro.xarray.xr4.xc13.sn)={background}
-+ v(xmacro.xarray.xr4.xc14.sn)={background} v(xmacro.xarray.xr4.xc15.sn)={background}
-+ v(xmacro.xarray.xr4.xc16.sn)={background}
-.ic v(xmacro.xarray.xr5.xc0.sn)={background} v(xmacro.xarray.xr5.xc1.sn)={background}
-+ v(xmacro.xarray.xr5.xc2.sn)={background} v(xmacro.xarray.xr5.xc3.sn)={background}
-+ v(xmacro.xarray.xr5.xc4.sn)={background} v(xmacro.xarray.xr5.xc5.sn)={background}
-+ v(xmacro.xarray.xr5.xc6.sn)={background} v(xmacro.xarray.xr5.xc7.sn)={background}
-+ v(xmacro.xarray.xr5.xc8.sn)={background} v(xmacro.xarray.xr5.xc9.sn)={background}
-+ v(xmacro.xarray.xr5.xc10.sn)={background} v(xmacro.xarray.xr5.xc11.sn)={background}
-+ v(xmacro.xarray.xr5.xc12.sn)={background} v(xmacro.xarray.xr5.xc13.sn)={background}
-+ v(xmacro.xarray.xr5.xc14.sn)={background} v(xmacro.xarray.xr5.xc15.sn)={background}
-+ v(xmacro.xarray.xr5.xc16.sn)={background}
-.ic v(xmacro.xarray.xr6.xc0.sn)={background} v(xmacro.xarray.xr6.xc1.sn)={background}
-+ v(xmacro.xarray.xr6.xc2.sn)={background} v(xmacro.xarray.xr6.xc3.sn)={background}
-+ v(xmacro.xarray.xr6.xc4.sn)={background} v(xmacro.xarray.xr6.xc5.sn)={background}
-+ v(xmacro.xarray.xr6.xc6.sn)={background} v(xmacro.xarray.xr6.xc7.sn)={background}
-+ v(xmacro.xarray.xr6.xc8.sn)={background} v(xmacro.xarray.xr6.xc9.sn)={background}
-+ v(xmacro.xarray.xr6.xc10.sn)={background} v(xmacro.xarray.xr6.xc11.sn)={background}
-+ v(xmacro.xarray.xr6.xc12.sn)={background} v(xmacro.xarray.xr6.xc13.sn)={background}
-+ v(xmacro.xarray.xr6.xc14.sn)={background} v(xmacro.xarray.xr6.xc15.sn)={background}
-+ v(xmacro.xarray.xr6.xc16.sn)={background}
-.ic v(xmacro.xarray.xr7.xc0.sn)={background} v(xmacro.xarray.xr7.xc1.sn)={background}
-+ v(xmacro.xarray.xr7.xc2.sn)={background} v(xmacro.xarray.xr7.xc3.sn)={background}
-+ v(xmacro.xarray.xr7.xc4.sn)={background} v(xmacro.xarray.xr7.xc5.sn)={background}
-+ v(xmacro.xarray.xr7.xc6.sn)={background} v(xmacro.xarray.xr7.xc7.sn)={background}
-+ v(xmacro.xarray.xr7.xc8.sn)={background} v(xmacro.xarray.xr7.xc9.sn)={background}
-+ v(xmacro.xarray.xr7.xc10.sn)={background} v(xmacro.xarray.xr7.xc11.sn)={background}
-+ v(xmacro.xarray.xr7.xc12.sn)={background} v(xmacro.xarray.xr7.xc13.sn)={background}
-+ v(xmacro.xarray.xr7.xc14.sn)={background} v(xmacro.xarray.xr7.xc15.sn)={background}
-+ v(xmacro.xarray.xr7.xc16.sn)={background}
-.ic v(xmacro.xarray.xr8.xc0.sn)={background} v(xmacro.xarray.xr8.xc1.sn)={background}
-+ v(xmacro.xarray.xr8.xc2.sn)={background} v(xmacro.xarray.xr8.xc3.sn)={background}
-+ v(xmacro.xarray.xr8.xc4.sn)={background} v(xmacro.xarray.xr8.xc5.sn)={background}
-+ v(xmacro.xarray.xr8.xc6.sn)={background} v(xmacro.xarray.xr8.xc7.sn)={background}
-+ v(xmacro.xarray.xr8.xc8.sn)={background} v(xmacro.xarray.xr8.xc9.sn)={background}
-+ v(xmacro.xarray.xr8.xc10.sn)={background} v(xmacro.xarray.xr8.xc11.sn)={background}
-+ v(xmacro.xarray.xr8.xc12.sn)={background} v(xmacro.xarray.xr8.xc13.sn)={background}
-+ v(xmacro.xarray.xr8.xc14.sn)={background} v(xmacro.xarray.xr8.xc15.sn)={background}
-+ v(xmacro.xarray.xr8.xc16.sn)={background}
-.ic v(xmacro.xarray.xr9.xc0.sn)={background} v(xmacro.xarray.xr9.xc1.sn)={background}
-+ v(xmacro.xarray.xr9.xc2.sn)={background} v(xmacro.xarray.xr9.xc3.sn)={background}
-+ v(xmacro.xarray.xr9.xc4.sn)={background} v(xmacro.xarray.xr9.xc5.sn)={background}
-+ v(xmacro.xarray.xr9.xc6.sn)={background} v(xmacro.xarray.xr9.xc7.sn)={background}
-+ v(xmacro.xarray.xr9.xc8.sn)={background} v(xmacro.xarray.xr9.xc9.sn)={background}
-+ v(xmacro.xarray.xr9.xc10.sn)={background} v(xmacro.xarray.xr9.xc11.sn)={background}
-+ v(xmacro.xarray.xr9.xc12.sn)={background} v(xmacro.xarray.xr9.xc13.sn)={background}
-+ v(xmacro.xarray.xr9.xc14.sn)={background} v(xmacro.xarray.xr9.xc15.sn)={background}
-+ v(xmacro.xarray.xr9.xc16.sn)={background}
-.ic v(xmacro.xarray.xr10.xc0.sn)={background} v(xmacro.xarray.xr10.xc1.sn)={background}
-+ v(xmacro.xarray.xr10.xc2.sn)={background} v(xmacro.xarray.xr10.xc3.sn)={background}
-+ v(xmacro.xarray.xr10.xc4.sn)={background} v(xmacro.xarray.xr10.xc5.sn)={background}
-+ v(xmacro.xarray.xr10.xc6.sn)={background} v(xmacro.xarray.xr10.xc7.sn)={background}
-+ v(xmacro.xarray.xr10.xc8.sn)={background} v(xmacro.xarray.xr10.xc9.sn)={background}
-+ v(xmacro.xarray.xr10.xc10.sn)={background} v(xmacro.xarray.xr10.xc11.sn)={background}
-+ v(xmacro.xarray.xr10.xc12.sn)={background} v(xmacro.xarray.xr10.xc13.sn)={background}
-+ v(xmacro.xarray.xr10.xc14.sn)={background} v(xmacro.xarray.xr10.xc15.sn)={background}
-+ v(xmacro.xarray.xr10.xc16.sn)={background}
-.ic v(xmacro.xarray.xr11.xc0.sn)={background} v(xmacro.xarray.xr11.xc1.sn)={background}
-+ v(xmacro.xarray.xr11.xc2.sn)={background} v(xmacro.xarray.xr11.xc3.sn)={background}
-+ v(xmacro.xarray.xr11.xc4.sn)={background} v(xmacro.xarray.xr11.xc5.sn)={background}
-+ v(xmacro.xarray.xr11.xc6.sn)={background} v(xmacro.xarray.xr11.xc7.sn)={background}
-+ v(xmacro.xarray.xr11.xc8.sn)={background} v(xmacro.xarray.xr11.xc9.sn)={background}
-+ v(xmacro.xarray.xr11.xc10.sn)={background} v(xmacro.xarray.xr11.xc11.sn)={background}
-+ v(xmacro.xarray.xr11.xc12.sn)={background} v(xmacro.xarray.xr11.xc13.sn)={background}
-+ v(xmacro.xarray.xr11.xc14.sn)={background} v(xmacro.xarray.xr11.xc15.sn)={background}
-+ v(xmacro.xarray.xr11.xc16.sn)={background}
-.ic v(xmacro.xarray.xr12.xc0.sn)={background} v(xmacro.xarray.xr12.xc1.sn)={background}
-+ v(xmacro.xarray.xr12.xc2.sn)={background} v(xmacro.xarray.xr12.xc3.sn)={background}
-+ v(xmacro.xarray.xr12.xc4.sn)={background} v(xmacro.xarray.xr12.xc5.sn)={background}
-+ v(xmacro.xarray.xr12.xc6.sn)={background} v(xmacro.xarray.xr12.xc7.sn)={background}
-+ v(xmacro.xarray.xr12.xc8.sn)={background} v(xmacro.xarray.xr12.xc9.sn)={background}
-+ v(xmacro.xarray.xr12.xc10.sn)={background} v(xmacro.xarray.xr12.xc11.sn)={background}
-+ v(xmacro.xarray.xr12.xc12.sn)={background} v(xmacro.xarray.xr12.xc13.sn)={background}
-+ v(xmacro.xarray.xr12.xc14.sn)={background} v(xmacro.xarray.xr12.xc15.sn)={background}
-+ v(xmacro.xarray.xr12.xc16.sn)={background}
-.ic v(xmacro.xarray.xr13.xc0.sn)={background} v(xmacro.xarray.xr13.xc1.sn)={background}
-+ v(xmacro.xarray.xr13.xc2.sn)={background} v(xmacro.xarray.xr13.xc3.sn)={background}
-+ v(xmacro.xarray.xr13.xc4.sn)={background} v(xmacro.xarray.xr13.xc5.sn)={background}
-+ v(xmacro.xarray.xr13.xc6.sn)={background} v(xmacro.xarray.xr13.xc7.sn)={background}
-+ v(xmacro.xarray.xr13.xc8.sn)={background} v(xmacro.xarray.xr13.xc9.sn)={background}
-+ v(xmacro.xarray.xr13.xc10.sn)={background} v(xmacro.xarray.xr13.xc11.sn)={background}
-+ v(xmacro.xarray.xr13.xc12.sn)={background} v(xmacro.xarray.xr13.xc13.sn)={background}
-+ v(xmacro.xarray.xr13.xc14.sn)={background} v(xmacro.xarray.xr13.xc15.sn)={background}
-+ v(xmacro.xarray.xr13.xc16.sn)={background}
-.ic v(xmacro.xarray.xr14.xc0.sn)={background} v(xmacro.xarray.xr14.xc1.sn)={background}
-+ v(xmacro.xarray.xr14.xc2.sn)={background} v(xmacro.xarray.xr14.xc3.sn)={background}
-+ v(xmacro.xarray.xr14.xc4.sn)={background} v(xmacro.xarray.xr14.xc5.sn)={background}
-+ v(xmacro.xarray.xr14.xc6.sn)={background} v(xmacro.xarray.xr14.xc7.sn)={background}
-+ v(xmacro.xarray.xr14.xc8.sn)={background} v(xmacro.xarray.xr14.xc9.sn)={background}
-+ v(xmacro.xarray.xr14.xc10.sn)={background} v(xmacro.xarray.xr14.xc11.sn)={background}
-+ v(xmacro.xarray.xr14.xc12.sn)={background} v(xmacro.xarray.xr14.xc13.sn)={background}
-+ v(xmacro.xarray.xr14.xc14.sn)={background} v(xmacro.xarray.xr14.xc15.sn)={background}
-+ v(xmacro.xarray.xr14.xc16.sn)={background}
-.ic v(xmacro.xarray.xr15.xc0.sn)={background} v(xmacro.xarray.xr15.xc1.sn)={background}
-+ v(xmacro.xarray.xr15.xc2.sn)={background} v(xmacro.xarray.xr15.xc3.sn)={background}
-+ v(xmacro.xarray.xr15.xc4.sn)={background} v(xmacro.xarray.xr15.xc5.sn)={background}
-+ v(xmacro.xarray.xr15.xc6.sn)={background} v(xmacro.xarray.xr15.xc7.sn)={background}
-+ v(xmacro.xarray.xr15.xc8.sn)={background} v(xmacro.xarray.xr15.xc9.sn)={background}
-+ v(xmacro.xarray.xr15.xc10.sn)={background} v(xmacro.xarray.xr15.xc11.sn)={background}
-+ v(xmacro.xarray.xr15.xc12.sn)={background} v(xmacro.xarray.xr15.xc13.sn)={background}
-+ v(xmacro.xarray.xr15.xc14.sn)={background} v(xmacro.xarray.xr15.xc15.sn)={background}
-+ v(xmacro.xarray.xr15.xc16.sn)={background}
+.ic v(xmacro.xarray.xr1_xc0_sn)={background} v(xmacro.xarray.xr1_xc1_sn)={background}
++ v(xmacro.xarray.xr1_xc2_sn)={background} v(xmacro.xarray.xr1_xc3_sn)={background}
++ v(xmacro.xarray.xr1_xc4_sn)={background} v(xmacro.xarray.xr1_xc5_sn)={background}
++ v(xmacro.xarray.xr1_xc6_sn)={background} v(xmacro.xarray.xr1_xc7_sn)={background}
++ v(xmacro.xarray.xr1_xc8_sn)={background} v(xmacro.xarray.xr1_xc9_sn)={background}
++ v(xmacro.xarray.xr1_xc10_sn)={background} v(xmacro.xarray.xr1_xc11_sn)={background}
++ v(xmacro.xarray.xr1_xc12_sn)={background} v(xmacro.xarray.xr1_xc13_sn)={background}
++ v(xmacro.xarray.xr1_xc14_sn)={background} v(xmacro.xarray.xr1_xc15_sn)={background}
++ v(xmacro.xarray.xr1_xc16_sn)={background}
+.ic v(xmacro.xarray.xr2_xc0_sn)={background} v(xmacro.xarray.xr2_xc1_sn)={background}
++ v(xmacro.xarray.xr2_xc2_sn)={background} v(xmacro.xarray.xr2_xc3_sn)={background}
++ v(xmacro.xarray.xr2_xc4_sn)={background} v(xmacro.xarray.xr2_xc5_sn)={background}
++ v(xmacro.xarray.xr2_xc6_sn)={background} v(xmacro.xarray.xr2_xc7_sn)={background}
++ v(xmacro.xarray.xr2_xc8_sn)={background} v(xmacro.xarray.xr2_xc9_sn)={background}
++ v(xmacro.xarray.xr2_xc10_sn)={background} v(xmacro.xarray.xr2_xc11_sn)={background}
++ v(xmacro.xarray.xr2_xc12_sn)={background} v(xmacro.xarray.xr2_xc13_sn)={background}
++ v(xmacro.xarray.xr2_xc14_sn)={background} v(xmacro.xarray.xr2_xc15_sn)={background}
++ v(xmacro.xarray.xr2_xc16_sn)={background}
+.ic v(xmacro.xarray.xr3_xc0_sn)={background} v(xmacro.xarray.xr3_xc1_sn)={background}
++ v(xmacro.xarray.xr3_xc2_sn)={background} v(xmacro.xarray.xr3_xc3_sn)={background}
++ v(xmacro.xarray.xr3_xc4_sn)={background} v(xmacro.xarray.xr3_xc5_sn)={background}
++ v(xmacro.xarray.xr3_xc6_sn)={background} v(xmacro.xarray.xr3_xc7_sn)={background}
++ v(xmacro.xarray.xr3_xc8_sn)={background} v(xmacro.xarray.xr3_xc9_sn)={background}
++ v(xmacro.xarray.xr3_xc10_sn)={background} v(xmacro.xarray.xr3_xc11_sn)={background}
++ v(xmacro.xarray.xr3_xc12_sn)={background} v(xmacro.xarray.xr3_xc13_sn)={background}
++ v(xmacro.xarray.xr3_xc14_sn)={background} v(xmacro.xarray.xr3_xc15_sn)={background}
++ v(xmacro.xarray.xr3_xc16_sn)={background}
+.ic v(xmacro.xarray.xr4_xc0_sn)={background} v(xmacro.xarray.xr4_xc1_sn)={background}
++ v(xmacro.xarray.xr4_xc2_sn)={background} v(xmacro.xarray.xr4_xc3_sn)={background}
++ v(xmacro.xarray.xr4_xc4_sn)={background} v(xmacro.xarray.xr4_xc5_sn)={background}
++ v(xmacro.xarray.xr4_xc6_sn)={background} v(xmacro.xarray.xr4_xc7_sn)={background}
++ v(xmacro.xarray.xr4_xc8_sn)={background} v(xmacro.xarray.xr4_xc9_sn)={background}
++ v(xmacro.xarray.xr4_xc10_sn)={background} v(xmacro.xarray.xr4_xc11_sn)={background}
++ v(xmacro.xarray.xr4_xc12_sn)={background} v(xmacro.xarray.xr4_xc13_sn)={background}
++ v(xmacro.xarray.xr4_xc14_sn)={background} v(xmacro.xarray.xr4_xc15_sn)={background}
++ v(xmacro.xarray.xr4_xc16_sn)={background}
+.ic v(xmacro.xarray.xr5_xc0_sn)={background} v(xmacro.xarray.xr5_xc1_sn)={background}
++ v(xmacro.xarray.xr5_xc2_sn)={background} v(xmacro.xarray.xr5_xc3_sn)={background}
++ v(xmacro.xarray.xr5_xc4_sn)={background} v(xmacro.xarray.xr5_xc5_sn)={background}
++ v(xmacro.xarray.xr5_xc6_sn)={background} v(xmacro.xarray.xr5_xc7_sn)={background}
++ v(xmacro.xarray.xr5_xc8_sn)={background} v(xmacro.xarray.xr5_xc9_sn)={background}
++ v(xmacro.xarray.xr5_xc10_sn)={background} v(xmacro.xarray.xr5_xc11_sn)={background}
++ v(xmacro.xarray.xr5_xc12_sn)={background} v(xmacro.xarray.xr5_xc13_sn)={background}
++ v(xmacro.xarray.xr5_xc14_sn)={background} v(xmacro.xarray.xr5_xc15_sn)={background}
++ v(xmacro.xarray.xr5_xc16_sn)={background}
+.ic v(xmacro.xarray.xr6_xc0_sn)={background} v(xmacro.xarray.xr6_xc1_sn)={background}
++ v(xmacro.xarray.xr6_xc2_sn)={background} v(xmacro.xarray.xr6_xc3_sn)={background}
++ v(xmacro.xarray.xr6_xc4_sn)={background} v(xmacro.xarray.xr6_xc5_sn)={background}
++ v(xmacro.xarray.xr6_xc6_sn)={background} v(xmacro.xarray.xr6_xc7_sn)={background}
++ v(xmacro.xarray.xr6_xc8_sn)={background} v(xmacro.xarray.xr6_xc9_sn)={background}
++ v(xmacro.xarray.xr6_xc10_sn)={background} v(xmacro.xarray.xr6_xc11_sn)={background}
++ v(xmacro.xarray.xr6_xc12_sn)={background} v(xmacro.xarray.xr6_xc13_sn)={background}
++ v(xmacro.xarray.xr6_xc14_sn)={background} v(xmacro.xarray.xr6_xc15_sn)={background}
++ v(xmacro.xarray.xr6_xc16_sn)={background}
+.ic v(xmacro.xarray.xr7_xc0_sn)={background} v(xmacro.xarray.xr7_xc1_sn)={background}
++ v(xmacro.xarray.xr7_xc2_sn)={background} v(xmacro.xarray.xr7_xc3_sn)={background}
++ v(xmacro.xarray.xr7_xc4_sn)={background} v(xmacro.xarray.xr7_xc5_sn)={background}
++ v(xmacro.xarray.xr7_xc6_sn)={background} v(xmacro.xarray.xr7_xc7_sn)={background}
++ v(xmacro.xarray.xr7_xc8_sn)={background} v(xmacro.xarray.xr7_xc9_sn)={background}
++ v(xmacro.xarray.xr7_xc10_sn)={background} v(xmacro.xarray.xr7_xc11_sn)={background}
++ v(xmacro.xarray.xr7_xc12_sn)={background} v(xmacro.xarray.xr7_xc13_sn)={background}
++ v(xmacro.xarray.xr7_xc14_sn)={background} v(xmacro.xarray.xr7_xc15_sn)={background}
++ v(xmacro.xarray.xr7_xc16_sn)={background}
+.ic v(xmacro.xarray.xr8_xc0_sn)={background} v(xmacro.xarray.xr8_xc1_sn)={background}
++ v(xmacro.xarray.xr8_xc2_sn)={background} v(xmacro.xarray.xr8_xc3_sn)={background}
++ v(xmacro.xarray.xr8_xc4_sn)={background} v(xmacro.xarray.xr8_xc5_sn)={background}
++ v(xmacro.xarray.xr8_xc6_sn)={background} v(xmacro.xarray.xr8_xc7_sn)={background}
++ v(xmacro.xarray.xr8_xc8_sn)={background} v(xmacro.xarray.xr8_xc9_sn)={background}
++ v(xmacro.xarray.xr8_xc10_sn)={background} v(xmacro.xarray.xr8_xc11_sn)={background}
++ v(xmacro.xarray.xr8_xc12_sn)={background} v(xmacro.xarray.xr8_xc13_sn)={background}
++ v(xmacro.xarray.xr8_xc14_sn)={background} v(xmacro.xarray.xr8_xc15_sn)={background}
++ v(xmacro.xarray.xr8_xc16_sn)={background}
+.ic v(xmacro.xarray.xr9_xc0_sn)={background} v(xmacro.xarray.xr9_xc1_sn)={background}
++ v(xmacro.xarray.xr9_xc2_sn)={background} v(xmacro.xarray.xr9_xc3_sn)={background}
++ v(xmacro.xarray.xr9_xc4_sn)={background} v(xmacro.xarray.xr9_xc5_sn)={background}
++ v(xmacro.xarray.xr9_xc6_sn)={background} v(xmacro.xarray.xr9_xc7_sn)={background}
++ v(xmacro.xarray.xr9_xc8_sn)={background} v(xmacro.xarray.xr9_xc9_sn)={background}
++ v(xmacro.xarray.xr9_xc10_sn)={background} v(xmacro.xarray.xr9_xc11_sn)={background}
++ v(xmacro.xarray.xr9_xc12_sn)={background} v(xmacro.xarray.xr9_xc13_sn)={background}
++ v(xmacro.xarray.xr9_xc14_sn)={background} v(xmacro.xarray.xr9_xc15_sn)={background}
++ v(xmacro.xarray.xr9_xc16_sn)={background}
+.ic v(xmacro.xarray.xr10_xc0_sn)={background} v(xmacro.xarray.xr10_xc1_sn)={background}
++ v(xmacro.xarray.xr10_xc2_sn)={background} v(xmacro.xarray.xr10_xc3_sn)={background}
++ v(xmacro.xarray.xr10_xc4_sn)={background} v(xmacro.xarray.xr10_xc5_sn)={background}
++ v(xmacro.xarray.xr10_xc6_sn)={background} v(xmacro.xarray.xr10_xc7_sn)={background}
++ v(xmacro.xarray.xr10_xc8_sn)={background} v(xmacro.xarray.xr10_xc9_sn)={background}
++ v(xmacro.xarray.xr10_xc10_sn)={background} v(xmacro.xarray.xr10_xc11_sn)={background}
++ v(xmacro.xarray.xr10_xc12_sn)={background} v(xmacro.xarray.xr10_xc13_sn)={background}
++ v(xmacro.xarray.xr10_xc14_sn)={background} v(xmacro.xarray.xr10_xc15_sn)={background}
++ v(xmacro.xarray.xr10_xc16_sn)={background}
+.ic v(xmacro.xarray.xr11_xc0_sn)={background} v(xmacro.xarray.xr11_xc1_sn)={background}
++ v(xmacro.xarray.xr11_xc2_sn)={background} v(xmacro.xarray.xr11_xc3_sn)={background}
++ v(xmacro.xarray.xr11_xc4_sn)={background} v(xmacro.xarray.xr11_xc5_sn)={background}
++ v(xmacro.xarray.xr11_xc6_sn)={background} v(xmacro.xarray.xr11_xc7_sn)={background}
++ v(xmacro.xarray.xr11_xc8_sn)={background} v(xmacro.xarray.xr11_xc9_sn)={background}
++ v(xmacro.xarray.xr11_xc10_sn)={background} v(xmacro.xarray.xr11_xc11_sn)={background}
++ v(xmacro.xarray.xr11_xc12_sn)={background} v(xmacro.xarray.xr11_xc13_sn)={background}
++ v(xmacro.xarray.xr11_xc14_sn)={background} v(xmacro.xarray.xr11_xc15_sn)={background}
++ v(xmacro.xarray.xr11_xc16_sn)={background}
+.ic v(xmacro.xarray.xr12_xc0_sn)={background} v(xmacro.xarray.xr12_xc1_sn)={background}
++ v(xmacro.xarray.xr12_xc2_sn)={background} v(xmacro.xarray.xr12_xc3_sn)={background}
++ v(xmacro.xarray.xr12_xc4_sn)={background} v(xmacro.xarray.xr12_xc5_sn)={background}
++ v(xmacro.xarray.xr12_xc6_sn)={background} v(xmacro.xarray.xr12_xc7_sn)={background}
++ v(xmacro.xarray.xr12_xc8_sn)={background} v(xmacro.xarray.xr12_xc9_sn)={background}
++ v(xmacro.xarray.xr12_xc10_sn)={background} v(xmacro.xarray.xr12_xc11_sn)={background}
++ v(xmacro.xarray.xr12_xc12_sn)={background} v(xmacro.xarray.xr12_xc13_sn)={background}
++ v(xmacro.xarray.xr12_xc14_sn)={background} v(xmacro.xarray.xr12_xc15_sn)={background}
++ v(xmacro.xarray.xr12_xc16_sn)={background}
+.ic v(xmacro.xarray.xr13_xc0_sn)={background} v(xmacro.xarray.xr13_xc1_sn)={background}
++ v(xmacro.xarray.xr13_xc2_sn)={background} v(xmacro.xarray.xr13_xc3_sn)={background}
++ v(xmacro.xarray.xr13_xc4_sn)={background} v(xmacro.xarray.xr13_xc5_sn)={background}
++ v(xmacro.xarray.xr13_xc6_sn)={background} v(xmacro.xarray.xr13_xc7_sn)={background}
++ v(xmacro.xarray.xr13_xc8_sn)={background} v(xmacro.xarray.xr13_xc9_sn)={background}
++ v(xmacro.xarray.xr13_xc10_sn)={background} v(xmacro.xarray.xr13_xc11_sn)={background}
++ v(xmacro.xarray.xr13_xc12_sn)={background} v(xmacro.xarray.xr13_xc13_sn)={background}
++ v(xmacro.xarray.xr13_xc14_sn)={background} v(xmacro.xarray.xr13_xc15_sn)={background}
++ v(xmacro.xarray.xr13_xc16_sn)={background}
+.ic v(xmacro.xarray.xr14_xc0_sn)={background} v(xmacro.xarray.xr14_xc1_sn)={background}
++ v(xmacro.xarray.xr14_xc2_sn)={background} v(xmacro.xarray.xr14_xc3_sn)={background}
++ v(xmacro.xarray.xr14_xc4_sn)={background} v(xmacro.xarray.xr14_xc5_sn)={background}
++ v(xmacro.xarray.xr14_xc6_sn)={background} v(xmacro.xarray.xr14_xc7_sn)={background}
++ v(xmacro.xarray.xr14_xc8_sn)={background} v(xmacro.xarray.xr14_xc9_sn)={background}
++ v(xmacro.xarray.xr14_xc10_sn)={background} v(xmacro.xarray.xr14_xc11_sn)={background}
++ v(xmacro.xarray.xr14_xc12_sn)={background} v(xmacro.xarray.xr14_xc13_sn)={background}
++ v(xmacro.xarray.xr14_xc14_sn)={background} v(xmacro.xarray.xr14_xc15_sn)={background}
++ v(xmacro.xarray.xr14_xc16_sn)={background}
+.ic v(xmacro.xarray.xr15_xc0_sn)={background} v(xmacro.xarray.xr15_xc1_sn)={background}
++ v(xmacro.xarray.xr15_xc2_sn)={background} v(xmacro.xarray.xr15_xc3_sn)={background}
++ v(xmacro.xarray.xr15_xc4_sn)={background} v(xmacro.xarray.xr15_xc5_sn)={background}
++ v(xmacro.xarray.xr15_xc6_sn)={background} v(xmacro.xarray.xr15_xc7_sn)={background}
++ v(xmacro.xarray.xr15_xc8_sn)={background} v(xmacro.xarray.xr15_xc9_sn)={background}
++ v(xmacro.xarray.xr15_xc10_sn)={background} v(xmacro.xarray.xr15_xc11_sn)={background}
++ v(xmacro.xarray.xr15_xc12_sn)={background} v(xmacro.xarray.xr15_xc13_sn)={background}
++ v(xmacro.xarray.xr15_xc14_sn)={background} v(xmacro.xarray.xr15_xc15_sn)={background}
++ v(xmacro.xarray.xr15_xc16_sn)={background}
 
 * output wires (estimate)
 cdout0 dout0 0 10f
@@ -242,8 +242,8 @@ set num_threads=1
 save v(vdd) v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8)
 + v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(rdout) i(vmacro)
 + v(xmacro.rwlb0) v(xmacro.wwlb0)
-+ v(xmacro.xarray.xr0.xc0.sn) v(xmacro.xarray.xr0.xc1.sn) v(xmacro.xarray.xr0.xc2.sn) v(xmacro.xarray.xr0.xc3.sn) v(xmacro.xarray.xr0.xc4.sn) v(xmacro.xarray.xr0.xc5.sn) v(xmacro.xarray.xr0.xc6.sn) v(xmacro.xarray.xr0.xc7.sn)
-+ v(xmacro.xarray.xr0.xc8.sn) v(xmacro.xarray.xr0.xc9.sn) v(xmacro.xarray.xr0.xc10.sn) v(xmacro.xarray.xr0.xc11.sn) v(xmacro.xarray.xr0.xc12.sn) v(xmacro.xarray.xr0.xc13.sn) v(xmacro.xarray.xr0.xc14.sn) v(xmacro.xarray.xr0.xc15.sn) v(xmacro.xarray.xr0.xc16.sn)
++ v(xmacro.xarray.xr0_xc0_sn) v(xmacro.xarray.xr0_xc1_sn) v(xmacro.xarray.xr0_xc2_sn) v(xmacro.xarray.xr0_xc3_sn) v(xmacro.xarray.xr0_xc4_sn) v(xmacro.xarray.xr0_xc5_sn) v(xmacro.xarray.xr0_xc6_sn) v(xmacro.xarray.xr0_xc7_sn)
++ v(xmacro.xarray.xr0_xc8_sn) v(xmacro.xarray.xr0_xc9_sn) v(xmacro.xarray.xr0_xc10_sn) v(xmacro.xarray.xr0_xc11_sn) v(xmacro.xarray.xr0_xc12_sn) v(xmacro.xarray.xr0_xc13_sn) v(xmacro.xarray.xr0_xc14_sn) v(xmacro.xarray.xr0_xc15_sn) v(xmacro.xarray.xr0_xc16_sn)
 tran 0.1n 0.2u 0 0.5n
 
 * energy from the falling edge that raises ce (25 ns) to the end of the next precharge
@@ -253,7 +253,7 @@ let energy_pj = -charge * supply * 1e12
 
 * count the storage nodes of row 0 restored by the write-back, before the next access
 let restored = 0
-foreach node xmacro.xarray.xr0.xc0.sn xmacro.xarray.xr0.xc1.sn xmacro.xarray.xr0.xc2.sn xmacro.xarray.xr0.xc3.sn xmacro.xarray.xr0.xc4.sn xmacro.xarray.xr0.xc5.sn xmacro.xarray.xr0.xc6.sn xmacro.xarray.xr0.xc7.sn xmacro.xarray.xr0.xc8.sn xmacro.xarray.xr0.xc9.sn xmacro.xarray.xr0.xc10.sn xmacro.xarray.xr0.xc11.sn xmacro.xarray.xr0.xc12.sn xmacro.xarray.xr0.xc13.sn xmacro.xarray.xr0.xc14.sn xmacro.xarray.xr0.xc15.sn xmacro.xarray.xr0.xc16.sn
+foreach node xmacro.xarray.xr0_xc0_sn xmacro.xarray.xr0_xc1_sn xmacro.xarray.xr0_xc2_sn xmacro.xarray.xr0_xc3_sn xmacro.xarray.xr0_xc4_sn xmacro.xarray.xr0_xc5_sn xmacro.xarray.xr0_xc6_sn xmacro.xarray.xr0_xc7_sn xmacro.xarray.xr0_xc8_sn xmacro.xarray.xr0_xc9_sn xmacro.xarray.xr0_xc10_sn xmacro.xarray.xr0_xc11_sn xmacro.xarray.xr0_xc12_sn xmacro.xarray.xr0_xc13_sn xmacro.xarray.xr0_xc14_sn xmacro.xarray.xr0_xc15_sn xmacro.xarray.xr0_xc16_sn
   meas tran level find v($node) at=99n
   if level gt restore_level
     let restored = restored + 1

@@ -29,6 +29,11 @@ xwr we_b rfsh_b write vdd vss logic_nand2
 * faster than an RBL and the detector trips early in the read.
 xtp tbl precharge_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* load the timing bitline
+* The drawn RBL carries 16.3 fF of wire against the 8 fF first estimated, so a 1 swings less
+* by the detection. This MOS capacitor delays the detection to match.
+xtc vss tbl vss vss sky130_fd_pr__nfet_01v8 w=3 l=2.2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 55 fF; a 1 over ones then swings 263 mV at ss by SAE, the window 249 mV
+
 * detect the timing bitline
 xdp sensed tbl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trips 0.4 to 0.63 V below vdd, well above the RWLB floor
 xdn sensed tbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -58,7 +58,8 @@ def log(message):
 
 
 def storage_node(row, column):
-    return f"xmacro.xarray.xr{row}.xc{column}.sn"
+    """A storage node as the extracted array names it, which is flat below gc_array."""
+    return f"xmacro.xarray.xr{row}_xc{column}_sn"
 
 
 def pwl(levels, vdd):

@@ -78,6 +78,25 @@ A read 0 does not discharge its RBL before SAE at any corner, so I(0)/I(1) is be
 
 **The refresh bench could not see a missing write-back.** Row 0 had been written at full level just before, so a plain read printed the same figure. Fix: row 0 starts 40 mV below vdd, about 70 mV above its trip at tt, and the bench prints energy_pj only when all 17 storage nodes are back above vdd before the next access and the row reads back as ones. A first try at vdd - 80 mV read every cell as 0, below the trip at code 10.5. At tt the refresh costs 6.77 pJ (`signoff sim` refresh tt, schematic), above the 4.90 pJ of a row that needed no restoring.
 
+## The drawn array
+
+The array core is drawn by layout/gc_array.py with klayout.db (`make layout`, GDS in build/) and judged in its own configuration, signoff/gc_array.toml: DRC with no error (KLayout and Magic), LVS against circuits/gc_array.sp with unique match, and capacitance-only extraction. The core measures 62.80 by 72.00 um (4,522 um²) with a cell of 3.2 by 4.0 um. A planted fault leaves out the via of the timing bitline's tap, and LVS catches it. Every figure below comes from the extracted array, in `signoff run signoff/gc_array.toml` and `signoff sim` of its bench array_window.
+
+| Net | Drawn, wire only (fF) | Schematic estimate (fF) |
+|---|---|---|
+| RBL | 16.3 | 8 |
+| WBL | 15.5 to 15.6 | 8 |
+| timing bitline | 15.5 | 8 |
+| RWLB | 11.6 | 9 |
+| WWLB | 19.8 | 9 |
+| rsel | 1.2 | 1 |
+
+The storage node holds 9.0 to 9.8 fF as drawn: 8.3 fF (at 0.8 V) to 9.1 fF (at 1.9 V) of devices, from a one-cell AC deck at tt that is not one of the benches, and 0.76 fF of wire, 0.045 fF of it to the cell's own WWLB. The schematic holds the devices only.
+
+**The drawn bitlines halved the window.** With twice the estimated wire on every RBL and SAE at the same time, a 1 over ones had swung only 178 mV at ss by SAE, and the window at the bitlines fell from 243 mV on the schematic to 164 mV (tt 247, sf 201, fs 223, ff 327 mV). Fix: a MOS capacitor on the timing bitline in timing_ctrl delays the detection. 30 fF brought ss to 208 mV (latch inputs 164 mV), and 55 fF to 248.9 mV (latch inputs 201 mV; `signoff sim signoff/gc_array.toml array_window --corner ss`, extracted, 2.7 CPU min). That is the third recorded attempt, 1.1 mV short of the plan's 250 mV, so the row stays in signoff/pending with that figure, and the held window at the latch inputs is what the bitline freeze of the design review must raise.
+
+**The extracted array's storage nodes are flat.** Magic names the storage node of cell xc3 in row xr5 `xr5_xc3_sn`, and signoff maps a schematic path onto it only for an array placed at the top of a deck. Inside gc_macro, ngspice stopped with an `.ic` syntax error. Fix: the refresh and retention benches name `xmacro.xarray.xrN_xcM_sn`.
+
 ## CPU time
 
 The last clean-clone `make test` on this 8-core machine took 64 minutes of wall time and 484 CPU minutes. signoff schedules the runs of every bench on all cores at once. CPU time of single runs in that run, read from the process table every 20 s (so each is short by up to 20 s):
