@@ -30,17 +30,17 @@ actrl [d_clk d_rst_n d_dout15 d_dout14 d_dout13 d_dout12 d_dout11 d_dout10 d_dou
 + d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_rdout]
 + [d_ce d_we d_rfsh d_rwe d_a3 d_a2 d_a1 d_a0 d_din15 d_din14 d_din13 d_din12 d_din11 d_din10
 + d_din9 d_din8 d_din7 d_din6 d_din5 d_din4 d_din3 d_din2 d_din1 d_din0 d_rdin d_code3 d_code2
-+ d_code1 d_code0 d_half d_cal_done d_done] controller
++ d_code1 d_code0 d_half d_cal_done d_done d_cal_fail] controller
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/macro_ctrl.vvp"] delay=200p
 
 * controller outputs
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p input_load=1f
 aoutputs [d_ce d_we d_rfsh d_rwe d_a3 d_a2 d_a1 d_a0 d_din15 d_din14 d_din13 d_din12 d_din11
 + d_din10 d_din9 d_din8 d_din7 d_din6 d_din5 d_din4 d_din3 d_din2 d_din1 d_din0 d_rdin d_code3
-+ d_code2 d_code1 d_code0 d_half d_cal_done d_done]
++ d_code2 d_code1 d_code0 d_half d_cal_done d_done d_cal_fail]
 + [s_ce s_we s_rfsh s_rwe s_a3 s_a2 s_a1 s_a0 s_din15 s_din14 s_din13 s_din12 s_din11 s_din10
 + s_din9 s_din8 s_din7 s_din6 s_din5 s_din4 s_din3 s_din2 s_din1 s_din0 s_rdin s_code3 s_code2
-+ s_code1 s_code0 s_half cal_done done] to_analog
++ s_code1 s_code0 s_half cal_done done cal_fail] to_analog
 
 * drivers into the macro
 xbce s_ce ce vdd 0 input_buffer
@@ -110,7 +110,7 @@ set num_threads=1
 * ngspice lowers trtol to 1 for the whole circuit when an XSPICE device is present, which
 * slows every cycle. The latches are kept accurate by chgtol instead.
 set xtrtol=7
-save v(vdd) v(clk) v(rst_n) v(cal_done) v(done) v(ce) v(we) v(rfsh) v(rwe) v(a0) v(a1) v(a2)
+save v(vdd) v(clk) v(rst_n) v(cal_done) v(cal_fail) v(done) v(ce) v(we) v(rfsh) v(rwe) v(a0) v(a1) v(a2)
 + v(a3) v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7) v(din8) v(din9)
 + v(din10) v(din11) v(din12) v(din13) v(din14) v(din15) v(rdin) v(code0) v(code1) v(code2)
 + v(code3) v(half) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)

@@ -4,9 +4,11 @@
 // ngspice's d_cosim maps one input and one output vector, most significant bit first:
 // in_bits = {clk, rst_n, dout[15:0], rdout}
 // out_bits = {ce, we, rfsh, rwe, addr[3:0], din[15:0], rdin, code[3:0], half, cal_done, done}
+// A port carries at most 32 bits, so cal_fail follows out_bits as a port of its own.
 module macro_ctrl (
   input  logic [18:0] in_bits,
-  output logic [31:0] out_bits
+  output logic [31:0] out_bits,
+  output logic        cal_fail
 );
 
   localparam logic [2:0] WAIT_CAL     = 3'd0;
@@ -52,6 +54,7 @@ module macro_ctrl (
     .busy     (busy),
     .cal_req  (1'b0),
     .cal_done (cal_done),
+    .cal_fail (cal_fail),
     .ce       (ce),
     .mwe      (mwe),
     .rfsh     (rfsh),

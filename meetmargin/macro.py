@@ -16,6 +16,9 @@ SAMPLE_GUARD = 1e-9
 # WWLB counts as back at vdd, and WBL as moving, at this share of vdd.
 WRITE_LEVEL = 0.9
 
+# VREF counts as settled within this share of an LSB of its level at the rising edge.
+SETTLED_LSB = 1 / 8
+
 # The latch decides as SAE turns its tail on, while a read 1 still falls at about 1 V/ns,
 # so the latch inputs are read where SAE crosses this share of vdd, not at its middle.
 DECISION = 0.3
@@ -114,6 +117,24 @@ def sense_levels(waves, cycle, period, vdd):
             for name in ("xcol16.rhold", "xcol16.vhold", "vref", "xref.t0", "xref.t15")}
 
 
+def vref_settling(waves, cycle, falls):
+    """VREF in the low phase before a read: time from the falling edge to within SETTLED_LSB
+    of its level at the rising edge, and its largest excursion below that level."""
+    earlier = falls[falls < cycle.start]
+    if len(earlier) == 0:
+        return None
+    fall = earlier[-1]
+    time = waves.time
+    inside = (time >= fall) & (time <= cycle.start)
+    vref = waves["v(xmacro.vref)"][inside]
+    final = float(waves.at("v(xmacro.vref)", cycle.start))
+    lsb = float(waves.at("v(xmacro.xref.t15)", cycle.start)
+                - waves.at("v(xmacro.xref.t0)", cycle.start)) / 15
+    outside = np.flatnonzero(np.abs(vref - final) > SETTLED_LSB * lsb)
+    settle = time[inside][outside[-1]] - fall if len(outside) else 0.0
+    return settle, final - float(vref.min())
+
+
 def write_gap(waves, cycle, period, vdd):
     """WWLB back at vdd to the first WBL that was driven high starting to fall."""
     time = waves.time
@@ -154,6 +175,17 @@ def figures(waves):
     finished = crossings(time, waves["v(done)"], threshold, True, done[0])
     if len(finished) == 0:
         raise MacroError("the pattern sequence never finishes")
+
+    # cal_fail is registered with cal_done, so read it a nanosecond after cal_done rises
+    cal_fail = int(bit(waves, "v(cal_fail)", done[0] + 1e-9, threshold))
+
+    # VREF before every cycle that reads it
+    falls = crossings(time, waves["v(clk)"], threshold, rising=False)
+    settling = [vref_settling(waves, cycle, falls) for cycle in cycles
+                if cycle.ce and not cycle.we and cycle.start > released[0]]
+    settling = [value for value in settling if value is not None]
+    if not settling:
+        raise MacroError("no read after reset has a falling clock edge before it")
 
     # calibration reads of the replica 1 (row 0) and 0 (row 1)
     replica = {0: [], 1: []}
@@ -237,6 +269,9 @@ def figures(waves):
         "lsb_mv": lsb * 1e3,
         "sample_step_mv": step * 1e3,
         "write_gap_ns": min(gaps) * 1e9,
+        "cal_fail": cal_fail,
+        "vref_settle_ns": max(settle for settle, _ in settling) * 1e9,
+        "vref_dip_mv": max(dip for _, dip in settling) * 1e3,
     }
     for name, value in results.items():
         if not np.isfinite(value):

@@ -16,6 +16,7 @@ module gc_ctrl (
   output logic        busy,
   input  logic        cal_req,
   output logic        cal_done,
+  output logic        cal_fail,
 
   // macro port
   output logic        ce,
@@ -56,7 +57,7 @@ module gc_ctrl (
 
   logic        ce_next, mwe_next, rfsh_next, rwe_next, half_next;
   logic [3:0]  maddr_next, code_next;
-  logic        cal_active_next, cal_done_next;
+  logic        cal_active_next, cal_done_next, cal_fail_next;
   logic [4:0]  cal_step_next;
   logic [3:0]  search_code_next;
   logic [5:0]  level_one_next;
@@ -72,6 +73,7 @@ module gc_ctrl (
   logic [5:0]  setting, setting_less;
   logic [3:0]  final_code;
   logic        final_half;
+  logic        one_saturated, zero_saturated;
 
   // Synchronise reset to the falling edge
   // The flops clear at once, but the registers below sample the result only on a
@@ -117,6 +119,12 @@ module gc_ctrl (
   assign final_code   = setting_less[4:1];
   assign final_half   = setting[0];
 
+  // Flag a search that ended at an end of its range
+  // A level of 1 tripped even at code 0 with half set, and 63 never tripped at code 15
+  // with half set, so the replica lies outside the string and the midpoint is not placed.
+  assign one_saturated  = (level_one == 6'd1) || (level_one == 6'd63);
+  assign zero_saturated = (level == 6'd1) || (level == 6'd63);
+
   always_comb begin
     ce_next   = 1'b0;
     mwe_next  = 1'b0;
@@ -129,6 +137,7 @@ module gc_ctrl (
     cal_active_next  = cal_active;
     cal_step_next    = cal_step;
     cal_done_next    = cal_done;
+    cal_fail_next    = cal_fail;
     search_code_next = search_code;
     level_one_next   = level_one;
     refresh_row_next = refresh_row;
@@ -171,6 +180,7 @@ module gc_ctrl (
             code_next       = final_code;
             half_next       = final_half;
             cal_done_next   = 1'b1;
+            cal_fail_next   = one_saturated || zero_saturated;
             cal_active_next = 1'b0;
             cal_step_next   = 5'd0;
           end
@@ -202,6 +212,7 @@ module gc_ctrl (
       cal_active_next = 1'b1;
       cal_step_next   = 5'd0;
       cal_done_next   = 1'b0;
+      cal_fail_next   = 1'b0;
     end
   end
 
@@ -222,6 +233,7 @@ module gc_ctrl (
       rdata    <= 16'd0;
       busy     <= 1'b1;
       cal_done <= 1'b0;
+      cal_fail <= 1'b0;
 
       // Treat a request level held through reset as no edge
       rfsh_req_last <= 1'b1;
@@ -256,6 +268,7 @@ module gc_ctrl (
       busy     <= rfsh_req || cal_req || cal_active_next
                   || (rows_pending_next != 5'd0) || ce_next;
       cal_done <= cal_done_next;
+      cal_fail <= cal_fail_next;
 
       rfsh_req_last <= rfsh_req;
       cal_req_last  <= cal_req;

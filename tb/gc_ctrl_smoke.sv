@@ -28,6 +28,11 @@ module gc_ctrl_smoke;
         level_estimate = h / 2.0 - 0.25;
   endfunction
 
+  // A search saturates when its replica trips below the lowest setting or never trips
+  function automatic logic saturated(input real trip);
+    saturated = trip < -0.5 || trip >= 14.5;
+  endfunction
+
   function automatic real expected_setting(input real trip_one, input real trip_zero);
     real midpoint;
     midpoint = (level_estimate(trip_one) + level_estimate(trip_zero)) / 2.0;
@@ -44,6 +49,7 @@ module gc_ctrl_smoke;
   logic [15:0] dout_a;
   logic        rdout_a;
   logic [31:0] out_a;
+  logic        cal_fail_a;
 
   always begin
     #(PERIOD / 2) if (run_a) clk_a = 1'b1;
@@ -52,7 +58,8 @@ module gc_ctrl_smoke;
 
   macro_ctrl dut_a (
     .in_bits  ({clk_a, rst_a, dout_a, rdout_a}),
-    .out_bits (out_a)
+    .out_bits (out_a),
+    .cal_fail (cal_fail_a)
   );
 
   gc_macro_standin macro_a (
@@ -103,7 +110,7 @@ module gc_ctrl_smoke;
   logic        req_b = 1'b0, we_b = 1'b0, rfsh_req_b = 1'b0, cal_req_b = 1'b0;
   logic [3:0]  addr_b = 4'd0;
   logic [15:0] wdata_b = 16'd0;
-  logic        ready_b, busy_b, cal_done_b;
+  logic        ready_b, busy_b, cal_done_b, cal_fail_b;
   logic [15:0] rdata_b;
   logic        ce_b, mwe_b, rfsh_b, rwe_b, rdin_b, half_b, rdout_b;
   logic [3:0]  maddr_b, code_b;
@@ -131,6 +138,7 @@ module gc_ctrl_smoke;
     .busy     (busy_b),
     .cal_req  (cal_req_b),
     .cal_done (cal_done_b),
+    .cal_fail (cal_fail_b),
     .ce       (ce_b),
     .mwe      (mwe_b),
     .rfsh     (rfsh_b),
@@ -248,6 +256,9 @@ module gc_ctrl_smoke;
     if (trip_one >= 0.0 && trip_zero <= 15.0)
       check({name, "_midpoint"}, setting - midpoint <= 0.5 && midpoint - setting <= 0.5,
             $sformatf("setting %0.2f against midpoint %0.3f", setting, midpoint));
+    check({name, "_cal_fail"}, cal_fail_b === (saturated(trip_one) || saturated(trip_zero)),
+          $sformatf("levels %0.2f and %0.2f: cal_fail %b, expected %b", trip_one, trip_zero,
+                    cal_fail_b, saturated(trip_one) || saturated(trip_zero)));
     check({name, "_cycles"}, cycles <= CYCLE_LIMIT,
           $sformatf("%0d cycles from reset release to cal_done, limit %0d", cycles, CYCLE_LIMIT));
   endtask
@@ -361,6 +372,8 @@ module gc_ctrl_smoke;
     check("macro_ctrl_calibration", setting == wanted && cal_cycles_a > 0 && cal_cycles_a <= CYCLE_LIMIT,
           $sformatf("code %0d half %0d after %0d cycles, expected setting %0.2f",
                     dut_a.code, dut_a.half, cal_cycles_a, wanted));
+    check("macro_ctrl_cal_fail", cal_fail_a === 1'b0,
+          $sformatf("cal_fail %b with both replicas inside the string", cal_fail_a));
     check("macro_ctrl_done", out_a[0] === 1'b1 && done_cycles_a > 0,
           $sformatf("done after %0d cycles from reset release", done_cycles_a));
     check("macro_ctrl_writes", monitor_a.writes == 32,
@@ -412,6 +425,9 @@ module gc_ctrl_smoke;
     calibrate_b("cal_f", 0.4, 13.45, longest_search);
     calibrate_b("cal_g", -2.0, 20.0, longest_search);
     calibrate_b("cal_h", 5.6, 15.3, longest_search);
+    calibrate_b("cal_i", -0.8, 9.0, longest_search);
+    calibrate_b("cal_k", 0.1, 14.4, longest_search);
+    calibrate_b("cal_j", 3.0, 14.6, longest_search);
 
     // Stream writes and reads with a refresh request in the middle of each
     stream_b(1'b1, 1'b0, 5, cycles);
@@ -454,6 +470,9 @@ module gc_ctrl_smoke;
                     monitor_b.bursts, monitor_b.burst_errors, cycles));
 
     // Recalibrate on cal_req at new levels, then read the data back
+    // The last calibration after reset saturated, so cal_fail must be held until cal_req.
+    check("cal_fail_held", cal_fail_b === 1'b1,
+          $sformatf("cal_fail %b before cal_req", cal_fail_b));
     macro_b.trip_one  = 2.7;
     macro_b.trip_zero = 13.1;
     cal_req_b = 1'b1;
@@ -464,11 +483,11 @@ module gc_ctrl_smoke;
     end
     cal_req_b = 1'b0;
     idle_b();
-    check("cal_req", cal_done_b === 1'b1 && monitor_b.calibrations == 9
+    check("cal_req", cal_done_b === 1'b1 && cal_fail_b === 1'b0 && monitor_b.calibrations == 12
           && monitor_b.calibration_errors == 0
           && code_b - 0.5 * half_b == expected_setting(2.7, 13.1),
-          $sformatf("code %0d half %0d, expected setting %0.2f", code_b, half_b,
-                    expected_setting(2.7, 13.1)));
+          $sformatf("code %0d half %0d cal_fail %b, expected setting %0.2f", code_b, half_b,
+                    cal_fail_b, expected_setting(2.7, 13.1)));
     stream_b(1'b0, 1'b0, 99, cycles);
     idle_b();
     check("cal_req_keeps_data", monitor_b.reads == 32 && monitor_b.read_errors == 0,

@@ -83,8 +83,8 @@ def test_cosim_image_builds(tmp_path):
     assert result.returncode == 0, "iverilog failed on macro_ctrl"
     image = (tmp_path / "build" / "rtl" / "macro_ctrl.vvp").read_text()
 
-    # d_cosim takes the root module's ports in order, one input and one output vector
+    # d_cosim takes the root module's ports in order, inputs then outputs, 32 bits at most each
     roots = re.findall(r'^\S+ \.scope module, "(\w+)" "\w+"[^,;]*;\n((?:\s+\..*\n)*)', image, flags=re.M)
     assert [name for name, _ in roots] == ["macro_ctrl"]
     ports = re.findall(r'\.port_info \d+ /(\w+) (\d+) "(\w+)"', roots[0][1])
-    assert ports == [("INPUT", "19", "in_bits"), ("OUTPUT", "32", "out_bits")]
+    assert ports == [("INPUT", "19", "in_bits"), ("OUTPUT", "32", "out_bits"), ("OUTPUT", "1", "cal_fail")]

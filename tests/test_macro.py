@@ -48,10 +48,10 @@ def rise(cycle):
 
 
 def build(access=(3e-9, 3e-9), gaps=(1e-9, 2e-9), one=VDD - 0.30, zero=VDD - 0.01,
-          code_level=None, flip=None, half=True, early_zero=None):
+          code_level=None, flip=None, half=True, early_zero=None, cal_fail=False, dip=None):
     """A short record: two calibration reads, two writes, two reads and a refresh."""
     record = Record(10)
-    for name in ["clk", "rst_n", "cal_done", "done", "ce", "we", "rfsh", "rwe", "rdin", "half",
+    for name in ["clk", "rst_n", "cal_done", "cal_fail", "done", "ce", "we", "rfsh", "rwe", "rdin", "half",
                  "xmacro.sae"] + [f"a{i}" for i in range(4)] + [f"code{i}" for i in range(4)] \
             + [f"din{i}" for i in range(16)] + [f"dout{i}" for i in range(16)] \
             + ["xmacro.wbl0", "xmacro.wbl1", "xmacro.wbl16"]:
@@ -63,6 +63,11 @@ def build(access=(3e-9, 3e-9), gaps=(1e-9, 2e-9), one=VDD - 0.30, zero=VDD - 0.0
     record.set("xmacro.xref.t15", 0.0, VDD)
     midpoint = (one + zero) / 2 if code_level is None else code_level
     record.set("xmacro.vref", 0.0, midpoint)
+    if dip is not None:
+        cycle, depth, length = dip
+        fall = rise(cycle) - PERIOD / 2
+        record.set("xmacro.vref", fall + 0.5e-9, midpoint - depth)
+        record.set("xmacro.vref", fall + 0.5e-9 + length, midpoint)
     record.set("xmacro.xcol16.vhold", 0.0, midpoint + STEP_HELD)
 
     # clock, rising at the end of each period
@@ -108,6 +113,7 @@ def build(access=(3e-9, 3e-9), gaps=(1e-9, 2e-9), one=VDD - 0.30, zero=VDD - 0.0
     inputs(2, addr=1)
     sense(2, zero)
     record.set("cal_done", rise(2) + PERIOD / 2, VDD)
+    record.set("cal_fail", rise(2) + PERIOD / 2, VDD * cal_fail)
     record.set("half", rise(2) + PERIOD / 2, VDD * half)
 
     # writes, reads and a refresh
@@ -141,6 +147,31 @@ def test_clean_record():
     assert results["sample_step_mv"] == pytest.approx(STEP_HELD * 1e3, abs=0.5)
     assert results["lsb_mv"] == pytest.approx(LSB * 1e3, rel=1e-3)
     assert results["write_gap_ns"] == pytest.approx(1.0, abs=0.1)
+
+
+def test_cal_fail_follows_the_controller():
+    print("cal_fail low, then raised with cal_done")
+    assert macro.figures(build())["cal_fail"] == 0
+    assert macro.figures(build(cal_fail=True))["cal_fail"] == 1
+
+
+def test_vref_settling_after_a_dip():
+    print("a flat VREF, then a 200 mV dip of 10 ns before the first user read")
+    flat = macro.figures(build())
+    assert flat["vref_settle_ns"] == pytest.approx(0.0, abs=1e-9)
+    assert flat["vref_dip_mv"] == pytest.approx(0.0, abs=1e-6)
+    dipped = macro.figures(build(dip=(5, 0.2, 10e-9)))
+    assert dipped["vref_settle_ns"] == pytest.approx(10.5, abs=0.1)
+    assert dipped["vref_dip_mv"] == pytest.approx(200.0, abs=1.0)
+
+
+def test_missing_cal_fail_fails():
+    waves = build()
+    index = waves.names.index("v(cal_fail)")
+    waves = wave.Waves(waves.names[:index] + waves.names[index + 1:],
+                       np.delete(waves.data, index, axis=1))
+    with pytest.raises(wave.WaveError, match="cal_fail"):
+        macro.figures(waves)
 
 
 def test_worst_access_in_both_orders():
