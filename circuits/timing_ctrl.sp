@@ -15,7 +15,13 @@ xi2 mid y vdd vss logic_inv wn=0.42 wp=0.84
 * buffer the clock
 xck1 clk clk_b vdd vss logic_inv wn=0.64 wp=1.28
 xck2 clk_b clk_int vdd vss logic_inv wn=0.64 wp=1.28
-xck3 clk_b precharge_b vdd vss logic_inv wn=2 wp=4 $ 18 precharge and 17 sample gates, 17 kick inverters and wire, about 95 fF
+
+* start the precharge once SAE has fallen
+* The hold nodes reconnect to VREF with the precharge. The latches' kickback leaves them
+* 0.45 to 0.75 V low until SAE falls and the latches reset, so they reconnect only after
+* that, and VREF sees the reset charge instead of the kick.
+xsal sae sae_low vdd vss logic_inv
+xck3 clk_b sae_low precharge_b vdd vss logic_nand2 wn=4 wp=4 $ 18 precharge and 17 sample gates, 17 kick inverters and wire, about 95 fF
 
 * decode the cycle
 xweb we we_b vdd vss logic_inv
@@ -77,11 +83,11 @@ xwgb wgo_b wgo vdd vss logic_inv
 xww wgo step2 step3_b wwl_en_b vdd vss logic_nand3
 xwwb wwl_en_b wwl_en vdd vss logic_inv wn=1 wp=2 $ 16 decoder gates and wire, about 55 fF
 
-* power the reference from ce until the latches have decided
+* power the reference from ce until the latches have decided, never in a write
 * The decision is gated with clk so that the reference turns on at the falling edge,
 * without waiting for the slow reset of the delay chain.
 xs1g step1 clk_int decided_b vdd vss logic_nand2
-xde ce decided_b dac_en_b vdd vss logic_nand2
+xde ce we_b decided_b dac_en_b vdd vss logic_nand3
 xdeb dac_en_b dac_en vdd vss logic_inv
 
 * select the write data
