@@ -25,7 +25,7 @@ def output(column):
 
 
 def figures(waves):
-    """Columns that misread either level, and the smallest latch input difference."""
+    """Columns that misread either level, and the smallest latch input towards the right read."""
     vdd = float(np.median(waves["v(vdd)"]))
     threshold = vdd / 2
     rises = crossings(waves.time, waves["v(clk)"], threshold, rising=True)
@@ -39,14 +39,19 @@ def figures(waves):
     codes = []
     for cycle, level in FINAL_READS.items():
         start = rises[cycle]
-        sense = crossings(waves.time, waves["v(xmacro.sae)"], DECISION * vdd, True, start,
+        sense = crossings(waves.time, waves["v(sae)"], DECISION * vdd, True, start,
                           start + period / 2)
         if len(sense) == 0:
             raise SenseError(f"the read of cycle {cycle} has no SAE")
         sample = start + period / 2 - SAMPLE_GUARD
         for column in range(COLUMNS):
-            difference = abs(waves.at(f"v(xmacro.xcol{column}.rhold)", sense[0])
-                             - waves.at(f"v(xmacro.xcol{column}.vhold)", sense[0]))
+            # sign towards the right read
+            # A 1 must hold the bitline below the reference and a 0 above it, so an input
+            # on the wrong side is negative.
+            difference = (waves.at(f"v(xcol{column}.vhold)", sense[0])
+                          - waves.at(f"v(xcol{column}.rhold)", sense[0]))
+            if not level:
+                difference = -difference
             smallest = min(smallest, difference)
             read = waves.at(output(column), sample) > threshold
             wrong[column] |= read != bool(level)

@@ -21,10 +21,10 @@ def build(ones=None, zeros=None, reads_one=None, reads_zero=None, codes=(8, 8), 
     phase = (time % PERIOD) / PERIOD
     columns = {"v(vdd)": np.full_like(time, VDD),
                "v(clk)": np.where(phase < 0.5, 0.0, VDD),
-               "v(xmacro.sae)": np.zeros_like(time)}
+               "v(sae)": np.zeros_like(time)}
     for column in range(17):
-        columns[f"v(xmacro.xcol{column}.rhold)"] = np.full_like(time, VDD)
-        columns[f"v(xmacro.xcol{column}.vhold)"] = np.full_like(time, VREF)
+        columns[f"v(xcol{column}.rhold)"] = np.full_like(time, VDD)
+        columns[f"v(xcol{column}.vhold)"] = np.full_like(time, VREF)
         name = "v(rdout)" if column == 16 else f"v(dout{column})"
         columns[name] = np.zeros_like(time)
     for bit in range(4):
@@ -37,9 +37,9 @@ def build(ones=None, zeros=None, reads_one=None, reads_zero=None, codes=(8, 8), 
         start = (cycle + 0.5) * PERIOD
         inside = (time >= start) & (time < start + PERIOD)
         if sae:
-            columns["v(xmacro.sae)"][inside & (time >= start + 3e-9) & (time < start + 6e-9)] = VDD
+            columns["v(sae)"][inside & (time >= start + 3e-9) & (time < start + 6e-9)] = VDD
         for column in range(17):
-            columns[f"v(xmacro.xcol{column}.rhold)"][inside] = levels[column]
+            columns[f"v(xcol{column}.rhold)"][inside] = levels[column]
             name = "v(rdout)" if column == 16 else f"v(dout{column})"
             columns[name][inside] = VDD * reads[column]
         held = (time >= start - PERIOD / 2) & (time < start + PERIOD / 2)
@@ -78,6 +78,36 @@ def test_smallest_input_in_both_orders():
     assert results["min_input_mv"] == pytest.approx(20.0, abs=0.5)
 
 
+def test_input_on_the_wrong_side_is_negative():
+    print("a 1 held above the reference")
+    ones = np.full(17, 1.45)
+    ones[7] = 1.70
+    results = sense.figures(build(ones=ones))
+    assert results["min_input_mv"] == pytest.approx(-50.0, abs=0.5)
+
+    print("a 0 held below the reference")
+    zeros = np.full(17, 1.78)
+    zeros[2] = 1.62
+    results = sense.figures(build(zeros=zeros))
+    assert results["min_input_mv"] == pytest.approx(-30.0, abs=0.5)
+
+
+def test_most_negative_input_in_both_orders():
+    print("both levels on the wrong side, the 0 worse")
+    ones = np.full(17, 1.45)
+    ones[7] = 1.70
+    zeros = np.full(17, 1.78)
+    zeros[2] = 1.57
+    results = sense.figures(build(ones=ones, zeros=zeros))
+    assert results["min_input_mv"] == pytest.approx(-80.0, abs=0.5)
+
+    print("both levels on the wrong side, the 1 worse")
+    ones[7] = 1.74
+    zeros[2] = 1.62
+    results = sense.figures(build(ones=ones, zeros=zeros))
+    assert results["min_input_mv"] == pytest.approx(-90.0, abs=0.5)
+
+
 def test_missing_sense_enable_fails():
     with pytest.raises(sense.SenseError, match="no SAE"):
         sense.figures(build(sae=False))
@@ -95,5 +125,20 @@ def test_short_record_fails():
         sense.figures(short)
 
 
+def test_missing_column_fails():
+    waves = build()
+    index = waves.names.index("v(xcol9.vhold)")
+    names = waves.names[:index] + waves.names[index + 1:]
+    data = np.delete(waves.data, index, axis=1)
+    with pytest.raises(wave.WaveError, match="xcol9"):
+        sense.figures(wave.Waves(names, data))
+
+
 def test_missing_file_fails(tmp_path):
     assert sense.main([str(tmp_path / "absent.raw")]) == 1
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "sense_mc.raw"
+    path.write_text("Title: sense_mc\nNo. Variables: 3\nthis is not a record\n")
+    assert sense.main([str(path)]) == 1
