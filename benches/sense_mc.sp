@@ -264,6 +264,8 @@ save v(vdd) v(clk) v(sae) v(xcol0.rhold) v(xcol0.vhold) v(xcol1.rhold) v(xcol1.v
 + v(dout13) v(dout14) v(dout15) v(rdout) v(code0) v(code1) v(code2) v(code3) v(half)
 
 * search state in half-LSB steps: index i sets code floor(i/2), half 1 - i mod 2
+* As in gc_ctrl, cycles 2 to 6 search the replica 1 on row 0 and cycles 7 to 11 the replica
+* 0 on row 1, four coarse reads and one half-LSB read each.
 let tone = 0
 let tzero = 0
 let weight = 16
@@ -271,35 +273,33 @@ let index = 0
 let k = 0
 let t = 75n
 stop when time > $&t
-tran 0.1n 0.8u 0 0.5n
+tran 0.1n 0.726u 0 0.5n
 let supply = v(vdd)[length(v(vdd))-1]
 
-while k < 14
-  * replica latch of cycle k, read just after its falling edge
+while k < 13
+  * take the replica latch of cycle k, just after its falling edge
   let result = v(rdout)[length(v(rdout))-1] gt supply / 2
 
-  * advance the replica searches with the read of cycle k
+  * advance the search with it
   if k ge 2
     if k le 11
-      let step = floor((k - 2) / 2)
-      let row = k - 2 - 2 * step
       if result eq 0
-        if row eq 0
+        if k le 6
           let tone = tone + weight
         else
           let tzero = tzero + weight
         end
       end
-      if row eq 1
-        let weight = weight / 2
+      let weight = weight / 2
+      if k eq 6
+        let weight = 16
       end
     end
   end
 
-  * inputs of cycle k + 1
+  * set the inputs of cycle k + 1
   * The loop's own vectors must not share a name with a saved node, or they replace it.
   let next = k + 1
-  let enable = 1
   let writing = 0
   let data = 0
   let row = 0
@@ -309,12 +309,14 @@ while k < 14
     let data = next ne 1
   end
   if next ge 2
-    if next le 11
-      let row = next - 2 - 2 * floor((next - 2) / 2)
+    if next le 6
       let index = tone + weight - 1
-      if row eq 1
-        let index = tzero + weight - 1
-      end
+    end
+  end
+  if next ge 7
+    if next le 11
+      let row = 1
+      let index = tzero + weight - 1
     end
   end
   if next eq 12
@@ -330,15 +332,10 @@ while k < 14
   if next eq 13
     let row = 1
   end
-  if next ge 14
-    let enable = 0
-  end
   let code = floor(index / 2)
   let shift = 1 - (index - 2 * floor(index / 2))
 
   * apply them through the bench's drivers
-  let level = enable * supply
-  alter vsce dc = $&level
   let level = writing * supply
   alter vswe dc = $&level
   let level = data * supply

@@ -8,9 +8,13 @@ from meetmargin import wave
 from meetmargin.macro import DECISION, crossings
 
 COLUMNS = 17
+REPLICA = 16
 
 # Cycles of the bench that read row 0 (ones) and row 1 (zeros) at the calibrated code.
 FINAL_READS = {12: 1, 13: 0}
+
+# Cycles of the two replica searches, which bound the replica latch's offset
+SEARCH_READS = range(2, 12)
 
 # Read data is taken this long before the falling edge that ends the access.
 SAMPLE_GUARD = 1e-9
@@ -21,46 +25,76 @@ class SenseError(RuntimeError):
 
 
 def output(column):
-    return "v(rdout)" if column == 16 else f"v(dout{column})"
+    return "v(rdout)" if column == REPLICA else f"v(dout{column})"
+
+
+def read_cycle(waves, rises, period, cycle, vdd):
+    """Latch inputs at SAE (vhold - rhold, positive reads 1) and the latched outputs of one read."""
+    start = rises[cycle]
+    sense = crossings(waves.time, waves["v(sae)"], DECISION * vdd, True, start,
+                      start + period / 2)
+    if len(sense) == 0:
+        raise SenseError(f"the read of cycle {cycle} has no SAE")
+    sample = start + period / 2 - SAMPLE_GUARD
+    inputs = np.array([waves.at(f"v(xcol{column}.vhold)", sense[0])
+                       - waves.at(f"v(xcol{column}.rhold)", sense[0])
+                       for column in range(COLUMNS)])
+    reads = np.array([waves.at(output(column), sample) > vdd / 2 for column in range(COLUMNS)])
+    return inputs, reads
 
 
 def figures(waves):
-    """Columns that misread either level, and the smallest latch input towards the right read."""
+    """Columns that misread either level, the smallest signed margin and the replica offset bounds."""
     vdd = float(np.median(waves["v(vdd)"]))
     threshold = vdd / 2
     rises = crossings(waves.time, waves["v(clk)"], threshold, rising=True)
-    if len(rises) <= max(FINAL_READS):
-        raise SenseError(f"{len(rises)} rising clock edges, the final reads need "
-                         f"{max(FINAL_READS) + 1}")
+    last = max(max(FINAL_READS), max(SEARCH_READS))
+    if len(rises) <= last:
+        raise SenseError(f"{len(rises)} rising clock edges, the final reads need {last + 1}")
     period = float(np.median(np.diff(rises)))
 
+    # final reads in every column
     wrong = np.zeros(COLUMNS, dtype=bool)
     smallest = np.inf
     codes = []
+    replica = []
     for cycle, level in FINAL_READS.items():
+        inputs, reads = read_cycle(waves, rises, period, cycle, vdd)
+        replica.append((inputs[REPLICA], reads[REPLICA]))
+
+        # sign each margin towards the right read
+        # A column that misreads counts as negative even when its input lies on the right
+        # side, because its latch offset then outweighs the input.
+        margins = inputs if level else -inputs
+        misread = reads != bool(level)
+        margins = np.where(misread, -np.abs(margins), margins)
+        smallest = min(smallest, float(margins.min()))
+        wrong |= misread
+
         start = rises[cycle]
-        sense = crossings(waves.time, waves["v(sae)"], DECISION * vdd, True, start,
-                          start + period / 2)
-        if len(sense) == 0:
-            raise SenseError(f"the read of cycle {cycle} has no SAE")
-        sample = start + period / 2 - SAMPLE_GUARD
-        for column in range(COLUMNS):
-            # sign towards the right read
-            # A 1 must hold the bitline below the reference and a 0 above it, so an input
-            # on the wrong side is negative.
-            difference = (waves.at(f"v(xcol{column}.vhold)", sense[0])
-                          - waves.at(f"v(xcol{column}.rhold)", sense[0]))
-            if not level:
-                difference = -difference
-            smallest = min(smallest, difference)
-            read = waves.at(output(column), sample) > threshold
-            wrong[column] |= read != bool(level)
         codes.append(sum(int(waves.at(f"v(code{bit})", start) > threshold) << bit
                          for bit in range(4))
                      - 0.5 * int(waves.at("v(half)", start) > threshold))
     if codes[0] != codes[1]:
         raise SenseError(f"the final reads use different codes {codes}")
-    return {"errors": int(wrong.sum()), "min_input_mv": smallest * 1e3, "cal_code": codes[0]}
+
+    # bound the replica latch's offset by its own decisions
+    # The latch reads 1 when its input exceeds its offset, so every read of 0 puts the
+    # offset above that read's input and every read of 1 below it.
+    for cycle in SEARCH_READS:
+        inputs, reads = read_cycle(waves, rises, period, cycle, vdd)
+        replica.append((inputs[REPLICA], reads[REPLICA]))
+    zeros = [value for value, read in replica if not read]
+    ones = [value for value, read in replica if read]
+
+    results = {"errors": int(wrong.sum()), "min_input_mv": smallest * 1e3, "cal_code": codes[0]}
+    if zeros:
+        results["replica_offset_above_mv"] = max(zeros) * 1e3
+    if ones:
+        results["replica_offset_below_mv"] = min(ones) * 1e3
+    if zeros and ones and max(zeros) > min(ones):
+        print("sense: the replica latch's decisions do not follow one offset", file=sys.stderr)
+    return results
 
 
 def main(argv=None):

@@ -11,8 +11,9 @@ STEP = 0.1e-9
 VREF = 1.65
 
 
-def build(ones=None, zeros=None, reads_one=None, reads_zero=None, codes=(8, 8), sae=True):
-    """Thirty-one cycles, with the final reads of row 0 and row 1 in cycles 12 and 13."""
+def build(ones=None, zeros=None, reads_one=None, reads_zero=None, codes=(8, 8), sae=True,
+          search=None):
+    """Thirty-one cycles, the replica searches in cycles 2 to 11 and the final reads in 12 and 13."""
     ones = np.full(17, 1.45) if ones is None else np.asarray(ones)
     zeros = np.full(17, 1.78) if zeros is None else np.asarray(zeros)
     reads_one = np.ones(17) if reads_one is None else np.asarray(reads_one)
@@ -30,6 +31,16 @@ def build(ones=None, zeros=None, reads_one=None, reads_zero=None, codes=(8, 8), 
     for bit in range(4):
         columns[f"v(code{bit})"] = np.zeros_like(time)
     columns["v(half)"] = np.zeros_like(time)
+
+    # replica searches, each cycle a replica bitline level and its decision
+    search = {} if search is None else search
+    for cycle in range(2, 12):
+        start = (cycle + 0.5) * PERIOD
+        inside = (time >= start) & (time < start + PERIOD)
+        columns["v(sae)"][inside & (time >= start + 3e-9) & (time < start + 6e-9)] = VDD
+        level, read = search.get(cycle, (VDD, 0))
+        columns["v(xcol16.rhold)"][inside] = level
+        columns["v(rdout)"][inside] = VDD * read
 
     # cycle k rises at (k + 0.5) periods, its code set at the falling edge before
     for cycle, levels, reads, code in ((12, ones, reads_one, codes[0]),
@@ -142,3 +153,40 @@ def test_garbled_file_fails(tmp_path):
     path = tmp_path / "sense_mc.raw"
     path.write_text("Title: sense_mc\nNo. Variables: 3\nthis is not a record\n")
     assert sense.main([str(path)]) == 1
+
+
+def test_misread_with_input_on_the_right_side_is_negative():
+    print("a column whose latch reads 0 over a 200 mV input towards 1")
+    reads_one = np.ones(17)
+    reads_one[4] = 0
+    results = sense.figures(build(reads_one=reads_one))
+    assert results["errors"] == 1
+    assert results["min_input_mv"] == pytest.approx(-200.0, abs=0.5)
+
+
+def test_replica_offset_bounds():
+    print("replica decisions that leave its offset between -4 and 6 mV")
+    search = {2: (VREF + 0.040, 0), 3: (VREF - 0.080, 1), 4: (VREF - 0.006, 1),
+              5: (VREF + 0.004, 0), 6: (VREF - 0.020, 1), 7: (VREF + 0.200, 0)}
+    results = sense.figures(build(search=search))
+    assert results["replica_offset_above_mv"] == pytest.approx(-4.0, abs=0.1)
+    assert results["replica_offset_below_mv"] == pytest.approx(6.0, abs=0.1)
+
+
+def test_replica_offset_bound_without_reads_of_one_is_left_out():
+    reads_one = np.ones(17)
+    reads_one[16] = 0
+    results = sense.figures(build(reads_one=reads_one))
+    assert results["errors"] == 1
+    assert "replica_offset_below_mv" not in results
+    assert results["replica_offset_above_mv"] == pytest.approx(200.0, abs=0.5)
+
+
+def test_missing_search_sense_enable_fails():
+    waves = build()
+    index = waves.names.index("v(sae)")
+    data = waves.data.copy()
+    start = (4 + 0.5) * PERIOD
+    data[(waves.time >= start) & (waves.time < start + PERIOD), index] = 0.0
+    with pytest.raises(sense.SenseError, match="cycle 4 has no SAE"):
+        sense.figures(wave.Waves(waves.names, data))
