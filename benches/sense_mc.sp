@@ -20,6 +20,10 @@ meetmargin sense_mc: replica search and a read of both levels in every column, o
 * dummy rows of the array are a merged cell of 2 whose storage node rests where the
 * operating point leaves it, as in the array. Sizes and junctions are the sums of the
 * cells' own. Each column gets its own instance, so each draws its own mismatch.
+* Note that the wide read device falls in another model bin than a cell's, and below
+* threshold it conducts about 0.5 to 0.7 of what 14 cells do (tt, 27 C, SN at vdd + 0.1 V).
+* Against the whole macro without mismatch, the latch inputs moved by at most 2.0 mV at ss
+* and 3.8 mV at ff, with every decision the same.
 .subckt unselected_cells wbl rbl vdd vss
 xmw held vdd wbl vdd sky130_fd_pr__pfet_01v8 w=5.88 l=0.5 ad=1.68 as=1.68 pd=19.88 ps=19.88 $ 14 write devices
 xmr rbl held vdd vss sky130_fd_pr__nfet_01v8_lvt w=5.88 l=1 ad=1.68 as=1.68 pd=19.88 ps=19.88 $ 14 read devices on idle RWLBs
