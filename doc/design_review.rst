@@ -308,10 +308,12 @@ finding belongs to a part that is not built yet, the row says so, and the part s
      - Row 0 starts 40 mV below vdd, about 70 mV above its read trip at tt, and the bench
        prints ``energy_pj`` only when all 17 storage nodes of row 0 are back above vdd
        before the next access and the row reads back as ones. 6.77 pJ at tt (``signoff
-       sim`` refresh tt, schematic). A planted fault starts the write chain from we alone,
-       so a refresh leaves its row decayed, and the row must fail on it.
+       sim`` refresh tt, schematic), and 7.19 pJ on the extracted array. A planted fault
+       starts the write chain from we alone, so a refresh leaves its row decayed. On the
+       extracted array it gave restored 0 with all 17 cells still reading 1, so the row
+       ``refresh_restored`` fails by value (``signoff sim`` refresh tt on a patched copy).
      - refresh bench; fault ``tests/faults/refresh_no_writeback.patch`` on row
-       ``refresh_energy``
+       ``refresh_restored``
    * - 47
      - dac_lsb could not fail as configured.
      - serious
