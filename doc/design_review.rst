@@ -294,8 +294,12 @@ finding belongs to a part that is not built yet, the row says so, and the part s
    * - 44
      - The latch's kickback comes back onto VREF at the falling edge.
      - moderate
-     - See the macro bench notes in the design notes.
-     - macro bench
+     - The precharge, and with it the hold nodes' reconnection to VREF, starts only after
+       SAE has fallen and the latches have reset. The macro bench prints VREF's dip and
+       settling after the falling edge: 95 mV and 18.4 ns at tt (``signoff sim`` macro tt,
+       extracted array), against a 452 mV dip and 16.4 ns at ss in the review. The DAC's
+       own settling is still over the plan's 20 ns at ss (``signoff/pending``).
+     - macro bench ``vref_dip_mv`` and ``vref_settle_ns``
    * - 45
      - A written 1 sits higher than the benches' background of ones.
      - moderate
@@ -324,8 +328,11 @@ finding belongs to a part that is not built yet, the row says so, and the part s
    * - 48
      - A saturated search was not flagged, and sense.py took the absolute latch input.
      - serious
-     - See the controller and sense path notes in the design notes.
-     - Icarus bench of gc_ctrl; ``tests/test_sense.py``
+     - gc_ctrl raises cal_fail with cal_done when either search ends at an end of its
+       range, and the macro bench prints it (0 at tt, extracted array). sense.py signs each
+       latch input, so a misread column's margin is negative.
+     - Icarus bench of gc_ctrl (replica levels at both ends, flag checked);
+       ``tests/test_sense.py``; macro bench ``cal_fail``
    * - 49
      - CI cost 484 CPU minutes, over 240 minutes on a 2-core machine.
      - serious
@@ -336,8 +343,9 @@ finding belongs to a part that is not built yet, the row says so, and the part s
    * - 50
      - The DAC was powered before every write.
      - moderate
-     - See the controller notes in the design notes.
-     - macro bench
+     - dac_en is gated with we in timing_ctrl, so the string is powered for reads,
+       refreshes and calibration reads only.
+     - macro bench (bit_errors 0 at tt on the extracted array with the gating in)
    * - 51
      - A supply that rises between a write and a read loses every stored 1.
      - serious

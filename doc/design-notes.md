@@ -30,6 +30,10 @@ Each note is a failure met while the macro was built, with its cause and the fix
 
 **A latch decision leaned towards the previous one.** The NAND inputs of the SR latch present a capacitance that depends on the stored state, so a +20 mV input read 1 after a 1 and 0 after a 0 (column bench, tt). Fix: two inverters buffer each comparator output before the SR latch.
 
+**The kicked hold nodes pulled VREF down at every falling edge.** At the decision both held inputs of a latch drop by 0.45 to 0.75 V, and the 17 hold nodes reconnected to VREF with the precharge at the falling edge, while SAE was still high. VREF dipped 452 mV at ss and settled within 1/8 LSB only 16.4 ns after the edge. Fix: the precharge, and with it the reconnection, starts only once SAE has fallen and the latches have reset, so VREF sees the reset charge instead of the kick. The macro bench prints the dip and the settling after the falling edge: 95 mV and 18.4 ns at tt on the extracted array (`signoff sim` macro tt). The plan's 20 ns settling of the DAC alone is still missed at ss (see the DAC notes).
+
+**The reference drew current before every write.** dac_en rose with ce at the falling edge, so the string drew for about 28 ns before each write, where nothing reads it. Fix: dac_en is gated with we in timing_ctrl, so it rises only for reads, refreshes and calibration reads.
+
 ## The degraded 0
 
 A written 0 settles near the write pfet's threshold, 0.83 to 1.06 V over the corners, and a read device with its source at 0 V would conduct on it. The first cut keeps the 0 off with a raised low level of the selected read wordline. Each row driver pulls its RWLB down through its own lvt pfet source follower with its gate driven to vss, so RWLB stops near that pfet's threshold, which tracks the write pfet that sets the 0. The follower draws no standby current. The read device is an nfet_01v8_lvt of 0.42 by 1 um, so a 1 still conducts over the raised level at ss 1.62 V 0 C.
@@ -51,6 +55,8 @@ A read 0 does not discharge its RBL before SAE at any corner, so I(0)/I(1) is be
 **A regular read device was too weak at ss.** With an nfet_01v8 read device over the raised RWLB, a 1 discharged its RBL at only 0.1 V/ns at ss 1.62 V 0 C. Fix: the lvt read device.
 
 ## Calibration
+
+**A saturated search was not flagged.** A replica outside the string's span ends its search at code 0 or 15 with half set, and the midpoint is then placed at an end without notice. Fix: gc_ctrl raises cal_fail with cal_done when either search ends at an end of its range, the macro bench prints it (0 at tt on the extracted array), and the Icarus bench of gc_ctrl drives replica levels at both ends and checks the flag. sense.py signs each latch input (vhold minus rhold, positive reads 1), so a misread column counts its margin as negative.
 
 **The replica levels at the middle of SAE were off by several LSB.** A read 1 still falls at about 1 V/ns when SAE rises, and the latch has decided before SAE reaches half the supply, so the RBL read there lay 0.2 V below the level that the latch saw. The first macro run at tt gave cal_error_lsb 4.6 from those levels, although the search had found the trip of the replica 1 between codes 5.5 and 6 and no read failed. Fix: the macro and retention benches read the replica latch's inputs where SAE crosses 0.3 vdd, as the latch's tail turns on. Since the bitline is frozen onto its own hold node before SAE (below), those inputs are the two held samples in the replica column.
 
