@@ -34,8 +34,11 @@ xdc vss edge vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=
 .ends unselected_cells
 
 * timing cells of rows 2 to 15 and the two dummy rows, deselected
+* The drawn timing device is two fingers around one drain, so each cell puts 0.41 um2 and
+* 3.5 um of junction on the timing bitline, half the schematic's. This device's drain makes
+* up the drawn total of the 18 cells (7.41 um2, 63 um) with the schematic cells of rows 0 and 1.
 .subckt unselected_timing tbl vdd vss
-xmr tbl vss vdd vss sky130_fd_pr__nfet_01v8_lvt w=47.04 l=0.5 ad=13.648 as=13.648 pd=103.36 ps=103.36 $ 16 timing devices, gate on a low RSEL, source on an idle RWLB
+xmr tbl vss vdd vss sky130_fd_pr__nfet_01v8_lvt w=47.04 l=0.5 ad=5.703 as=13.648 pd=50.08 ps=103.36 $ 16 timing devices, gate on a low RSEL, source on an idle RWLB
 .ends unselected_timing
 
 * supply and clock
@@ -160,50 +163,52 @@ xrest14 wbl14 rbl14 vdd 0 unselected_cells
 xrest15 wbl15 rbl15 vdd 0 unselected_cells
 xrest16 wbl16 rbl16 vdd 0 unselected_cells
 
-* wordline wires of rows 0 and 1, 19 cells at 4 um in met1 (estimate, as in gc_array)
-cww0 wwlb0 0 9f
-crw0 rwlb0 0 9f
-crs0 rsel0 0 1f
-cww1 wwlb1 0 9f
-crw1 rwlb1 0 9f
-crs1 rsel1 0 1f
+* wordline wires of rows 0 and 1
+* Each value is the drawn array's extracted wire capacitance on that net, taken as a lumped load.
+cww0 wwlb0 0 19.8f
+crw0 rwlb0 0 11.6f
+crs0 rsel0 0 1.2f
+cww1 wwlb1 0 19.8f
+crw1 rwlb1 0 11.6f
+crs1 rsel1 0 1.2f
 
-* bitline wires, 18 rows at 4 um in met2 (estimate, as in gc_array)
-cwb0 wbl0 0 8f
-crb0 rbl0 0 8f
-cwb1 wbl1 0 8f
-crb1 rbl1 0 8f
-cwb2 wbl2 0 8f
-crb2 rbl2 0 8f
-cwb3 wbl3 0 8f
-crb3 rbl3 0 8f
-cwb4 wbl4 0 8f
-crb4 rbl4 0 8f
-cwb5 wbl5 0 8f
-crb5 rbl5 0 8f
-cwb6 wbl6 0 8f
-crb6 rbl6 0 8f
-cwb7 wbl7 0 8f
-crb7 rbl7 0 8f
-cwb8 wbl8 0 8f
-crb8 rbl8 0 8f
-cwb9 wbl9 0 8f
-crb9 rbl9 0 8f
-cwb10 wbl10 0 8f
-crb10 rbl10 0 8f
-cwb11 wbl11 0 8f
-crb11 rbl11 0 8f
-cwb12 wbl12 0 8f
-crb12 rbl12 0 8f
-cwb13 wbl13 0 8f
-crb13 rbl13 0 8f
-cwb14 wbl14 0 8f
-crb14 rbl14 0 8f
-cwb15 wbl15 0 8f
-crb15 rbl15 0 8f
-cwb16 wbl16 0 8f
-crb16 rbl16 0 8f
-ctb tbl 0 8f
+* bitline wires
+* Each value is the drawn array's extracted wire capacitance on that net, taken as a lumped load.
+cwb0 wbl0 0 15.5f
+crb0 rbl0 0 16.3f
+cwb1 wbl1 0 15.5f
+crb1 rbl1 0 16.3f
+cwb2 wbl2 0 15.5f
+crb2 rbl2 0 16.3f
+cwb3 wbl3 0 15.5f
+crb3 rbl3 0 16.3f
+cwb4 wbl4 0 15.5f
+crb4 rbl4 0 16.3f
+cwb5 wbl5 0 15.5f
+crb5 rbl5 0 16.3f
+cwb6 wbl6 0 15.5f
+crb6 rbl6 0 16.3f
+cwb7 wbl7 0 15.5f
+crb7 rbl7 0 16.3f
+cwb8 wbl8 0 15.5f
+crb8 rbl8 0 16.3f
+cwb9 wbl9 0 15.5f
+crb9 rbl9 0 16.3f
+cwb10 wbl10 0 15.5f
+crb10 rbl10 0 16.3f
+cwb11 wbl11 0 15.5f
+crb11 rbl11 0 16.3f
+cwb12 wbl12 0 15.5f
+crb12 rbl12 0 16.3f
+cwb13 wbl13 0 15.5f
+crb13 rbl13 0 16.3f
+cwb14 wbl14 0 15.5f
+crb14 rbl14 0 16.3f
+cwb15 wbl15 0 15.5f
+crb15 rbl15 0 16.3f
+cwb16 wbl16 0 15.5f
+crb16 rbl16 0 16.3f
+ctb tbl 0 15.5f
 
 * data columns, every one from one din
 xcol0 rbl0 wbl0 vref precharge_b track sae wbl_en din_sel din dout0 vdd 0 column_io

@@ -44,7 +44,7 @@ def read_cycle(waves, rises, period, cycle, vdd):
 
 
 def figures(waves):
-    """Columns that misread either level, the smallest signed margin and the replica offset bounds."""
+    """Columns that misread either level, the smallest signed margins and the replica offset bounds."""
     vdd = float(np.median(waves["v(vdd)"]))
     threshold = vdd / 2
     rises = crossings(waves.time, waves["v(clk)"], threshold, rising=True)
@@ -55,7 +55,7 @@ def figures(waves):
 
     # final reads in every column
     wrong = np.zeros(COLUMNS, dtype=bool)
-    smallest = np.inf
+    smallest = {}
     codes = []
     replica = []
     for cycle, level in FINAL_READS.items():
@@ -68,7 +68,7 @@ def figures(waves):
         margins = inputs if level else -inputs
         misread = reads != bool(level)
         margins = np.where(misread, -np.abs(margins), margins)
-        smallest = min(smallest, float(margins.min()))
+        smallest[level] = float(margins.min())
         wrong |= misread
 
         start = rises[cycle]
@@ -87,7 +87,9 @@ def figures(waves):
     zeros = [value for value, read in replica if not read]
     ones = [value for value, read in replica if read]
 
-    results = {"errors": int(wrong.sum()), "min_input_mv": smallest * 1e3, "cal_code": codes[0]}
+    results = {"errors": int(wrong.sum()), "min_input_mv": min(smallest.values()) * 1e3,
+               "min_input_one_mv": smallest[1] * 1e3, "min_input_zero_mv": smallest[0] * 1e3,
+               "cal_code": codes[0]}
     if zeros:
         results["replica_offset_above_mv"] = max(zeros) * 1e3
     if ones:

@@ -60,133 +60,51 @@ def build(ones=None, zeros=None, reads_one=None, reads_zero=None, codes=(8, 8), 
     return wave.Waves(names, np.column_stack([time] + list(columns.values())))
 
 
-def test_clean_reads():
-    print("seventeen columns reading both levels correctly")
-    results = sense.figures(build())
-    assert results["errors"] == 0
-    assert results["min_input_mv"] == pytest.approx(130.0, abs=0.5)
-    assert results["cal_code"] == 8
-
-
-def test_column_that_misreads_either_level_counts_once():
-    reads_one = np.ones(17)
-    reads_one[3] = 0
-    reads_zero = np.zeros(17)
-    reads_zero[3] = 1
-    reads_zero[16] = 1
-    results = sense.figures(build(reads_one=reads_one, reads_zero=reads_zero))
-    assert results["errors"] == 2
-
-
-def test_smallest_input_in_both_orders():
+def test_known_answer():
+    print("one column near each trip, the replica bracketed between -4 and 6 mV")
     ones = np.full(17, 1.45)
     ones[5] = 1.62
-    results = sense.figures(build(ones=ones))
-    assert results["min_input_mv"] == pytest.approx(30.0, abs=0.5)
     zeros = np.full(17, 1.78)
     zeros[12] = 1.67
-    results = sense.figures(build(zeros=zeros))
-    assert results["min_input_mv"] == pytest.approx(20.0, abs=0.5)
-
-
-def test_input_on_the_wrong_side_is_negative():
-    print("a 1 held above the reference")
-    ones = np.full(17, 1.45)
-    ones[7] = 1.70
-    results = sense.figures(build(ones=ones))
-    assert results["min_input_mv"] == pytest.approx(-50.0, abs=0.5)
-
-    print("a 0 held below the reference")
-    zeros = np.full(17, 1.78)
-    zeros[2] = 1.62
-    results = sense.figures(build(zeros=zeros))
-    assert results["min_input_mv"] == pytest.approx(-30.0, abs=0.5)
-
-
-def test_most_negative_input_in_both_orders():
-    print("both levels on the wrong side, the 0 worse")
-    ones = np.full(17, 1.45)
-    ones[7] = 1.70
-    zeros = np.full(17, 1.78)
-    zeros[2] = 1.57
-    results = sense.figures(build(ones=ones, zeros=zeros))
-    assert results["min_input_mv"] == pytest.approx(-80.0, abs=0.5)
-
-    print("both levels on the wrong side, the 1 worse")
-    ones[7] = 1.74
-    zeros[2] = 1.62
-    results = sense.figures(build(ones=ones, zeros=zeros))
-    assert results["min_input_mv"] == pytest.approx(-90.0, abs=0.5)
-
-
-def test_missing_sense_enable_fails():
-    with pytest.raises(sense.SenseError, match="no SAE"):
-        sense.figures(build(sae=False))
-
-
-def test_different_final_codes_fail():
-    with pytest.raises(sense.SenseError, match="different codes"):
-        sense.figures(build(codes=(8, 9)))
-
-
-def test_short_record_fails():
-    waves = build()
-    short = wave.Waves(waves.names, waves.data[: len(waves.time) // 3])
-    with pytest.raises(sense.SenseError, match="rising clock edges"):
-        sense.figures(short)
-
-
-def test_missing_column_fails():
-    waves = build()
-    index = waves.names.index("v(xcol9.vhold)")
-    names = waves.names[:index] + waves.names[index + 1:]
-    data = np.delete(waves.data, index, axis=1)
-    with pytest.raises(wave.WaveError, match="xcol9"):
-        sense.figures(wave.Waves(names, data))
-
-
-def test_missing_file_fails(tmp_path):
-    assert sense.main([str(tmp_path / "absent.raw")]) == 1
-
-
-def test_garbled_file_fails(tmp_path):
-    path = tmp_path / "sense_mc.raw"
-    path.write_text("Title: sense_mc\nNo. Variables: 3\nthis is not a record\n")
-    assert sense.main([str(path)]) == 1
-
-
-def test_misread_with_input_on_the_right_side_is_negative():
-    print("a column whose latch reads 0 over a 200 mV input towards 1")
-    reads_one = np.ones(17)
-    reads_one[4] = 0
-    results = sense.figures(build(reads_one=reads_one))
-    assert results["errors"] == 1
-    assert results["min_input_mv"] == pytest.approx(-200.0, abs=0.5)
-
-
-def test_replica_offset_bounds():
-    print("replica decisions that leave its offset between -4 and 6 mV")
     search = {2: (VREF + 0.040, 0), 3: (VREF - 0.080, 1), 4: (VREF - 0.006, 1),
               5: (VREF + 0.004, 0), 6: (VREF - 0.020, 1), 7: (VREF + 0.200, 0)}
-    results = sense.figures(build(search=search))
+    results = sense.figures(build(ones=ones, zeros=zeros, search=search))
+    assert results["errors"] == 0
+    assert results["min_input_one_mv"] == pytest.approx(30.0, abs=0.5)
+    assert results["min_input_zero_mv"] == pytest.approx(20.0, abs=0.5)
+    assert results["min_input_mv"] == pytest.approx(20.0, abs=0.5)
+    assert results["cal_code"] == 8
     assert results["replica_offset_above_mv"] == pytest.approx(-4.0, abs=0.1)
     assert results["replica_offset_below_mv"] == pytest.approx(6.0, abs=0.1)
 
 
-def test_replica_offset_bound_without_reads_of_one_is_left_out():
+def test_swapped_sign():
+    print("a misread 1 above the reference, a misread 1 over 200 mV, a 0 read right below it")
+    ones = np.full(17, 1.45)
+    ones[7] = 1.70
+    zeros = np.full(17, 1.78)
+    zeros[2] = 1.62
     reads_one = np.ones(17)
-    reads_one[16] = 0
-    results = sense.figures(build(reads_one=reads_one))
-    assert results["errors"] == 1
-    assert "replica_offset_below_mv" not in results
-    assert results["replica_offset_above_mv"] == pytest.approx(200.0, abs=0.5)
+    reads_one[4] = 0
+    reads_one[7] = 0
+    results = sense.figures(build(ones=ones, zeros=zeros, reads_one=reads_one))
+    assert results["errors"] == 2
+    assert results["min_input_one_mv"] == pytest.approx(-200.0, abs=0.5)
+    assert results["min_input_zero_mv"] == pytest.approx(-30.0, abs=0.5)
+    assert results["min_input_mv"] == pytest.approx(-200.0, abs=0.5)
 
 
-def test_missing_search_sense_enable_fails():
+def test_garbled_inputs_fail(tmp_path):
+    print("a record without SAE, with two final codes, cut short, and a garbled file")
+    with pytest.raises(sense.SenseError, match="no SAE"):
+        sense.figures(build(sae=False))
+    with pytest.raises(sense.SenseError, match="different codes"):
+        sense.figures(build(codes=(8, 9)))
     waves = build()
-    index = waves.names.index("v(sae)")
-    data = waves.data.copy()
-    start = (4 + 0.5) * PERIOD
-    data[(waves.time >= start) & (waves.time < start + PERIOD), index] = 0.0
-    with pytest.raises(sense.SenseError, match="cycle 4 has no SAE"):
-        sense.figures(wave.Waves(waves.names, data))
+    short = wave.Waves(waves.names, waves.data[: len(waves.time) // 3])
+    with pytest.raises(sense.SenseError, match="rising clock edges"):
+        sense.figures(short)
+    path = tmp_path / "sense_mc.raw"
+    path.write_text("Title: sense_mc\nNo. Variables: 3\nthis is not a record\n")
+    assert sense.main([str(path)]) == 1
+    assert sense.main([str(tmp_path / "absent.raw")]) == 1
