@@ -1,6 +1,6 @@
 # Design notes
 
-Each note is a failure met while the macro was built, with its cause and the fix. Figures name the run that made them and whether they come from the schematic or an extracted layout. Until the array core is drawn, every figure here comes from the schematic.
+Each note is a failure met while the macro was built, with its cause and the fix. Figures name the run that made them and whether they come from the schematic or an extracted layout. Figures from before the array core was drawn come from the schematic.
 
 ## Bench mechanics
 
@@ -96,6 +96,32 @@ The storage node holds 9.0 to 9.8 fF as drawn: 8.3 fF (at 0.8 V) to 9.1 fF (at 1
 **The drawn bitlines halved the window.** With twice the estimated wire on every RBL and SAE at the same time, a 1 over ones had swung only 178 mV at ss by SAE, and the window at the bitlines fell from 243 mV on the schematic to 164 mV (tt 247, sf 201, fs 223, ff 327 mV). Fix: a MOS capacitor on the timing bitline in timing_ctrl delays the detection. 30 fF brought ss to 208 mV (latch inputs 164 mV), and 55 fF to 248.9 mV (latch inputs 201 mV; `signoff sim signoff/gc_array.toml array_window --corner ss`, extracted, 2.7 CPU min). That is the third recorded attempt, 1.1 mV short of the plan's 250 mV, so the row stays in signoff/pending with that figure, and the held window at the latch inputs is what the bitline freeze of the design review must raise.
 
 **The extracted array's storage nodes are flat.** Magic names the storage node of cell xc3 in row xr5 `xr5_xc3_sn`, and signoff maps a schematic path onto it only for an array placed at the top of a deck. Inside gc_macro, ngspice stopped with an `.ic` syntax error. Fix: the refresh and retention benches name `xmacro.xarray.xrN_xcM_sn`.
+
+## The sense path against the whole macro
+
+The sense_mc bench simulates the sense path alone: the 17 columns, ref_dac, timing_ctrl with its timing column, the drivers of rows 0 and 1 with their cells, and the other 16 rows of each column as merged cells. Its wires are those extracted from the drawn array, taken as lumped loads, and the parts that couple the bitlines and the timing bitline to the wordlines of rows 0 and 1 are placed between those nets. The deck also takes three details of the drawn array that the schematic cells lack. Each storage node carries 0.76 fF of wire, the timing device is drawn as two fingers around one drain, and so the 18 timing cells put 7.41 um² and 63 um of junction on the timing bitline instead of the schematic's 15.35 um² and 116 um. With the schematic's junctions SAE came 60 to 100 ps late. Without the storage node's wire, and its 0.06 fF to WBL in particular, a written 1 sat 13 mV high at ss (1.688 V against 1.675 V in the whole macro, 1.680 V with the wire).
+
+The reference is the earlier sense_mc deck on gc_macro with the extracted array, run from a scratch configuration outside the repository. Its control loop was changed to gc_ctrl's order, so that both decks make the same reads, and its storage nodes are named as extracted. The two cannot be compared on one mismatch sample. ngspice draws each device's mismatch in the order of the flattened netlist, and the whole macro holds devices that the sense path does not (the decoder, 14 rows of cells and 16 timing cells), so one seed gives the two decks different draws. Both ran without mismatch at ss and at ff, with `signoff sim signoff/meetmargin.toml sense_mc --corner ss --samples 0` for the sense path and the same command on the scratch configuration for the whole macro. The held nodes are compared where SAE crosses 0.1 vdd, as the latch's tail turns on, and the latch inputs (vhold - rhold) where it crosses 0.3 vdd, where the bench reads them. CPU time is user and system time from `/usr/bin/time`, on the shared machine at a load of 5 to 7.
+
+The sense path was also run at ss with the codes of the whole macro's search forced in its loop (a scratch copy of the deck), so that every read can be compared at one code.
+
+| | ss, own search | ss, codes forced | ff, own search |
+|---|---|---|---|
+| Final code, sense path / whole macro | 10.5 / 11 LSB | 11 / 11 LSB | 10.5 / 10.5 LSB |
+| Reads decided alike, of 12 | 7 | 10 | 12 |
+| Held nodes at the final read of the 1 / of the 0 | (other codes) | 6.4 / 0.8 mV | 3.2 / 1.4 mV |
+| Latch inputs at the final read of the 1 / of the 0 | (other codes) | 6.2 / 1.0 mV | 2.2 / 2.0 mV |
+| Held nodes at the search reads of row 0 / of row 1 | (other codes) / 1.5 mV | 19 / 1.4 mV | 7.5 / 1.7 mV |
+| Errors, sense path / whole macro | 0 / 0 | 0 / 0 | 0 / 0 |
+| CPU time of the run, sense path / whole macro | 198 / 343 s | 201 s / (same run) | 218 / 361 s |
+
+Every figure is the largest difference over the 17 columns between the two decks, from the runs named above (sense path and extracted array, without mismatch). At ff every read was decided alike, and the final reads agree within 5 mV. The reads of a 0, whose bitline hardly moves before SAE, agree within 2 mV at both corners. At ss the reads of the 1 do not. The first read of the replica 1, at code 7, landed within 5 mV of its trip in both decks (+0.7 mV in the sense path, -4.4 mV in the whole macro), the sense path read it as 1 and the whole macro as 0, and the two searches went on at other codes and ended half an LSB apart. With the codes forced, the reads of row 0 still differ by 4 to 19 mV, most of it at rhold.
+
+That spread is about the size of the whole macro's own. With chgtol 1e-16 in place of 1e-15 the whole macro put the first read at -15.8 mV, moved its held nodes in the reads of row 0 by up to 12 mV at the same codes (row 1 within 0.8 mV) and ended at 10.5 LSB. Splitting each column's merged read device of the sense path into its 14 cells moved the held nodes of row 0 by up to 17 mV either way, and those of row 1 by at most 0.3 mV. What moves is SAE. In the decks that were probed, the timing bitline of row 0 crosses vdd - 0.5 V at the same time within 10 ps from read to read, while SAE follows it 1.57 to 1.66 ns later (whole macro at ss, chgtol 1e-15), so a 1 that is still falling is frozen up to 0.1 ns earlier or later. The reads of row 1 detect 0.6 ns sooner and repeat far better. The sense path therefore matches the whole macro at ss about as closely as the whole macro repeats itself, and at ff within 3.2 mV at the final reads. The delay from the timing bitline to SAE in a ones row at ss is a finding for timing_ctrl.
+
+Note that at the 0.3 vdd crossing of SAE, where the bench reads the held nodes, the latch's kickback is already moving both of them at ff. There the nodes of the two decks differ by up to 28 mV, while the inputs, which take the same kick on both sides, differ by at most 7.9 mV.
+
+A sense_mc run with mismatch costs about 3.3 CPU minutes at ss, against the plan's 1.5 minutes (`signoff sim signoff/meetmargin.toml sense_mc --corner ss --samples 2`, 403 s for seeds 1 and 2, and 178 s for seed 1 alone with `rusage all` in the deck). Loading takes 46 s of it, almost all in subcircuit and parameter expansion of the kit's models. The transient takes 133 s for 3,650 accepted and 1,108 rejected time points and 19,900 Newton iterations, and 78 % of that is the evaluation of the 1,629 devices, 969 of them in the 17 column_io. Each of the 14 cycles (two writes and twelve reads) takes about 250 time points, and the search in gc_ctrl's order needs every read, so nothing was cut. Note that the machine's load moves these times by up to a factor of two: the same deck took 92 s without mismatch at a load of 5 and 198 s at a load of 6.5.
 
 ## CPU time
 
