@@ -121,7 +121,7 @@ That spread is about the size of the whole macro's own. With chgtol 1e-16 in pla
 
 Note that at the 0.3 vdd crossing of SAE, where the bench reads the held nodes, the latch's kickback is already moving both of them at ff. There the nodes of the two decks differ by up to 28 mV, while the inputs, which take the same kick on both sides, differ by at most 7.9 mV.
 
-A sense_mc run with mismatch costs about 3.3 CPU minutes at ss, against the plan's 1.5 minutes (`signoff sim signoff/meetmargin.toml sense_mc --corner ss --samples 2`, 403 s for seeds 1 and 2, and 178 s for seed 1 alone with `rusage all` in the deck). Loading takes 46 s of it, almost all in subcircuit and parameter expansion of the kit's models. The transient takes 133 s for 3,650 accepted and 1,108 rejected time points and 19,900 Newton iterations, and 78 % of that is the evaluation of the 1,629 devices, 969 of them in the 17 column_io. Each of the 14 cycles (two writes and twelve reads) takes about 250 time points, and the search in gc_ctrl's order needs every read, so nothing was cut. Note that the machine's load moves these times by up to a factor of two: the same deck took 92 s without mismatch at a load of 5 and 198 s at a load of 6.5.
+A sense_mc run with mismatch costs about 3.3 CPU minutes at ss and 2.8 at ff, against the plan's 1.5 minutes (`signoff sim signoff/meetmargin.toml sense_mc --corner ss --samples 2`, 403 s for seeds 1 and 2 at ss and 330 s at ff, and 178 s for seed 1 at ss alone with `rusage all` in the deck). Loading takes 46 s of it, almost all in subcircuit and parameter expansion of the kit's models. The transient takes 133 s for 3,650 accepted and 1,108 rejected time points and 19,900 Newton iterations, and 78 % of that is the evaluation of the 1,629 devices, 969 of them in the 17 column_io. Each of the 14 cycles (two writes and twelve reads) takes about 250 time points, and the search in gc_ctrl's order needs every read, so nothing was cut. Note that the machine's load moves these times by up to a factor of two: the same deck took 92 s without mismatch at a load of 5 and 198 s at a load of 6.5.
 
 ## CPU time
 
