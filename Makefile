@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := build/rtl/macro_ctrl.vvp
 
-.PHONY: deps rtl layout picture macro test readme clean
+.PHONY: deps rtl layout picture macro test crossings readme clean
 
 deps: build/deps.stamp
 
@@ -39,6 +39,10 @@ macro: deps rtl
 test: deps rtl layout
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# shortest benches at the crossings of the corners, outside CI
+crossings: deps rtl layout
+	$(PYTHON) scripts/crossings.py
 
 readme: deps
 	$(PYTHON) scripts/readme_table.py

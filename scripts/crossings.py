@@ -1,0 +1,451 @@
+#!/usr/bin/env python3
+"""Crossing runs of meetmargin"""
+
+import argparse
+import concurrent.futures
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import threading
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+WORK = ROOT / "build" / "crossings"
+DOC = ROOT / "doc" / "crossings.md"
+
+MACRO = "signoff/meetmargin.toml"
+ARRAY = "signoff/gc_array.toml"
+MACRO_CROSSINGS = "crossings/meetmargin.toml"
+ARRAY_CROSSINGS = "crossings/gc_array.toml"
+
+
+@dataclass
+class Crossing:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    passives: str
+    corner: str
+    at: dict = field(default_factory=dict)
+    own_corner: bool = False
+
+    def describe(self):
+        return f"{self.process}, {self.vdd:.2f} V, {self.temp:g} C, passives {self.passives}"
+
+
+# Locked corners run off their own condition through --at. The passives cannot be set apart
+# from the locked corner on the command line, so those two crossings are corners of the
+# configurations in crossings/, which include the locked ones and which CI never reads.
+CROSSINGS = [
+    Crossing("ss_1v98_0c", "ss", 1.98, 0, "high", "ss", {"vdd": 1.98, "temp": 0}),
+    Crossing("ff_1v62_70c", "ff", 1.62, 70, "low", "ff", {"vdd": 1.62, "temp": 70}),
+    Crossing("sf_1v98_0c", "sf", 1.98, 0, "typical", "sf", {"vdd": 1.98, "temp": 0}),
+    Crossing("fs_1v98_0c", "fs", 1.98, 0, "typical", "fs", {"vdd": 1.98, "temp": 0}),
+    Crossing("ff_passives_high", "ff", 1.98, 70, "high", "ff_passives_high", own_corner=True),
+    Crossing("ss_passives_low", "ss", 1.62, 0, "low", "ss_passives_low", own_corner=True),
+]
+
+
+@dataclass
+class Limit:
+    """A bound on one printed figure, from a locked row or from the plan's budgets."""
+    figure: str
+    low: float = None
+    high: float = None
+    source: str = ""
+
+    def holds(self, value):
+        return (self.low is None or value >= self.low) and (self.high is None or value <= self.high)
+
+    def words(self):
+        bound = f"at least {self.low:g}" if self.low is not None else f"at most {self.high:g}"
+        return f"{self.figure} {bound} ({self.source})"
+
+
+@dataclass
+class Bench:
+    name: str
+    block: str
+    config: str
+    crossing_config: str
+    rows: list
+    limits: list
+    note: str = ""
+
+
+# Rows are judged by signoff itself where its row reads the bench's figure at the chosen
+# corner. A row that holds only with samples is left out by --samples 0, so its limit is
+# compared here instead, as are the plan's budgets for a bench that no row reads.
+BENCHES = [
+    Bench("dac", "ref_dac", MACRO, MACRO_CROSSINGS, ["dac_lsb"], []),
+    Bench("dac_settle", "ref_dac", MACRO, MACRO_CROSSINGS, [],
+          [Limit("lsb_mv", high=40, source="row dac_lsb's limit"),
+           Limit("settle_ns", high=20, source="plan's ref_dac budget, no row"),
+           Limit("on_ua", high=20, source="plan's ref_dac budget, no row")]),
+    Bench("idle", "gc_macro with gc_ctrl stopped", MACRO, MACRO_CROSSINGS, ["idle_power"], []),
+    Bench("refresh", "gc_macro", MACRO, MACRO_CROSSINGS, ["refresh_restored"],
+          [Limit("ones", low=17, source="row 0 read back after its refresh, the bench's own count")],
+          "refresh_energy holds at 1.8 V and 27 C only, so energy_pj is recorded and not judged"),
+    Bench("sense_mc", "sense path", MACRO, MACRO_CROSSINGS, [],
+          [Limit("errors", high=0, source="row sense_mismatch's limit, nominal sample")]),
+    Bench("array_window", "gc_array (extracted)", ARRAY, ARRAY_CROSSINGS, ["array_window"], []),
+]
+
+# calibration cold and low, reading hot and high
+CALIBRATION_PROCESSES = ["tt", "ss", "ff"]
+COLD = {"vdd": 1.62, "temp": 0}
+HOT_SUPPLIES = [1.98, 1.62]
+HOT_TEMP = 70
+TEMP_STEP = 10
+FORCED_LIMIT = Limit("errors", high=0, source="row sense_mismatch's limit, nominal sample")
+
+PRINT_LOCK = threading.Lock()
+
+
+def say(text):
+    with PRINT_LOCK:
+        print(f"crossings: {text}", flush=True)
+
+
+@dataclass
+class Record:
+    key: str
+    block: str
+    bench: str
+    crossing: str
+    command: str
+    cpu_s: float = math.nan
+    exit_code: int = None
+    figures: dict = field(default_factory=dict)
+    rows: list = field(default_factory=list)
+    netlists: str = ""
+    fault: str = ""
+    judged: list = field(default_factory=list)
+    passed: bool = False
+    note: str = ""
+
+
+def format_at(at):
+    return [word for name, value in at.items() for word in ("--at", f"{name}={value:g}")]
+
+
+def run_signoff(key, config, bench, corner, at, reuse):
+    """Run one signoff sim, or take its record from an earlier identical run."""
+    folder = WORK / key
+    command = ["signoff", "sim", config, bench, "--corner", corner, *format_at(at),
+               "--samples", "0", "-j", "1", "--out", str(folder.relative_to(ROOT))]
+    text = " ".join(command)
+    stored = WORK / f"{key}.json"
+    if reuse and stored.exists():
+        record = Record(**json.loads(stored.read_text()))
+        if record.command == text and record.exit_code is not None:
+            say(f"{key}: kept from an earlier run ({record.cpu_s:.0f} CPU s)")
+            return record, None
+    say(f"{key}: running {text}")
+
+    # measure CPU time of signoff and of every simulation that it waits for
+    log = WORK / f"{key}.log"
+    with open(log, "w") as stream:
+        process = subprocess.Popen(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    record = Record(key, "", bench, "", text, usage.ru_utime + usage.ru_stime, process.returncode)
+    output = log.read_text()
+    return record, output
+
+
+def parse(record, output, bench):
+    """Take the figures, row verdicts and netlist words from signoff's output."""
+    summary = re.compile(rf"^{re.escape(bench)} (.+?): (.*)$")
+    for line in output.splitlines():
+        if line.startswith("row "):
+            found = re.match(r"^row (\S+), (.+?): (.*)$", line)
+            if found:
+                record.rows.append(list(found.groups()))
+        elif line.startswith("Not a sign-off."):
+            record.netlists = line.split("Not a sign-off.", 1)[1].split(";")[0].strip()
+        elif found := summary.match(line):
+            words = found.group(2)
+            pairs = re.findall(r"(\w+)=(-?[0-9.eE+-]+|none)", words)
+            if pairs:
+                record.figures = {name: (None if value == "none" else float(value)) for name, value in pairs}
+            else:
+                record.fault = words
+    if record.exit_code not in (0, 1) or not record.figures and not record.fault:
+        lines = [line for line in output.splitlines() if line.strip()]
+        record.fault = record.fault or (lines[-1] if lines else "signoff printed nothing")
+
+
+def judge(record, rows, limits):
+    """Pass only when every row and limit of the bench was measured and held."""
+    verdicts = []
+    if record.fault:
+        verdicts.append((False, f"run failed: {record.fault}"))
+    for name in rows:
+        found = [row for row in record.rows if row[0] == name]
+        if not found:
+            verdicts.append((False, f"row {name} was not judged"))
+            continue
+        _, status, words = found[0]
+        verdicts.append((status.startswith("met"), f"row {name} {status.split(' on ')[0]}: {words}"))
+    for limit in limits:
+        value = record.figures.get(limit.figure)
+        if value is None:
+            verdicts.append((False, f"{limit.figure} not printed, against {limit.words()}"))
+        else:
+            verdicts.append((limit.holds(value), f"{limit.figure} = {value:g}, {limit.words()}"))
+    record.judged = [[ok, words] for ok, words in verdicts]
+    record.passed = bool(verdicts) and all(ok for ok, _ in verdicts)
+    return record
+
+
+def finish(record, output, bench, rows, limits, block, crossing, note=""):
+    if output is not None:
+        parse(record, output, bench)
+        record.block, record.crossing, record.note = block, crossing, note
+        judge(record, rows, limits)
+        (WORK / f"{record.key}.json").write_text(json.dumps(asdict(record), indent=1))
+    verdict = "pass" if record.passed else "FAIL"
+    say(f"{record.key}: {verdict}, {record.cpu_s:.0f} CPU s, "
+        + ", ".join(f"{name}={value:.4g}" for name, value in record.figures.items() if value is not None))
+    return record
+
+
+def crossing_run(bench, crossing, reuse):
+    config = bench.crossing_config if crossing.own_corner else bench.config
+    key = f"{bench.name}.{crossing.name}"
+    record, output = run_signoff(key, config, bench.name, crossing.corner, crossing.at, reuse)
+    return finish(record, output, bench.name, bench.rows, bench.limits, bench.block,
+                  crossing.describe(), bench.note)
+
+
+def forced_code(value):
+    """Code and half of a printed cal_code (code minus half an LSB with half set)."""
+    code = math.ceil(value)
+    return code, int(round(2 * (code - value)))
+
+
+def calibration_chain(process, reuse):
+    """Calibrate cold and low, then read hot at that code, stepping the temperature on a failure."""
+    cold = run_signoff(f"cal.{process}.cold", MACRO, "sense_mc", process, COLD, reuse)
+    cold = finish(*cold, "sense_mc", [], [FORCED_LIMIT], "sense path",
+                  f"{process}, {COLD['vdd']:.2f} V, {COLD['temp']:g} C, calibration")
+    chain = {"process": process, "cold": cold, "code": None, "reads": [], "survived": {}}
+    value = cold.figures.get("cal_code")
+    if cold.fault or value is None:
+        return chain
+    code, half = forced_code(value)
+    chain["code"] = [code, half]
+
+    # read at the hot end first, and step up from the cold end only where it fails
+    for supply in HOT_SUPPLIES:
+        temps = [HOT_TEMP]
+        hot = read_forced(process, supply, HOT_TEMP, code, half, reuse)
+        chain["reads"].append(hot)
+        if hot.passed:
+            chain["survived"][supply] = HOT_TEMP - COLD["temp"]
+            continue
+        survived = None
+        for temp in range(COLD["temp"] + TEMP_STEP, HOT_TEMP, TEMP_STEP):
+            step = read_forced(process, supply, temp, code, half, reuse)
+            chain["reads"].append(step)
+            if not step.passed:
+                break
+            survived = temp - COLD["temp"]
+        chain["survived"][supply] = survived
+    return chain
+
+
+def read_forced(process, supply, temp, code, half, reuse):
+    at = {"vdd": supply, "temp": temp, "code": code, "half": half}
+    key = f"cal.{process}.read_{supply:g}v_{temp:g}c"
+    record, output = run_signoff(key, MACRO_CROSSINGS, "sense_forced", process, at, reuse)
+    return finish(record, output, "sense_forced", [], [FORCED_LIMIT], "sense path",
+                  f"{process}, {supply:.2f} V, {temp:g} C, code {code} half {half}")
+
+
+def check_forced_deck():
+    """Refuse to run when the forced deck's netlist has drifted from the sense deck's."""
+    def netlist(path, start, end):
+        lines = (ROOT / path).read_text().splitlines()
+        first = next(index for index, line in enumerate(lines) if line.startswith(start))
+        last = next(index for index, line in enumerate(lines) if line.startswith(end))
+        return [line.replace("../benches/bench_cells.sp", "bench_cells.sp") for line in lines[first:last]]
+
+    bench = netlist("benches/sense_mc.sp", ".include", "* KLU solves")
+    forced = netlist("crossings/sense_forced.sp", ".include", "* forced code")
+    while forced and not forced[-1].strip():
+        forced.pop()
+    while bench and not bench[-1].strip():
+        bench.pop()
+    if bench != forced:
+        changed = next(index for index, (one, two) in enumerate(zip(bench + [""], forced + [""])) if one != two)
+        sys.exit(f"crossings: crossings/sense_forced.sp differs from benches/sense_mc.sp at its netlist "
+                 f"line {changed + 1}; copy the sense deck's netlist into it again")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--reuse", action="store_true",
+                        help="keep the record of a run whose command has not changed")
+    parser.add_argument("--only", default="", help="run only keys that contain this text")
+    parser.add_argument("-j", "--jobs", type=int, default=2, help="simulations at once")
+    args = parser.parse_args()
+    check_forced_deck()
+    WORK.mkdir(parents=True, exist_ok=True)
+
+    # queue every crossing run, then the calibration chains
+    with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
+        runs = [pool.submit(crossing_run, bench, crossing, args.reuse)
+                for bench in BENCHES for crossing in CROSSINGS
+                if args.only in f"{bench.name}.{crossing.name}"]
+        chains = [pool.submit(calibration_chain, process, args.reuse)
+                  for process in CALIBRATION_PROCESSES if args.only in f"cal.{process}"]
+        runs = [future.result() for future in runs]
+        chains = [future.result() for future in chains]
+
+    if args.only:
+        say("a partial run (--only) leaves doc/crossings.md as it was")
+        return 0
+    DOC.write_text(render(runs, chains))
+    failed = [record for record in runs if not record.passed]
+    say(f"wrote {DOC.relative_to(ROOT)}: {len(runs) - len(failed)} of {len(runs)} crossing runs pass")
+    return 0
+
+
+def cell(text):
+    return str(text).replace("|", r"\|")
+
+
+def figures_text(record):
+    return ", ".join(f"{name} {value:.4g}" if value is not None else f"{name} none"
+                     for name, value in record.figures.items()) or "none"
+
+
+def result_text(record):
+    word = "pass" if record.passed else "**fail**"
+    return f"{word}: " + "; ".join(words for _, words in record.judged)
+
+
+def render(runs, chains):
+    lines = [
+        "# Crossing runs",
+        "",
+        "<!-- generated by scripts/crossings.py (make crossings); edit the script, not this file -->",
+        "",
+        "The locked corners pair slow transistors with a low supply and cold, and fast ones with a "
+        "high supply and hot. The crossings below pair them the other way round, and set the "
+        "passives against the transistors, so that every block's shortest bench is seen once at "
+        "the combinations that the ranges of 1.62 to 1.98 V and 0 to 70 C allow. They are run "
+        "by `make crossings`, outside CI, and every run is written down here, failures included.",
+        "",
+        "## Crossings",
+        "",
+        "| Crossing | Process | vdd | Temperature | Passives | Selected by |",
+        "|---|---|---|---|---|---|",
+    ]
+    for crossing in CROSSINGS:
+        how = (f"corner {crossing.corner} of the configurations in crossings/" if crossing.own_corner
+               else f"locked corner {crossing.corner}, " + " ".join(format_at(crossing.at)))
+        lines.append(f"| {crossing.name} | {crossing.process} | {crossing.vdd:.2f} V | "
+                     f"{crossing.temp:g} C | {crossing.passives} | {how} |")
+    lines += [
+        "",
+        "`signoff sim` sets the supply and temperature of a locked corner with `--at`, but has no "
+        "way to set res and cap apart from the corner. The two passive crossings are therefore "
+        "corners of crossings/meetmargin.toml and crossings/gc_array.toml, which include the "
+        "configurations in signoff/ and add corners of their own. Every run is one nominal sample "
+        "(`--samples 0`), one thread.",
+        "",
+        "## Shortest benches at each crossing",
+        "",
+        "CPU time is user plus system time of `signoff sim` and every simulation it ran. "
+        "A row of the specification table is judged by `signoff sim` itself. A limit named "
+        "otherwise is compared by the script with the figure that the bench printed.",
+        "",
+        "| Block | Bench | Crossing | Command | CPU s | Figures | Result |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for record in runs:
+        lines.append(f"| {cell(record.block)} | {record.bench} | {cell(record.crossing)} | "
+                     f"`{record.command}` | {record.cpu_s:.0f} | {cell(figures_text(record))} | "
+                     f"{cell(result_text(record))} |")
+    notes = sorted({f"{record.bench}: {record.note}" for record in runs if record.note})
+    netlists = sorted({f"{record.bench}: {record.netlists}" for record in runs if record.netlists})
+    if notes or netlists:
+        lines += ["", "Netlists and notes, as `signoff sim` reported them:", ""]
+        lines += [f"- {line}" for line in netlists + notes]
+
+    lines += calibration_section(chains)
+
+    failed = [record for record in runs if not record.passed]
+    failed += [record for chain in chains for record in [chain["cold"], *chain["reads"]]
+               if not record.passed]
+    lines += ["", "## Failures", ""]
+    if failed:
+        lines.append("Each of these runs failed or missed its limit. None has been mended, and "
+                     "none is a row of the specification table yet.")
+        lines.append("")
+        for record in failed:
+            lines.append(f"- {record.bench} at {record.crossing}: "
+                         + "; ".join(words for ok, words in record.judged if not ok)
+                         + f" (`{record.command}`)")
+    else:
+        lines.append("Every run passed.")
+    return "\n".join(lines) + "\n"
+
+
+def calibration_section(chains):
+    lines = [
+        "",
+        "## Calibration cold, reading hot",
+        "",
+        "ngspice cannot change the temperature within a run, so the calibration and the read "
+        "are two runs of the sense path. The sense path bench (sense_mc) searches the code at "
+        f"{COLD['vdd']:.2f} V and {COLD['temp']:g} C in its own control loop, in gc_ctrl's order. "
+        "Its code and half are then forced in crossings/sense_forced.sp, which holds the sense "
+        "deck's netlist with a control section that writes ones into row 0 and zeros into row 1 "
+        "and reads each once at that code. Every column is read, so both replica levels and "
+        "a data row of each level are judged. A read passes when no column misreads.",
+        "",
+        f"Each read is taken at {HOT_TEMP} C at both ends of the supply range. Where a read at "
+        f"{HOT_TEMP} C fails, the temperature is stepped up from the calibration temperature in "
+        f"{TEMP_STEP} C steps at that supply until a read fails.",
+        "",
+        "| Process | Run | Condition | Command | CPU s | Figures | Result |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for chain in chains:
+        for record in [chain["cold"], *chain["reads"]]:
+            kind = "calibration" if record is chain["cold"] else "read"
+            lines.append(f"| {chain['process']} | {kind} | {cell(record.crossing)} | `{record.command}` | "
+                         f"{record.cpu_s:.0f} | {cell(figures_text(record))} | {cell(result_text(record))} |")
+    lines += [
+        "",
+        "| Process | Code found cold | Supply at the read | Largest temperature step that the code survives |",
+        "|---|---|---|---|",
+    ]
+    for chain in chains:
+        if chain["code"] is None:
+            lines.append(f"| {chain['process']} | none, the calibration run failed | | not measured |")
+            continue
+        code, half = chain["code"]
+        for supply in HOT_SUPPLIES:
+            survived = chain["survived"].get(supply)
+            if survived is None:
+                words = f"less than {TEMP_STEP} C" if supply in chain["survived"] else "not measured"
+            elif survived >= HOT_TEMP - COLD["temp"]:
+                words = f"{survived} C, the whole range"
+            else:
+                words = f"{survived} C (a step of {survived + TEMP_STEP} C fails)"
+            lines.append(f"| {chain['process']} | {code}, half {half} | {supply:.2f} V | {words} |")
+    return lines
+
+
+if __name__ == "__main__":
+    sys.exit(main())
