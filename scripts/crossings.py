@@ -86,21 +86,41 @@ BENCHES = [
     Bench("dac_settle", "ref_dac", MACRO, MACRO_CROSSINGS, [],
           [Limit("lsb_mv", high=40, source="row dac_lsb's limit"),
            Limit("settle_ns", high=20, source="plan's ref_dac budget, no row"),
-           Limit("on_ua", high=20, source="plan's ref_dac budget, no row")]),
-    Bench("idle", "gc_macro with gc_ctrl stopped", MACRO, MACRO_CROSSINGS, ["idle_power"], []),
+           Limit("on_ua", high=20, source="plan's ref_dac budget, no row")],
+          "the 20 ns settling budget is an open item at the locked corners too"),
+    Bench("idle", "gc_macro with the clock stopped", MACRO, MACRO_CROSSINGS, ["idle_power"],
+          [Limit("idle_uw", low=0, source="a supply power below zero means that the bench "
+                 "did not resolve it")],
+          "idle_power is an open item at the locked ff corner too"),
     Bench("refresh", "gc_macro", MACRO, MACRO_CROSSINGS, ["refresh_restored"],
           [Limit("ones", low=17, source="row 0 read back after its refresh, the bench's own count")],
           "refresh_energy holds at 1.8 V and 27 C only, so energy_pj is recorded and not judged"),
     Bench("sense_mc", "sense path", MACRO, MACRO_CROSSINGS, [],
           [Limit("errors", high=0, source="row sense_mismatch's limit, nominal sample")]),
-    Bench("array_window", "gc_array (extracted)", ARRAY, ARRAY_CROSSINGS, ["array_window"], []),
+    Bench("array_window", "gc_array (extracted)", ARRAY, ARRAY_CROSSINGS, ["array_window"], [],
+          "array_window is an open item at the locked ss corner too"),
 ]
 
-# calibration cold and low, reading hot and high
+# calibration at one end of the ranges, reads at the other
+@dataclass
+class Calibration:
+    name: str
+    vdd: float
+    temp: float
+    read_temp: float
+    read_supplies: list
+
+    def steps(self):
+        """Read temperatures from one step off the calibration towards the far end, far end excluded."""
+        sign = 1 if self.read_temp > self.temp else -1
+        return list(range(int(self.temp) + sign * TEMP_STEP, int(self.read_temp), sign * TEMP_STEP))
+
+
 CALIBRATION_PROCESSES = ["tt", "ss", "ff"]
-COLD = {"vdd": 1.62, "temp": 0}
-HOT_SUPPLIES = [1.98, 1.62]
-HOT_TEMP = 70
+CALIBRATIONS = [
+    Calibration("cold", 1.62, 0, 70, [1.98, 1.62]),
+    Calibration("hot", 1.98, 70, 0, [1.62, 1.98]),
+]
 TEMP_STEP = 10
 FORCED_LIMIT = Limit("errors", high=0, source="row sense_mismatch's limit, nominal sample")
 
@@ -141,22 +161,32 @@ def run_signoff(key, config, bench, corner, at, reuse):
                "--samples", "0", "-j", "1", "--out", str(folder.relative_to(ROOT))]
     text = " ".join(command)
     stored = WORK / f"{key}.json"
-    if reuse and stored.exists():
-        record = Record(**json.loads(stored.read_text()))
-        if record.command == text and record.exit_code is not None:
-            say(f"{key}: kept from an earlier run ({record.cpu_s:.0f} CPU s)")
-            return record, None
+    log = WORK / f"{key}.log"
+    if reuse and stored.exists() and log.exists():
+        kept = json.loads(stored.read_text())
+        if kept.get("command") == text and kept.get("exit_code") is not None:
+            say(f"{key}: kept from an earlier run ({kept['cpu_s']:.0f} CPU s)")
+            return Record(key, "", bench, "", text, kept["cpu_s"], kept["exit_code"]), log.read_text()
     say(f"{key}: running {text}")
 
     # measure CPU time of signoff and of every simulation that it waits for
-    log = WORK / f"{key}.log"
     with open(log, "w") as stream:
         process = subprocess.Popen(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     record = Record(key, "", bench, "", text, usage.ru_utime + usage.ru_stime, process.returncode)
-    output = log.read_text()
-    return record, output
+    stored.write_text(json.dumps(asdict(record), indent=1))
+    return record, log.read_text()
+
+
+def number(word):
+    """A printed figure, kept as text where signoff gave a range of values."""
+    if word == "none":
+        return None
+    try:
+        return float(word)
+    except ValueError:
+        return word
 
 
 def parse(record, output, bench):
@@ -171,9 +201,9 @@ def parse(record, output, bench):
             record.netlists = line.split("Not a sign-off.", 1)[1].split(";")[0].strip()
         elif found := summary.match(line):
             words = found.group(2)
-            pairs = re.findall(r"(\w+)=(-?[0-9.eE+-]+|none)", words)
+            pairs = re.findall(r"(\w+)=(\S+?)(?:,|$)", words)
             if pairs:
-                record.figures = {name: (None if value == "none" else float(value)) for name, value in pairs}
+                record.figures = {name: number(value) for name, value in pairs}
             else:
                 record.fault = words
     if record.exit_code not in (0, 1) or not record.figures and not record.fault:
@@ -195,8 +225,8 @@ def judge(record, rows, limits):
         verdicts.append((status.startswith("met"), f"row {name} {status.split(' on ')[0]}: {words}"))
     for limit in limits:
         value = record.figures.get(limit.figure)
-        if value is None:
-            verdicts.append((False, f"{limit.figure} not printed, against {limit.words()}"))
+        if not isinstance(value, float):
+            verdicts.append((False, f"{limit.figure} not printed as one number ({value}), against {limit.words()}"))
         else:
             verdicts.append((limit.holds(value), f"{limit.figure} = {value:g}, {limit.words()}"))
     record.judged = [[ok, words] for ok, words in verdicts]
@@ -205,14 +235,17 @@ def judge(record, rows, limits):
 
 
 def finish(record, output, bench, rows, limits, block, crossing, note=""):
-    if output is not None:
+    # read signoff's output, and fail the run when it cannot be read
+    try:
         parse(record, output, bench)
-        record.block, record.crossing, record.note = block, crossing, note
-        judge(record, rows, limits)
-        (WORK / f"{record.key}.json").write_text(json.dumps(asdict(record), indent=1))
+    except (ValueError, IndexError) as error:
+        record.fault = f"the script could not read signoff's output ({error})"
+    record.block, record.crossing, record.note = block, crossing, note
+    judge(record, rows, limits)
+    (WORK / f"{record.key}.json").write_text(json.dumps(asdict(record), indent=1))
     verdict = "pass" if record.passed else "FAIL"
     say(f"{record.key}: {verdict}, {record.cpu_s:.0f} CPU s, "
-        + ", ".join(f"{name}={value:.4g}" for name, value in record.figures.items() if value is not None))
+        + ", ".join(f"{name}={show(value)}" for name, value in record.figures.items()))
     return record
 
 
@@ -230,40 +263,42 @@ def forced_code(value):
     return code, int(round(2 * (code - value)))
 
 
-def calibration_chain(process, reuse):
-    """Calibrate cold and low, then read hot at that code, stepping the temperature on a failure."""
-    cold = run_signoff(f"cal.{process}.cold", MACRO, "sense_mc", process, COLD, reuse)
-    cold = finish(*cold, "sense_mc", [], [FORCED_LIMIT], "sense path",
-                  f"{process}, {COLD['vdd']:.2f} V, {COLD['temp']:g} C, calibration")
-    chain = {"process": process, "cold": cold, "code": None, "reads": [], "survived": {}}
-    value = cold.figures.get("cal_code")
-    if cold.fault or value is None:
+def calibration_chain(process, calibration, reuse):
+    """Calibrate at one end, read at the other with that code, and step the temperature on a failure."""
+    condition = {"vdd": calibration.vdd, "temp": calibration.temp}
+    found = run_signoff(f"cal.{process}.{calibration.name}", MACRO, "sense_mc", process, condition, reuse)
+    found = finish(*found, "sense_mc", [], [FORCED_LIMIT], "sense path",
+                   f"{process}, {calibration.vdd:.2f} V, {calibration.temp:g} C, calibration")
+    chain = {"process": process, "calibration": calibration, "search": found, "code": None,
+             "reads": [], "survived": {}}
+    value = found.figures.get("cal_code")
+    if found.fault or value is None:
         return chain
     code, half = forced_code(value)
     chain["code"] = [code, half]
 
-    # read at the hot end first, and step up from the cold end only where it fails
-    for supply in HOT_SUPPLIES:
-        temps = [HOT_TEMP]
-        hot = read_forced(process, supply, HOT_TEMP, code, half, reuse)
-        chain["reads"].append(hot)
-        if hot.passed:
-            chain["survived"][supply] = HOT_TEMP - COLD["temp"]
+    # read at the far end first, and step from the calibration only where that fails
+    for supply in calibration.read_supplies:
+        far = read_forced(process, calibration, supply, calibration.read_temp, code, half, reuse)
+        chain["reads"].append(far)
+        if far.passed:
+            chain["survived"][supply] = abs(calibration.read_temp - calibration.temp)
             continue
         survived = None
-        for temp in range(COLD["temp"] + TEMP_STEP, HOT_TEMP, TEMP_STEP):
-            step = read_forced(process, supply, temp, code, half, reuse)
+        for temp in calibration.steps():
+            step = read_forced(process, calibration, supply, temp, code, half, reuse)
             chain["reads"].append(step)
             if not step.passed:
                 break
-            survived = temp - COLD["temp"]
+            survived = abs(temp - calibration.temp)
         chain["survived"][supply] = survived
     return chain
 
 
-def read_forced(process, supply, temp, code, half, reuse):
+def read_forced(process, calibration, supply, temp, code, half, reuse):
     at = {"vdd": supply, "temp": temp, "code": code, "half": half}
-    key = f"cal.{process}.read_{supply:g}v_{temp:g}c"
+    prefix = "" if calibration.name == "cold" else f"{calibration.name}_"
+    key = f"cal.{process}.{prefix}read_{supply:g}v_{temp:g}c"
     record, output = run_signoff(key, MACRO_CROSSINGS, "sense_forced", process, at, reuse)
     return finish(record, output, "sense_forced", [], [FORCED_LIMIT], "sense path",
                   f"{process}, {supply:.2f} V, {temp:g} C, code {code} half {half}")
@@ -299,13 +334,14 @@ def main():
     check_forced_deck()
     WORK.mkdir(parents=True, exist_ok=True)
 
-    # queue every crossing run, then the calibration chains
+    # queue the calibration chains, whose length depends on their reads, then every crossing run
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
+        chains = [pool.submit(calibration_chain, process, calibration, args.reuse)
+                  for calibration in CALIBRATIONS for process in CALIBRATION_PROCESSES
+                  if args.only in f"cal.{process}.{calibration.name}"]
         runs = [pool.submit(crossing_run, bench, crossing, args.reuse)
                 for bench in BENCHES for crossing in CROSSINGS
                 if args.only in f"{bench.name}.{crossing.name}"]
-        chains = [pool.submit(calibration_chain, process, args.reuse)
-                  for process in CALIBRATION_PROCESSES if args.only in f"cal.{process}"]
         runs = [future.result() for future in runs]
         chains = [future.result() for future in chains]
 
@@ -318,13 +354,18 @@ def main():
     return 0
 
 
+def show(value):
+    if value is None:
+        return "none"
+    return f"{value:.4g}" if isinstance(value, float) else str(value)
+
+
 def cell(text):
     return str(text).replace("|", r"\|")
 
 
 def figures_text(record):
-    return ", ".join(f"{name} {value:.4g}" if value is not None else f"{name} none"
-                     for name, value in record.figures.items()) or "none"
+    return ", ".join(f"{name} {show(value)}" for name, value in record.figures.items()) or "none"
 
 
 def result_text(record):
@@ -384,7 +425,7 @@ def render(runs, chains):
     lines += calibration_section(chains)
 
     failed = [record for record in runs if not record.passed]
-    failed += [record for chain in chains for record in [chain["cold"], *chain["reads"]]
+    failed += [record for chain in chains for record in [chain["search"], *chain["reads"]]
                if not record.passed]
     lines += ["", "## Failures", ""]
     if failed:
@@ -403,47 +444,56 @@ def render(runs, chains):
 def calibration_section(chains):
     lines = [
         "",
-        "## Calibration cold, reading hot",
+        "## Calibration at one end of the ranges, reads at the other",
         "",
         "ngspice cannot change the temperature within a run, so the calibration and the read "
-        "are two runs of the sense path. The sense path bench (sense_mc) searches the code at "
-        f"{COLD['vdd']:.2f} V and {COLD['temp']:g} C in its own control loop, in gc_ctrl's order. "
-        "Its code and half are then forced in crossings/sense_forced.sp, which holds the sense "
-        "deck's netlist with a control section that writes ones into row 0 and zeros into row 1 "
-        "and reads each once at that code. Every column is read, so both replica levels and "
-        "a data row of each level are judged. A read passes when no column misreads.",
+        "are two runs of the sense path. The sense path bench (sense_mc) searches the code in its "
+        "own control loop, in gc_ctrl's order, first at 1.62 V and 0 C and then, the other way "
+        "round, at 1.98 V and 70 C. Its code and half are then forced in "
+        "crossings/sense_forced.sp, which holds the sense deck's netlist with a control section "
+        "that writes ones into row 0 and zeros into row 1 and reads each once at that code. "
+        "Every column is read, so both replica levels and a data row of each level are judged, "
+        "and a read passes when no column misreads. Figures in mV are the latch inputs at SAE, "
+        "positive towards a 1.",
         "",
-        f"Each read is taken at {HOT_TEMP} C at both ends of the supply range. Where a read at "
-        f"{HOT_TEMP} C fails, the temperature is stepped up from the calibration temperature in "
-        f"{TEMP_STEP} C steps at that supply until a read fails.",
+        "Each code is read at the far end of the temperature range, at both ends of the supply "
+        f"range. Where such a read fails, the read temperature is stepped away from the "
+        f"calibration temperature in {TEMP_STEP} C steps at that supply until a read fails.",
         "",
         "| Process | Run | Condition | Command | CPU s | Figures | Result |",
         "|---|---|---|---|---|---|---|",
     ]
     for chain in chains:
-        for record in [chain["cold"], *chain["reads"]]:
-            kind = "calibration" if record is chain["cold"] else "read"
+        for record in [chain["search"], *chain["reads"]]:
+            kind = "calibration" if record is chain["search"] else "read"
             lines.append(f"| {chain['process']} | {kind} | {cell(record.crossing)} | `{record.command}` | "
                          f"{record.cpu_s:.0f} | {cell(figures_text(record))} | {cell(result_text(record))} |")
     lines += [
         "",
-        "| Process | Code found cold | Supply at the read | Largest temperature step that the code survives |",
-        "|---|---|---|---|",
+        "The largest temperature step that a code survives, which the datasheet's rule on "
+        "raising cal_req rests on, is therefore:",
+        "",
+        "| Process | Calibrated at | Code found | Read supply | Largest step survived |",
+        "|---|---|---|---|---|",
     ]
     for chain in chains:
+        calibration = chain["calibration"]
+        where = f"{calibration.vdd:.2f} V, {calibration.temp:g} C"
         if chain["code"] is None:
-            lines.append(f"| {chain['process']} | none, the calibration run failed | | not measured |")
+            lines.append(f"| {chain['process']} | {where} | none, the calibration run failed | | not measured |")
             continue
         code, half = chain["code"]
-        for supply in HOT_SUPPLIES:
+        span = abs(calibration.read_temp - calibration.temp)
+        for supply in calibration.read_supplies:
             survived = chain["survived"].get(supply)
             if survived is None:
                 words = f"less than {TEMP_STEP} C" if supply in chain["survived"] else "not measured"
-            elif survived >= HOT_TEMP - COLD["temp"]:
-                words = f"{survived} C, the whole range"
+            elif survived >= span:
+                words = f"{survived:g} C, the whole range (the temperatures between were not run)"
             else:
-                words = f"{survived} C (a step of {survived + TEMP_STEP} C fails)"
-            lines.append(f"| {chain['process']} | {code}, half {half} | {supply:.2f} V | {words} |")
+                words = f"{survived:g} C (a step of {survived + TEMP_STEP:g} C fails)"
+            lines.append(f"| {chain['process']} | {where} | {code}, half {half} | "
+                         f"{supply:.2f} V | {words} |")
     return lines
 
 

@@ -73,6 +73,10 @@ Run the measurement tests and every sign-off configuration (this is what CI runs
 
     make test
 
+Run each block's shortest bench at the crossings of the corners, and a calibration made cold and read hot, outside CI (about 100 CPU minutes, two simulations at once). The results go to `doc/crossings.md`:
+
+    make crossings
+
 A single bench at one corner runs with `signoff sim signoff/meetmargin.toml BENCH --corner CORNER`. Benches that simulate gc_ctrl need `make rtl` first, because signoff builds nothing.
 
 ## Files
@@ -86,4 +90,5 @@ A single bench at one corner runs with `signoff sim signoff/meetmargin.toml BENC
 | `tb/` | Icarus testbench of gc_ctrl |
 | `tests/` | pytest tests, with inputs written here in `tests/cases/` |
 | `signoff/` | sign-off configuration, the specification table and the open items |
+| `crossings/` | configurations, a forced-code sense deck and its measurement, used only by `make crossings` |
 | `doc/` | design review table and design notes |
