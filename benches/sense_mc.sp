@@ -368,6 +368,10 @@ save v(vdd) v(clk) v(sae) v(xcol0.rhold) v(xcol0.vhold) v(xcol1.rhold) v(xcol1.v
 + v(xcol15.vhold) v(xcol16.rhold) v(xcol16.vhold) v(dout0) v(dout1) v(dout2) v(dout3)
 + v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12)
 + v(dout13) v(dout14) v(dout15) v(rdout) v(code0) v(code1) v(code2) v(code3) v(half)
++ v(rwlb0) v(rwlb1) v(wwlb0) v(xcell0_0.sn) v(xcell0_1.sn) v(xcell0_2.sn) v(xcell0_3.sn)
++ v(xcell0_4.sn) v(xcell0_5.sn) v(xcell0_6.sn) v(xcell0_7.sn) v(xcell0_8.sn) v(xcell0_9.sn)
++ v(xcell0_10.sn) v(xcell0_11.sn) v(xcell0_12.sn) v(xcell0_13.sn) v(xcell0_14.sn)
++ v(xcell0_15.sn) v(xcell0_16.sn)
 
 * search state in half-LSB steps: index i sets code floor(i/2), half 1 - i mod 2
 * As in gc_ctrl, cycles 2 to 6 search the replica 1 on row 0 and cycles 7 to 11 the replica

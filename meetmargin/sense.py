@@ -28,16 +28,34 @@ def output(column):
     return "v(rdout)" if column == REPLICA else f"v(dout{column})"
 
 
-def read_cycle(waves, rises, period, cycle, vdd):
-    """Latch inputs at SAE (vhold - rhold, positive reads 1) and the latched outputs of one read."""
+def sense_time(waves, rises, period, cycle, vdd):
     start = rises[cycle]
     sense = crossings(waves.time, waves["v(sae)"], DECISION * vdd, True, start,
                       start + period / 2)
     if len(sense) == 0:
         raise SenseError(f"the read of cycle {cycle} has no SAE")
+    return sense[0]
+
+
+def written_level(waves, rises, vdd):
+    """Highest written 1 of row 0 above vdd, and the largest step it took as WWLB rose."""
+    time = waves.time
+    ends = crossings(time, waves["v(wwlb0)"], 0.1 * vdd, True, rises[0], rises[2])
+    if len(ends) == 0:
+        raise SenseError("row 0 has no write before the searches")
+    nodes = [f"v(xcell0_{column}.sn)" for column in range(COLUMNS)]
+    during = np.array([waves.at(node, ends[0]) for node in nodes])
+    after = np.array([waves.at(node, rises[2]) for node in nodes])
+    return float(after.max() - vdd), float((after - during).max())
+
+
+def read_cycle(waves, rises, period, cycle, vdd):
+    """Latch inputs at SAE (vhold - rhold, positive reads 1) and the latched outputs of one read."""
+    start = rises[cycle]
+    sense = sense_time(waves, rises, period, cycle, vdd)
     sample = start + period / 2 - SAMPLE_GUARD
-    inputs = np.array([waves.at(f"v(xcol{column}.vhold)", sense[0])
-                       - waves.at(f"v(xcol{column}.rhold)", sense[0])
+    inputs = np.array([waves.at(f"v(xcol{column}.vhold)", sense)
+                       - waves.at(f"v(xcol{column}.rhold)", sense)
                        for column in range(COLUMNS)])
     reads = np.array([waves.at(output(column), sample) > vdd / 2 for column in range(COLUMNS)])
     return inputs, reads
@@ -87,9 +105,17 @@ def figures(waves):
     zeros = [value for value, read in replica if not read]
     ones = [value for value, read in replica if read]
 
+    # raised read wordline at SAE, row 0 of ones against row 1 of zeros
+    raised = {level: waves.at(f"v(rwlb{1 - level})", sense_time(waves, rises, period, cycle, vdd))
+              for cycle, level in FINAL_READS.items()}
+    written, step = written_level(waves, rises, vdd)
+
     results = {"errors": int(wrong.sum()), "min_input_mv": min(smallest.values()) * 1e3,
                "min_input_one_mv": smallest[1] * 1e3, "min_input_zero_mv": smallest[0] * 1e3,
-               "cal_code": codes[0]}
+               "cal_code": codes[0], "raised_ones_v": float(raised[1]),
+               "raised_zeros_v": float(raised[0]),
+               "raised_spread_mv": abs(float(raised[1] - raised[0])) * 1e3,
+               "written_one_mv": written * 1e3, "coupling_step_mv": step * 1e3}
     if zeros:
         results["replica_offset_above_mv"] = max(zeros) * 1e3
     if ones:

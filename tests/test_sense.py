@@ -12,7 +12,7 @@ VREF = 1.65
 
 
 def build(ones=None, zeros=None, reads_one=None, reads_zero=None, codes=(8, 8), sae=True,
-          search=None):
+          search=None, raised=(0.70, 0.64), written=None, write=True):
     """Thirty-one cycles, the replica searches in cycles 2 to 11 and the final reads in 12 and 13."""
     ones = np.full(17, 1.45) if ones is None else np.asarray(ones)
     zeros = np.full(17, 1.78) if zeros is None else np.asarray(zeros)
@@ -31,6 +31,23 @@ def build(ones=None, zeros=None, reads_one=None, reads_zero=None, codes=(8, 8), 
     for bit in range(4):
         columns[f"v(code{bit})"] = np.zeros_like(time)
     columns["v(half)"] = np.zeros_like(time)
+
+    # row 0 written in cycle 0, each storage node pinned to vdd until WWLB has risen
+    written = np.full(17, VDD + 0.1) if written is None else np.asarray(written)
+    columns["v(wwlb0)"] = np.full_like(time, VDD)
+    pinned = (time >= 0.5 * PERIOD + 2e-9) & (time < 0.5 * PERIOD + 20e-9)
+    if write:
+        columns["v(wwlb0)"][pinned] = 0.0
+    for column in range(17):
+        columns[f"v(xcell0_{column}.sn)"] = np.where(time < 0.5 * PERIOD + 21e-9, VDD,
+                                                     written[column])
+
+    # raised read wordlines, row 0 read in cycle 12 and row 1 in cycle 13
+    columns["v(rwlb0)"] = np.full_like(time, VDD)
+    columns["v(rwlb1)"] = np.full_like(time, VDD)
+    for cycle, row, level in ((12, 0, raised[0]), (13, 1, raised[1])):
+        start = (cycle + 0.5) * PERIOD
+        columns[f"v(rwlb{row})"][(time >= start) & (time < start + PERIOD / 2)] = level
 
     # replica searches, each cycle a replica bitline level and its decision
     search = {} if search is None else search
@@ -108,3 +125,20 @@ def test_garbled_inputs_fail(tmp_path):
     path.write_text("Title: sense_mc\nNo. Variables: 3\nthis is not a record\n")
     assert sense.main([str(path)]) == 1
     assert sense.main([str(tmp_path / "absent.raw")]) == 1
+
+
+def test_raised_and_written_levels():
+    print("raised levels 60 mV apart in both orders, one written 1 30 mV above the rest")
+    written = np.full(17, VDD + 0.1)
+    written[3] = VDD + 0.13
+    results = sense.figures(build(written=written))
+    assert results["raised_ones_v"] == pytest.approx(0.70, abs=1e-3)
+    assert results["raised_zeros_v"] == pytest.approx(0.64, abs=1e-3)
+    assert results["raised_spread_mv"] == pytest.approx(60.0, abs=0.5)
+    assert results["written_one_mv"] == pytest.approx(130.0, abs=0.5)
+    assert results["coupling_step_mv"] == pytest.approx(130.0, abs=0.5)
+    swapped = sense.figures(build(raised=(0.64, 0.70)))
+    assert swapped["raised_spread_mv"] == pytest.approx(60.0, abs=0.5)
+    assert swapped["written_one_mv"] == pytest.approx(100.0, abs=0.5)
+    with pytest.raises(sense.SenseError, match="no write"):
+        sense.figures(build(write=False))
