@@ -10,7 +10,6 @@ meetmargin sense_forced: both replica levels and a data row read at a forced cod
 .include ../circuits/timing_ctrl.sp
 .include ../circuits/row_decoder.sp
 .include ../circuits/gc_cell.sp
-.include ../circuits/gc_timing_cell.sp
 .include ../benches/bench_cells.sp
 .param period=50n edge=0.3n
 
@@ -19,6 +18,7 @@ meetmargin sense_forced: both replica levels and a data row read at a forced cod
 * input at the falling edge before its cycle, so the sample's mismatch is kept for the
 * whole search. The deck holds the macro's sense path only: the blocks of gc_macro with
 * the drivers of rows 0 and 1, their cells, and the rest of each column as wide devices.
+* Wires, junctions and timing cells are those of the drawn array.
 
 * unselected cells of one column
 * Rows 2 to 15 are one merged cell of 14, holding a 1 from the .ic below. The two edge
@@ -27,8 +27,6 @@ meetmargin sense_forced: both replica levels and a data row read at a forced cod
 * cells' own. Each column gets its own instance, so each draws its own mismatch.
 * Note that the wide read device falls in another model bin than a cell's, and below
 * threshold it conducts about 0.5 to 0.7 of what 14 cells do (tt, 27 C, SN at vdd + 0.1 V).
-* Against the whole macro without mismatch, the latch inputs moved by at most 2.0 mV at ss
-* and 3.8 mV at ff, with every decision the same.
 .subckt unselected_cells wbl rbl vdd vss
 xmw held vdd wbl vdd sky130_fd_pr__pfet_01v8 w=5.88 l=0.5 ad=1.68 as=1.68 pd=19.88 ps=19.88 $ 14 write devices
 xmr rbl held vdd vss sky130_fd_pr__nfet_01v8_lvt w=5.88 l=1 ad=1.68 as=1.68 pd=19.88 ps=19.88 $ 14 read devices on idle RWLBs
@@ -38,10 +36,27 @@ xdr rbl edge vdd vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2
 xdc vss edge vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ 2 dummy-row storage capacitors
 .ends unselected_cells
 
+* timing cell as drawn
+* The drawn timing device is two fingers of 1.47 um around one drain, which puts 0.41 um2
+* and 3.5 um of junction on the timing bitline, half of what the schematic cell's one finger does.
+.subckt drawn_timing_cell rwlb rsel tbl vdd vss
+xma tbl rsel rwlb vss sky130_fd_pr__nfet_01v8_lvt w=1.47 l=0.5 ad=0.2058 as=0.41895 pd=1.75 ps=3.51
+xmb rwlb rsel tbl vss sky130_fd_pr__nfet_01v8_lvt w=1.47 l=0.5 ad=0.41895 as=0.2058 pd=3.51 ps=1.75
+.ends drawn_timing_cell
+
 * timing cells of rows 2 to 15 and the two dummy rows, deselected
 .subckt unselected_timing tbl vdd vss
-xmr tbl vss vdd vss sky130_fd_pr__nfet_01v8_lvt w=47.04 l=0.5 ad=13.648 as=13.648 pd=103.36 ps=103.36 $ 16 timing devices, gate on a low RSEL, source on an idle RWLB
+xmr tbl vss vdd vss sky130_fd_pr__nfet_01v8_lvt w=47.04 l=0.5 ad=6.586 as=13.405 pd=56 ps=112.3 $ 16 drawn timing cells, gate on a low RSEL, source on an idle RWLB
 .ends unselected_timing
+
+* wire on a storage node as drawn
+* The drawn node carries 0.76 fF of wire, which the schematic cell leaves out.
+.subckt storage_wire sn rwlb wwlb wbl
+cground sn 0 0.588f
+crwlb sn rwlb 0.07f $ pulls the node down as its RWLB falls in a read
+cwwlb sn wwlb 0.045f $ lifts a written level as WWLB rises at the end of a write
+cwbl sn wbl 0.06f $ pulls a written 1 down as WBL returns low
+.ends storage_wire
 
 * supply and clock
 vsupply vdd 0 {vdd}
@@ -106,8 +121,8 @@ cpl1 pl1 0 6f
 cph0 ph0 0 6f
 
 * timing column
-xtiming0 rwlb0 rsel0 tbl vdd 0 gc_timing_cell
-xtiming1 rwlb1 rsel1 tbl vdd 0 gc_timing_cell
+xtiming0 rwlb0 rsel0 tbl vdd 0 drawn_timing_cell
+xtiming1 rwlb1 rsel1 tbl vdd 0 drawn_timing_cell
 xtiming_rest tbl vdd 0 unselected_timing
 
 * cells of rows 0 and 1
@@ -146,6 +161,43 @@ xcell1_14 wwlb1 wbl14 rwlb1 rbl14 vdd 0 gc_cell
 xcell1_15 wwlb1 wbl15 rwlb1 rbl15 vdd 0 gc_cell
 xcell1_16 wwlb1 wbl16 rwlb1 rbl16 vdd 0 gc_cell
 
+* storage node wires of rows 0 and 1
+* The merged cells below need none, as their level is set by the .ic and never written.
+xwire0_0 xcell0_0.sn rwlb0 wwlb0 wbl0 storage_wire
+xwire0_1 xcell0_1.sn rwlb0 wwlb0 wbl1 storage_wire
+xwire0_2 xcell0_2.sn rwlb0 wwlb0 wbl2 storage_wire
+xwire0_3 xcell0_3.sn rwlb0 wwlb0 wbl3 storage_wire
+xwire0_4 xcell0_4.sn rwlb0 wwlb0 wbl4 storage_wire
+xwire0_5 xcell0_5.sn rwlb0 wwlb0 wbl5 storage_wire
+xwire0_6 xcell0_6.sn rwlb0 wwlb0 wbl6 storage_wire
+xwire0_7 xcell0_7.sn rwlb0 wwlb0 wbl7 storage_wire
+xwire0_8 xcell0_8.sn rwlb0 wwlb0 wbl8 storage_wire
+xwire0_9 xcell0_9.sn rwlb0 wwlb0 wbl9 storage_wire
+xwire0_10 xcell0_10.sn rwlb0 wwlb0 wbl10 storage_wire
+xwire0_11 xcell0_11.sn rwlb0 wwlb0 wbl11 storage_wire
+xwire0_12 xcell0_12.sn rwlb0 wwlb0 wbl12 storage_wire
+xwire0_13 xcell0_13.sn rwlb0 wwlb0 wbl13 storage_wire
+xwire0_14 xcell0_14.sn rwlb0 wwlb0 wbl14 storage_wire
+xwire0_15 xcell0_15.sn rwlb0 wwlb0 wbl15 storage_wire
+xwire0_16 xcell0_16.sn rwlb0 wwlb0 wbl16 storage_wire
+xwire1_0 xcell1_0.sn rwlb1 wwlb1 wbl0 storage_wire
+xwire1_1 xcell1_1.sn rwlb1 wwlb1 wbl1 storage_wire
+xwire1_2 xcell1_2.sn rwlb1 wwlb1 wbl2 storage_wire
+xwire1_3 xcell1_3.sn rwlb1 wwlb1 wbl3 storage_wire
+xwire1_4 xcell1_4.sn rwlb1 wwlb1 wbl4 storage_wire
+xwire1_5 xcell1_5.sn rwlb1 wwlb1 wbl5 storage_wire
+xwire1_6 xcell1_6.sn rwlb1 wwlb1 wbl6 storage_wire
+xwire1_7 xcell1_7.sn rwlb1 wwlb1 wbl7 storage_wire
+xwire1_8 xcell1_8.sn rwlb1 wwlb1 wbl8 storage_wire
+xwire1_9 xcell1_9.sn rwlb1 wwlb1 wbl9 storage_wire
+xwire1_10 xcell1_10.sn rwlb1 wwlb1 wbl10 storage_wire
+xwire1_11 xcell1_11.sn rwlb1 wwlb1 wbl11 storage_wire
+xwire1_12 xcell1_12.sn rwlb1 wwlb1 wbl12 storage_wire
+xwire1_13 xcell1_13.sn rwlb1 wwlb1 wbl13 storage_wire
+xwire1_14 xcell1_14.sn rwlb1 wwlb1 wbl14 storage_wire
+xwire1_15 xcell1_15.sn rwlb1 wwlb1 wbl15 storage_wire
+xwire1_16 xcell1_16.sn rwlb1 wwlb1 wbl16 storage_wire
+
 * rows 2 to 15 and the dummy rows
 xrest0 wbl0 rbl0 vdd 0 unselected_cells
 xrest1 wbl1 rbl1 vdd 0 unselected_cells
@@ -165,50 +217,100 @@ xrest14 wbl14 rbl14 vdd 0 unselected_cells
 xrest15 wbl15 rbl15 vdd 0 unselected_cells
 xrest16 wbl16 rbl16 vdd 0 unselected_cells
 
-* wordline wires of rows 0 and 1, 19 cells at 4 um in met1 (estimate, as in gc_array)
-cww0 wwlb0 0 9f
-crw0 rwlb0 0 9f
-crs0 rsel0 0 1f
-cww1 wwlb1 0 9f
-crw1 rwlb1 0 9f
-crs1 rsel1 0 1f
+* wordline wires of rows 0 and 1
+* Each is the extracted wire of the drawn array on that net, taken as a lumped load (WWLB
+* 19.8 fF, RWLB 11.6 fF, rsel 1.2 fF), less the part that couples to the other nets of rows 0
+* and 1, which is placed between the nets below.
+cww0 wwlb0 0 19.8f
+crw0 rwlb0 0 8.56f
+crs0 rsel0 0 0.68f
+cww1 wwlb1 0 19.8f
+crw1 rwlb1 0 8.56f
+crs1 rsel1 0 0.68f
 
-* bitline wires, 18 rows at 4 um in met2 (estimate, as in gc_array)
-cwb0 wbl0 0 8f
-crb0 rbl0 0 8f
-cwb1 wbl1 0 8f
-crb1 rbl1 0 8f
-cwb2 wbl2 0 8f
-crb2 rbl2 0 8f
-cwb3 wbl3 0 8f
-crb3 rbl3 0 8f
-cwb4 wbl4 0 8f
-crb4 rbl4 0 8f
-cwb5 wbl5 0 8f
-crb5 rbl5 0 8f
-cwb6 wbl6 0 8f
-crb6 rbl6 0 8f
-cwb7 wbl7 0 8f
-crb7 rbl7 0 8f
-cwb8 wbl8 0 8f
-crb8 rbl8 0 8f
-cwb9 wbl9 0 8f
-crb9 rbl9 0 8f
-cwb10 wbl10 0 8f
-crb10 rbl10 0 8f
-cwb11 wbl11 0 8f
-crb11 rbl11 0 8f
-cwb12 wbl12 0 8f
-crb12 rbl12 0 8f
-cwb13 wbl13 0 8f
-crb13 rbl13 0 8f
-cwb14 wbl14 0 8f
-crb14 rbl14 0 8f
-cwb15 wbl15 0 8f
-crb15 rbl15 0 8f
-cwb16 wbl16 0 8f
-crb16 rbl16 0 8f
-ctb tbl 0 8f
+* bitline wires
+* Each is the extracted wire of the drawn array on that net, taken as a lumped load (RBL
+* 16.3 fF, WBL 15.5 fF, timing bitline 15.5 fF), less the part that couples to the wordlines
+* of rows 0 and 1, placed below.
+cwb0 wbl0 0 15.5f
+crb0 rbl0 0 16.02f
+cwb1 wbl1 0 15.5f
+crb1 rbl1 0 16.02f
+cwb2 wbl2 0 15.5f
+crb2 rbl2 0 16.02f
+cwb3 wbl3 0 15.5f
+crb3 rbl3 0 16.02f
+cwb4 wbl4 0 15.5f
+crb4 rbl4 0 16.02f
+cwb5 wbl5 0 15.5f
+crb5 rbl5 0 16.02f
+cwb6 wbl6 0 15.5f
+crb6 rbl6 0 16.02f
+cwb7 wbl7 0 15.5f
+crb7 rbl7 0 16.02f
+cwb8 wbl8 0 15.5f
+crb8 rbl8 0 16.02f
+cwb9 wbl9 0 15.5f
+crb9 rbl9 0 16.02f
+cwb10 wbl10 0 15.5f
+crb10 rbl10 0 16.02f
+cwb11 wbl11 0 15.5f
+crb11 rbl11 0 16.02f
+cwb12 wbl12 0 15.5f
+crb12 rbl12 0 16.02f
+cwb13 wbl13 0 15.5f
+crb13 rbl13 0 16.02f
+cwb14 wbl14 0 15.5f
+crb14 rbl14 0 16.02f
+cwb15 wbl15 0 15.5f
+crb15 rbl15 0 16.02f
+cwb16 wbl16 0 15.5f
+crb16 rbl16 0 16.02f
+ctb tbl 0 14.66f
+
+* coupling to the wordlines of rows 0 and 1
+* A selected RWLB falls by about 0.9 V, and through these it pulls the bitlines and the
+* timing bitline down with it, as in the drawn array.
+ctr0 tbl rwlb0 0.28f
+cts0 tbl rsel0 0.14f
+csr0 rsel0 rwlb0 0.38f
+crr0_0 rbl0 rwlb0 0.14f
+crr0_1 rbl1 rwlb0 0.14f
+crr0_2 rbl2 rwlb0 0.14f
+crr0_3 rbl3 rwlb0 0.14f
+crr0_4 rbl4 rwlb0 0.14f
+crr0_5 rbl5 rwlb0 0.14f
+crr0_6 rbl6 rwlb0 0.14f
+crr0_7 rbl7 rwlb0 0.14f
+crr0_8 rbl8 rwlb0 0.14f
+crr0_9 rbl9 rwlb0 0.14f
+crr0_10 rbl10 rwlb0 0.14f
+crr0_11 rbl11 rwlb0 0.14f
+crr0_12 rbl12 rwlb0 0.14f
+crr0_13 rbl13 rwlb0 0.14f
+crr0_14 rbl14 rwlb0 0.14f
+crr0_15 rbl15 rwlb0 0.14f
+crr0_16 rbl16 rwlb0 0.14f
+ctr1 tbl rwlb1 0.28f
+cts1 tbl rsel1 0.14f
+csr1 rsel1 rwlb1 0.38f
+crr1_0 rbl0 rwlb1 0.14f
+crr1_1 rbl1 rwlb1 0.14f
+crr1_2 rbl2 rwlb1 0.14f
+crr1_3 rbl3 rwlb1 0.14f
+crr1_4 rbl4 rwlb1 0.14f
+crr1_5 rbl5 rwlb1 0.14f
+crr1_6 rbl6 rwlb1 0.14f
+crr1_7 rbl7 rwlb1 0.14f
+crr1_8 rbl8 rwlb1 0.14f
+crr1_9 rbl9 rwlb1 0.14f
+crr1_10 rbl10 rwlb1 0.14f
+crr1_11 rbl11 rwlb1 0.14f
+crr1_12 rbl12 rwlb1 0.14f
+crr1_13 rbl13 rwlb1 0.14f
+crr1_14 rbl14 rwlb1 0.14f
+crr1_15 rbl15 rwlb1 0.14f
+crr1_16 rbl16 rwlb1 0.14f
 
 * data columns, every one from one din
 xcol0 rbl0 wbl0 vref precharge_b track sae wbl_en din_sel din dout0 vdd 0 column_io
