@@ -62,13 +62,20 @@ xmacro clk ce we rfsh rwe a0 a1 a2 a3 din din din din din din din din din din di
 .control
 set num_threads=1
 save v(clk) v(dout0) v(rdout) i(vmacro)
-tran 1n 600n 0
+tran 1n 3u 0 10n
 
-* average over the last 200 ns, long after the last edge
-meas tran charge integ i(vmacro) from=400n to=600n
-let idle_na = -charge / 200n * 1e9
+* average over the last microsecond, long after the last edge
+* At 0 C the idle current is a few nanoamperes, and nodes that are still settling can
+* give the supply back more charge than it delivers. Such a record has not resolved the
+* idle power, so nothing is printed and the run fails.
+meas tran charge integ i(vmacro) from=2u to=3u
+let idle_na = -charge / 1u * 1e9
 let idle_uw = idle_na * supply_v * 1e-3
-print idle_na idle_uw
+if idle_na > 0
+  print idle_na idle_uw
+else
+  echo "idle: the supply delivered no net charge over the last microsecond"
+end
 .endc
 
 .end

@@ -281,16 +281,19 @@ finding belongs to a part that is not built yet, the row says so, and the part s
      - The raised RWLB level follows the row's data, and calibration reads the replica 1 in
        the kindest row.
      - serious
-     - Not fixed. A raised level that the row's data cannot move needs a stiffer or
-       biased clamp, and the bench that prints the level for a row of ones against a row
-       of zeros is not built yet. Both stand in ``signoff/pending``.
-     - not built yet (``signoff/pending``)
+     - Not fixed. The sense path prints the level at SAE for row 0 of ones against row 1
+       of zeros at every corner: 131 mV apart at tt against the plan's 50 mV. A raised
+       level that the row's data cannot move needs a stiffer or biased clamp. The sense
+       path calibrates with row 0 full of ones and reads both rows back without an error
+       (sense_mc); a case with row 0's data columns at zero is not built.
+     - row ``raised_level`` on sense_mc (``signoff/pending``)
    * - 43
      - The bitline is frozen about 0.3 ns before SAE while a 1 is still falling.
      - moderate
-     - Not fixed. The freeze at the end of the read wordline and a bench that prints the
-       window at the latch inputs stand in ``signoff/pending``.
-     - not built yet (``signoff/pending``)
+     - Not fixed. The array bench prints the window at the latch inputs beside the one at
+       the bitlines: 201 against 248.9 mV at ss on the extracted array. The freeze at the
+       end of the read wordline is not built.
+     - row ``array_window_held`` of the array (``signoff/pending``)
    * - 44
      - The latch's kickback comes back onto VREF at the falling edge.
      - moderate
@@ -303,9 +306,10 @@ finding belongs to a part that is not built yet, the row says so, and the part s
    * - 45
      - A written 1 sits higher than the benches' background of ones.
      - moderate
-     - Not fixed. The benches still hold their background at vdd + 0.1 V, and printing the
-       written level and the coupling step at each corner stands in ``signoff/pending``.
-     - not built yet (``signoff/pending``)
+     - Not fixed. The sense path prints a written 1's highest level and the WWLB coupling
+       step at every corner (78 mV above vdd and 64 mV at tt), but the benches still hold
+       their background at vdd + 0.1 V.
+     - sense_mc ``written_one_mv`` and ``coupling_step_mv`` (``signoff/pending``)
    * - 46
      - The refresh bench could not see a missing write-back.
      - serious
@@ -370,13 +374,15 @@ what the benches measure, from the runs named in each line (schematic).
      - Run
    * - Window at the bitlines, fresh data, worst background
      - at least 250 mV at SAE, every corner
-     - not printed yet; the review measured 242 mV at the bitlines and 169 mV at the
-       latch inputs at ss
-     - not built yet (``signoff/pending``)
+     - 248.9 mV at the bitlines and 201 mV at the latch inputs at ss, the smallest of the
+       five corners (extracted array)
+     - ``signoff sim signoff/gc_array.toml array_window`` ss (rows ``array_window`` and
+       ``array_window_held``, both in ``signoff/pending``)
    * - Raised RWLB level, row of ones against row of zeros
      - within 50 mV, every corner
-     - 0.08 to 0.21 V apart over the corners (block deck during design, not a bench)
-     - not built yet (``signoff/pending``)
+     - 131 mV apart at tt (0.762 V against 0.631 V)
+     - ``signoff sim`` sense_mc tt, sense path (row ``raised_level``, in
+       ``signoff/pending``)
    * - Idle leakage, tt 27 C
      - at most 0.1 uW
      - 0.150 uW
