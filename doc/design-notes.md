@@ -80,6 +80,8 @@ A read 0 does not discharge its RBL before SAE at any corner, so I(0)/I(1) is be
 
 **The row clamps leaked in standby.** Each row driver's lvt follower sat at Vgs = 0 while idle and drew most of the macro's idle current (the review measured 334 of 404 nA at tt 27 C). Fix: an nfet foots each follower and opens only while its row is selected. The idle bench (one read, then the clock stopped low with ce low) prints 83 nA (0.150 uW) at tt 27 C and 6.85 uA (13.6 uW) at ff 1.98 V 70 C (`signoff sim` idle, schematic). Both are still over their bars, 0.1 uW from the plan at tt and the standby limit at every corner, and stand in signoff/pending.
 
+**The idle bench printed a negative power when cold.** At 0 C and 1.98 V (a crossing run of `make crossings`) the supply delivered less charge than it took back over the 200 ns after the last edge, because nodes were still settling against a leakage of a few nanoamperes, and the bench printed -0.0485 uW. Fix: the record runs 3 us and the average is taken over its last microsecond, and a record whose net charge is not drawn from the supply prints no figure, so its run fails. At ss 1.62 V 0 C it now prints 0.093 uW (`signoff sim` idle ss, 2.1 CPU min).
+
 ## Refresh
 
 **The refresh bench could not see a missing write-back.** Row 0 had been written at full level just before, so a plain read printed the same figure. Fix: row 0 starts 40 mV below vdd, about 70 mV above its trip at tt, and the bench prints energy_pj only when all 17 storage nodes are back above vdd before the next access and the row reads back as ones. A first try at vdd - 80 mV read every cell as 0, below the trip at code 10.5. At tt the refresh costs 6.77 pJ (`signoff sim` refresh tt, schematic), above the 4.90 pJ of a row that needed no restoring.
