@@ -110,3 +110,25 @@ The last clean-clone `make test` on this 8-core machine took 64 minutes of wall 
 | dac | 5 | 3.0 to 3.6 min |
 
 The refresh bench now starts rows 1 to 15 holding ones instead of writing them, 5 cycles in place of 20, and the retention bench reads one row per pass. The whole is still well over the 180 CPU minutes that CI must stay under to land on a 2-core machine. Most of it is the macro's 130 cycles and the 40 sense_mc samples, each of which loads the whole gc_macro.
+
+## Cost of the macro bench
+
+On the extracted array the macro bench costs about 44 CPU minutes a corner with the configuration's options, against 32 on the schematic array. Almost all of it is the transient itself. In a 0.75 us run of the bench at tt, device evaluation took 73 % of the analysis time and the LU factorisation 15 %, at about 5 Newton iterations for each time point. An active cycle takes 250 to 300 accepted time points and an idle cycle about 160, because the 0.5 ns maximum step sets the step through most of a quiet phase.
+
+The falling clock edge takes about 55 points a cycle, most of them in 10 to 20 ps steps over the 1.3 ns that follow the edge. They come from the switching itself, not from breakpoints. timing_ctrl's NAND3 gates for dac_en and rwl_en switch first (their stack nodes, xde.m1 and xde.m2, idle at 2.0 to 2.3 V and discharge at up to 90 V/ns, the fastest edges in the macro), then the predecoders and the DAC's switch gates as gc_ctrl's outputs arrive 0.2 ns later, and last the precharge and latch clear of the 17 columns, 1.06 to 1.34 ns after the edge. The end of the clock's 0.3 ns edge and the start of the bridges' 100 ps ramps each cut the step to 2 to 8 ps, which accounts for about 6 of the 55 points, so no edge time or breakpoint can save more without moving the inputs against the edge.
+
+Every run below was compared with a run at chgtol 1e-16 cycle by cycle: the code and half, and for every read and refresh read the 16 latched data bits and rdout. The table gives CPU minutes (user and system) and the transient's Newton iterations from `rusage all`, on the extracted array.
+
+| Setting | CPU min, tt | CPU min, ss | Newton iterations, tt / ss | Every decision as at 1e-16 |
+|---|---|---|---|---|
+| chgtol 1e-16 (reference) | 62.9 | 63.4 | 263,564 / 262,588 | |
+| chgtol 1e-15 (configured) | 43.9 | 45.1 | not counted / 187,962 | yes at tt, no at ss |
+| chgtol 1e-15 and bypass=1 | 36.9 | 34.9 | 199,066 / 188,415 | no at tt, yes at ss |
+
+The tt run at chgtol 1e-15 is `signoff sim signoff/meetmargin.toml macro --corner tt` itself, so its iterations were not counted. Its record holds 35,009 accepted time points against 51,150 at 1e-16. Every other row is `ngspice -b run.sp` on the deck that `signoff sim` wrote for that corner, with the option line edited, `rusage all` added after `tran`, SPICE_USERINIT_DIR pointing at the run's spice folder, and `python3 -m meetmargin.macro macro.raw` on the record.
+
+Device bypass takes effect in ngspice 45 with `bypass=1` (its default is off): in the 0.75 us run the load time fell from 221 to 163 s at 1 % more iterations. It is not used, because it changes a decision. At tt the first read of the replica 1 (code 7) went from 6.1 mV on the 1 side to 11.4 mV on the 0 side, so the whole search for the 1 took another path and placed it at 7.71 LSB instead of 7.12 LSB, although the final code and half stayed at 11 and 1. Bypass also left the floating stack nodes of timing_ctrl's NAND3 gates up to 0.7 V off in quiet phases.
+
+chgtol 1e-15 is not faithful either. At ss the first read of the replica 1 (code 7) sits 1.1 mV from its trip at 1e-16 and went the other way (0.3 mV on the 1 side), so the search for the 1 took another path, placing it at 7.14 LSB instead of 7.18 LSB with the same final code and half (11 and 1). At tt every decision matched, but SAE moved by up to 88 ps and the replica's held inputs by up to 24 mV, and the printed sample_step_mv fell from 36.0 to 15.3 mV. No setting measured here keeps every decision of 1e-16 at both corners, and none comes near 30 CPU minutes a corner. The configuration stays at chgtol 1e-15 without bypass.
+
+Two other cuts were measured and gain nothing. A transient iteration limit of 30 (`itl4=30`) gave the same 18,229 iterations and 986 rejected points in the 0.75 us run, because every rejected point is a truncation-error rejection, not a Newton failure. The bench's own idle cycles are the two cycles in which the user waits for busy to fall after each refresh burst, about 330 of the 35,009 points (1 %). Starting the reads on ready instead would remove the only user reads that follow an idle cycle, in which the reference string is off, so the sequence is kept as it is.
