@@ -32,7 +32,7 @@ doc/gc_array_layout.png: layout/gc_array.py
 	$(PYTHON) layout/gc_array.py build/layout/gc_array.gds --png $@
 
 # whole macro at the typical corner
-macro: deps rtl
+macro: deps rtl layout
 	signoff sim signoff/meetmargin.toml macro --corner tt
 
 # measurement tests, then every configuration

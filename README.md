@@ -61,7 +61,8 @@ You need:
 - `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 - ngspice 45 with KLU and XSPICE `d_cosim`, and Icarus Verilog 12 or later (`iverilog`, `vvp`, and the `ivlng` shim that ngspice loads).
 - The SKY130 kit under `$PDK_ROOT` (`sky130A`).
-- Python 3 with numpy, scipy, pytest and matplotlib (`requirements.txt`; the Makefile installs them).
+- Python 3 with numpy, scipy, pytest, matplotlib and the klayout module, which draws the array core (`requirements.txt`; the Makefile installs them).
+- Magic and Netgen, which signoff runs for the array's DRC, LVS and extraction.
 
 ## Running
 
@@ -77,13 +78,14 @@ Run each block's shortest bench at the crossings of the corners, and a calibrati
 
     make crossings
 
-A single bench at one corner runs with `signoff sim signoff/meetmargin.toml BENCH --corner CORNER`. Benches that simulate gc_ctrl need `make rtl` first, because signoff builds nothing.
+A single bench at one corner runs with `signoff sim signoff/meetmargin.toml BENCH --corner CORNER`. Every bench of that configuration simulates the extracted array, so run `make layout` first, and `make rtl` for the benches that simulate gc_ctrl, because signoff builds nothing.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block |
+| `layout/gc_array.py` | the klayout.db script that draws the array core (`make layout`, GDS in `build/`) |
 | `rtl/gc_ctrl.sv` | the controller |
 | `benches/` | ngspice decks, bench drivers and the co-simulation wrapper `macro_ctrl.sv` |
 | `meetmargin/` | measurement code of the benches |
