@@ -86,6 +86,18 @@ A read 0 does not discharge its RBL before SAE at any corner, so I(0)/I(1) is be
 
 **The refresh bench could not see a missing write-back.** Row 0 had been written at full level just before, so a plain read printed the same figure. Fix: row 0 starts 40 mV below vdd, about 70 mV above its trip at tt, and the bench prints energy_pj only when all 17 storage nodes are back above vdd before the next access and the row reads back as ones. A first try at vdd - 80 mV read every cell as 0, below the trip at code 10.5. At tt the refresh costs 6.77 pJ (`signoff sim` refresh tt, schematic), above the 4.90 pJ of a row that needed no restoring.
 
+## Supply rise
+
+**A stored 1 is lost when the supply rises between its write and its read.** SAE is timed from the timing column, whose device has the row select at the present supply as its gate, while a stored 1 keeps the level it was written at. After a rise SAE comes early and a 1 has not yet pulled its bitline below the held reference. Not fixed: a timing cell written with its row is not built. The crossing bench crossings/supply_rise.sp (the sense path deck, calibrated and written at vdd minus the rise, with the supply stepped to vdd at the falling edge before the final reads) measures what a 1 survives. Each run is `signoff sim crossings/meetmargin.toml supply_rise --corner C --samples 0 -j 1 --at vdd=1.98 --at rise=R`, about 2.5 CPU minutes, schematic periphery with the drawn array's wire loads. The smallest latch input of a 1 over the 17 columns:
+
+| Corner | Rise 0.12 V | Rise 0.18 V | Rise 0.24 V | Rise 0.36 V |
+|---|---|---|---|---|
+| tt, 27 C | +50.9 mV | not run | -4.9 mV, 17 errors | -46.6 mV, 17 errors |
+| ss, 0 C | not run | +20.8 mV | not run | -79.4 mV, 17 errors |
+| ff, 70 C | not run | +38.4 mV | not run | -11.4 mV, 17 errors |
+
+Every 0 read correctly, with at least 84 mV. A 1 therefore survives a rise of 0.12 V at every corner run, and fails by 0.24 V at tt. Until SAE follows the data, the supply must not rise by more than 0.12 V between two refreshes of a row. sf and fs were not run.
+
 ## The drawn array
 
 The array core is drawn by layout/gc_array.py with klayout.db (`make layout`, GDS in build/) and judged in its own configuration, signoff/gc_array.toml: DRC with no error (KLayout and Magic), LVS against circuits/gc_array.sp with unique match, and capacitance-only extraction. The core measures 62.80 by 72.00 um (4,522 um²) with a cell of 3.2 by 4.0 um. A planted fault leaves out the via of the timing bitline's tap, and LVS catches it. Every figure below comes from the extracted array, in `signoff run signoff/gc_array.toml` and `signoff sim` of its bench array_window.
