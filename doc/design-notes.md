@@ -96,7 +96,7 @@ A read 0 does not discharge its RBL before SAE at any corner, so I(0)/I(1) is be
 | ss, 0 C | not run | +20.8 mV | not run | -79.4 mV, 17 errors |
 | ff, 70 C | not run | +38.4 mV | not run | -11.4 mV, 17 errors |
 
-Every 0 read correctly, with at least 84 mV. A 1 therefore survives a rise of 0.12 V at every corner run, and fails by 0.24 V at tt. Until SAE follows the data, the supply must not rise by more than 0.12 V between two refreshes of a row. sf and fs were not run.
+Every 0 read correctly, with at least 84 mV. The largest rise read without an error is 0.12 V at tt and 0.18 V at ss and ff, and 0.24 V already fails at tt. Until SAE follows the data, the supply must not rise by more than 0.12 V between two refreshes of a row, the smallest of these. sf and fs were not run.
 
 ## The drawn array
 
