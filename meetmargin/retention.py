@@ -375,13 +375,17 @@ def figures(hold_waves, trip_one, trip_zero, held_one, held_zero):
 
 
 def hold_to_crossing(workdir, held, trip_one, trip_zero):
-    """Hold over the long record, then again over 1.5 times the first crossing."""
+    """Hold over the long record, then again over 1.5 times its last crossing.
+
+    The idle 0 can cross well after the disturbed one (fs at 70 C), so the second record
+    must reach past every level that crossed in the first.
+    """
     waves = hold(workdir, held["one"], held["zero"], HOLD, "hold_long")
     times = [value for value in crossings(waves, trip_one, trip_zero).values() if value]
     if not times:
         return waves
-    record = 1.5 * min(times)
-    log(f"first crossing near {min(times):.4g} s, holding again over {record:.4g} s")
+    record = 1.5 * max(times)
+    log(f"crossings near {min(times):.4g} to {max(times):.4g} s, holding again over {record:.4g} s")
     return hold(workdir, held["one"], held["zero"], record)
 
 

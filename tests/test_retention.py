@@ -126,3 +126,16 @@ def test_a_ramp_that_does_not_bracket_once_fails(reads):
     levels = np.linspace(1.0, 1.9, 8)
     with pytest.raises(retention.RetentionError):
         retention.trip_from_ramp(levels, np.array(reads, bool), 1.55 - levels, "test")
+
+
+def test_second_hold_reaches_past_the_last_crossing(monkeypatch):
+    print("a disturbed 0 crossing at 40 ms and an idle 0 at 90 ms, found in both orders")
+    for first, last in ((0.04, 0.09), (0.09, 0.04)):
+        records = []
+        monkeypatch.setattr(retention, "hold", lambda workdir, one, zero, record, name="hold":
+                            records.append(record) or record)
+        monkeypatch.setattr(retention, "crossings", lambda waves, trip_one, trip_zero:
+                            {"one": None, "zero": last, "zero_disturb": first})
+        retention.hold_to_crossing(None, {"one": 1.7, "zero": 0.8}, 1.5, 1.5)
+        assert records[0] == retention.HOLD
+        assert records[1] == pytest.approx(1.5 * 0.09)
