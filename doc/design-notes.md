@@ -145,17 +145,20 @@ A sense_mc run with mismatch costs about 3.3 CPU minutes at ss and 2.8 at ff, ag
 
 ## CPU time
 
-The last clean-clone `make test` on this 8-core machine took 64 minutes of wall time and 484 CPU minutes. signoff schedules the runs of every bench on all cores at once. CPU time of single runs in that run, read from the process table every 20 s (so each is short by up to 20 s):
+The last clean-clone run of `.ci/run` (`make test`) on this 8-core machine took 55 minutes of wall time and 367 CPU minutes, measured with `/usr/bin/time -v` over the whole run, with an empty HOME. signoff schedules the runs of every bench on all cores at once. CPU time of single runs in that run, read from the process table every 15 s (so each is short by up to 15 s, and runs shorter than that, such as the 45 DC runs of the DAC taps, are not seen):
 
-| Bench | Runs in `signoff run` | CPU time of one run |
-|---|---|---|
-| macro | 5 | 38 to 41 min |
-| sense_mc | 40 (20 samples at ss and at ff) | 4.3 to 6.0 min |
-| retention | 6 (five corners at 70 C and tt at 27 C) | 8 to 9.5 min of wall time, six ngspice runs each |
-| refresh | 1 | about 2 min |
-| dac | 5 | 3.0 to 3.6 min |
+| Bench | Runs in `signoff run` | CPU time of one run | CPU minutes in all |
+|---|---|---|---|
+| macro | 5 | 40.6 to 45.4 min | 215 |
+| sense_mc | 45 (20 samples at ss and at ff, and the nominal run at each corner for the raised level) | 1.5 to 2.9 min | 107 |
+| retention | 6 (five corners at 70 C and tt at 27 C) | about 3.5 min, most of it in the calibration deck | 21 |
+| idle | 5 | 0.9 to 1.3 min | 6 |
+| refresh, and its planted fault | 2 | 2.4 and 1.6 min | 4 |
+| array_window (gc_array) | 1 | 2.8 min | 3 |
+| dac_settle | 1 | 0.5 min | 0.5 |
+| dac | 45 | under 15 s | not seen |
 
-The refresh bench now starts rows 1 to 15 holding ones instead of writing them, 5 cycles in place of 20, and the retention bench reads one row per pass. The whole is still well over the 180 CPU minutes that CI must stay under to land on a 2-core machine. Most of it is the macro's 130 cycles and the 40 sense_mc samples, each of which loads the whole gc_macro.
+This is over the 220 CPU minutes that CI must stay under to land on a 2-core machine within 120 minutes (367 CPU minutes would take about 185 minutes there), and one macro run is over the 30 CPU minutes allowed a single run. The drawn array made the macro dearer: its run grew from about 32 CPU minutes on the schematic array to 41 to 45 on the extracted one, whose 4,800 wire capacitors are mostly couplings. The next section gives what was tried on the macro bench. sense_mc runs on the sense path at about 2.3 CPU minutes a sample, against the plan's 1.5, and its 46 s of loading is mostly the kit's model expansion.
 
 ## Cost of the macro bench
 
