@@ -158,7 +158,7 @@ The last clean-clone run of `.ci/run` (`make test`) on this 8-core machine took 
 | dac_settle | 1 | 0.5 min | 0.5 |
 | dac | 45 | under 15 s | not seen |
 
-This is over the 220 CPU minutes that CI must stay under to land on a 2-core machine within 120 minutes (367 CPU minutes would take about 185 minutes there), and one macro run is over the 30 CPU minutes allowed a single run. The drawn array made the macro dearer: its run grew from about 32 CPU minutes on the schematic array to 41 to 45 on the extracted one, whose 4,800 wire capacitors are mostly couplings. The next section gives what was tried on the macro bench. sense_mc runs on the sense path at about 2.3 CPU minutes a sample, against the plan's 1.5, and its 46 s of loading is mostly the kit's model expansion.
+This is over the 220 CPU minutes that CI must stay under to land on a 2-core machine within 120 minutes (367 CPU minutes would take about 185 minutes there), and one macro run is over the 30 CPU minutes allowed a single run. The macro run grew from about 32 CPU minutes, measured on the schematic array before the array was drawn and the precharge was made to wait for SAE, to 41 to 45 on the extracted array, whose netlist adds about 4,800 wire capacitors, most of them between two nets other than ground. How much of the growth each change caused was not measured. The next section gives what was tried on the macro bench. sense_mc runs on the sense path at about 2.3 CPU minutes a sample, against the plan's 1.5, and its 46 s of loading is mostly the kit's model expansion.
 
 ## Cost of the macro bench
 
