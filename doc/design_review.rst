@@ -272,9 +272,10 @@ finding belongs to a part that is not built yet, the row says so, and the part s
      - serious
      - Each row's follower is footed by an nfet that opens only while the row is
        selected. The idle bench stops the clock low with ce low after one read and prints
-       the supply: 83 nA (0.150 uW) at tt 27 C and 6.85 uA (13.6 uW) at ff 1.98 V 70 C
-       (``signoff sim`` idle, schematic). Both are over their bars, so
-       ``idle_power_typical`` and ``idle_power`` stand in ``signoff/pending``.
+       the supply over the last microsecond of a 3 us record: 0.225 uW at tt 27 C and
+       13.9 uW at ff 1.98 V 70 C (clean-clone ``signoff run``, extracted array). Both are
+       over their bars, so ``idle_power_typical`` and ``idle_power`` stand in
+       ``signoff/pending``.
      - idle bench ``idle_uw`` at every corner (rows ``idle_power_typical`` and
        ``idle_power``)
    * - 42
@@ -340,10 +341,12 @@ finding belongs to a part that is not built yet, the row says so, and the part s
    * - 49
      - CI cost 484 CPU minutes, over 240 minutes on a 2-core machine.
      - serious
-     - sense_mc on the sense path, the macro bench's cost cut, the DAC's taps from a DC
-       deck and the retention trips read in the calibration deck. CPU minutes per bench
-       are in the design notes.
-     - CPU times in the design notes
+     - sense_mc on the sense path (about 2.3 CPU minutes a sample), the DAC's taps from a
+       DC deck and the retention trips read in the calibration deck. The macro bench's
+       cost was not cut: chgtol 1e-15 and device bypass each flip one calibration read
+       that sits within about 1 mV of its trip. The clean-clone CI still costs 367 CPU
+       minutes (55 minutes on 8 cores) against 220, and a macro run 41 to 45 against 30.
+     - CPU times in the design notes; ``ci_cost`` in ``signoff/pending``
    * - 50
      - The DAC was powered before every write.
      - moderate
@@ -388,9 +391,11 @@ what the benches measure, from the runs named in each line (schematic).
        ``signoff/pending``)
    * - Idle leakage, tt 27 C
      - at most 0.1 uW
-     - 0.150 uW
-     - ``signoff sim`` idle tt
+     - 0.225 uW
+     - clean-clone ``signoff run``, idle tt (extracted array)
    * - CPU per run
-     - macro 10 min, sense_mc 1.5 min, retention 4 min, dac and refresh 2 min
-     - see the design notes
-     - clean-clone ``make test``
+     - macro 10 min, sense_mc 1.5 min, retention 4 min, dac and refresh 2 min; the whole
+       of CI under 220 CPU minutes
+     - macro 40.6 to 45.4 min, sense_mc 1.5 to 2.9 min, retention about 3.5 min, refresh
+       2.4 min, idle 0.9 to 1.3 min; 367 CPU minutes in all
+     - clean-clone ``.ci/run`` (``make test``), process table every 15 s
