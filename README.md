@@ -52,7 +52,9 @@ The table below is the last `signoff run signoff/meetmargin.toml` on this tree, 
 | Detailed-route and antenna violations of the routed controller | at most 0 |  |  |  |  |  | not measured |
 <!-- results: end -->
 
-RESULTS_PARAGRAPH
+The table comes from the clean-clone run of `.ci/run` made at the end of this landing, on this 8-core machine. On the extracted array the macro calibrates itself in 28 cycles and reads the checkerboard and its inverse at 20 MHz without a bit error at all five corners, every row refreshed before it is read. The read access takes 1.14 to 3.89 ns, and the calibrated reference sits 0.02 to 0.30 LSB from the replica midpoint. Every column latch of the 40 mismatch samples of the sense path resolves both replica levels. A stored level holds until it crosses its read trip after 10.4 s at tt 27 C and 41.8 to 98.6 ms at 70 C (fs to ff), with the 0 under write disturb crossing first. A row refresh costs 7.19 pJ at tt 27 C, and the refresh bench's planted fault (no write-back) is caught. The array core passes DRC and LVS, and its planted layout fault is caught by LVS.
+
+What is not met: the idle supply (0.225 uW at tt 27 C against the plan's 0.1 uW, 13.9 uW at ff 1.98 V 70 C against 6 uW), the reference's settling (33.9 ns at ss against 20 ns), the raised read-wordline level (76 to 200 mV between a row of ones and a row of zeros against 50 mV), the read window on the extracted array at ss (244 mV at the bitlines and 199 mV at the latch inputs against 250 mV), and the cost of CI (367 CPU minutes against 220). The real-number model, the standby and logic benches, the controller's flow and the datasheet are not built. `signoff/pending` gives the best figure and the reason for each.
 
 ## Tools
 
