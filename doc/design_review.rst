@@ -262,9 +262,11 @@ finding belongs to a part that is not built yet, the row says so, and the part s
        times the first crossing, and the bench fails when a stored 0 never reaches its
        trip. A resting 1 prints its margin above its trip (``one_margin_mv``). The trips
        are read in the calibration deck, from one row holding a ramp of levels over a
-       background of ones (columns 0 to 7) and of zeros (8 to 15). At tt the 0 under
-       write disturb crosses after 10.5 s at 27 C and 91.6 ms at 70 C, and the resting 1
-       sits 65 and 116 mV above its trip (``signoff sim`` retention tt, schematic).
+       background of ones (columns 0 to 7) and of zeros (8 to 15). On the extracted array
+       the 0 under write disturb crosses after 10.4 s at tt 27 C and after 41.8 (fs) to
+       98.6 ms (ff) at 70 C, and the resting 1 sits 54 to 181 mV above its trip
+       (clean-clone ``signoff run``; fs from ``signoff sim`` retention fs after the second
+       hold was made to reach past the last crossing).
      - retention bench ``retention_us`` and ``one_margin_mv`` at every corner;
        ``tests/test_retention.py`` (a 0 that never crosses fails)
    * - 41
