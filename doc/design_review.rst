@@ -265,8 +265,8 @@ finding belongs to a part that is not built yet, the row says so, and the part s
        background of ones (columns 0 to 7) and of zeros (8 to 15). On the extracted array
        the 0 under write disturb crosses after 10.4 s at tt 27 C and after 41.8 (fs) to
        98.6 ms (ff) at 70 C, and the resting 1 sits 54 to 181 mV above its trip
-       (clean-clone ``signoff run``; fs from ``signoff sim`` retention fs after the second
-       hold was made to reach past the last crossing).
+       (clean-clone ``signoff run``, after the second hold was made to reach past the last
+       crossing).
      - retention bench ``retention_us`` and ``one_margin_mv`` at every corner;
        ``tests/test_retention.py`` (a 0 that never crosses fails)
    * - 41
@@ -346,8 +346,8 @@ finding belongs to a part that is not built yet, the row says so, and the part s
      - sense_mc on the sense path (about 2.3 CPU minutes a sample), the DAC's taps from a
        DC deck and the retention trips read in the calibration deck. The macro bench's
        cost was not cut: chgtol 1e-15 and device bypass each flip one calibration read
-       that sits within about 1 mV of its trip. The clean-clone CI still costs 367 CPU
-       minutes (55 minutes on 8 cores) against 220, and a macro run 41 to 45 against 30.
+       that sits within about 1 mV of its trip. The clean-clone CI still costs 366 CPU
+       minutes (52 minutes on 8 cores) against 220, and a macro run 41 to 45 against 30.
      - CPU times in the design notes; ``ci_cost`` in ``signoff/pending``
    * - 50
      - The DAC was powered before every write.
@@ -399,5 +399,5 @@ what the benches measure, from the runs named in each line (schematic).
      - macro 10 min, sense_mc 1.5 min, retention 4 min, dac and refresh 2 min; the whole
        of CI under 220 CPU minutes
      - macro 40.6 to 45.4 min, sense_mc 1.5 to 2.9 min, retention about 3.5 min, refresh
-       2.4 min, idle 0.9 to 1.3 min; 367 CPU minutes in all
+       2.4 min, idle 0.9 to 1.3 min; 366 CPU minutes in all
      - clean-clone ``.ci/run`` (``make test``), process table every 15 s

@@ -76,6 +76,8 @@ A read 0 does not discharge its RBL before SAE at any corner, so I(0)/I(1) is be
 
 **The held 0 was probed in a column written with a 1.** With the data halves written apart, row 1 holds a 1 in column 3, and the hold started its 0 at 1.89 V, above the trip, so every retention came out 0. Fix: the 0 is probed in column 11.
 
+**The second hold stopped before the idle 0 crossed.** The hold ran again over 1.5 times the first crossing of the long record. At fs 70 C on the extracted array the 0 under write disturb crossed at 43 ms and the idle 0 only at 88 ms, so the second record of 65 ms held no crossing of the idle 0, and the bench failed in the first clean-clone run. Fix: the second record runs 1.5 times the last crossing of the long record. The clean-clone run after it gives 41.8 ms at fs 70 C, the disturbed 0 crossing first.
+
 ## Standby
 
 **The row clamps leaked in standby.** Each row driver's lvt follower sat at Vgs = 0 while idle and drew most of the macro's idle current (the review measured 334 of 404 nA at tt 27 C). Fix: an nfet foots each follower and opens only while its row is selected. The idle bench (one read, then the clock stopped low with ce low) prints 83 nA (0.150 uW) at tt 27 C and 6.85 uA (13.6 uW) at ff 1.98 V 70 C (`signoff sim` idle, schematic). Both are still over their bars, 0.1 uW from the plan at tt and the standby limit at every corner, and stand in signoff/pending.
@@ -145,7 +147,7 @@ A sense_mc run with mismatch costs about 3.3 CPU minutes at ss and 2.8 at ff, ag
 
 ## CPU time
 
-The last clean-clone run of `.ci/run` (`make test`) on this 8-core machine took 55 minutes of wall time and 367 CPU minutes, measured with `/usr/bin/time -v` over the whole run, with an empty HOME. signoff schedules the runs of every bench on all cores at once. CPU time of single runs in that run, read from the process table every 15 s (so each is short by up to 15 s, and runs shorter than that, such as the 45 DC runs of the DAC taps, are not seen):
+Two clean-clone runs of `.ci/run` (`make test`) on this 8-core machine took 55 and 52 minutes of wall time and 367 and 366 CPU minutes, measured with `/usr/bin/time -v` over the whole run, with an empty HOME. The first failed on the retention hold at fs 70 C, which the second hold now reaches past, and the second ended SIGNOFF OPEN on both configurations. signoff schedules the runs of every bench on all cores at once. CPU time of single runs in the first run, read from the process table every 15 s (so each is short by up to 15 s, and runs shorter than that, such as the 45 DC runs of the DAC taps, are not seen):
 
 | Bench | Runs in `signoff run` | CPU time of one run | CPU minutes in all |
 |---|---|---|---|
