@@ -6,7 +6,7 @@ import numpy as np
 
 from meetmargin import wave
 from meetmargin.macro import crossings
-from meetmargin.sense import COLUMNS, REPLICA, SenseError, read_cycle
+from meetmargin.sense import COLUMNS, REPLICA, SenseError, judged_read
 
 # Cycles of the forced deck that read row 0 (ones) and row 1 (zeros).
 READS = {2: 1, 3: 0}
@@ -27,23 +27,14 @@ def figures(waves):
     smallest = np.inf
     codes = []
     for cycle, level in READS.items():
-        inputs, reads = read_cycle(waves, rises, period, cycle, vdd)
-
-        # sign each margin towards the right read, a misread column counting as negative
-        margins = inputs if level else -inputs
-        misread = reads != bool(level)
-        margins = np.where(misread, -np.abs(margins), margins)
+        inputs, reads, margins, misread, code = judged_read(waves, rises, period, cycle, level, vdd)
         smallest = min(smallest, float(margins.min()))
         wrong |= misread
         name = "one" if level else "zero"
         results[f"replica_{name}_mv"] = float(inputs[REPLICA]) * 1e3
         results[f"replica_{name}_wrong"] = int(misread[REPLICA])
         results[f"data_{name}_wrong"] = int(misread[:REPLICA].sum())
-
-        start = rises[cycle]
-        codes.append(sum(int(waves.at(f"v(code{bit})", start) > threshold) << bit
-                         for bit in range(4))
-                     - 0.5 * int(waves.at("v(half)", start) > threshold))
+        codes.append(code)
     if codes[0] != codes[1]:
         raise SenseError(f"the two reads use different codes {codes}")
 

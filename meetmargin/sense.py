@@ -61,6 +61,23 @@ def read_cycle(waves, rises, period, cycle, vdd):
     return inputs, reads
 
 
+def judged_read(waves, rises, period, cycle, level, vdd):
+    """Latch inputs, signed margins, misread columns and the code in half LSB of one read.
+
+    A column that misreads counts as negative even when its input lies on the right side,
+    because its latch offset then outweighs the input.
+    """
+    inputs, reads = read_cycle(waves, rises, period, cycle, vdd)
+    margins = inputs if level else -inputs
+    misread = reads != bool(level)
+    margins = np.where(misread, -np.abs(margins), margins)
+    start = rises[cycle]
+    threshold = vdd / 2
+    code = (sum(int(waves.at(f"v(code{bit})", start) > threshold) << bit for bit in range(4))
+            - 0.5 * int(waves.at("v(half)", start) > threshold))
+    return inputs, reads, margins, misread, code
+
+
 def figures(waves):
     """Columns that misread either level, the smallest signed margins and the replica offset bounds."""
     vdd = float(np.median(waves["v(vdd)"]))
@@ -77,22 +94,11 @@ def figures(waves):
     codes = []
     replica = []
     for cycle, level in FINAL_READS.items():
-        inputs, reads = read_cycle(waves, rises, period, cycle, vdd)
+        inputs, reads, margins, misread, code = judged_read(waves, rises, period, cycle, level, vdd)
         replica.append((inputs[REPLICA], reads[REPLICA]))
-
-        # sign each margin towards the right read
-        # A column that misreads counts as negative even when its input lies on the right
-        # side, because its latch offset then outweighs the input.
-        margins = inputs if level else -inputs
-        misread = reads != bool(level)
-        margins = np.where(misread, -np.abs(margins), margins)
         smallest[level] = float(margins.min())
         wrong |= misread
-
-        start = rises[cycle]
-        codes.append(sum(int(waves.at(f"v(code{bit})", start) > threshold) << bit
-                         for bit in range(4))
-                     - 0.5 * int(waves.at("v(half)", start) > threshold))
+        codes.append(code)
     if codes[0] != codes[1]:
         raise SenseError(f"the final reads use different codes {codes}")
 

@@ -317,26 +317,6 @@ def read_forced(process, calibration, supply, temp, code, half, reuse):
                   f"{process}, {supply:.2f} V, {temp:g} C, code {code} half {half}")
 
 
-def check_forced_deck():
-    """Refuse to run when the forced deck's netlist has drifted from the sense deck's."""
-    def netlist(path, start, end):
-        lines = (ROOT / path).read_text().splitlines()
-        first = next(index for index, line in enumerate(lines) if line.startswith(start))
-        last = next(index for index, line in enumerate(lines) if line.startswith(end))
-        return [line.replace("../benches/bench_cells.sp", "bench_cells.sp") for line in lines[first:last]]
-
-    bench = netlist("benches/sense_mc.sp", ".include", "* KLU solves")
-    forced = netlist("crossings/sense_forced.sp", ".include", "* forced code")
-    while forced and not forced[-1].strip():
-        forced.pop()
-    while bench and not bench[-1].strip():
-        bench.pop()
-    if bench != forced:
-        changed = next(index for index, (one, two) in enumerate(zip(bench + [""], forced + [""])) if one != two)
-        sys.exit(f"crossings: crossings/sense_forced.sp differs from benches/sense_mc.sp at its netlist "
-                 f"line {changed + 1}; copy the sense deck's netlist into it again")
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--reuse", action="store_true",
@@ -344,7 +324,6 @@ def main():
     parser.add_argument("--only", default="", help="run only keys that contain this text")
     parser.add_argument("-j", "--jobs", type=int, default=2, help="simulations at once")
     args = parser.parse_args()
-    check_forced_deck()
     WORK.mkdir(parents=True, exist_ok=True)
 
     # queue the calibration chains, whose length depends on their reads, then every crossing run
@@ -473,7 +452,7 @@ def calibration_section(chains):
         "are two runs of the sense path. The sense path bench (sense_mc) searches the code in its "
         "own control loop, in gc_ctrl's order, first at 1.62 V and 0 C and then, the other way "
         "round, at 1.98 V and 70 C. Its code and half are then forced in "
-        "crossings/sense_forced.sp, which holds the sense deck's netlist with a control section "
+        "crossings/sense_forced.sp, which places the sense deck's netlist (benches/sense_path.sp) with a control section "
         "that writes ones into row 0 and zeros into row 1 and reads each once at that code. "
         "Every column is read, so both replica levels and a data row of each level are judged, "
         "and a read passes when no column misreads. Figures in mV are the latch inputs at SAE, "

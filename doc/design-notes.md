@@ -145,6 +145,8 @@ Note that at the 0.3 vdd crossing of SAE, where the bench reads the held nodes, 
 
 A sense_mc run with mismatch costs about 3.3 CPU minutes at ss and 2.8 at ff, against the plan's 1.5 minutes (`signoff sim signoff/meetmargin.toml sense_mc --corner ss --samples 2`, 403 s for seeds 1 and 2 at ss and 330 s at ff, and 178 s for seed 1 at ss alone with `rusage all` in the deck). Loading takes 46 s of it, almost all in subcircuit and parameter expansion of the kit's models. The transient takes 133 s for 3,650 accepted and 1,108 rejected time points and 19,900 Newton iterations, and 78 % of that is the evaluation of the 1,629 devices, 969 of them in the 17 column_io. Each of the 14 cycles (two writes and twelve reads) takes about 250 time points, and the search in gc_ctrl's order needs every read, so nothing was cut. Note that the machine's load moves these times by up to a factor of two: the same deck took 92 s without mismatch at a load of 5 and 198 s at a load of 6.5.
 
+**Three decks held one netlist.** The crossing decks sense_forced and supply_rise were copies of the sense deck's netlist, and only one of them was checked against it. Fix: the netlist lives in benches/sense_path.sp, and each deck places its own supply and control around it. With the supply ahead of the include the assembled deck holds the same elements in the same order as before, and `signoff sim` sense_mc ss (nominal) printed exactly the figures of the clean-clone run.
+
 ## CPU time
 
 Two clean-clone runs of `.ci/run` (`make test`) on this 8-core machine took 55 and 52 minutes of wall time and 367 and 366 CPU minutes, measured with `/usr/bin/time -v` over the whole run, with an empty HOME. The first failed on the retention hold at fs 70 C, which the second hold now reaches past, and the second ended SIGNOFF OPEN on both configurations. signoff schedules the runs of every bench on all cores at once. CPU time of single runs in the first run, read from the process table every 15 s (so each is short by up to 15 s, and runs shorter than that, such as the 45 DC runs of the DAC taps, are not seen):
