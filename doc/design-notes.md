@@ -66,6 +66,21 @@ A read 0 does not discharge its RBL before SAE at any corner, so I(0)/I(1) is be
 
 **The replica 0 sat just above tap 15.** A 0 leaves its bitline at the precharge level, and the precharge pfet's turn-off lifts it about 15 mV above vdd (probe deck of two writes and three reads on the macro, tt, schematic). The track switch then puts 43 mV on the held bitline and the sample switch 54 mV on the held reference at code 15, so at tap 15 the replica latch saw the 0 about 7 mV above the reference and read 0: the search for the 0 ended at the top code, and the midpoint fell low. The printed level, 15.6 to 16.0 LSB (macro bench, every corner, `signoff run`), overstated it, because it subtracted the sample step at the calibrated code, and that step grows with the code (20.6 mV at code 8, 45 to 54 mV at code 15, both at tt). Fix: each column couples the falling complement of the precharge onto its bitline through the overlaps of an off nfet (W 1.26 um), which moves the 0 and the 1 down alike by about 50 mV at tt once the precharge is off. The macro bench and the retention calibration now place each replica as the latch sees it, VREF plus the difference of the held inputs, at a read near that replica's trip. With the fix the retention calibration places the 0 at 13.86 LSB at sf 70 C and 13.74 LSB at tt 27 C, and the 1 at 7.91 and 7.78 LSB (`signoff sim` retention, schematic). In the clean-clone `signoff run` the macro bench places the 1 at 6.47 to 8.03 LSB and the 0 at 13.75 to 13.87 LSB at the five corners, both inside the span, with a calibration error of 0.002 to 0.25 LSB and no bit error (schematic).
 
+## Reference
+
+**VREF takes 34 ns to settle from standby at ss.** dac_settle prints 33.9 ns at ss against the plan's 20 ns (`signoff sim` dac_settle ss, schematic, 57 CPU s), and 25.6 ns at ff. Two events set it, both a full-scale move down to tap 0: ce rising at code 0 after standby, where the string has floated VREF to vdd (33.9 ns), and the code wrapping from 15 to 0 with ce high (33.7 ns). A one-LSB code step settles within 14.6 ns. An AC analysis of a scratch copy of the deck at ss and code 0 gives 35.0 kohm at VREF, of which 29.3 kohm is the string's Thevenin resistance at tap 0 and 5.7 kohm the switch, against 212 fF, of which 186 fF is the 17 hold loads with the 30 fF wire estimate and 26 fF the DAC's own switch drains. The time constant is 7.4 ns, and 15 LSB down to 1/8 LSB takes ln(120), or 4.8 of them. Without the hold loads the time constant is 0.9 ns, so neither the turn-on of dac_en nor the string's own capacitance matters. The tap wiring is not in the schematic.
+
+The row cannot be met by a resistor string within the plan's 20 uA. With tap 15 at vdd, the Thevenin resistance at tap 0 is 15.5 x 40.5 / 56² of the string's total, or 0.2 vdd over the string current. The string draws 16.8 uA at ff and 11.4 uA at ss, so at 20 uA at ff it draws at most 13.6 uA at ss, and tap 0 sees at least 23.8 kohm. With an ideal switch and no capacitance of the DAC's own, 23.8 kohm, 186 fF and 4.8 time constants still take 21.2 ns. The three attempts below were run on scratch copies of the dac_settle deck at ss, schematic, about 1 CPU minute each, and none was kept.
+
+| Attempt | String at ss | ce rising at code 0 | Code 15 to 0, ce high | Energy at ss |
+|---|---|---|---|---|
+| As built | 11.4 uA | 33.9 ns | 33.7 ns | 0.81 pJ |
+| Units shortened from 4 to 3.3 um (lower pieces 33.9 um), which draws 19.5 uA at ff | 13.2 uA | 30.7 ns | 30.7 ns | 0.95 pJ |
+| Charge sharing at ce rise: a 70 fF MIM capacitor, reset to vss while ce is low, shared onto VREF through a W 2 pfet for the delay of five L 0.5 inverters (a NAND of ce and its delayed complement), and a W 1 pfet that parks VREF at vdd while ce is low | 11.9 uA | 18.8 ns | 34.1 ns | 0.96 pJ |
+| Charge sharing as above, without the parking pfet, with the shortened units | 13.9 uA | 17.9 ns | 30.9 ns | 1.10 pJ |
+
+The charge sharing lands VREF near tap 1 from vdd, with a ratio of capacitances that follows vdd as the taps do, so it only serves an event that starts from vdd. It settles both entries from standby that the bench makes (code 0 and code 2) within 18.8 ns, but not a large code step with ce high. gc_ctrl changes the code only at a falling edge, where ce rises, so the macro itself never makes that step, but the plan's budget covers it. In the macro the hold nodes also come back to VREF with their latches' kickback, which this bench leaves out, so the landing there was not checked. Doubling the switches of taps 0 to 7 was not run, because it would save about 2.9 kohm and add about 13 fF on VREF. What would meet the row is a smaller hold capacitance in column_io, an active assist that pulls VREF down towards an unloaded copy of the selected tap, or a budget that leaves out code steps with ce high.
+
 ## Retention
 
 **The trip search read levels that disagreed between its passes.** The bench found the storage level at which a read flips by reading 16 rows held at 16 levels in one run, a coarse pass over 0.5 V to vdd + 0.1 V and then a fine pass between the two coarse levels around the flip. A row's read depends on the levels in the other rows, because unselected cells above a falling bitline conduct (finding 28 of the review), so the fine pass, where every row is near the trip, saw a different background than the coarse pass. At tt 27 C the fine pass read every level from 1.713 to 1.807 V as a 1, and at sf 70 C its lowest level read as a 1 (`signoff run` retention). Fix: each pass reads row 0 once, with the levels of the ramp spread over its 16 data columns, while rows 1 to 15 and the replica column hold one fixed background. Each column's bitline then sees the same unselected cells whatever level it tests. The trip of a 1 is found over ones at vdd + 0.1 V and the trip of a 0 over zeros at the written 0's level, and each stored level is held to its own trip. The fine pass spans two coarse steps centred on the flip, 12 mV a level. At sf 70 C the trips are 1.549 V (1) and 1.538 V (0), at tt 70 C 1.679 and 1.667 V, and both levels hold past the 5 ms record (`signoff sim` retention, schematic).
@@ -83,6 +98,19 @@ A read 0 does not discharge its RBL before SAE at any corner, so I(0)/I(1) is be
 **The row clamps leaked in standby.** Each row driver's lvt follower sat at Vgs = 0 while idle and drew most of the macro's idle current (the review measured 334 of 404 nA at tt 27 C). Fix: an nfet foots each follower and opens only while its row is selected. The idle bench (one read, then the clock stopped low with ce low) prints 83 nA (0.150 uW) at tt 27 C and 6.85 uA (13.6 uW) at ff 1.98 V 70 C (`signoff sim` idle, schematic). Both are still over their bars, 0.1 uW from the plan at tt and the standby limit at every corner, and stand in signoff/pending.
 
 **The idle bench printed a negative power when cold.** At 0 C and 1.98 V (a crossing run of `make crossings`) the supply delivered less charge than it took back over the 200 ns after the last edge, because nodes were still settling against a leakage of a few nanoamperes, and the bench printed -0.0485 uW. Fix: the record runs 3 us and the average is taken over its last microsecond, and a record whose net charge is not drawn from the supply prints no figure, so its run fails. At ss 1.62 V 0 C it now prints 0.093 uW (`signoff sim` idle ss, 2.1 CPU min).
+
+**The idle power is spread over the periphery.** A scratch copy of the idle deck that gives every block its own supply source (extracted array, each block's average over the last microsecond, about 2.2 CPU minutes a run) splits the idle current as below. The totals agree with `signoff sim` idle at both corners (125.16 nA and 7038.9 nA).
+
+| Block | tt, 27 C | ff, 1.98 V, 70 C |
+|---|---|---|
+| column_io, 17 columns | 86.8 nA (5.1 each) | 3058 nA (180 each) |
+| timing_ctrl | 32.1 nA | 1439 nA |
+| row_decoder | 19.5 nA | 2373 nA |
+| ref_dac | 1.5 nA | 112 nA |
+| gc_array | -14.7 nA | 57.5 nA |
+| Total | 125.2 nA (0.225 uW) | 7039 nA (13.94 uW) |
+
+At tt the array's own supply takes back 14.7 nA, which the macro's figure nets against the rest, so the periphery draws about 140 nA. The 0.1 uW of the plan is 55.6 nA at 1.8 V. No single block holds enough of it for a local fix to reach that figure, and ref_dac holds about 1 %. A split inside the blocks was not obtained: a 0 V source on every instance of one column, timing_ctrl and one row driver slowed the run from about 2 to more than 17 CPU minutes, where it was stopped, and the devices' own drain currents did not add up to the blocks' supply currents.
 
 ## Refresh
 
