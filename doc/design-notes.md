@@ -110,7 +110,7 @@ The charge sharing lands VREF near tap 1 from vdd, with a ratio of capacitances 
 | gc_array | -14.7 nA | 57.5 nA |
 | Total | 125.2 nA (0.225 uW) | 7039 nA (13.94 uW) |
 
-At tt the array's own supply takes back 14.7 nA, which the macro's figure nets against the rest, so the periphery draws about 140 nA. The 0.1 uW of the plan is 55.6 nA at 1.8 V. No single block holds enough of it for a local fix to reach that figure, and ref_dac holds about 1 %. A split inside the macro's blocks was not obtained. A 0 V source on every instance of one column, timing_ctrl and one row driver slowed the run from about 2 to more than 17 CPU minutes, where it was stopped, and the devices' own drain currents did not add up to the blocks' supply currents. A deck of one column_io alone, biased as in idle (precharge on, track and sae low, RBL and VREF at vdd from their own sources, the output latch set either way, with a nodeset, because the operating point leaves it halfway), draws 1.9 to 2.2 nA at tt, 0.24 to 0.48 nA in each of its logic gates, and 178 to 224 nA at ff, under 1 CPU s a run. In the macro a column draws 5.1 nA at tt. A 0 V source between the array and the RBL ports of columns 0 and 16 in the scratch macro deck measures 2.80 nA flowing from each column into the array at tt (1.9 CPU minutes), so 47.6 nA of the macro's 125 nA leaves the precharged bitlines into the array, the largest single part. With 0 V sources on every RWLB and row select line and on one write bitline as well (2.0 CPU minutes), 3.0 nA of it comes back out through the 16 RWLB lines into the decoder and about 1.4 nA through the 17 write bitlines, and the rest leaves through the array's own vss and vdd pins. Which devices of the array carry it was not traced. At ff the column's own logic accounts for its share.
+At tt the array's own supply takes back 14.7 nA, which the macro's figure nets against the rest, so the periphery draws about 140 nA. The 0.1 uW of the plan is 55.6 nA at 1.8 V. No single block holds enough of it for a local fix to reach that figure, and ref_dac holds about 1 %. A split inside the macro's blocks was not obtained. A 0 V source on every instance of one column, timing_ctrl and one row driver slowed the run from about 2 to more than 17 CPU minutes, where it was stopped, and the devices' own drain currents did not add up to the blocks' supply currents. A deck of one column_io alone, biased as in idle (precharge on, track and sae low, RBL and VREF at vdd from their own sources, the output latch set either way, with a nodeset, because the operating point leaves it halfway), draws 1.9 to 2.2 nA at tt, 0.24 to 0.48 nA in each of its logic gates, and 178 to 224 nA at ff, under 1 CPU s a run. In the macro a column draws 5.1 nA at tt. A 0 V source between the array and the RBL ports of columns 0 and 16 in the scratch macro deck measures 2.80 nA flowing from each column into the array at tt (1.9 CPU minutes), so 47.6 nA of the macro's 125 nA leaves the precharged bitlines into the array, the largest single part. With 0 V sources on every RWLB and row select line and on one write bitline as well (2.0 CPU minutes), 3.0 nA of it comes back out through the 16 RWLB lines into the decoder and 0.08 nA through write bitline 0 (about 1.4 nA if every column is alike), and the rest leaves through the array's own vss and vdd pins. Which devices of the array carry it was not traced. At ff the column's own logic accounts for its share.
 
 ## Refresh
 
