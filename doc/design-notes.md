@@ -213,3 +213,7 @@ Device bypass takes effect in ngspice 45 with `bypass=1` (its default is off): i
 chgtol 1e-15 is not faithful either. At ss the first read of the replica 1 (code 7) sits 1.1 mV from its trip at 1e-16 and went the other way (0.3 mV on the 1 side), so the search for the 1 took another path, placing it at 7.14 LSB instead of 7.18 LSB with the same final code and half (11 and 1). At tt every decision matched, but SAE moved by up to 88 ps and the replica's held inputs by up to 24 mV, and the printed sample_step_mv fell from 36.0 to 15.3 mV. No setting measured here keeps every decision of 1e-16 at both corners, and none comes near 30 CPU minutes a corner. The configuration stays at chgtol 1e-15 without bypass.
 
 Two other cuts were measured and gain nothing. A transient iteration limit of 30 (`itl4=30`) gave the same 18,229 iterations and 986 rejected points in the 0.75 us run, because every rejected point is a truncation-error rejection, not a Newton failure. The bench's own idle cycles are the two cycles in which the user waits for busy to fall after each refresh burst, about 330 of the 35,009 points (1 %). Starting the reads on ready instead would remove the only user reads that follow an idle cycle, in which the reference string is off, so the sequence is kept as it is.
+
+Five more settings were counted on the same 0.75 us window at tt (calibration's refresh cycles, `ngspice -b` on the deck that `signoff sim` wrote, chgtol 1e-15, `rusage all`). Against 18,229 Newton iterations as configured, vntol 1e-5 took 17,624, abstol 1e-10 18,250, vntol 1e-4 with abstol 1e-9 16,607, xmu 0.3 19,297, and a 2 ns maximum step 16,407. The same window on the schematic array (`signoff sim --schematic`) took 18,083, so the extracted array's 4,800 wire capacitors add almost no time points, and LU factorisation is all that they cost. A run takes about four Newton iterations a time point whatever the tolerances, and the points come from the circuit's own edges: in a refresh cycle about 63 points fall in the 3 ns after the rising edge, 63 in the 2 ns after the falling edge, and about 70 are the 0.5 ns maximum step through the quiet phases.
+
+The 2 ns maximum step was then run over the whole bench at tt and at ss. It took 187,265 and 179,052 iterations, 0.95 of today's at ss, and at ss it changed the outcome: the first read of row 0 after the second refresh burst read all eight ones and rdout as 0, so bit_errors was 8, and SAE moved by up to 520 ps. At tt every decision matched, with SAE up to 81 ps and the replica latch's inputs up to 18 mV away, and cal_error_lsb moved from 0.17 to 0.27 LSB. The maximum step stays at 0.5 ns. With the three settings of the table above this makes seven measured settings, and none brings a macro run near 30 CPU minutes without changing what it decides, so the CI's cost stays in signoff/pending.
