@@ -15,6 +15,7 @@ cwire out vss 20f
 .ends clock_buffer
 
 * level of the rows that start out holding ones
-* A held 1 sits up to about 0.1 V above vdd after its write, and a higher background is the
-* harder one for a read 1. The retention bench's BACKGROUND is the same level.
+* A higher background is the harder one for a read 1, so it must not sit below a written 1.
+* The row written_level holds a written 1 at or below this level at every corner, and the
+* retention bench's BACKGROUND is the same level.
 .param background={vdd+0.1}

@@ -23,8 +23,8 @@ COLUMNS = 17
 PROBE_ONE = 3
 PROBE_ZERO = 11
 
-# A written 1 sits up to about 0.1 V above vdd: the background of ones above vdd, the
-# same level as the decks' background parameter in benches/bench_cells.sp.
+# Background of ones above vdd, the decks' background parameter in benches/bench_cells.sp.
+# The row written_level holds a written 1 at or below it at every corner.
 BACKGROUND = 0.1
 
 # First hold record, long enough for a stored 0 to reach its trip at 27 C. The hold is
