@@ -248,7 +248,7 @@ print one_mv
 print zero_mv
 print window_mv
 
-* the same on the latch inputs, which were frozen at the detection
+* the same on the latch inputs, which were frozen as the read wordline ended
 let one_high = 0
 let zero_low = 2 * supply
 foreach hold xmacro.xcol0.rhold xmacro.xcol1.rhold xmacro.xcol2.rhold xmacro.xcol3.rhold xmacro.xcol4.rhold xmacro.xcol5.rhold xmacro.xcol6.rhold xmacro.xcol7.rhold xmacro.xcol8.rhold xmacro.xcol9.rhold xmacro.xcol10.rhold xmacro.xcol11.rhold xmacro.xcol12.rhold xmacro.xcol13.rhold xmacro.xcol14.rhold xmacro.xcol15.rhold xmacro.xcol16.rhold

@@ -38,7 +38,7 @@ xtp tbl precharge_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 * load the timing bitline
 * The drawn RBL carries 16.3 fF of wire against the 8 fF first estimated, so a 1 swings less
 * by the detection. This MOS capacitor delays the detection to match.
-xtc vss tbl vss vss sky130_fd_pr__nfet_01v8 w=3 l=2.2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 55 fF; a 1 over ones then swings 263 mV at ss by SAE, the window 249 mV
+xtc vss tbl vss vss sky130_fd_pr__nfet_01v8 w=3 l=2.2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 55 fF; a 1 over ones then swings 271 mV at ss by SAE
 
 * detect the timing bitline
 xdp sensed tbl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trips 0.4 to 0.63 V below vdd, well above the RWLB floor
@@ -55,8 +55,19 @@ xh done clk_int hold_b vdd vss logic_nand2
 xre clk_int read hold_b rwl_en_b vdd vss logic_nand3
 xreb rwl_en_b rwl_en vdd vss logic_inv wn=1 wp=2 $ 16 decoder gates and wire, about 55 fF
 
-* freeze the bitline samples at the detection
-xtr1 done track_b vdd vss logic_inv
+* follow the read wordline's end through a copy of a row's select
+* A 1 keeps falling until the decoder has restored RWLB, about five gates after the
+* detection. Freezing at the detection left the latch 169 of the 242 mV that the bitlines
+* reach at ss, so the samples freeze only once this copy of rsel has fallen.
+xen vdd vdd rwl_en row_off vdd vss logic_nand3
+xes row_off row_on vdd vss logic_inv wn=0.84 wp=1.68
+xel1 vdd row_on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the RWLB restore pfet's gate
+xel2 row_on row_load vdd vss logic_inv wn=1 wp=2 $ the follower's gate driver
+xel3 vss row_on vss vss sky130_fd_pr__nfet_01v8_lvt w=2.94 l=0.5 ad=0.853 as=0.853 pd=6.46 ps=6.46 $ the timing device's gate
+xeb row_on row_ended vdd vss logic_inv
+
+* freeze the bitline samples once the wordline has ended
+xtr1 done row_ended track_b vdd vss logic_nand2
 xtr2 track_b track vdd vss logic_inv wn=1 wp=2 $ 17 switch gates and wire, about 25 fF
 
 * sense once the samples are frozen, never in a write
