@@ -115,9 +115,29 @@ The array core is drawn by layout/gc_array.py with klayout.db (`make layout`, GD
 
 The storage node holds 9.0 to 9.8 fF as drawn: 8.3 fF (at 0.8 V) to 9.1 fF (at 1.9 V) of devices, from a one-cell AC deck at tt that is not one of the benches, and 0.76 fF of wire, 0.045 fF of it to the cell's own WWLB. The schematic holds the devices only.
 
-**The drawn bitlines halved the window.** With twice the estimated wire on every RBL and SAE at the same time, a 1 over ones had swung only 178 mV at ss by SAE, and the window at the bitlines fell from 243 mV on the schematic to 164 mV (tt 247, sf 201, fs 223, ff 327 mV). Fix: a MOS capacitor on the timing bitline in timing_ctrl delays the detection. 30 fF brought ss to 208 mV (latch inputs 164 mV), and 55 fF to 248.9 mV (latch inputs 201 mV; `signoff sim signoff/gc_array.toml array_window --corner ss`, extracted, 2.7 CPU min). That is the third recorded attempt, 1.1 mV short of the plan's 250 mV, so the row stays in signoff/pending with that figure, and the held window at the latch inputs is what the bitline freeze of the design review must raise.
+**The drawn bitlines halved the window.** With twice the estimated wire on every RBL and SAE at the same time, a 1 over ones had swung only 178 mV at ss by SAE, and the window at the bitlines fell from 243 mV on the schematic to 164 mV (tt 247, sf 201, fs 223, ff 327 mV). Fix: a MOS capacitor on the timing bitline in timing_ctrl delays the detection. 30 fF brought ss to 208 mV (latch inputs 164 mV), and 55 fF to 248.9 mV (latch inputs 201 mV; `signoff sim signoff/gc_array.toml array_window --corner ss`, extracted, 2.7 CPU min). That was the third recorded attempt, 1.1 mV short of the plan's 250 mV. The latch inputs held less still, and the freeze at the end of the read wordline (see Timing) raised both.
 
 **The extracted array's storage nodes are flat.** Magic names the storage node of cell xc3 in row xr5 `xr5_xc3_sn`, and signoff maps a schematic path onto it only for an array placed at the top of a deck. Inside gc_macro, ngspice stopped with an `.ic` syntax error. Fix: the refresh and retention benches name `xmacro.xarray.xrN_xcM_sn`.
+
+## Timing
+
+**The bitline was frozen while a 1 was still falling.** The track switches opened at the detection, but the read wordline ends five gates later, when the decoder has pulled the selected RWLB back up, and a 1 keeps falling until then. At ss a 1 over ones stood at 1.384 V as the switches opened and reached its lowest level, 1.324 V, 0.65 ns later. At ff it stood at 1.660 V and went down to 1.482 V, and the unselected 1 cells then pulled it back up by 42 mV over the next 3 ns. The latch inputs therefore held far less than the bitlines. Fix: timing_ctrl drives a copy of a row select from rwl_en (the decoder's NAND3 and inverter, loaded with the gates that a row select drives), and the track switches open only when the detection is latched and that copy has fallen. They now open 0.12 ns after the selected RWLB is restored at ss and 0.07 ns after at ff, when the 1 has come within 8 mV (ss) and 10 mV (ff) of its lowest level. A 1 that the unselected cells pull back up after that no longer reaches the latch. This was the first attempt at the freeze, and both rows of signoff/gc_array.toml are met at ss with it.
+
+| Figure (`signoff sim signoff/gc_array.toml array_window`, extracted) | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|
+| Window at SAE on the bitlines | 244.1 mV | 260.9 mV | 387.5 mV | 446.5 mV |
+| Window on the latch inputs | 198.9 mV | 256.2 mV | 262.4 mV | 427.4 mV |
+| Swing of a 1 over ones at SAE | 258.1 mV | 270.6 mV | 397.5 mV | 452.2 mV |
+| SAE after the selected RWLB falls | 3.50 ns | 4.23 ns | 0.83 ns | 1.25 ns |
+| CPU time of the run | 177 s | 254 s | 187 s | 246 s |
+
+With the change the other corners give 346.8 mV at the bitlines and 332.6 mV at the latch inputs at tt, 297.6 and 284.0 mV at sf, and 298.1 and 288.8 mV at fs (the same command, 231 to 240 CPU s a run), so ss stays the corner of both rows. `signoff run signoff/gc_array.toml` still passes DRC, LVS and its planted fault with the timing cell's schematic drawn as two fingers. The SAE times and the bitline levels quoted above come from copies of the same decks with the timing nodes saved, which print the same windows. The hold nodes still sit 19 to 23 mV above their bitlines at SAE, the turn-off charge of the track switch, which costs 4.7 mV of window at ss. Note that a 1 now swings 452 mV at ff, 2 mV over the plan's 0.45 V. SAE comes 0.73 ns later at ss, so the macro's read access should grow from 3.89 ns to about 4.6 ns. The macro bench has not been run with the change. The first step of the write chain still follows SAE by 2.06 ns at ss and 1.30 ns at ff, so a refresh writes back decided data.
+
+On the sense path (`signoff sim signoff/meetmargin.toml sense_mc --samples 0`, schematic with the drawn array's wire loads) the smallest latch input of the final reads grew from 103.7 to 124.7 mV at ss and from 108.9 to 193.9 mV at ff, with no error at either corner. The calibrated code moved from 10.5 to 9.5 LSB at ss and to 8 LSB at ff, because the replica 1 now reaches the latch lower. The figures before the change come from the decks that `signoff sim` wrote, run again with the earlier timing_ctrl (184 and 204 CPU s), and those after from `signoff sim` itself (210 and 204 CPU s).
+
+Note that the sense path bench takes the raised RWLB level at SAE, which now falls after the wordline has been restored, so it prints the restored level (1.617 and 1.618 V at ss, a spread of 0.4 mV). Taken 0.27 ns before RWLB rises through half the supply at ss (0.18 ns at ff), where SAE used to be, the same records give 76.4 mV at ss and 208.0 mV at ff against 76.0 and 199.9 mV before the change. The raised level is therefore not moved by the freeze, and the bench must take it before the wordline ends.
+
+**The detection is slow in a row of ones at ss.** SAE follows the timing bitline's crossing of vdd - 0.5 V by 1.59 ns at ss (array_window, read of row 0 before the change), and 0.81 ns of that is spent before the detector's output reaches half the supply. The detector is a ratioed inverter (lvt pfet 2 by 0.35 um against an nfet 0.42 by 1 um) whose DC trip sits at 0.992 V at ss, 0.63 V below vdd and only 0.23 V above the raised RWLB of a row of ones (0.765 V). Its gain there is about 20, and the timing bitline falls at only 0.25 to 0.28 V/ns, so the output crosses half the supply only when the input is a further 70 mV below the trip, 0.33 ns later. Any change of 10 mV in where the bitline stands, from the row's RWLB level or from the integration error over time steps of 0.25 to 0.4 ns on this slow ramp, then moves SAE by about 40 ps. A row of zeros, with RWLB at 0.67 V, detects 0.6 ns sooner. It is the likely cause of the spread of SAE from read to read of row 0 in the whole macro (see The sense path against the whole macro), which was not run again here. It is not fixed, since a detector that trips nearer vdd needs the timing bitline's load and every corner set again.
 
 ## The sense path against the whole macro
 
