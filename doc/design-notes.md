@@ -121,7 +121,7 @@ The storage node holds 9.0 to 9.8 fF as drawn: 8.3 fF (at 0.8 V) to 9.1 fF (at 1
 
 ## Timing
 
-**The bitline was frozen while a 1 was still falling.** The track switches opened at the detection, but the read wordline ends five gates later, when the decoder has pulled the selected RWLB back up, and a 1 keeps falling until then. At ss a 1 over ones stood at 1.384 V as the switches opened and reached its lowest level, 1.324 V, 0.65 ns later. At ff it stood at 1.660 V and went down to 1.482 V, and the unselected 1 cells then pulled it back up by 42 mV over the next 3 ns. The latch inputs therefore held far less than the bitlines. Fix: timing_ctrl drives a copy of a row select from rwl_en (the decoder's NAND3 and inverter, loaded with the gates that a row select drives), and the track switches open only when the detection is latched and that copy has fallen. They now open 0.12 ns after the selected RWLB is restored at ss and 0.07 ns after at ff, when the 1 has come within 8 mV (ss) and 10 mV (ff) of its lowest level. A 1 that the unselected cells pull back up after that no longer reaches the latch. This was the first attempt at the freeze, and both rows of signoff/gc_array.toml are met at ss with it.
+**The bitline was frozen while a 1 was still falling.** The track switches opened at the detection, but the read wordline ends five gates later, when the decoder has pulled the selected RWLB back up, and a 1 keeps falling until then. At ss a 1 over ones stood at 1.384 V as the switches opened and reached its lowest level, 1.324 V, 0.65 ns later. At ff it stood at 1.660 V and went down to 1.482 V, and the unselected 1 cells then pulled it back up by 42 mV over the next 3 ns. The latch inputs therefore held far less than the bitlines. Fix: timing_ctrl drives a copy of a row select from rwl_en (the decoder's NAND3 and inverter, loaded with the gates that a row select drives), and the track switches open only when the detection is latched and that copy has fallen. They now open 0.12 ns after the selected RWLB is restored at ss and 0.07 ns after at ff, when the 1 stands 8 mV (ss) and 10 mV (ff) above its lowest level. A 1 that the unselected cells pull back up after that no longer reaches the latch. This was the first attempt at the freeze, and both rows of signoff/gc_array.toml are met at ss with it.
 
 | Figure (`signoff sim signoff/gc_array.toml array_window`, extracted) | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|
@@ -135,9 +135,11 @@ With the change the other corners give 346.8 mV at the bitlines and 332.6 mV at 
 
 On the sense path (`signoff sim signoff/meetmargin.toml sense_mc --samples 0`, schematic with the drawn array's wire loads) the smallest latch input of the final reads grew from 103.7 to 124.7 mV at ss and from 108.9 to 193.9 mV at ff, with no error at either corner. The calibrated code moved from 10.5 to 9.5 LSB at ss and to 8 LSB at ff, because the replica 1 now reaches the latch lower. The figures before the change come from the decks that `signoff sim` wrote, run again with the earlier timing_ctrl (184 and 204 CPU s), and those after from `signoff sim` itself (210 and 204 CPU s).
 
+The refresh of a row of ones at tt rose from 7.19 to 8.12 pJ (`signoff sim signoff/meetmargin.toml refresh --corner tt`, 184 CPU s, with the earlier figure from its deck run again with the earlier timing_ctrl). About 0.7 pJ of the increase is drawn within 2.5 ns of the wordline's end, where the restore of RWLB and the latches' decision now come one after the other instead of together, and about 0.07 pJ at the wordline's start, in the copy of the row select. The cause of the larger part was not found. The figure is inside the specification's 10 pJ but over the plan's 7 pJ.
+
 Note that the sense path bench takes the raised RWLB level at SAE, which now falls after the wordline has been restored, so it prints the restored level (1.617 and 1.618 V at ss, a spread of 0.4 mV). Taken 0.27 ns before RWLB rises through half the supply at ss (0.18 ns at ff), where SAE used to be, the same records give 76.4 mV at ss and 208.0 mV at ff against 76.0 and 199.9 mV before the change. The raised level is therefore not moved by the freeze, and the bench must take it before the wordline ends.
 
-**The detection is slow in a row of ones at ss.** SAE follows the timing bitline's crossing of vdd - 0.5 V by 1.59 ns at ss (array_window, read of row 0 before the change), and 0.81 ns of that is spent before the detector's output reaches half the supply. The detector is a ratioed inverter (lvt pfet 2 by 0.35 um against an nfet 0.42 by 1 um) whose DC trip sits at 0.992 V at ss, 0.63 V below vdd and only 0.23 V above the raised RWLB of a row of ones (0.765 V). Its gain there is about 20, and the timing bitline falls at only 0.25 to 0.28 V/ns, so the output crosses half the supply only when the input is a further 70 mV below the trip, 0.33 ns later. Any change of 10 mV in where the bitline stands, from the row's RWLB level or from the integration error over time steps of 0.25 to 0.4 ns on this slow ramp, then moves SAE by about 40 ps. A row of zeros, with RWLB at 0.67 V, detects 0.6 ns sooner. It is the likely cause of the spread of SAE from read to read of row 0 in the whole macro (see The sense path against the whole macro), which was not run again here. It is not fixed, since a detector that trips nearer vdd needs the timing bitline's load and every corner set again.
+**The detection is slow in a row of ones at ss.** SAE follows the timing bitline's crossing of vdd - 0.5 V by 1.59 ns at ss (array_window, read of row 0 before the change), and 0.81 ns of that is spent before the detector's output reaches half the supply. The detector is a ratioed inverter (lvt pfet 2 by 0.35 um against an nfet 0.42 by 1 um) whose DC trip sits at 0.992 V at ss (a DC sweep of the two devices, outside the benches), 0.63 V below vdd and only 0.23 V above the raised RWLB of a row of ones (0.765 V). Its gain there is about 20, and the timing bitline falls at only 0.25 to 0.28 V/ns, so the output crosses half the supply only when the input is about 60 mV below the trip, about 0.25 ns later. Any change of 10 mV in where the bitline stands, from the row's RWLB level or from the integration error over time steps of 0.25 to 0.4 ns on this slow ramp, then moves SAE by about 40 ps. A row of zeros, with RWLB at 0.67 V, detects 0.6 ns sooner. It is the likely cause of the spread of SAE from read to read of row 0 in the whole macro (see The sense path against the whole macro), which was not run again here. It is not fixed, since a detector that trips nearer vdd needs the timing bitline's load and every corner set again.
 
 ## The sense path against the whole macro
 
