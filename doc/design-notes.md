@@ -139,7 +139,7 @@ The refresh of a row of ones at tt rose from 7.19 to 8.12 pJ (`signoff sim signo
 
 Note that the sense path bench takes the raised RWLB level at SAE, which now falls after the wordline has been restored, so it prints the restored level (1.617 and 1.618 V at ss, a spread of 0.4 mV). Taken 0.27 ns before RWLB rises through half the supply at ss (0.18 ns at ff), where SAE used to be, the same records give 76.4 mV at ss and 208.0 mV at ff against 76.0 and 199.9 mV before the change. The raised level is therefore not moved by the freeze, and the bench must take it before the wordline ends.
 
-**The detection is slow in a row of ones at ss.** SAE follows the timing bitline's crossing of vdd - 0.5 V by 1.59 ns at ss (array_window, read of row 0 before the change), and 0.81 ns of that is spent before the detector's output reaches half the supply. The detector is a ratioed inverter (lvt pfet 2 by 0.35 um against an nfet 0.42 by 1 um) whose DC trip sits at 0.992 V at ss (a DC sweep of the two devices, outside the benches), 0.63 V below vdd and only 0.23 V above the raised RWLB of a row of ones (0.765 V). Its gain there is about 20, and the timing bitline falls at only 0.25 to 0.28 V/ns, so the output crosses half the supply only when the input is about 60 mV below the trip, about 0.25 ns later. Any change of 10 mV in where the bitline stands, from the row's RWLB level or from the integration error over time steps of 0.25 to 0.4 ns on this slow ramp, then moves SAE by about 40 ps. A row of zeros, with RWLB at 0.67 V, detects 0.6 ns sooner. It is the likely cause of the spread of SAE from read to read of row 0 in the whole macro (see The sense path against the whole macro), which was not run again here. It is not fixed, since a detector that trips nearer vdd needs the timing bitline's load and every corner set again.
+**The detection is slow in a row of ones at ss.** SAE follows the timing bitline's crossing of vdd - 0.5 V by 1.59 ns at ss (array_window, read of row 0 before the change), and 0.81 ns of that is spent before the detector's output reaches half the supply. The detector is a ratioed inverter (lvt pfet 2 by 0.35 um against an nfet 0.42 by 1 um) whose DC trip sits at 0.992 V at ss (a DC sweep of the two devices, outside the benches), 0.63 V below vdd and only 0.23 V above the raised RWLB of a row of ones (0.765 V). Its gain there is about 20, and the timing bitline falls at only 0.25 to 0.28 V/ns, so the output crosses half the supply only when the input is about 60 mV below the trip, about 0.25 ns later. Any change of 10 mV in where the bitline stands, from the row's RWLB level or from the integration error over time steps of 0.25 to 0.4 ns on this slow ramp, then moves SAE by about 40 ps. A row of zeros, with RWLB at 0.67 V, detects 0.6 ns sooner. With a 0.1 ns maximum step in place of 0.5 ns, the same deck (before the change, a scratch copy, 253 CPU s) put SAE 19 ps later after the same crossing of the timing bitline, moved the latch of the detection by 67 ps, and printed 203.0 mV at the latch inputs instead of 198.9 mV, so the path carries tens of picoseconds of numerical uncertainty even at chgtol 1e-16. It is the likely cause of the spread of SAE from read to read of row 0 in the whole macro (see The sense path against the whole macro), which was not run again here. It is not fixed, since a detector that trips nearer vdd needs the timing bitline's load and every corner set again.
 
 ## The sense path against the whole macro
 
