@@ -135,7 +135,7 @@ With the change the other corners give 346.8 mV at the bitlines and 332.6 mV at 
 
 On the sense path (`signoff sim signoff/meetmargin.toml sense_mc --samples 0`, schematic with the drawn array's wire loads) the smallest latch input of the final reads grew from 103.7 to 124.7 mV at ss and from 108.9 to 193.9 mV at ff, with no error at either corner. The calibrated code moved from 10.5 to 9.5 LSB at ss and to 8 LSB at ff, because the replica 1 now reaches the latch lower. The figures before the change come from the decks that `signoff sim` wrote, run again with the earlier timing_ctrl (184 and 204 CPU s), and those after from `signoff sim` itself (210 and 204 CPU s).
 
-The refresh of a row of ones at tt rose from 7.19 to 8.12 pJ (`signoff sim signoff/meetmargin.toml refresh --corner tt`, 184 CPU s, with the earlier figure from its deck run again with the earlier timing_ctrl). About 0.7 pJ of the increase is drawn within 2.5 ns of the wordline's end, where the restore of RWLB and the latches' decision now come one after the other instead of together, and about 0.07 pJ at the wordline's start, in the copy of the row select. The cause of the larger part was not found. The figure is inside the specification's 10 pJ but over the plan's 7 pJ.
+The refresh of a row of ones at tt rose from 7.19 to 8.12 pJ (`signoff sim signoff/meetmargin.toml refresh --corner tt`, 184 CPU s, with the earlier figure from its deck run again with the earlier timing_ctrl). About 0.07 pJ of the increase is drawn at the wordline's start, in the copy of the row select, and about 0.7 pJ from 0.1 to 0.3 ns after the latches have decided, where the supply current stays at 1.3 to 2.8 mA while no saved node moves. The same deck with the macro's supply split by block through 0 V sources (a scratch copy, 435 CPU s) printed 7.33 pJ for the same circuit, and its record draws 0.1 mA over those 0.2 ns and follows the earlier design's within 0.06 pJ to the end. The rise is therefore most likely numerical, in the record of the supply current at the decision, and not in the circuit. It is still the figure that the bench prints, inside the specification's 10 pJ but over the plan's 7 pJ.
 
 Note that the sense path bench takes the raised RWLB level at SAE, which now falls after the wordline has been restored, so it prints the restored level (1.617 and 1.618 V at ss, a spread of 0.4 mV). Taken 0.27 ns before RWLB rises through half the supply at ss (0.18 ns at ff), where SAE used to be, the same records give 76.4 mV at ss and 208.0 mV at ff against 76.0 and 199.9 mV before the change. The raised level is therefore not moved by the freeze, and the bench must take it before the wordline ends.
 
