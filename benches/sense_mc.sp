@@ -12,6 +12,13 @@ meetmargin sense_mc: replica search and a read of both levels in every column, o
 * input at the falling edge before its cycle, so the sample's mismatch is kept for the
 * whole search.
 
+* data columns of row 0, ones (1) or zeros (0) beside the replica 1
+* Zeros are what the power-up refresh leaves in the macro, so that case calibrates in a row
+* that draws no current but the replica's.
+.param row0_data=1
+.csparam row0_ones={row0_data}
+.csparam row0_level={row0_data*vdd}
+
 * supply, placed ahead of the sense path so that the matrix keeps its order
 vsupply vdd 0 {vdd}
 .include sense_path.sp
@@ -32,7 +39,7 @@ save v(vdd) v(clk) v(sae) v(xcol0.rhold) v(xcol0.vhold) v(xcol1.rhold) v(xcol1.v
 + v(rwlb0) v(rwlb1) v(wwlb0) v(xcell0_0.sn) v(xcell0_1.sn) v(xcell0_2.sn) v(xcell0_3.sn)
 + v(xcell0_4.sn) v(xcell0_5.sn) v(xcell0_6.sn) v(xcell0_7.sn) v(xcell0_8.sn) v(xcell0_9.sn)
 + v(xcell0_10.sn) v(xcell0_11.sn) v(xcell0_12.sn) v(xcell0_13.sn) v(xcell0_14.sn)
-+ v(xcell0_15.sn) v(xcell0_16.sn)
++ v(xcell0_15.sn) v(xcell0_16.sn) v(din) v(rdin)
 
 * search state in half-LSB steps: index i sets code floor(i/2), half 1 - i mod 2
 * As in gc_ctrl, cycles 2 to 6 search the replica 1 on row 0 and cycles 7 to 11 the replica
@@ -43,6 +50,7 @@ let weight = 16
 let index = 0
 let k = 0
 let t = 75n
+alter vsdin dc = $&row0_level
 stop when time > $&t
 tran 0.1n 0.726u 0 0.5n
 let supply = v(vdd)[length(v(vdd))-1]
@@ -110,8 +118,11 @@ while k < 13
   let level = writing * supply
   alter vswe dc = $&level
   let level = data * supply
-  alter vsdin dc = $&level
   alter vsrdin dc = $&level
+  if row eq 0
+    let level = data * row0_ones * supply
+  end
+  alter vsdin dc = $&level
   let level = (row eq 0) * supply
   alter vspl0 dc = $&level
   let level = (row eq 1) * supply

@@ -10,8 +10,8 @@ from meetmargin.macro import DECISION, crossings
 COLUMNS = 17
 REPLICA = 16
 
-# Cycles of the bench that read row 0 (ones) and row 1 (zeros) at the calibrated code.
-FINAL_READS = {12: 1, 13: 0}
+# Cycles of the bench that read row 0 and row 1 at the calibrated code, and their rows
+FINAL_READS = {12: 0, 13: 1}
 
 # Cycles of the two replica searches, which bound the replica latch's offset
 SEARCH_READS = range(2, 12)
@@ -49,6 +49,20 @@ def written_level(waves, rises, vdd):
     return float(after.max() - vdd), float((after - during).max())
 
 
+def written_data(waves, rises, vdd):
+    """Levels that each column of row 0 was written with, from din and rdin as WWLB rose.
+
+    Row 1 is always written with zeros. Row 0 holds a 1 in the replica column and, by the
+    deck's parameter, ones or zeros in the data columns.
+    """
+    ends = crossings(waves.time, waves["v(wwlb0)"], 0.1 * vdd, True, rises[0], rises[2])
+    if len(ends) == 0:
+        raise SenseError("row 0 has no write before the searches")
+    data = waves.at("v(din)", ends[0]) > vdd / 2
+    replica = waves.at("v(rdin)", ends[0]) > vdd / 2
+    return np.array([replica if column == REPLICA else data for column in range(COLUMNS)])
+
+
 def read_cycle(waves, rises, period, cycle, vdd):
     """Latch inputs at SAE (vhold - rhold, positive reads 1) and the latched outputs of one read."""
     start = rises[cycle]
@@ -64,12 +78,14 @@ def read_cycle(waves, rises, period, cycle, vdd):
 def judged_read(waves, rises, period, cycle, level, vdd):
     """Latch inputs, signed margins, misread columns and the code in half LSB of one read.
 
-    A column that misreads counts as negative even when its input lies on the right side,
-    because its latch offset then outweighs the input.
+    level is the stored level of every column, or one level for each column. A column that
+    misreads counts as negative even when its input lies on the right side, because its
+    latch offset then outweighs the input.
     """
     inputs, reads = read_cycle(waves, rises, period, cycle, vdd)
-    margins = inputs if level else -inputs
-    misread = reads != bool(level)
+    level = np.broadcast_to(np.asarray(level, dtype=bool), inputs.shape)
+    margins = np.where(level, inputs, -inputs)
+    misread = reads != level
     margins = np.where(misread, -np.abs(margins), margins)
     start = rises[cycle]
     threshold = vdd / 2
@@ -89,16 +105,22 @@ def figures(waves):
     period = float(np.median(np.diff(rises)))
 
     # final reads in every column
+    stored = {0: written_data(waves, rises, vdd), 1: np.zeros(COLUMNS, dtype=bool)}
     wrong = np.zeros(COLUMNS, dtype=bool)
-    smallest = {}
+    smallest = {1: [], 0: []}
     codes = []
     replica = []
-    for cycle, level in FINAL_READS.items():
-        inputs, reads, margins, misread, code = judged_read(waves, rises, period, cycle, level, vdd)
+    for cycle, row in FINAL_READS.items():
+        inputs, reads, margins, misread, code = judged_read(waves, rises, period, cycle,
+                                                            stored[row], vdd)
         replica.append((inputs[REPLICA], reads[REPLICA]))
-        smallest[level] = float(margins.min())
+        smallest[1].extend(margins[stored[row]])
+        smallest[0].extend(margins[~stored[row]])
         wrong |= misread
         codes.append(code)
+    if not smallest[1]:
+        raise SenseError("row 0 holds no written 1 to read")
+    smallest = {level: min(values) for level, values in smallest.items()}
     if codes[0] != codes[1]:
         raise SenseError(f"the final reads use different codes {codes}")
 
@@ -111,16 +133,16 @@ def figures(waves):
     zeros = [value for value, read in replica if not read]
     ones = [value for value, read in replica if read]
 
-    # raised read wordline at SAE, row 0 of ones against row 1 of zeros
-    raised = {level: waves.at(f"v(rwlb{1 - level})", sense_time(waves, rises, period, cycle, vdd))
-              for cycle, level in FINAL_READS.items()}
+    # raised read wordline at SAE, row 0 against row 1 of zeros
+    raised = {row: waves.at(f"v(rwlb{row})", sense_time(waves, rises, period, cycle, vdd))
+              for cycle, row in FINAL_READS.items()}
     written, step = written_level(waves, rises, vdd)
 
     results = {"errors": int(wrong.sum()), "min_input_mv": min(smallest.values()) * 1e3,
                "min_input_one_mv": smallest[1] * 1e3, "min_input_zero_mv": smallest[0] * 1e3,
-               "cal_code": codes[0], "raised_ones_v": float(raised[1]),
-               "raised_zeros_v": float(raised[0]),
-               "raised_spread_mv": abs(float(raised[1] - raised[0])) * 1e3,
+               "cal_code": codes[0], "row0_ones": int(stored[0][:REPLICA].sum()),
+               "raised_ones_v": float(raised[0]), "raised_zeros_v": float(raised[1]),
+               "raised_spread_mv": abs(float(raised[0] - raised[1])) * 1e3,
                "written_one_mv": written * 1e3, "coupling_step_mv": step * 1e3}
     if zeros:
         results["replica_offset_above_mv"] = max(zeros) * 1e3

@@ -12,7 +12,7 @@ VREF = 1.65
 
 
 def build(ones=None, zeros=None, reads_one=None, reads_zero=None, codes=(8, 8), sae=True,
-          search=None, raised=(0.70, 0.64), written=None, write=True):
+          search=None, raised=(0.70, 0.64), written=None, write=True, data=1):
     """Thirty-one cycles, the replica searches in cycles 2 to 11 and the final reads in 12 and 13."""
     ones = np.full(17, 1.45) if ones is None else np.asarray(ones)
     zeros = np.full(17, 1.78) if zeros is None else np.asarray(zeros)
@@ -31,6 +31,8 @@ def build(ones=None, zeros=None, reads_one=None, reads_zero=None, codes=(8, 8), 
     for bit in range(4):
         columns[f"v(code{bit})"] = np.zeros_like(time)
     columns["v(half)"] = np.zeros_like(time)
+    columns["v(din)"] = np.full_like(time, VDD * data)
+    columns["v(rdin)"] = np.full_like(time, VDD)
 
     # row 0 written in cycle 0, each storage node pinned to vdd until WWLB has risen
     written = np.full(17, VDD + 0.1) if written is None else np.asarray(written)
@@ -142,3 +144,30 @@ def test_raised_and_written_levels():
     assert swapped["written_one_mv"] == pytest.approx(100.0, abs=0.5)
     with pytest.raises(sense.SenseError, match="no write"):
         sense.figures(build(write=False))
+
+
+def test_row_of_zeros():
+    print("row 0 written with zeros beside its replica 1, read right, then with two data columns misread")
+    ones = np.full(17, 1.78)
+    ones[16] = 1.55
+    ones[9] = 1.70
+    reads_one = np.zeros(17)
+    reads_one[16] = 1
+    results = sense.figures(build(ones=ones, reads_one=reads_one, data=0))
+    assert results["errors"] == 0
+    assert results["row0_ones"] == 0
+    assert results["min_input_one_mv"] == pytest.approx(100.0, abs=0.5)
+    assert results["min_input_zero_mv"] == pytest.approx(50.0, abs=0.5)
+    reads_one[3] = 1
+    reads_one[9] = 1
+    results = sense.figures(build(ones=ones, reads_one=reads_one, data=0))
+    assert results["errors"] == 2
+    assert results["min_input_zero_mv"] == pytest.approx(-130.0, abs=0.5)
+    full = sense.figures(build())
+    assert full["row0_ones"] == 16
+    waves = build(data=0)
+    index = waves.names.index("v(din)")
+    missing = wave.Waves(waves.names[:index] + waves.names[index + 1:],
+                         np.delete(waves.data, index, axis=1))
+    with pytest.raises(wave.WaveError, match="din"):
+        sense.figures(missing)
