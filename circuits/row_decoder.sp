@@ -6,25 +6,26 @@
 * select the read wordline
 xrn pa pb rwl_en rsel_b vdd vss logic_nand3
 xri rsel_b rsel vdd vss logic_inv wn=0.84 wp=1.68 $ pull-up gate, timing device gate and the next inverter, about 15 fF
-xrg rsel fall_b vdd vss logic_inv wn=2 wp=2 $ sinks the base current of the pnps with fall_b near vss
+xrg rsel fall_b vdd vss logic_inv wn=1 wp=2 $ follower gate, about 25 fF
 
 * restore the read wordline
 xrp rwlb rsel vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ restores RWLB within about 0.3 ns after sense
 
 * pull the read wordline down to a raised low level
-* Two vertical pnps are emitter followers with their bases on fall_b, so the selected RWLB
-* stops one Vbe above vss. Vbe moves by about 26 mV for each factor e in current, where the
-* lvt pfet follower of the first cut moved by 76 to 200 mV between a row of zeros and a row
-* of ones. An idle row holds base and emitter at vdd, so the pnps draw no standby current
-* and need no footer.
-xq0 vss fall_b rwlb sky130_fd_pr__pnp_05v5_W3p40L3p40 $ sinks the row's 1 cells and the timing device with its twin
-xq1 vss fall_b rwlb sky130_fd_pr__pnp_05v5_W3p40L3p40
+* The lvt pfet is a source follower with its gate at vss, so the selected RWLB stops near
+* its threshold with body effect, 0.45 to 0.77 V over the corners. It follows the write
+* pfet's threshold, which sets a written 0, so the 0 cell stays off at sf and fs, and it
+* draws no standby current. The level still rises with the current of the 1 cells in the
+* row, and the timing device on the same RWLB follows that. Biased pnp emitter followers
+* held a row of ones and a row of zeros within 50 mV, but at one Vbe above vss a 1 that had
+* decayed 40 mV below vdd no longer read, so they are not used.
+xrf rwlb fall_b foot vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ sinks 17 cell currents and the timing device's
 
-* bias the followers while the row is selected
-* The timing device stops conducting as the timing bitline falls to RWLB, so by SAE a row of
-* zeros carries almost no current and its level drifts down. The bias keeps the current of
-* the pnps within a small ratio for any data.
-xb rwlb fall_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 180 to 400 uA over the corners, about the current of 17 cells
+* foot the follower while the row is idle
+* An idle follower sits at Vgs = 0 and its lvt leakage was most of the macro's standby
+* current. The footer opens only while the row is selected.
+xfi rsel_b foot_on vdd vss logic_inv wn=0.84 wp=1.68
+xfn foot foot_on vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ a few mV at the 17 cells' current, so the low level stays the follower's
 
 * drive the write wordline
 xwn pa pb wwl_en wsel_b vdd vss logic_nand3

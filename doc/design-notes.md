@@ -66,6 +66,27 @@ A read 0 does not discharge its RBL before SAE at any corner, so I(0)/I(1) is be
 
 **The replica 0 sat just above tap 15.** A 0 leaves its bitline at the precharge level, and the precharge pfet's turn-off lifts it about 15 mV above vdd (probe deck of two writes and three reads on the macro, tt, schematic). The track switch then puts 43 mV on the held bitline and the sample switch 54 mV on the held reference at code 15, so at tap 15 the replica latch saw the 0 about 7 mV above the reference and read 0: the search for the 0 ended at the top code, and the midpoint fell low. The printed level, 15.6 to 16.0 LSB (macro bench, every corner, `signoff run`), overstated it, because it subtracted the sample step at the calibrated code, and that step grows with the code (20.6 mV at code 8, 45 to 54 mV at code 15, both at tt). Fix: each column couples the falling complement of the precharge onto its bitline through the overlaps of an off nfet (W 1.26 um), which moves the 0 and the 1 down alike by about 50 mV at tt once the precharge is off. The macro bench and the retention calibration now place each replica as the latch sees it, VREF plus the difference of the held inputs, at a read near that replica's trip. With the fix the retention calibration places the 0 at 13.86 LSB at sf 70 C and 13.74 LSB at tt 27 C, and the 1 at 7.91 and 7.78 LSB (`signoff sim` retention, schematic). In the clean-clone `signoff run` the macro bench places the 1 at 6.47 to 8.03 LSB and the 0 at 13.75 to 13.87 LSB at the five corners, both inside the span, with a calibration error of 0.002 to 0.25 LSB and no bit error (schematic).
 
+## Row decoder
+
+Each row driver pulls its selected RWLB down through an lvt pfet source follower (W 20, L 0.35) with its gate on fall_b, footed by an nfet that opens only while the row is selected (see the degraded 0 above and the standby notes).
+
+**The raised read wordline follows the row's data.** The follower sinks the current of every 1 cell in the row as well as the timing device's, and its Vgs grows with that current. The timing device also stops conducting as the timing bitline falls to RWLB, about 0.3 ns before SAE, so at SAE a row of zeros carries almost no current and its RWLB is still drifting down. Row 0 of ones sits 76 to 200 mV above row 1 of zeros, against the 50 mV that the plan allows. Not fixed: the one pull-down that met 50 mV raised the level so far that a decayed 1 no longer reads, and the row stays in signoff/pending.
+
+Every run below is `signoff sim signoff/meetmargin.toml sense_mc --corner C --samples 0 -j 1` (schematic periphery with the drawn array's wire loads), 2.2 to 3.9 CPU minutes a run on the loaded machine. The spread is the raised level of row 0 of ones against row 1 of zeros at SAE.
+
+| Pull-down | Spread at ff (mV) | Other corners |
+|---|---|---|
+| lvt pfet follower W 20 with a W 10 footer (as landed) | 199.9 | tt 131.0, ss 76.0, sf 123.9, fs 134.9 |
+| lvt pfet follower W 80 with a W 40 footer | 154.6 | not run |
+| two pnp emitter followers (pnp_05v5_W3p40L3p40), bases on fall_b, no bias | 78.4 | not run |
+| two pnps, bias pfet W 1 from vdd while selected | 56.4 | tt 19.0 |
+| four pnps, bias pfet W 1 | 59.1 | not run |
+| two pnps, bias pfet W 2 (180 to 400 uA) | 44.5 | tt 14.9, ss 2.4, sf 9.5, fs 6.0 |
+
+The wider pfet gains little, because the cells' current rises as the level falls, and a pfet in strong inversion would need a gm several times larger than any practical width gives. A pnp's Vbe moves by only Vt for each factor e in current, so with a bias of about the current of 17 cells, which keeps a row of zeros from running dry, the spread fell within 50 mV at all five corners. No column misread in any of these runs, and an idle macro drew 0.214 uW at tt (`signoff sim` idle tt, 2.2 CPU min), because an idle row holds base and emitter at vdd.
+
+The pnps hold RWLB one Vbe above vss, 0.76 to 0.86 V at SAE, where the pfet follower held 0.45 to 0.77 V. The smallest latch input at fs fell from 82.0 to 48.2 mV and at tt from 110.9 to 90.5 mV. The refresh bench, whose row 0 starts 40 mV below vdd and is read at the fixed code 10.5, then read 0 in all 17 columns, wrote zeros back and printed no energy (`signoff sim signoff/meetmargin.toml refresh --corner tt`, 2.4 CPU min). sense_mc at tt still calibrated to code 10.5 with the pnps, so the decayed 1 was lost to its own weaker read over the higher level, and a held 1 that rests 8 to 28 mV below vdd would lose its margin too. After each read RWLB also rose 0.21 to 0.26 V above vdd for about 1 ns, as the pnps' stored base charge returned when fall_b rose. A stiff level near the pfet follower's would need a bias that sets it, such as a flipped voltage follower, which is a feedback loop and needs its own stability and start-up benches.
+
 ## Retention
 
 **The trip search read levels that disagreed between its passes.** The bench found the storage level at which a read flips by reading 16 rows held at 16 levels in one run, a coarse pass over 0.5 V to vdd + 0.1 V and then a fine pass between the two coarse levels around the flip. A row's read depends on the levels in the other rows, because unselected cells above a falling bitline conduct (finding 28 of the review), so the fine pass, where every row is near the trip, saw a different background than the coarse pass. At tt 27 C the fine pass read every level from 1.713 to 1.807 V as a 1, and at sf 70 C its lowest level read as a 1 (`signoff run` retention). Fix: each pass reads row 0 once, with the levels of the ramp spread over its 16 data columns, while rows 1 to 15 and the replica column hold one fixed background. Each column's bitline then sees the same unselected cells whatever level it tests. The trip of a 1 is found over ones at vdd + 0.1 V and the trip of a 0 over zeros at the written 0's level, and each stored level is held to its own trip. The fine pass spans two coarse steps centred on the flip, 12 mV a level. At sf 70 C the trips are 1.549 V (1) and 1.538 V (0), at tt 70 C 1.679 and 1.667 V, and both levels hold past the 5 ms record (`signoff sim` retention, schematic).
