@@ -66,7 +66,7 @@ A read 0 does not discharge its RBL before SAE at any corner, so I(0)/I(1) is be
 
 **The replica 0 sat just above tap 15.** A 0 leaves its bitline at the precharge level, and the precharge pfet's turn-off lifts it about 15 mV above vdd (probe deck of two writes and three reads on the macro, tt, schematic). The track switch then puts 43 mV on the held bitline and the sample switch 54 mV on the held reference at code 15, so at tap 15 the replica latch saw the 0 about 7 mV above the reference and read 0: the search for the 0 ended at the top code, and the midpoint fell low. The printed level, 15.6 to 16.0 LSB (macro bench, every corner, `signoff run`), overstated it, because it subtracted the sample step at the calibrated code, and that step grows with the code (20.6 mV at code 8, 45 to 54 mV at code 15, both at tt). Fix: each column couples the falling complement of the precharge onto its bitline through the overlaps of an off nfet (W 1.26 um), which moves the 0 and the 1 down alike by about 50 mV at tt once the precharge is off. The macro bench and the retention calibration now place each replica as the latch sees it, VREF plus the difference of the held inputs, at a read near that replica's trip. With the fix the retention calibration places the 0 at 13.86 LSB at sf 70 C and 13.74 LSB at tt 27 C, and the 1 at 7.91 and 7.78 LSB (`signoff sim` retention, schematic). In the clean-clone `signoff run` the macro bench places the 1 at 6.47 to 8.03 LSB and the 0 at 13.75 to 13.87 LSB at the five corners, both inside the span, with a calibration error of 0.002 to 0.25 LSB and no bit error (schematic).
 
-**sense_mc calibrated only in a row of ones.** The power-up refresh runs at the reset code and writes zeros across the array, so in the macro the replica 1 is searched in a row that draws nothing but the replica's current, on the lowest raised level, while sense_mc always wrote row 0 full of ones. Fix: the deck's parameter row0_data (1 by default) writes row 0's data columns with zeros when set to 0, sense.py judges every column against what din and rdin wrote, and the row calibration_zeros_row holds that case to zero misread columns at ff, where the level moves most with the data. It adds one sense_mc run at ff to CI. With the pfet follower at ff the row of zeros calibrated to code 10 against 10.5 in the row of ones, both rows read back in all 17 columns, and the smallest latch input was 130.7 mV against 109.3 mV (`signoff sim signoff/meetmargin.toml sense_mc --corner ff --samples 0 -j 1`, both runs in 6.9 CPU min). Two mismatch samples each at ss and at ff (`--samples 2`, with the nominal and row-of-zeros runs 10.6 and 12.1 CPU min) read every column of both rows, with smallest latch inputs of 59.4 mV at ss and 106.6 mV at ff. Note that raised_ones_v is then the level of row 0, which holds only the replica's 1.
+**sense_mc calibrated only in a row of ones.** The power-up refresh runs at the reset code and writes zeros across the array, so in the macro the replica 1 is searched in a row that draws nothing but the replica's current, on the lowest raised level, while sense_mc always wrote row 0 full of ones. Fix: the deck's parameter row0_data (1 by default) writes row 0's data columns with zeros when set to 0, sense.py judges every column against what din and rdin wrote, and the row calibration_zeros_row holds that case to zero misread columns at ff, where the level moves most with the data. It adds one sense_mc run at ff to CI. With the pfet follower at ff the row of zeros calibrated to code 10 against 10.5 in the row of ones, both rows read back in all 17 columns, and the smallest latch input was 130.7 mV against 109.3 mV (`signoff sim signoff/meetmargin.toml sense_mc --corner ff --samples 0 -j 1`, both runs in 6.9 CPU min). Two mismatch samples each at ss and at ff, which keep row 0 full of ones, read every column of both rows, with smallest latch inputs of 59.4 mV at ss and 106.6 mV at ff (`--samples 2`, 10.6 and 12.1 CPU min with the nominal and row-of-zeros runs that signoff sim starts beside them). Note that raised_ones_v is then the level of row 0, which holds only the replica's 1.
 
 ## Row decoder
 
