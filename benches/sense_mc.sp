@@ -27,7 +27,7 @@ vsupply vdd 0 {vdd}
 .option klu
 .control
 set num_threads=1
-save v(vdd) v(clk) v(sae) v(xcol0.rhold) v(xcol0.vhold) v(xcol1.rhold) v(xcol1.vhold)
+save v(vdd) v(clk) v(sae) v(xtiming.done) v(xcol0.rhold) v(xcol0.vhold) v(xcol1.rhold) v(xcol1.vhold)
 + v(xcol2.rhold) v(xcol2.vhold) v(xcol3.rhold) v(xcol3.vhold) v(xcol4.rhold) v(xcol4.vhold)
 + v(xcol5.rhold) v(xcol5.vhold) v(xcol6.rhold) v(xcol6.vhold) v(xcol7.rhold) v(xcol7.vhold)
 + v(xcol8.rhold) v(xcol8.vhold) v(xcol9.rhold) v(xcol9.vhold) v(xcol10.rhold)

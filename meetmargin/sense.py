@@ -37,6 +37,15 @@ def sense_time(waves, rises, period, cycle, vdd):
     return sense[0]
 
 
+def detection_time(waves, rises, period, cycle, vdd):
+    start = rises[cycle]
+    found = crossings(waves.time, waves["v(xtiming.done)"], vdd / 2, True, start,
+                      start + period / 2)
+    if len(found) == 0:
+        raise SenseError(f"the read of cycle {cycle} has no detection")
+    return found[0]
+
+
 def written_level(waves, rises, vdd):
     """Highest written 1 of row 0 above vdd, and the largest step it took as WWLB rose."""
     time = waves.time
@@ -133,8 +142,9 @@ def figures(waves):
     zeros = [value for value, read in replica if not read]
     ones = [value for value, read in replica if read]
 
-    # raised read wordline at SAE, row 0 against row 1 of zeros
-    raised = {row: waves.at(f"v(rwlb{row})", sense_time(waves, rises, period, cycle, vdd))
+    # raised read wordline at the detection, row 0 against row 1 of zeros
+    # The samples freeze only once the wordline has ended, so RWLB is back at vdd by SAE.
+    raised = {row: waves.at(f"v(rwlb{row})", detection_time(waves, rises, period, cycle, vdd))
               for cycle, row in FINAL_READS.items()}
     written, step = written_level(waves, rises, vdd)
 
