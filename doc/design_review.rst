@@ -277,26 +277,38 @@ finding belongs to a part that is not built yet, the row says so, and the part s
        the supply over the last microsecond of a 3 us record: 0.225 uW at tt 27 C and
        13.9 uW at ff 1.98 V 70 C (clean-clone ``signoff run``, extracted array). Both are
        over their bars, so ``idle_power_typical`` and ``idle_power`` stand in
-       ``signoff/pending``.
+       ``signoff/pending``. A copy of the idle deck with a supply for each block puts 87 nA
+       of the 125 nA at tt in the 17 columns, 48 nA of it flowing from the precharged
+       bitlines into the array, 32 nA in timing_ctrl and 20 nA in the decoder, so no one
+       block can bring it to the plan's 56 nA (design notes, Standby).
      - idle bench ``idle_uw`` at every corner (rows ``idle_power_typical`` and
        ``idle_power``)
    * - 42
      - The raised RWLB level follows the row's data, and calibration reads the replica 1 in
        the kindest row.
      - serious
-     - Not fixed. The sense path prints the level at SAE for row 0 of ones against row 1
-       of zeros at every corner: 131 mV apart at tt against the plan's 50 mV. A raised
-       level that the row's data cannot move needs a stiffer or biased clamp. The sense
-       path calibrates with row 0 full of ones and reads both rows back without an error
-       (sense_mc); a case with row 0's data columns at zero is not built.
-     - row ``raised_level`` on sense_mc (``signoff/pending``)
+     - Not fixed. The sense path prints the level at the detection for row 0 of ones
+       against row 1 of zeros at every corner: 76 (ss) to 200 mV (ff) apart against the
+       plan's 50 mV. Six pull-downs were tried (design notes, Row decoder). Two biased pnp
+       emitter followers met 50 mV at all five corners, but held RWLB one Vbe above vss,
+       where a 1 decayed 40 mV below vdd read as 0 in the refresh bench, so the lvt pfet
+       follower stays. A flipped voltage follower, a feedback loop, was not built. The
+       sense path calibrates with row 0 full of ones, and with its data columns at zero
+       through the deck's parameter ``row0_data``: at ff the row of zeros calibrated to
+       10 LSB against 10.5, and both rows read back in every column (``signoff sim``
+       sense_mc ff).
+     - row ``raised_level`` on sense_mc (``signoff/pending``); row
+       ``calibration_zeros_row``
    * - 43
      - The bitline is frozen about 0.3 ns before SAE while a 1 is still falling.
      - moderate
-     - Not fixed. The array bench prints the window at the latch inputs beside the one at
-       the bitlines: 201 against 248.9 mV at ss on the extracted array. The freeze at the
-       end of the read wordline is not built.
-     - row ``array_window_held`` of the array (``signoff/pending``)
+     - The track switches open only when the detection is latched and a copy of a row
+       select in timing_ctrl has fallen, so the samples freeze once the read wordline has
+       ended. At ss the window is 260.9 mV at the bitlines and 256.2 mV at the latch
+       inputs, against 244.1 and 198.9 mV before, and at ff 446.5 and 427.4 mV
+       (``signoff sim signoff/gc_array.toml array_window``, extracted array). SAE comes
+       0.73 ns later at ss.
+     - rows ``array_window`` and ``array_window_held`` of the array
    * - 44
      - The latch's kickback comes back onto VREF at the falling edge.
      - moderate
@@ -309,10 +321,13 @@ finding belongs to a part that is not built yet, the row says so, and the part s
    * - 45
      - A written 1 sits higher than the benches' background of ones.
      - moderate
-     - Not fixed. The sense path prints a written 1's highest level and the WWLB coupling
-       step at every corner (78 mV above vdd and 64 mV at tt), but the benches still hold
-       their background at vdd + 0.1 V.
-     - sense_mc ``written_one_mv`` and ``coupling_step_mv`` (``signoff/pending``)
+     - The sense path prints a written 1's highest level in row 0 and the WWLB coupling
+       step at every corner. A written 1 sits 60 (ss) to 96 mV (ff) above vdd (clean-clone
+       ``signoff run``, sense path), below the benches' background of vdd + 0.1 V at every
+       corner, and the project's row ``written_level`` fails if a written 1 rises above it.
+       The review's 115 to 134 mV at ff came from an earlier macro, which was not run
+       again.
+     - row ``written_level`` on sense_mc
    * - 46
      - The refresh bench could not see a missing write-back.
      - serious
@@ -346,8 +361,12 @@ finding belongs to a part that is not built yet, the row says so, and the part s
      - sense_mc on the sense path (about 2.3 CPU minutes a sample), the DAC's taps from a
        DC deck and the retention trips read in the calibration deck. The macro bench's
        cost was not cut: chgtol 1e-15 and device bypass each flip one calibration read
-       that sits within about 1 mV of its trip. The clean-clone CI still costs 366 CPU
-       minutes (52 minutes on 8 cores) against 220, and a macro run 41 to 45 against 30.
+       that sits within about 1 mV of its trip, and a 2 ns maximum step lost a read at ss.
+       Looser voltage and current tolerances, xmu and an iteration limit save at most 9 %
+       of the iterations, and the schematic array takes as many as the extracted one, so
+       the time points come from the circuit's own edges at about four iterations each.
+       The clean-clone CI still costs 366 CPU minutes (52 minutes on 8 cores) against 220,
+       and a macro run 41 to 45 against 30.
      - CPU times in the design notes; ``ci_cost`` in ``signoff/pending``
    * - 50
      - The DAC was powered before every write.
