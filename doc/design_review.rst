@@ -401,14 +401,14 @@ what the benches measure, from the runs named in each line (schematic).
      - Run
    * - Window at the bitlines, fresh data, worst background
      - at least 250 mV at SAE, every corner
-     - 248.9 mV at the bitlines and 201 mV at the latch inputs at ss, the smallest of the
-       five corners (extracted array)
+     - 260.9 mV at the bitlines and 256.2 mV at the latch inputs at ss, the smallest of
+       the five corners (extracted array), 6 mV over the plan
      - ``signoff sim signoff/gc_array.toml array_window`` ss (rows ``array_window`` and
-       ``array_window_held``, both in ``signoff/pending``)
+       ``array_window_held``)
    * - Raised RWLB level, row of ones against row of zeros
      - within 50 mV, every corner
-     - 131 mV apart at tt (0.762 V against 0.631 V)
-     - ``signoff sim`` sense_mc tt, sense path (row ``raised_level``, in
+     - 76 (ss) to 200 mV (ff) apart, 131 mV at tt
+     - clean-clone ``signoff run``, sense_mc, sense path (row ``raised_level``, in
        ``signoff/pending``)
    * - Idle leakage, tt 27 C
      - at most 0.1 uW
