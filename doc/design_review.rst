@@ -389,7 +389,7 @@ Budgets beside the rows
 -----------------------
 
 A row that passes is not yet a margin. The plan's budget lines are printed here beside
-what the benches measure, from the runs named in each line (schematic).
+what the benches measure, from the runs named in each line.
 
 .. list-table::
    :header-rows: 1
