@@ -27,7 +27,7 @@ vsupply vdd 0 {vdd}
 .option klu
 .control
 set num_threads=1
-save v(vdd) v(clk) v(sae) v(xtiming.done) v(xcol0.rhold) v(xcol0.vhold) v(xcol1.rhold) v(xcol1.vhold)
+save v(vdd) v(clk) v(sae) v(xcol0.rhold) v(xcol0.vhold) v(xcol1.rhold) v(xcol1.vhold)
 + v(xcol2.rhold) v(xcol2.vhold) v(xcol3.rhold) v(xcol3.vhold) v(xcol4.rhold) v(xcol4.vhold)
 + v(xcol5.rhold) v(xcol5.vhold) v(xcol6.rhold) v(xcol6.vhold) v(xcol7.rhold) v(xcol7.vhold)
 + v(xcol8.rhold) v(xcol8.vhold) v(xcol9.rhold) v(xcol9.vhold) v(xcol10.rhold)
@@ -36,7 +36,7 @@ save v(vdd) v(clk) v(sae) v(xtiming.done) v(xcol0.rhold) v(xcol0.vhold) v(xcol1.
 + v(xcol15.vhold) v(xcol16.rhold) v(xcol16.vhold) v(dout0) v(dout1) v(dout2) v(dout3)
 + v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12)
 + v(dout13) v(dout14) v(dout15) v(rdout) v(code0) v(code1) v(code2) v(code3) v(half)
-+ v(rwlb0) v(rwlb1) v(wwlb0) v(xcell0_0.sn) v(xcell0_1.sn) v(xcell0_2.sn) v(xcell0_3.sn)
++ v(rwlb0) v(rwlb1) v(rsel0) v(rsel1) v(wwlb0) v(xcell0_0.sn) v(xcell0_1.sn) v(xcell0_2.sn) v(xcell0_3.sn)
 + v(xcell0_4.sn) v(xcell0_5.sn) v(xcell0_6.sn) v(xcell0_7.sn) v(xcell0_8.sn) v(xcell0_9.sn)
 + v(xcell0_10.sn) v(xcell0_11.sn) v(xcell0_12.sn) v(xcell0_13.sn) v(xcell0_14.sn)
 + v(xcell0_15.sn) v(xcell0_16.sn) v(din) v(rdin)

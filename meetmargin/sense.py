@@ -37,12 +37,13 @@ def sense_time(waves, rises, period, cycle, vdd):
     return sense[0]
 
 
-def detection_time(waves, rises, period, cycle, vdd):
+def wordline_end(waves, rises, period, cycle, row, vdd):
+    """When the row select falls through 0.9 vdd, just before the restore pfet conducts."""
     start = rises[cycle]
-    found = crossings(waves.time, waves["v(xtiming.done)"], vdd / 2, True, start,
+    found = crossings(waves.time, waves[f"v(rsel{row})"], 0.9 * vdd, False, start,
                       start + period / 2)
     if len(found) == 0:
-        raise SenseError(f"the read of cycle {cycle} has no detection")
+        raise SenseError(f"the read of cycle {cycle} never ends its wordline")
     return found[0]
 
 
@@ -142,9 +143,10 @@ def figures(waves):
     zeros = [value for value, read in replica if not read]
     ones = [value for value, read in replica if read]
 
-    # raised read wordline at the detection, row 0 against row 1 of zeros
+    # raised read wordline as the wordline ends, row 0 against row 1 of zeros
     # The samples freeze only once the wordline has ended, so RWLB is back at vdd by SAE.
-    raised = {row: waves.at(f"v(rwlb{row})", detection_time(waves, rises, period, cycle, vdd))
+    # A row of zeros is still drifting down then, so this is where the two lie furthest apart.
+    raised = {row: waves.at(f"v(rwlb{row})", wordline_end(waves, rises, period, cycle, row, vdd))
               for cycle, row in FINAL_READS.items()}
     written, step = written_level(waves, rises, vdd)
 

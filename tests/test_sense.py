@@ -22,7 +22,7 @@ def build(ones=None, zeros=None, reads_one=None, reads_zero=None, codes=(8, 8), 
     phase = (time % PERIOD) / PERIOD
     columns = {"v(vdd)": np.full_like(time, VDD),
                "v(clk)": np.where(phase < 0.5, 0.0, VDD),
-               "v(sae)": np.zeros_like(time), "v(xtiming.done)": np.zeros_like(time)}
+               "v(sae)": np.zeros_like(time)}
     for column in range(17):
         columns[f"v(xcol{column}.rhold)"] = np.full_like(time, VDD)
         columns[f"v(xcol{column}.vhold)"] = np.full_like(time, VREF)
@@ -47,11 +47,12 @@ def build(ones=None, zeros=None, reads_one=None, reads_zero=None, codes=(8, 8), 
     # raised read wordlines, row 0 read in cycle 12 and row 1 in cycle 13
     columns["v(rwlb0)"] = np.full_like(time, VDD)
     columns["v(rwlb1)"] = np.full_like(time, VDD)
-    # each wordline ends 1 ns after its detection and before SAE, and then sits at vdd
+    # each row select falls 2.5 ns after the rising edge, and RWLB is back at vdd by SAE
     for cycle, row, level in ((12, 0, raised[0]), (13, 1, raised[1])):
         start = (cycle + 0.5) * PERIOD
-        columns[f"v(rwlb{row})"][(time >= start) & (time < start + 2.5e-9)] = level
-        columns["v(xtiming.done)"][(time >= start + 1.5e-9) & (time < start + PERIOD / 2)] = VDD
+        columns[f"v(rwlb{row})"][(time >= start) & (time < start + 2.8e-9)] = level
+        selected = (time >= start) & (time < start + 2.5e-9)
+        columns[f"v(rsel{row})"] = np.where(selected, VDD, 0.0)
 
     # replica searches, each cycle a replica bitline level and its decision
     search = {} if search is None else search
@@ -146,10 +147,10 @@ def test_raised_and_written_levels():
     assert swapped["written_one_mv"] == pytest.approx(100.0, abs=0.5)
     with pytest.raises(sense.SenseError, match="no write"):
         sense.figures(build(write=False))
-    print("a record whose final read has no detection")
+    print("a record whose row select never falls")
     waves = build()
-    waves.data[:, waves.names.index("v(xtiming.done)")] = 0.0
-    with pytest.raises(sense.SenseError, match="no detection"):
+    waves.data[:, waves.names.index("v(rsel1)")] = VDD
+    with pytest.raises(sense.SenseError, match="never ends its wordline"):
         sense.figures(waves)
 
 
