@@ -149,7 +149,19 @@ At tt the array's own supply takes back 14.7 nA, which the macro's figure nets a
 | ss, 0 C | not run | +20.8 mV | not run | -79.4 mV, 17 errors |
 | ff, 70 C | not run | +38.4 mV | not run | -11.4 mV, 17 errors |
 
-Every 0 read correctly, with at least 84 mV. The largest rise read without an error is 0.12 V at tt and 0.18 V at ss and ff, and 0.24 V already fails at tt. Until SAE follows the data, the supply must not rise by more than 0.12 V between two refreshes of a row, the smallest of these. sf and fs were not run.
+Every 0 read correctly, with at least 84 mV. The largest rise read without an error is 0.12 V at tt and 0.18 V at ss and ff, and 0.24 V already fails at tt. sf and fs were not run in this first set.
+
+The bitline freeze at the end of the read wordline (see Timing) moved SAE later and gave the 1 more time to fall, so the same bench was run again at every corner with the freeze in (the same command, 2.5 to 4 CPU minutes a run). The smallest latch input of a 1:
+
+| Corner | Rise 0.12 V | Rise 0.18 V | Rise 0.24 V |
+|---|---|---|---|
+| tt, 27 C | not run | +56.3 mV | +31.7 mV |
+| ss, 0 C | +81.6 mV | +42.7 mV | -4.0 mV, 17 errors |
+| ff, 70 C | not run | not run | +92.7 mV |
+| sf, 70 C | not run | +85.5 mV | +46.9 mV |
+| fs, 70 C | not run | +94.1 mV | +74.9 mV |
+
+Every 0 read correctly, with at least 132 mV. A stored 1 now survives 0.24 V at every corner but ss, where it survives 0.18 V and is lost at 0.24 V. Until SAE follows the data, the supply must not rise by more than 0.18 V between two refreshes of a row.
 
 ## The drawn array
 
