@@ -379,10 +379,10 @@ finding belongs to a part that is not built yet, the row says so, and the part s
      - serious
      - Not fixed. SAE is timed from a device whose gate follows the new supply, while a
        stored 1 keeps its written level. A sense path bench outside CI writes and
-       calibrates at vdd minus a rise and reads at 1.98 V: a 1 survives 0.12 V at tt and
-       0.18 V at ss and ff, and is lost at 0.24 V at tt, so the supply may rise by no more
-       than 0.12 V between two refreshes of a row. A timing cell written with its row is
-       not built.
+       calibrates at vdd minus a rise and reads at 1.98 V. With the bitline freeze in, a 1
+       survives 0.24 V at tt, ff, sf and fs and 0.18 V at ss, where 0.24 V loses every 1,
+       so the supply may rise by no more than 0.18 V between two refreshes of a row. A
+       timing cell written with its row is not built.
      - crossings/supply_rise.sp (design notes); ``signoff/pending``
 
 Budgets beside the rows
