@@ -201,9 +201,13 @@ def number(word):
         return word
 
 
+ROW_OF_ZEROS = "row0_data=0"
+
+
 def parse(record, output, bench):
     """Take the figures, row verdicts and netlist words from signoff's output."""
     summary = re.compile(rf"^{re.escape(bench)} (.+?): (.*)$")
+    chosen = None
     for line in output.splitlines():
         if line.startswith("row "):
             found = re.match(r"^row (\S+), (.+?): (.*)$", line)
@@ -212,6 +216,11 @@ def parse(record, output, bench):
         elif line.startswith("Not a sign-off."):
             record.netlists = line.split("Not a sign-off.", 1)[1].split(";")[0].strip()
         elif found := summary.match(line):
+            # sense_mc also runs with row 0's data at zero (row calibration_zeros_row), as the
+            # power-up refresh leaves it, and that run's figures are taken where it is printed.
+            if chosen is not None and ROW_OF_ZEROS not in found.group(1):
+                continue
+            chosen = found.group(1)
             words = found.group(2)
             pairs = re.findall(r"(\w+)=(\S+?)(?:,|$)", words)
             if pairs:
@@ -451,7 +460,9 @@ def calibration_section(chains):
         "ngspice cannot change the temperature within a run, so the calibration and the read "
         "are two runs of the sense path. The sense path bench (sense_mc) searches the code in its "
         "own control loop, in gc_ctrl's order, first at 1.62 V and 0 C and then, the other way "
-        "round, at 1.98 V and 70 C. Its code and half are then forced in "
+        "round, at 1.98 V and 70 C. signoff sim runs it there with row 0's data columns full of "
+        "ones and again at zero (the row calibration_zeros_row), and the figures and code are those "
+        "of the run at zero, the row that the macro's power-up refresh leaves. Its code and half are then forced in "
         "crossings/sense_forced.sp, which places the sense deck's netlist (benches/sense_path.sp) with a control section "
         "that writes ones into row 0 and zeros into row 1 and reads each once at that code. "
         "Every column is read, so both replica levels and a data row of each level are judged, "
