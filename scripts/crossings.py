@@ -98,19 +98,17 @@ BENCHES = [
     Bench("idle", "gc_macro with the clock stopped", MACRO, MACRO_CROSSINGS, ["idle_power"],
           [Limit("idle_uw", low=0, source="a supply power below zero means that the bench "
                  "did not resolve it")],
-          "idle_power is an open item at the locked ff corner too. At 0 C the bench's "
-          "average over its last 200 ns comes out slightly negative, so it does not resolve "
-          "the idle power there, and the run fails although signoff met the row"),
+          "idle_power is an open item at the locked ff corner too. The bench prints no "
+          "figure for a record whose net charge is not drawn from the supply, so such a "
+          "run fails by itself"),
     Bench("refresh", "gc_macro", MACRO, MACRO_CROSSINGS, ["refresh_restored"],
           [Limit("ones", low=17, source="row 0 read back after its refresh, the bench's own count")],
           "refresh_energy holds at 1.8 V and 27 C only, so energy_pj is recorded and not judged. "
-          "The bench reads at a fixed code 11 with half (10.5 LSB, the tt midpoint), while "
-          "sense_mc finds 9.5 LSB at ss, which may be why it fails at ss, 1.62 V and 0 C; "
-          "that was not examined further"),
+          "The bench reads at a fixed code 11 with half (10.5 LSB, the tt midpoint)"),
     Bench("sense_mc", "sense path", MACRO, MACRO_CROSSINGS, [],
           [Limit("errors", high=0, source="row sense_mismatch's limit, nominal sample")]),
     Bench("array_window", "gc_array (extracted)", ARRAY, ARRAY_CROSSINGS, ["array_window"], [],
-          "array_window is an open item at the locked ss corner too"),
+          "ss is the corner of the smallest window at the locked corners too"),
 ]
 
 # calibration at one end of the ranges, reads at the other
