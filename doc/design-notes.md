@@ -234,20 +234,20 @@ A sense_mc run with mismatch costs about 3.3 CPU minutes at ss and 2.8 at ff, ag
 
 ## CPU time
 
-Two clean-clone runs of `.ci/run` (`make test`) on this 8-core machine took 55 and 52 minutes of wall time and 367 and 366 CPU minutes, measured with `/usr/bin/time -v` over the whole run, with an empty HOME. The first failed on the retention hold at fs 70 C, which the second hold now reaches past, and the second ended SIGNOFF OPEN on both configurations. signoff schedules the runs of every bench on all cores at once. CPU time of single runs in the first run, read from the process table every 15 s (so each is short by up to 15 s, and runs shorter than that, such as the 45 DC runs of the DAC taps, are not seen):
+The last clean-clone run of `.ci/run` (`make test`) on this 8-core machine, with the bitline freeze in, took 71 minutes of wall time and 487 CPU minutes, measured with `/usr/bin/time -v` over the whole run with an empty HOME, and ended SIGNOFF PASS on signoff/gc_array.toml and SIGNOFF OPEN on signoff/meetmargin.toml. The two runs before the freeze took 55 and 52 minutes and 367 and 366 CPU minutes. signoff schedules the runs of every bench on all cores at once. CPU time of single runs in the last run, read from the process table every 15 s (so each is short by up to 15 s, and runs shorter than that, such as the DC runs of the DAC taps, are barely seen):
 
 | Bench | Runs in `signoff run` | CPU time of one run | CPU minutes in all |
 |---|---|---|---|
-| macro | 5 | 40.6 to 45.4 min | 215 |
-| sense_mc | 45 (20 samples at ss and at ff, and the nominal run at each corner for the raised level) | 1.5 to 2.9 min | 107 |
-| retention | 6 (five corners at 70 C and tt at 27 C) | about 3.5 min, most of it in the calibration deck | 21 |
-| idle | 5 | 0.9 to 1.3 min | 6 |
-| refresh, and its planted fault | 2 | 2.4 and 1.6 min | 4 |
-| array_window (gc_array) | 1 | 2.8 min | 3 |
-| dac_settle | 1 | 0.5 min | 0.5 |
+| macro | 5 | 51.2 to 57.5 min | 271 |
+| sense_mc | 46 (20 samples at ss and at ff, the nominal run at each corner, and row 0's data at zero at ff) | 2.5 to 3.9 min | 143 |
+| retention | 6 (five corners at 70 C and tt at 27 C) | about 6.4 min, in 11 ngspice runs | 38 |
+| idle | 5 | 1.9 to 2.1 min | 10 |
+| refresh, and its planted fault | 2 | 2.5 and 3.1 min | 6 |
+| array_window (gc_array) | 1 | 3.5 min | 3.5 |
+| dac_settle | 1 | 1.1 min | 1.1 |
 | dac | 45 | under 15 s | not seen |
 
-This is over the 220 CPU minutes that CI must stay under to land on a 2-core machine within 120 minutes (367 CPU minutes would take about 185 minutes there), and one macro run is over the 30 CPU minutes allowed a single run. The macro run grew from about 32 CPU minutes, measured on the schematic array before the array was drawn and the precharge was made to wait for SAE, to 41 to 45 on the extracted array, whose netlist adds about 4,800 wire capacitors, most of them between two nets other than ground. How much of the growth each change caused was not measured. The next section gives what was tried on the macro bench. sense_mc runs on the sense path at about 2.3 CPU minutes a sample, against the plan's 1.5, and its 46 s of loading is mostly the kit's model expansion.
+This is over the 220 CPU minutes that CI must stay under to land on a 2-core machine within 120 minutes (487 CPU minutes would take about four hours there), and one macro run is over the 30 CPU minutes allowed a single run. The freeze made the macro about a fifth dearer: `signoff sim` macro took 53.2 CPU minutes at tt and 50.8 at ss with it, against 43.9 and 45.1 before (the same loaded machine). The macro run grew from about 32 CPU minutes on the schematic array before the array was drawn, and the schematic array costs as many Newton iterations as the extracted one (next section), so that growth came from the changes to timing_ctrl, not from the wire capacitors. Note that CPU time on this machine moves by up to a third with its load: the same 0.75 us window of the macro took 236 s at a load of 4 and 307 s at a load of 7. The next section gives what was tried on the macro bench.
 
 ## Cost of the macro bench
 
