@@ -247,7 +247,7 @@ The last clean-clone run of `.ci/run` (`make test`) on this 8-core machine, with
 | dac_settle | 1 | 1.1 min | 1.1 |
 | dac | 45 | under 15 s | not seen |
 
-This is over the 220 CPU minutes that CI must stay under to land on a 2-core machine within 120 minutes (487 CPU minutes would take about four hours there), and one macro run is over the 30 CPU minutes allowed a single run. The freeze made the macro about a fifth dearer: `signoff sim` macro took 53.2 CPU minutes at tt and 50.8 at ss with it, against 43.9 and 45.1 before (the same loaded machine). The macro run grew from about 32 CPU minutes on the schematic array before the array was drawn, and the schematic array costs as many Newton iterations as the extracted one (next section), so that growth came from the changes to timing_ctrl, not from the wire capacitors. Note that CPU time on this machine moves by up to a third with its load: the same 0.75 us window of the macro took 236 s at a load of 4 and 307 s at a load of 7. The next section gives what was tried on the macro bench.
+This is over the 220 CPU minutes that CI must stay under to land on a 2-core machine within 120 minutes (487 CPU minutes would take about four hours there), and one macro run is over the 30 CPU minutes allowed a single run. The freeze made the macro about a fifth dearer: `signoff sim` macro took 53.2 CPU minutes at tt and 50.8 at ss with it, against 43.9 and 45.1 before (the same loaded machine). The macro run grew from about 32 CPU minutes on the schematic array before the array was drawn, and the schematic array costs as many Newton iterations as the extracted one (next section), so that growth came from the changes to the circuit since then or from the machine's load, not from the wire capacitors. Note that CPU time on this machine moves by up to a third with its load: the same 0.75 us window of the macro took 236 s at a load of 4 and 307 s at a load of 7. The next section gives what was tried on the macro bench.
 
 ## Cost of the macro bench
 
