@@ -31,15 +31,15 @@ The table below is the last `signoff run signoff/meetmargin.toml` on this tree, 
 |---|---|---|---|---|---|---|---|
 | Checkerboard and inverse at 20 MHz after calibration, bit errors, typical (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Checkerboard and inverse at 20 MHz after calibration, bit errors (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Read access, read wordline asserted to latched output (extracted array) | at most 8 | 3.8943 | ns | ss | 1.1392 | 3.8943 | met on the schematic |
+| Read access, read wordline asserted to latched output (extracted array) | at most 8 | 4.7134 | ns | ss | 1.5705 | 4.7134 | met on the schematic |
 | Clock cycles from reset release to the end of the reference search (transistors) | at most 64 | 28 | cycles | tt | 28 | 28 | met on the schematic |
-| Calibrated reference against the replica midpoint (transistors) | at most 1 | 0.29781 | LSB | ff | 0.022862 | 0.29781 | met on the schematic |
+| Calibrated reference against the replica midpoint (transistors) | at most 1 | 0.47784 | LSB | ss | 0.073178 | 0.47784 | met on the schematic |
 | Column latches that misread either replica level at the calibrated code, 20 mismatch samples (transistors) | at most 0 | 0 |  | ss sample 1 | 0 | 0 | met on the schematic |
 | Reference DAC step, largest of the 15 (transistors) | at most 40 | 35.36 | mV | ff | 28.84 | 35.36 | met on the schematic |
-| Retention at 70 C with the calibrated reference (extracted array) | at least 10 | 41818 | us | fs temp=70 | 41818 | 98555 | met on the schematic |
-| Retention at 27 C with the calibrated reference (extracted array) | at least 100 | 1.0378e+07 | us | tt | 1.0378e+07 | 1.0378e+07 | met on the schematic |
-| Retention at 70 C, stretch (extracted array) | at least 40 | 41818 | us | fs temp=70 | 41818 | 98555 | met on the schematic (stretch) |
-| Energy of one row refresh, all ones, 1.8 V and 27 C (extracted array) | at most 10 | 7.1874 | pJ | tt | 7.1874 | 7.1874 | met on the schematic |
+| Retention at 70 C with the calibrated reference (extracted array) | at least 10 | 41089 | us | fs temp=70 | 41089 | 97114 | met on the schematic |
+| Retention at 27 C with the calibrated reference (extracted array) | at least 100 | 9.5888e+06 | us | tt | 9.5888e+06 | 9.5888e+06 | met on the schematic |
+| Retention at 70 C, stretch (extracted array) | at least 40 | 41089 | us | fs temp=70 | 41089 | 97114 | met on the schematic (stretch) |
+| Energy of one row refresh, all ones, 1.8 V and 27 C (extracted array) | at most 10 | 8.1182 | pJ | tt | 8.1182 | 8.1182 | met on the schematic |
 | Standby power with every row refreshed each 50 us, typical and 27 C (model) | at most 6 |  | uW |  |  |  | not measured |
 | Standby power with refresh at half the 27 C retention, stretch (model) | at most 1 |  | uW |  |  |  | not measured (stretch) |
 | Model retention against the extracted array at 70 C | at most 20 |  | % |  |  |  | not measured |
@@ -51,16 +51,18 @@ The table below is the last `signoff run signoff/meetmargin.toml` on this tree, 
 | Worst hold slack of the routed controller, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Detailed-route and antenna violations of the routed controller | at most 0 |  |  |  |  |  | not measured |
 | Reference DAC step, largest of the 15, 20 mismatch samples (transistors) | at most 40 | 37.08 | mV | ff sample 6 | 29.46 | 37.08 | met on the schematic |
-| Supply power with the clock stopped, ce low and the latches set, typical and 27 C (transistors) | at most 0.1 | 0.22529 | uW | tt | 0.22529 | 0.22529 | missed on the schematic |
-| Supply power with the clock stopped, ce low and the latches set (transistors) | at most 6 | 13.937 | uW | ff | 0.09312 | 13.937 | missed on the schematic |
+| Supply power with the clock stopped, ce low and the latches set, typical and 27 C (transistors) | at most 0.1 | 0.22589 | uW | tt | 0.22589 | 0.22589 | missed on the schematic |
+| Supply power with the clock stopped, ce low and the latches set (transistors) | at most 6 | 14.028 | uW | ff | 0.091814 | 14.028 | missed on the schematic |
 | Reference settling within 1/8 LSB after dac_en rises, with the 17 hold loads (transistors) | at most 20 | 33.857 | ns | ss | 33.857 | 33.857 | missed on the schematic |
-| Raised RWLB level at SAE, row 0 of ones against row 1 of zeros (transistors, sense path) | at most 50 | 199.85 | mV | ff | 75.996 | 199.85 | missed on the schematic |
+| Raised RWLB level as the wordline ends, row 0 of ones against row 1 of zeros (transistors, sense path) | at most 50 | 224.84 | mV | ff | 89.523 | 224.84 | missed on the schematic |
+| Highest written 1 of row 0 above vdd (transistors, sense path) | at most 100 | 95.666 | mV | ff | 60.33 | 95.666 | met on the schematic |
+| Columns that misread either row after calibrating with row 0's data columns at zero (transistors, sense path) | at most 0 | 0 |  | ff row0_data=0 | 0 | 0 | met on the schematic |
 | Storage nodes of the refreshed row back above vdd before the next access, of 17 (transistors) | at least 17 | 17 |  | tt | 17 | 17 | met on the schematic |
 <!-- results: end -->
 
-The table comes from the clean-clone run of `.ci/run` made at the end of this landing, on this 8-core machine (52 minutes, 366 CPU minutes). On the extracted array the macro calibrates itself in 28 cycles and reads the checkerboard and its inverse at 20 MHz without a bit error at all five corners, every row refreshed before it is read. The read access takes 1.14 to 3.89 ns, and the calibrated reference sits 0.02 to 0.30 LSB from the replica midpoint. Every column latch of the 40 mismatch samples of the sense path resolves both replica levels. A stored level holds until it crosses its read trip after 10.4 s at tt 27 C and 41.8 to 98.6 ms at 70 C (fs to ff), with the 0 under write disturb crossing first. A row refresh costs 7.19 pJ at tt 27 C, and the refresh bench's planted fault (no write-back) is caught. The array core passes DRC and LVS, and its planted layout fault is caught by LVS.
+The table comes from the clean-clone run of `.ci/run` made at the end of this landing, on this 8-core machine (71 minutes, 487 CPU minutes). On the extracted array the macro calibrates itself in 28 cycles and reads the checkerboard and its inverse at 20 MHz without a bit error at all five corners, every row refreshed before it is read. The read access takes 1.57 to 4.71 ns, and the calibrated reference sits 0.07 to 0.48 LSB from the replica midpoint. Every column latch of the 40 mismatch samples of the sense path resolves both replica levels, and a calibration with row 0's data columns at zero reads back without an error at ff. A stored level holds until it crosses its read trip after 9.6 s at tt 27 C and 41.1 to 97.1 ms at 70 C (fs to ff), with the 0 under write disturb crossing first. A row refresh costs 8.12 pJ at tt 27 C, and the refresh bench's planted fault (no write-back) is caught. The array core passes DRC and LVS, its read window at ss is 260.9 mV at the bitlines and 256.2 mV at the latch inputs, and its planted layout fault is caught by LVS (SIGNOFF PASS on signoff/gc_array.toml).
 
-What is not met: the idle supply (0.225 uW at tt 27 C against the plan's 0.1 uW, 13.9 uW at ff 1.98 V 70 C against 6 uW), the reference's settling (33.9 ns at ss against 20 ns), the raised read-wordline level (76 to 200 mV between a row of ones and a row of zeros against 50 mV), the read window on the extracted array at ss (244 mV at the bitlines and 199 mV at the latch inputs against 250 mV), and the cost of CI (366 CPU minutes against 220). The real-number model, the standby and logic benches, the controller's flow and the datasheet are not built. `signoff/pending` gives the best figure and the reason for each.
+What is not met: the idle supply (0.226 uW at tt 27 C against the plan's 0.1 uW, 14.0 uW at ff 1.98 V 70 C against 6 uW), the reference's settling (33.9 ns at ss against 20 ns, out of reach for a resistor string within 20 uA), the raised read-wordline level (90 to 225 mV between a row of ones and a row of zeros as the wordline ends, against 50 mV), and the cost of CI (487 CPU minutes against 220, so it would not land within 120 minutes on a 2-core machine). The real-number model, the standby and logic benches, the controller's flow and the datasheet are not built. `signoff/pending` gives the best figure and the reason for each.
 
 ## Tools
 
