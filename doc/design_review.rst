@@ -314,9 +314,10 @@ finding belongs to a part that is not built yet, the row says so, and the part s
      - moderate
      - The precharge, and with it the hold nodes' reconnection to VREF, starts only after
        SAE has fallen and the latches have reset. The macro bench prints VREF's dip and
-       settling after the falling edge: 95 mV and 18.4 ns at tt (``signoff sim`` macro tt,
-       extracted array), against a 452 mV dip and 16.4 ns at ss in the review. The DAC's
-       own settling is still over the plan's 20 ns at ss (``signoff/pending``).
+       settling after the falling edge: a dip of 99 (ss) to 164 mV (ff), back within 1/8
+       LSB in 17.0 to 19.5 ns at the five corners (clean-clone ``signoff run``, extracted
+       array), against a 452 mV dip and 16.4 ns at ss in the review. The DAC's own
+       settling from standby is still over the plan's 20 ns at ss (``signoff/pending``).
      - macro bench ``vref_dip_mv`` and ``vref_settle_ns``
    * - 45
      - A written 1 sits higher than the benches' background of ones.
@@ -365,8 +366,8 @@ finding belongs to a part that is not built yet, the row says so, and the part s
        Looser voltage and current tolerances, xmu and an iteration limit save at most 9 %
        of the iterations, and the schematic array takes as many as the extracted one, so
        the time points come from the circuit's own edges at about four iterations each.
-       The clean-clone CI still costs 366 CPU minutes (52 minutes on 8 cores) against 220,
-       and a macro run 41 to 45 against 30.
+       The last clean-clone CI costs 487 CPU minutes (71 minutes on 8 cores) against 220,
+       and a macro run 51 to 58 against 30, a fifth more since the bitline freeze.
      - CPU times in the design notes; ``ci_cost`` in ``signoff/pending``
    * - 50
      - The DAC was powered before every write.
@@ -407,16 +408,16 @@ what the benches measure, from the runs named in each line.
        ``array_window_held``)
    * - Raised RWLB level, row of ones against row of zeros
      - within 50 mV, every corner
-     - 76 (ss) to 200 mV (ff) apart, 131 mV at tt
+     - 90 (ss) to 225 mV (ff) apart as the wordline ends, 158 mV at tt
      - clean-clone ``signoff run``, sense_mc, sense path (row ``raised_level``, in
        ``signoff/pending``)
    * - Idle leakage, tt 27 C
      - at most 0.1 uW
-     - 0.225 uW
+     - 0.226 uW
      - clean-clone ``signoff run``, idle tt (extracted array)
    * - CPU per run
      - macro 10 min, sense_mc 1.5 min, retention 4 min, dac and refresh 2 min; the whole
        of CI under 220 CPU minutes
-     - macro 40.6 to 45.4 min, sense_mc 1.5 to 2.9 min, retention about 3.5 min, refresh
-       2.4 min, idle 0.9 to 1.3 min; 366 CPU minutes in all
+     - macro 51.2 to 57.5 min, sense_mc 2.5 to 3.9 min, retention about 6.4 min, refresh
+       2.5 min, idle 1.9 to 2.1 min; 487 CPU minutes in all
      - clean-clone ``.ci/run`` (``make test``), process table every 15 s
