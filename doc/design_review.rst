@@ -263,10 +263,8 @@ finding belongs to a part that is not built yet, the row says so, and the part s
        trip. A resting 1 prints its margin above its trip (``one_margin_mv``). The trips
        are read in the calibration deck, from one row holding a ramp of levels over a
        background of ones (columns 0 to 7) and of zeros (8 to 15). On the extracted array
-       the 0 under write disturb crosses after 10.4 s at tt 27 C and after 41.8 (fs) to
-       98.6 ms (ff) at 70 C, and the resting 1 sits 54 to 181 mV above its trip
-       (clean-clone ``signoff run``, after the second hold was made to reach past the last
-       crossing).
+       the 0 under write disturb crosses after 9.6 s at tt 27 C and after 41.1 (fs) to
+       97.1 ms (ff) at 70 C (last clean-clone ``signoff run``).
      - retention bench ``retention_us`` and ``one_margin_mv`` at every corner;
        ``tests/test_retention.py`` (a 0 that never crosses fails)
    * - 41
@@ -287,9 +285,9 @@ finding belongs to a part that is not built yet, the row says so, and the part s
      - The raised RWLB level follows the row's data, and calibration reads the replica 1 in
        the kindest row.
      - serious
-     - Not fixed. The sense path prints the level at the detection for row 0 of ones
-       against row 1 of zeros at every corner: 76 (ss) to 200 mV (ff) apart against the
-       plan's 50 mV. Six pull-downs were tried (design notes, Row decoder). Two biased pnp
+     - Not fixed. The sense path prints the level as the wordline ends for row 0 of ones
+       against row 1 of zeros at every corner: 90 (ss) to 225 mV (ff) apart against the
+       plan's 50 mV (last clean-clone ``signoff run``). Six pull-downs were tried (design notes, Row decoder). Two biased pnp
        emitter followers met 50 mV at all five corners, but held RWLB one Vbe above vss,
        where a 1 decayed 40 mV below vdd read as 0 in the refresh bench, so the lvt pfet
        follower stays. A flipped voltage follower, a feedback loop, was not built. The
@@ -335,7 +333,10 @@ finding belongs to a part that is not built yet, the row says so, and the part s
      - Row 0 starts 40 mV below vdd, about 70 mV above its read trip at tt, and the bench
        prints ``energy_pj`` only when all 17 storage nodes of row 0 are back above vdd
        before the next access and the row reads back as ones. 6.77 pJ at tt (``signoff
-       sim`` refresh tt, schematic), and 7.19 pJ on the extracted array. A planted fault
+       sim`` refresh tt, schematic), and 8.12 pJ on the extracted array with the bitline
+       freeze (last clean-clone ``signoff run``), of which about 0.7 pJ appears in the
+       record of the supply current just after the decision and was not found in a run
+       with a supply for each block (design notes, Timing). A planted fault
        starts the write chain from we alone, so a refresh leaves its row decayed. On the
        extracted array it gave restored 0 with all 17 cells still reading 1, so the row
        ``refresh_restored`` fails by value (``signoff sim`` refresh tt on a patched copy).
