@@ -264,7 +264,8 @@ finding belongs to a part that is not built yet, the row says so, and the part s
        are read in the calibration deck, from one row holding a ramp of levels over a
        background of ones (columns 0 to 7) and of zeros (8 to 15). On the extracted array
        the 0 under write disturb crosses after 9.6 s at tt 27 C and after 41.1 (fs) to
-       97.1 ms (ff) at 70 C (last clean-clone ``signoff run``).
+       97.1 ms (ff) at 70 C, and the resting 1 sits 74 to 187 mV above its trip (last
+       clean-clone ``signoff run``).
      - retention bench ``retention_us`` and ``one_margin_mv`` at every corner;
        ``tests/test_retention.py`` (a 0 that never crosses fails)
    * - 41
