@@ -194,7 +194,7 @@ The storage node holds 9.0 to 9.8 fF as drawn: 8.3 fF (at 0.8 V) to 9.1 fF (at 1
 | SAE after the selected RWLB falls | 3.50 ns | 4.23 ns | 0.83 ns | 1.25 ns |
 | CPU time of the run | 177 s | 254 s | 187 s | 246 s |
 
-With the change the other corners give 346.8 mV at the bitlines and 332.6 mV at the latch inputs at tt, 297.6 and 284.0 mV at sf, and 298.1 and 288.8 mV at fs (the same command, 231 to 240 CPU s a run), so ss stays the corner of both rows. `signoff run signoff/gc_array.toml` still passes DRC, LVS and its planted fault with the timing cell's schematic drawn as two fingers. The SAE times and the bitline levels quoted above come from copies of the same decks with the timing nodes saved, which print the same windows. The hold nodes still sit 19 to 23 mV above their bitlines at SAE, the turn-off charge of the track switch, which costs 4.7 mV of window at ss. Note that a 1 now swings 452 mV at ff, 2 mV over the plan's 0.45 V. SAE comes 0.73 ns later at ss, so the macro's read access should grow from 3.89 ns to about 4.6 ns. The macro bench has not been run with the change. The first step of the write chain still follows SAE by 2.06 ns at ss and 1.30 ns at ff, so a refresh writes back decided data.
+With the change the other corners give 346.8 mV at the bitlines and 332.6 mV at the latch inputs at tt, 297.6 and 284.0 mV at sf, and 298.1 and 288.8 mV at fs (the same command, 231 to 240 CPU s a run), so ss stays the corner of both rows. `signoff run signoff/gc_array.toml` still passes DRC, LVS and its planted fault with the timing cell's schematic drawn as two fingers. The SAE times and the bitline levels quoted above come from copies of the same decks with the timing nodes saved, which print the same windows. The hold nodes still sit 19 to 23 mV above their bitlines at SAE, the turn-off charge of the track switch, which costs 4.7 mV of window at ss. Note that a 1 now swings 452 mV at ff, 2 mV over the plan's 0.45 V. SAE comes 0.73 ns later at ss, and in the last clean-clone `signoff run` the macro's read access at ss grew from 3.89 to 4.71 ns (1.57 to 4.71 ns over the five corners), with no bit error at any corner. The first step of the write chain still follows SAE by 2.06 ns at ss and 1.30 ns at ff, so a refresh writes back decided data.
 
 On the sense path (`signoff sim signoff/meetmargin.toml sense_mc --samples 0`, schematic with the drawn array's wire loads) the smallest latch input of the final reads grew from 103.7 to 124.7 mV at ss and from 108.9 to 193.9 mV at ff, with no error at either corner. The calibrated code moved from 10.5 to 9.5 LSB at ss and to 8 LSB at ff, because the replica 1 now reaches the latch lower. The figures before the change come from the decks that `signoff sim` wrote, run again with the earlier timing_ctrl (184 and 204 CPU s), and those after from `signoff sim` itself (210 and 204 CPU s).
 
