@@ -92,9 +92,9 @@ BENCHES = [
     Bench("dac", "ref_dac", MACRO, MACRO_CROSSINGS, ["dac_lsb"], []),
     Bench("dac_settle", "ref_dac", MACRO, MACRO_CROSSINGS, [],
           [Limit("lsb_mv", high=40, source="row dac_lsb's limit"),
-           Limit("settle_ns", high=20, source="plan's ref_dac budget, no row"),
+           Limit("settle_ns", high=20, source="row dac_settling's limit"),
            Limit("on_ua", high=20, source="plan's ref_dac budget, no row")],
-          "the 20 ns settling budget is an open item at the locked corners too"),
+          "dac_settling is an open item at the locked ss corner too"),
     Bench("idle", "gc_macro with the clock stopped", MACRO, MACRO_CROSSINGS, ["idle_power"],
           [Limit("idle_uw", low=0, source="a supply power below zero means that the bench "
                  "did not resolve it")],
@@ -437,8 +437,8 @@ def render(runs, chains):
     total = sum(record.cpu_s for record in records) / 60
     lines += ["", "## Failures", ""]
     if failed:
-        lines.append("Each of these runs failed or missed its limit. None has been mended, and "
-                     "none is a row of the specification table yet.")
+        lines.append("Each of these runs failed or missed its limit, and none has been mended. "
+                     "The rows that they miss stand in signoff/pending.")
         lines.append("")
         for record in failed:
             lines.append(f"- {record.bench} at {record.crossing}: "
