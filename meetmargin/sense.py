@@ -47,14 +47,19 @@ def wordline_end(waves, rises, period, cycle, row, vdd):
     return found[0]
 
 
-def written_level(waves, rises, vdd):
-    """Highest written 1 of row 0 above vdd, and the largest step it took as WWLB rose."""
-    time = waves.time
-    ends = crossings(time, waves["v(wwlb0)"], 0.1 * vdd, True, rises[0], rises[2])
+def write_end(waves, rises, vdd):
+    """When WWLB of row 0 rises at the end of its write, before the searches."""
+    ends = crossings(waves.time, waves["v(wwlb0)"], 0.1 * vdd, True, rises[0], rises[2])
     if len(ends) == 0:
         raise SenseError("row 0 has no write before the searches")
+    return ends[0]
+
+
+def written_level(waves, rises, vdd):
+    """Highest written 1 of row 0 above vdd, and the largest step it took as WWLB rose."""
+    end = write_end(waves, rises, vdd)
     nodes = [f"v(xcell0_{column}.sn)" for column in range(COLUMNS)]
-    during = np.array([waves.at(node, ends[0]) for node in nodes])
+    during = np.array([waves.at(node, end) for node in nodes])
     after = np.array([waves.at(node, rises[2]) for node in nodes])
     return float(after.max() - vdd), float((after - during).max())
 
@@ -65,11 +70,9 @@ def written_data(waves, rises, vdd):
     Row 1 is always written with zeros. Row 0 holds a 1 in the replica column and, by the
     deck's parameter, ones or zeros in the data columns.
     """
-    ends = crossings(waves.time, waves["v(wwlb0)"], 0.1 * vdd, True, rises[0], rises[2])
-    if len(ends) == 0:
-        raise SenseError("row 0 has no write before the searches")
-    data = waves.at("v(din)", ends[0]) > vdd / 2
-    replica = waves.at("v(rdin)", ends[0]) > vdd / 2
+    end = write_end(waves, rises, vdd)
+    data = waves.at("v(din)", end) > vdd / 2
+    replica = waves.at("v(rdin)", end) > vdd / 2
     return np.array([replica if column == REPLICA else data for column in range(COLUMNS)])
 
 
