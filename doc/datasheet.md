@@ -1,0 +1,100 @@
+# meetmargin 256-bit gain-cell eDRAM
+
+meetmargin is a 256-bit embedded DRAM macro for SKY130, organised as 16 rows of 16 bits, for a supply of 1.62 to 1.98 V and 0 to 70 C. It is meant for an always-on line buffer that must hold its data at a few microwatts.
+
+Each bit is a hybrid 2T gain cell. A pfet_01v8 write device charges a storage node, which is the gate of an nfet_01v8 read device and has a MOS capacitor of its own. A read pulls the row's read wordline (RWLB) down to a raised low level, a stored 1 then discharges its read bitline (RBL), and a StrongARM latch on each column compares the bitline with a shared reference, VREF. A written 0 sits near the write device's threshold rather than at ground, and both bitline levels move with corner, temperature and time since refresh. The macro therefore places VREF itself at power-up: a replica column holds a 1 and a 0, and the controller binary-searches the code of a 4-bit resistor-string DAC at which the replica latch trips on each level, then keeps the midpoint.
+
+The macro consists of two parts that you place together:
+
+| Part | Contents |
+|---|---|
+| gc_macro | The array core (16 x 17 cells with the replica column, a timing column and a dummy ring, drawn), the row decoder, timing_ctrl, ref_dac and 17 column_io blocks (schematic) |
+| gc_ctrl | Synthesisable SystemVerilog controller: reset, calibration, refresh bursts and the user port. Routed with the stock OpenROAD flow on sky130_fd_sc_hd |
+
+You connect only to gc_ctrl's user port. gc_ctrl changes every input of gc_macro on falling clock edges, so nothing in the array moves while it changes them.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.62 | 1.80 | 1.98 | V |
+| Temperature | 0 | 27 | 70 | C |
+| Clock frequency while accessed | | 20 | 20 | MHz |
+| Clock duty cycle | | 50 | | % |
+| Supply rise between two refreshes of a row | | | 0.18 | V |
+
+The clock idles low. An access starts on its rising edge, and the bitlines are precharged while it is low. The macro was simulated at 20 MHz only. The supply-rise rule comes from the sense path at ss (see Refresh and standby).
+
+## Ports
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| vdd, vss | supply | | 1.62 to 1.98 V |
+| clk | in | 1 | Clock. Idles low between bursts |
+| rst_n | in | 1 | Reset, active low. Synchronised to the falling edge inside gc_ctrl, so it can be asserted in either clock phase |
+| req | in | 1 | Access request, taken at a falling edge when ready is high |
+| we | in | 1 | With req, write wdata to addr; otherwise read addr |
+| addr | in | 4 | Row address |
+| wdata | in | 16 | Write data |
+| ready | out | 1 | gc_ctrl takes a request at the next falling edge |
+| rdata | out | 16 | Read data, updated by user reads only |
+| rfsh_req | in | 1 | Refresh request, a four-phase handshake with busy. Each rising edge asks for one burst that refreshes all 16 rows |
+| cal_req | in | 1 | Calibration request, a four-phase handshake with busy |
+| busy | out | 1 | High while a sampled request is still high, while rows are pending, during calibration and while the DAC is powered. Stop the clock only while busy is low |
+| cal_done | out | 1 | The reference search has ended and its code is applied |
+| cal_fail | out | 1 | A replica level lay outside the DAC's span, so the midpoint was not placed |
+
+## Timing
+
+All user inputs are sampled, and all outputs change, on the falling edge of clk.
+
+| Parameter | Value | Unit | Notes |
+|---|---|---|---|
+| Clock period | 50 | ns | 20 MHz |
+| Request to access | 0.5 | cycles | The access runs in the high phase after the falling edge that takes the request |
+| Read latency | 1 | cycle | rdata is valid after the falling edge that follows the access |
+| Read access, RWLB falling to latched output | 1.57 to 4.71 | ns | Inside gc_macro, extracted array, every corner |
+| Calibration after reset | 28 | cycles | 16 refreshes that write the replica pattern, two searches of 5 reads, then the code is applied |
+| Refresh burst | 16 | cycles | One row a cycle, plus the handshake |
+
+A user who streams requests every cycle while a refresh is pending is held off by ready for the pending rows and loses no request.
+
+## Calibration
+
+gc_ctrl calibrates after every reset, and again on each rising edge of cal_req. It first refreshes all 16 rows with the replica column taking its pattern (a 0 on row 1 and a 1 elsewhere), so that the replica 1 is read over a background of ones, the worst case for a 1. It then searches the replica 1 on row 0 and the replica 0 on row 1, four coarse reads and one half-LSB read each, and applies the midpoint in half-LSB steps. Your data is refreshed, not lost, during calibration.
+
+A code found at one end of the temperature and supply ranges reads correctly at the other end. On the sense path, codes found at 1.62 V 0 C and at 1.98 V 70 C were each read at the opposite temperature at 1.62 and 1.98 V at tt, ss and ff without an error (`make crossings`, recorded in doc/crossings.md). You therefore need not raise cal_req when the temperature or the supply moves inside the operating range. Raise it if cal_fail is high after a calibration, and after any change of the supply by more than 0.18 V that was not followed by a refresh of every row.
+
+## Refresh and standby
+
+A stored 0 rises towards its read trip through the write device's drain junction, and this sets the retention. On the extracted array with the calibrated reference a level holds for 9.6 s at tt 27 C and for 41.1 ms (fs) to 97.1 ms (ff) at 70 C, with a 0 under write disturb crossing first. In standby you raise rfsh_req at a fixed interval, clock gc_ctrl until busy falls after you have lowered the request, and stop the clock low. The specification's standby figure is taken with every row refreshed each 50 us. Any interval up to half the retention at the hottest temperature of use keeps the data.
+
+A stored 1 is lost if the supply rises by more than 0.18 V between its last refresh and its next read, because SAE is timed from a device whose gate follows the present supply. Refresh every row after such a rise before you read it.
+
+## Figures
+
+Every row of the specification, and the project's own rows, from the last clean-clone run of `.ci/run`. The margin is the distance from the limit on the safe side, so a negative margin is a missed row. Rows that are missed stand in signoff/pending with their best figure and reason.
+
+<!-- figures: begin -->
+<!-- figures: end -->
+
+## Area
+
+The array core is taken from its layout. The periphery is not drawn, so its area is an estimate from the footprint of its devices, and gc_ctrl's comes from the routed flow.
+
+<!-- area: begin -->
+<!-- area: end -->
+
+## Plots
+
+The plots are drawn by scripts/plots.py from the runs of the last clean-clone `signoff run signoff/meetmargin.toml`.
+
+![Reference DAC transfer at each corner (dac bench, schematic)](dac_transfer.png)
+
+![Smallest latch input of a read 1 and a read 0 at the calibrated code, each corner at its own temperature (sense_mc bench, schematic sense path)](read_window.png)
+
+![Retention against temperature (retention bench, extracted array)](retention.png)
+
+![Standby power against refresh interval at tt 27 C (standby bench, model)](standby.png)
+
+![Array core layout](gc_array_layout.png)
