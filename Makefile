@@ -3,6 +3,10 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := build/rtl/macro_ctrl.vvp
 
+# the kit's functional models of its standard cells, for the clock gate
+CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+CELL_MODELS := -DFUNCTIONAL -DUNIT_DELAY= $(CELLS)/primitives.v $(CELLS)/sky130_fd_sc_hd.v
+
 .PHONY: deps rtl layout picture macro test crossings readme clean
 
 deps: build/deps.stamp
@@ -17,7 +21,7 @@ rtl: $(RTL)
 
 $(RTL): benches/macro_ctrl.sv rtl/gc_ctrl.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -s macro_ctrl -o $@ benches/macro_ctrl.sv rtl/gc_ctrl.sv
+	iverilog -g2012 -s macro_ctrl -o $@ benches/macro_ctrl.sv rtl/gc_ctrl.sv $(CELL_MODELS)
 
 # array core GDS, which signoff reads and never builds
 layout: build/layout/gc_array.gds

@@ -45,6 +45,9 @@ module gc_ctrl (
   logic [1:0]  reset_sync;
   logic        reset_active;
 
+  logic        clk_n, user_clk, search_clk;
+  logic        user_enable, search_enable;
+
   logic        rfsh_req_last, cal_req_last;
   logic        cal_active;
   logic [4:0]  cal_step;
@@ -207,8 +210,8 @@ module gc_ctrl (
       rows_pending_next = rows_pending_now - 5'd1;
     end
 
-    // Calibrate from the next edge. A request during calibration is ignored
-    if (cal_rise && !cal_active) begin
+    // Calibrate from the next edge, starting again on a request during calibration
+    if (cal_rise) begin
       cal_active_next = 1'b1;
       cal_step_next   = 5'd0;
       cal_done_next   = 1'b0;
@@ -216,7 +219,26 @@ module gc_ctrl (
     end
   end
 
-  // Register every output on the falling edge
+  // Gate the clock of registers that a refresh leaves alone
+  // The cell gates its rising edge, so it is fed the inverted clock and its gated
+  // edge falls with clk. Its latch holds the enable through the low phase of clk.
+  assign clk_n         = ~clk;
+  assign user_enable   = reset_active || write_take || read_pending;
+  assign search_enable = reset_active || cal_active;
+
+  sky130_fd_sc_hd__dlclkp_1 user_gate (
+    .GCLK (user_clk),
+    .GATE (user_enable),
+    .CLK  (clk_n)
+  );
+
+  sky130_fd_sc_hd__dlclkp_1 search_gate (
+    .GCLK (search_clk),
+    .GATE (search_enable),
+    .CLK  (clk_n)
+  );
+
+  // Register the macro controls and user status on every falling edge
   always_ff @(negedge clk) begin
     if (reset_active) begin
       ce    <= 1'b0;
@@ -224,13 +246,9 @@ module gc_ctrl (
       rfsh  <= 1'b0;
       rwe   <= 1'b0;
       maddr <= 4'd0;
-      din   <= 16'd0;
       rdin  <= 1'b1;
-      code  <= RESET_CODE;
-      half  <= 1'b0;
 
       ready    <= 1'b0;
-      rdata    <= 16'd0;
       busy     <= 1'b1;
       cal_done <= 1'b0;
       cal_fail <= 1'b0;
@@ -241,9 +259,6 @@ module gc_ctrl (
 
       // Calibrate from the first edge after reset
       cal_active   <= 1'b1;
-      cal_step     <= 5'd0;
-      search_code  <= 4'd0;
-      level_one    <= 6'd0;
       rows_pending <= 5'd0;
       refresh_row  <= 4'd0;
       read_pending <= 1'b0;
@@ -254,14 +269,6 @@ module gc_ctrl (
       rwe   <= rwe_next;
       maddr <= maddr_next;
       rdin  <= (maddr_next != 4'd1);
-      code  <= code_next;
-      half  <= half_next;
-
-      // Load write data and read data only when used
-      if (write_take)
-        din <= wdata;
-      if (read_pending)
-        rdata <= dout;
 
       // Hold off the user while calibrating or while rows are pending
       ready    <= !cal_active_next && (rows_pending_next == 5'd0);
@@ -274,12 +281,39 @@ module gc_ctrl (
       cal_req_last  <= cal_req;
 
       cal_active   <= cal_active_next;
-      cal_step     <= cal_step_next;
-      search_code  <= search_code_next;
-      level_one    <= level_one_next;
       rows_pending <= rows_pending_next;
       refresh_row  <= refresh_row_next;
       read_pending <= read_take;
+    end
+  end
+
+  // Load write data and read data only for user accesses
+  always_ff @(posedge user_clk) begin
+    if (reset_active) begin
+      din   <= 16'd0;
+      rdata <= 16'd0;
+    end else begin
+      if (write_take)
+        din <= wdata;
+      if (read_pending)
+        rdata <= dout;
+    end
+  end
+
+  // Step the search and its code only while calibrating
+  always_ff @(posedge search_clk) begin
+    if (reset_active) begin
+      code        <= RESET_CODE;
+      half        <= 1'b0;
+      cal_step    <= 5'd0;
+      search_code <= 4'd0;
+      level_one   <= 6'd0;
+    end else begin
+      code        <= code_next;
+      half        <= half_next;
+      cal_step    <= cal_step_next;
+      search_code <= search_code_next;
+      level_one   <= level_one_next;
     end
   end
 
