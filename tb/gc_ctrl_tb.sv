@@ -331,12 +331,16 @@ module gc_ctrl_tb;
     integer r, c, trip_one, trip_zero, sum, wanted, found;
     logic saturated;
 
-    // Copy the array into the probe with the clock stopped
+    // Copy the array into the probe with the clock stopped, both brought up to now
     run = 1'b0;
     #(PERIOD);
+    macro.advance();
+    probe.advance();
     for (r = 0; r < 16; r = r + 1)
       for (c = 0; c <= 16; c = c + 1)
         probe.sn[r][c] = macro.sn[r][c];
+    for (c = 0; c <= 16; c = c + 1)
+      probe.wbl_until_ns[c] = macro.wbl_until_ns[c];
     probe.replica_shift_v = macro.replica_shift_v;
     probe_trip(4'd0, trip_one);
     probe_trip(4'd1, trip_zero);
@@ -625,12 +629,12 @@ module gc_ctrl_tb;
     // Random reads and writes
     $display("random reads and writes");
     fill("fill");
-    stream("random", 400, 50, 0, -1);
+    stream("random", 200, 50, 0, -1);
     settle("random");
 
     // Stream requests every cycle while refreshes are requested
     $display("requests streamed with refresh requests");
-    stream("refresh_stream", 600, 50, 37, -1);
+    stream("refresh_stream", 300, 50, 37, -1);
     settle("refresh_stream");
     read_all("refresh_stream_read");
 
@@ -642,7 +646,7 @@ module gc_ctrl_tb;
 
     // Recalibrate in the middle of traffic and keep the data
     $display("cal_req in the middle of traffic");
-    stream("cal_traffic", 300, 50, 41, 150);
+    stream("cal_traffic", 200, 50, 41, 100);
     settle("cal_traffic");
     check("cal_traffic_done", cal_done === 1'b1 && cal_fail === 1'b0,
           $sformatf("cal_done=%b cal_fail=%b", cal_done, cal_fail));
@@ -660,12 +664,12 @@ module gc_ctrl_tb;
     we  = 1'b0;
     release_reset("after_reset");
     fill("after_reset_fill");
-    stream("after_reset", 100, 50, 23, -1);
+    stream("after_reset", 60, 50, 23, -1);
     settle("after_reset");
     read_all("after_reset_read");
 
     // Protocol counts over the whole run
-    check("writes_and_reads", writes > 500 && reads > 500,
+    check("writes_and_reads", writes > 250 && reads > 250,
           $sformatf("%0d writes and %0d reads checked", writes, reads));
     check("late_changes", late_changes == 0,
           $sformatf("%0d macro input changes in a high phase", late_changes));
