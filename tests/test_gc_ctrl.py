@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from meetmargin.logic import cell_models
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "gc_ctrl.sv"
 WRAPPER = ROOT / "benches" / "macro_ctrl.sv"
@@ -60,8 +62,8 @@ def test_rtl_is_plain_synthesisable():
 def test_smoke_bench(tmp_path):
     print("building the controller testbench")
     image = tmp_path / "gc_ctrl_smoke.vvp"
-    built = run([tool("iverilog"), "-g2012", "-s", "gc_ctrl_smoke", "-o", str(image), *BENCH, str(WRAPPER), str(RTL)],
-                tmp_path)
+    built = run([tool("iverilog"), "-g2012", "-s", "gc_ctrl_smoke", "-o", str(image), *BENCH, str(WRAPPER), str(RTL),
+                 *cell_models()], tmp_path)
     assert built.returncode == 0, "iverilog failed on the testbench"
 
     print("running the controller testbench")
@@ -78,7 +80,7 @@ def test_cosim_image_builds(tmp_path):
     shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
     shutil.copytree(ROOT / "benches", tmp_path / "benches")
     command = [tool("iverilog"), "-g2012", "-s", "macro_ctrl", "-o", "build/rtl/macro_ctrl.vvp",
-               "benches/macro_ctrl.sv", "rtl/gc_ctrl.sv"]
+               "benches/macro_ctrl.sv", "rtl/gc_ctrl.sv", *cell_models()]
     result = run(command, tmp_path)
     assert result.returncode == 0, "iverilog failed on macro_ctrl"
     image = (tmp_path / "build" / "rtl" / "macro_ctrl.vvp").read_text()
