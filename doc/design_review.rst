@@ -94,12 +94,12 @@ finding belongs to a part that is not built yet, the row says so, and the part s
      - Reset in a high phase changes the macro's inputs while it writes.
      - moderate
      - gc_ctrl synchronises rst_n to the falling edge.
-     - Icarus bench of gc_ctrl (reset 10 ns into a high phase)
+     - logic bench ``failures`` (reset 10 ns into a high phase) and ``unknown_outputs``
    * - 14
      - A refresh overwrote the user's read data.
      - moderate
      - rdata is loaded by user reads only.
-     - Icarus bench of gc_ctrl
+     - logic bench ``failures`` (rdata checked at every edge against a reference memory)
    * - 15
      - Decoder polarity: one inversion after the NAND3 gives active-high wordlines.
      - moderate
@@ -169,7 +169,7 @@ finding belongs to a part that is not built yet, the row says so, and the part s
      - gc_ctrl resets asynchronously and moves the macro's inputs during a write.
      - serious
      - A two-flop synchroniser on the falling edge; every register resets from it.
-     - Icarus bench of gc_ctrl (reset 10 ns into a high phase)
+     - logic bench ``failures`` (reset 10 ns into a high phase) and ``unknown_outputs``
    * - 27
      - The read wordline's low level is set by charge sharing on a shared clamp.
      - moderate
@@ -201,12 +201,12 @@ finding belongs to a part that is not built yet, the row says so, and the part s
      - A user access and a refresh collide and one of them is lost.
      - moderate
      - ready output; a pending refresh takes the next cycle with ready low.
-     - Icarus bench of gc_ctrl (streaming requests with refreshes)
+     - logic bench ``failures`` (requests streamed with refreshes, every row once a request)
    * - 32
      - Stopping the clock after a refresh burst can leave the DAC on.
      - moderate
      - busy covers the request until ce is low again.
-     - Icarus bench of gc_ctrl (clock stopped with busy low, ce low)
+     - logic bench ``failures`` (ce low whenever busy is low, clock stopped)
    * - 33
      - Refresh write-back of mixed data is not checked.
      - moderate
@@ -223,12 +223,14 @@ finding belongs to a part that is not built yet, the row says so, and the part s
      - Refresh requests are lost while the clock is stopped.
      - serious
      - Four-phase handshakes on rfsh_req and cal_req with busy.
-     - Icarus bench of gc_ctrl (request lowered and raised with the clock stopped)
+     - logic bench ``failures`` (request held past a burst, then lowered and raised with
+       the clock stopped)
    * - 36
      - The standby budget left out gc_ctrl's clock.
      - serious
-     - One request refreshes all 16 rows in a burst. Clock gating of the registers that a
-       refresh does not use is not in the RTL yet.
+     - One request refreshes all 16 rows in a burst. The registers that a refresh does not
+       use (din, rdata, the search and its code) sit behind two of the kit's clock-gate
+       cells.
      - not built yet: standby bench, flow and model (``signoff/pending``)
    * - 37
      - The calibration error's allowances fill the limit before the replica latch's offset.
@@ -356,7 +358,8 @@ finding belongs to a part that is not built yet, the row says so, and the part s
      - gc_ctrl raises cal_fail with cal_done when either search ends at an end of its
        range, and the macro bench prints it (0 at tt, extracted array). sense.py signs each
        latch input, so a misread column's margin is negative.
-     - Icarus bench of gc_ctrl (replica levels at both ends, flag checked);
+     - logic bench ``failures`` and ``search_cycles`` (replica shifts past both ends,
+       code and flag checked against a second model);
        ``tests/test_sense.py``; macro bench ``cal_fail``
    * - 49
      - CI cost 484 CPU minutes, over 240 minutes on a 2-core machine.
