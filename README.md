@@ -70,7 +70,7 @@ You need:
 
 - `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 - ngspice 45 with KLU and XSPICE `d_cosim`, and Icarus Verilog 12 or later (`iverilog`, `vvp`, and the `ivlng` shim that ngspice loads).
-- The SKY130 kit under `$PDK_ROOT` (`sky130A`).
+- The SKY130 kit under `$PDK_ROOT` (`sky130A`). Icarus compiles its functional models of the sky130_fd_sc_hd cells for gc_ctrl's clock gates.
 - Python 3 with numpy, scipy, pytest, matplotlib and the klayout module, which draws the array core (`requirements.txt`; the Makefile installs them).
 - Magic and Netgen, which signoff runs for the array's DRC, LVS and extraction.
 
@@ -99,7 +99,7 @@ A single bench at one corner runs with `signoff sim signoff/meetmargin.toml BENC
 | `rtl/gc_ctrl.sv` | the controller |
 | `benches/` | ngspice decks, bench drivers and the co-simulation wrapper `macro_ctrl.sv` |
 | `meetmargin/` | measurement code of the benches |
-| `tb/` | Icarus testbench of gc_ctrl |
+| `tb/` | Icarus testbenches of gc_ctrl: a smoke bench on a stand-in of the macro, and the testbench and reset test around the model that the logic bench runs |
 | `tests/` | pytest tests, with inputs written here in `tests/cases/` |
 | `signoff/` | sign-off configuration, the specification table and the open items |
 | `crossings/` | configurations, a forced-code sense deck and its measurement, used only by `make crossings` |
