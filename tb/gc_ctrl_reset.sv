@@ -4,7 +4,6 @@
 module gc_ctrl_reset;
 
   localparam real PERIOD = 50.0;
-  localparam integer PRINT_LIMIT = 100;
 
   integer checks = 0;
   integer failures = 0;
@@ -74,8 +73,7 @@ module gc_ctrl_reset;
     checks = checks + 1;
     if (ok !== 1'b1) begin
       failures = failures + 1;
-      if (failures <= PRINT_LIMIT)
-        $display("FAIL %s at %0.1f ns: %s", name, $realtime, detail);
+      $display("FAIL %s at %0.1f ns: %s", name, $realtime, detail);
     end
   endtask
 
@@ -88,8 +86,7 @@ module gc_ctrl_reset;
     if (unknown) begin
       unknown_outputs = unknown_outputs + 1;
       failures = failures + 1;
-      if (failures <= PRINT_LIMIT)
-        $display("FAIL %s at %0.1f ns: %s unknown", case_name, $realtime, port);
+      $display("FAIL %s at %0.1f ns: %s unknown", case_name, $realtime, port);
     end
   endtask
 

@@ -3,19 +3,15 @@
 
 module gc_ctrl_tb;
 
-  localparam real    PERIOD     = 50.0;
-  localparam integer SEED       = 1312;
-  localparam integer PRINT_LIMIT = 100;
+  localparam real    PERIOD = 50.0;
+  localparam integer SEED   = 1312;
 
   integer checks = 0;
   integer failures = 0;
 
   task automatic fail(input string name, input string detail);
     failures = failures + 1;
-    if (failures <= PRINT_LIMIT)
-      $display("FAIL %s at %0.1f ns: %s", name, $realtime, detail);
-    else if (failures == PRINT_LIMIT + 1)
-      $display("FAIL further failures are counted but not printed");
+    $display("FAIL %s at %0.1f ns: %s", name, $realtime, detail);
   endtask
 
   task automatic check(input string name, input logic ok, input string detail);
