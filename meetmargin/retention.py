@@ -71,11 +71,12 @@ def pwl(levels, vdd):
     return "pwl(" + " ".join(f"{time:.4e} {value:.4g}" for time, value in points) + ")"
 
 
-def macro_deck(title, program, vdd, code, half, initial, control):
+def macro_deck(title, program, vdd, code, half, initial, control, own_supply=False):
     """A deck that runs gc_macro through a program of cycles, one dict of levels a cycle.
 
     A cycle's dict may also hold its own code and half, in place of the given ones. din
-    drives data columns 0 to 7 and dinh columns 8 to 15.
+    drives data columns 0 to 7 and dinh columns 8 to 15. With own_supply the macro draws
+    from vmacro alone, so that its energy can be read apart from the drivers'.
     """
     names = ["ce", "we", "rfsh", "rwe", "a0", "a1", "a2", "a3", "rdin", "din", "dinh"]
     lines = [title,
@@ -84,6 +85,7 @@ def macro_deck(title, program, vdd, code, half, initial, control):
              f".include {ROOT / 'circuits/gc_macro.sp'}",
              f".include {ROOT / 'benches/bench_cells.sp'}",
              "vsupply vdd 0 {vdd}",
+             *(["vmacro vdd_macro 0 {vdd}"] if own_supply else []),
              f"vclock clock_source 0 pulse(0 {vdd} {PERIOD} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
              "rclock clock_source clock_in 1k",
              "xclock clock_in clk vdd 0 clock_buffer"]
@@ -105,7 +107,7 @@ def macro_deck(title, program, vdd, code, half, initial, control):
     # macro, data columns 0 to 7 from din and 8 to 15 from dinh
     outputs = " ".join(f"dout{index}" for index in range(16))
     lines.append(f"xmacro clk ce we rfsh rwe a0 a1 a2 a3 {'din ' * 8}{'dinh ' * 8}rdin code0 code1 "
-                 f"code2 code3 half {outputs} rdout vdd 0 gc_macro")
+                 f"code2 code3 half {outputs} rdout {'vdd_macro' if own_supply else 'vdd'} 0 gc_macro")
     for index in range(16):
         lines.append(f"cdout{index} dout{index} 0 10f")
     lines.append("cdoutr rdout 0 10f")

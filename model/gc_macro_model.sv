@@ -4,7 +4,8 @@
 module gc_macro_model #(
   // a rising clock edge after this long without one starts a refresh burst
   parameter real BURST_GAP_NS = 1000.0,
-  // largest storage-node move between two updates of sn seen from outside
+  // largest storage-node move between two updates of sn seen from outside, 0 for none
+  // (sn is then brought up to date at each access, or when a bench calls advance)
   parameter real VIEW_STEP_V = 0.01
 ) (
   input  logic        clk,
@@ -50,6 +51,8 @@ module gc_macro_model #(
   real sn_zero;
   real access_ns;
   real wbl_high_ns;
+  real background_ones;
+  real background_zeros;
   real e_read_pj;
   real e_write_pj;
   real e_refresh_pj;
@@ -154,6 +157,10 @@ module gc_macro_model #(
           access_ns = x;
         else if (key == "wbl_high_ns")
           wbl_high_ns = x;
+        else if (key == "background_ones")
+          background_ones = x;
+        else if (key == "background_zeros")
+          background_zeros = x;
         else if (key == "e_read_pj")
           e_read_pj = x;
         else if (key == "e_write_pj")
@@ -194,9 +201,10 @@ module gc_macro_model #(
     require("sn_zero");
     require("access_ns");
     require("wbl_high_ns");
-    require("e_read_pj");
-    require("e_write_pj");
-    require("e_refresh_pj");
+    require("background_ones");
+    require("background_zeros");
+    if (background_ones <= background_zeros)
+      $fatal(1, "model: %s gives background_ones at or below background_zeros", path);
     foreach (table_n[kind])
       if (table_n[kind] < 2)
         $fatal(1, "model: %s gives %0d points of %s, at least 2 needed", path, table_n[kind],
@@ -205,15 +213,12 @@ module gc_macro_model #(
       if (!vref_seen[half_index][tap_index])
         $fatal(1, "model: %s gives no VREF for half %0d code %0d", path, half_index, tap_index);
 
-    // clock and idle energy are counted only by benches that give them
-    if (!given("e_burst_pj")) begin
-      e_burst_pj = 0.0;
-      $display("model: %s gives no e_burst_pj, so refresh bursts add no clock energy", path);
-    end
-    if (!given("p_idle_uw")) begin
-      p_idle_uw = 0.0;
-      $display("model: %s gives no p_idle_uw, so idle leakage adds no energy", path);
-    end
+    // energy is counted only where the file gives it
+    e_read_pj = optional("e_read_pj", e_read_pj, "reads add no energy");
+    e_write_pj = optional("e_write_pj", e_write_pj, "writes add no energy");
+    e_refresh_pj = optional("e_refresh_pj", e_refresh_pj, "refreshes add no energy");
+    e_burst_pj = optional("e_burst_pj", e_burst_pj, "refresh bursts add no clock energy");
+    p_idle_uw = optional("p_idle_uw", p_idle_uw, "idle leakage adds no energy");
   endtask
 
   function automatic bit given(input string key);
@@ -221,6 +226,13 @@ module gc_macro_model #(
       if (seen[index] == key)
         return 1;
     return 0;
+  endfunction
+
+  function automatic real optional(input string key, input real value, input string meaning);
+    if (given(key))
+      return value;
+    $display("model: %s gives no %s, so %s", path, key, meaning);
+    return 0.0;
   endfunction
 
   function automatic void require(input string key);
@@ -333,8 +345,8 @@ module gc_macro_model #(
   endfunction
 
   // Cells that start a span at one level drift alike, so each advance solves every
-  // distinct level and history once. Written cells share a few levels.
-  localparam int MEMO = 16;
+  // distinct level and history of a row once. A row's cells share a few levels.
+  localparam int MEMO = 17;
   real    memo_start [0:MEMO-1];
   real    memo_split [0:MEMO-1];
   real    memo_end [0:MEMO-1];
@@ -350,33 +362,34 @@ module gc_macro_model #(
       level = drift(level, (split_ns - updated_ns) * 1e-9, DISTURB);
     if (now_ns > split_ns)
       level = drift(level, (now_ns - split_ns) * 1e-9, IDLE);
-    if (memo_count < MEMO) begin
-      memo_start[memo_count] = start;
-      memo_split[memo_count] = split_ns;
-      memo_end[memo_count] = level;
-      memo_count++;
-    end
+    memo_start[memo_count] = start;
+    memo_split[memo_count] = split_ns;
+    memo_end[memo_count] = level;
+    memo_count++;
     return level;
   endfunction
 
   // bring every storage node and the idle energy up to now
   task automatic advance();
     real now_ns;
-    real split_ns;
+    real split_ns [0:COLUMNS-1];
     now_ns = $realtime;
     if (now_ns <= updated_ns)
       return;
-    memo_count = 0;
-    for (int column = 0; column < COLUMNS; column++) begin
-      // disturbed up to split_ns, idle after it
+
+    // each column disturbed up to its split, idle after it
+    for (int column = 0; column < COLUMNS; column++)
       if (disturb_hold || wbl_until_ns[column] >= now_ns)
-        split_ns = now_ns;
+        split_ns[column] = now_ns;
       else if (wbl_until_ns[column] <= updated_ns)
-        split_ns = updated_ns;
+        split_ns[column] = updated_ns;
       else
-        split_ns = wbl_until_ns[column];
-      for (int row = 0; row < ROWS; row++)
-        sn[row][column] = drift_span(sn[row][column], split_ns, now_ns);
+        split_ns[column] = wbl_until_ns[column];
+
+    for (int row = 0; row < ROWS; row++) begin
+      memo_count = 0;
+      for (int column = 0; column < COLUMNS; column++)
+        sn[row][column] = drift_span(sn[row][column], split_ns[column], now_ns);
     end
     energy_pj = energy_pj + p_idle_uw * (now_ns - updated_ns) * 1e-3;
     updated_ns = now_ns;
@@ -415,17 +428,18 @@ module gc_macro_model #(
   endfunction
 
   // read bitline at SAE over the column's own background
-  // The unselected cells of the column set its background, blended between the tables
-  // taken over zeros and over ones by how many of them hold a 1.
+  // The tables were taken with every unselected cell at background_zeros or at
+  // background_ones. Between them the bitline is blended by the mean unselected level.
   function automatic real bitline(input integer row, input integer column);
-    real middle;
     real ones;
+    real share;
     real level;
-    middle = 0.5 * (sn_one + sn_zero);
     ones = 0.0;
     for (int other = 0; other < ROWS; other++)
-      if (other != row && sn[other][column] > middle)
-        ones = ones + 1.0;
+      if (other != row) begin
+        share = (sn[other][column] - background_zeros) / (background_ones - background_zeros);
+        ones = ones + (share < 0.0 ? 0.0 : (share > 1.0 ? 1.0 : share));
+      end
     ones = ones / (ROWS - 1);
     level = (1.0 - ones) * lookup(ZEROS, sn[row][column])
             + ones * lookup(ONES, sn[row][column]);
@@ -457,7 +471,7 @@ module gc_macro_model #(
     loaded = 1'b1;
 
     // keep sn current for benches between accesses
-    forever begin
+    while (VIEW_STEP_V > 0.0) begin
       #(view_step_ns());
       advance();
     end
