@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy import interpolate, optimize
 
-from meetmargin import wave
+from meetmargin import model, model_params, wave
 from meetmargin.macro import DECISION
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -159,7 +159,7 @@ def calibrate(workdir, vdd):
     levels, initial = ramp(vdd, 2)
     stop = (len(program) + 0.5) * PERIOD
     nodes = [storage_node(0, PROBE_ONE), storage_node(1, PROBE_ZERO)]
-    save = ["v(clk)", "v(xmacro.sae)", "v(xmacro.xcol16.rhold)", "v(xmacro.xcol16.vhold)", "v(xmacro.vref)",
+    save = ["v(clk)", "v(xmacro.sae)", "v(xmacro.wbl0)", "v(xmacro.xcol16.rhold)", "v(xmacro.xcol16.vhold)", "v(xmacro.vref)",
             "v(xmacro.xref.t0)", "v(xmacro.xref.t15)"] + [f"v({node})" for node in nodes]
     save += ramp_save()
     control = ["save " + " ".join(save), f"tran 0.1n {stop:.4e} 0 0.5n", "write calibrate.raw"]
@@ -189,10 +189,13 @@ def calibrate(workdir, vdd):
     if (code, half) in CANDIDATES:
         cycle = len(reads) + 2 + CANDIDATES.index((code, half))
         trips = trips_from_read(waves, vdd, levels, cycle)
+        record = (waves, levels, cycle)
     else:
         log(f"code {code} half {half} is not among the candidate reads, reading the ramp again")
-        trips = trip_deck(workdir, vdd, code, half)
-    return code, half, one, zero, held, trips
+        trips, record = trip_deck(workdir, vdd, code, half)
+    held["wbl_high_ns"] = model_params.high_time(waves, "v(xmacro.wbl0)", vdd / 2, PERIOD / 2,
+                                                 1.5 * PERIOD) * 1e9
+    return code, half, one, zero, held, trips, record
 
 
 # Trip ramp in one row: columns 0 to 7 over ones in every other row, 8 to 15 over zeros. A
@@ -244,7 +247,8 @@ def trip_deck(workdir, vdd, code, half):
     control = ["save v(clk) v(xmacro.sae) " + " ".join(ramp_save()),
                f"tran 0.1n {2.5 * PERIOD:.4e} 0 0.5n", "write trip.raw"]
     run(macro_deck("retention trip", program, vdd, code, half, initial, control), "trip", workdir)
-    return trips_from_read(wave.read_raw(workdir / "trip.raw"), vdd, levels, 0)
+    waves = wave.read_raw(workdir / "trip.raw")
+    return trips_from_read(waves, vdd, levels, 0), (waves, levels, 0)
 
 
 def first_rise(waves, name, level, start, stop):
@@ -391,6 +395,47 @@ def hold_to_crossing(workdir, held, trip_one, trip_zero):
     return hold(workdir, held["one"], held["zero"], record)
 
 
+def model_file(workdir, vdd, code, half, held, record):
+    """Model parameters from this run: the lone cell and DAC decks, and the calibration deck's
+    written levels and trip read."""
+    params = {"vdd": vdd, "temp": float(os.environ["SIGNOFF_TEMP"])}
+    params.update(model_params.cells(workdir, vdd))
+    params.update(model_params.dac(workdir, vdd))
+    waves, levels, cycle = record
+    tap = float(params[f"vref_half{half}"][1][code])
+    params.update(model_params.ramp_read(waves, vdd, levels, cycle, tap))
+    params.update(sn_one=held["one"], sn_zero=held["zero"], wbl_high_ns=held["wbl_high_ns"],
+                  access_ns=model_params.access_time(waves, vdd, cycle) * 1e9,
+                  background_ones=vdd + BACKGROUND, background_zeros=BACKGROUND_ZERO)
+    path = workdir / "model_params.txt"
+    model_params.write(path, params, [
+        f"gc_macro model parameters of the retention bench at {vdd} V, {params['temp']:g} C",
+        "energy is not simulated here"])
+    return path
+
+
+def model_figures(workdir, path, code, half, retention_us):
+    """Retention of the model, idle and under write disturb, and its error in percent."""
+    idle = model.hold_retention(workdir, path, code, half, disturb=False)
+    disturb = model.hold_retention(workdir, path, code, half, disturb=True)
+    retention = min(idle, disturb) * 1e6
+    return {
+        "model_retention_us": retention,
+        "model_retention_idle_us": idle * 1e6,
+        "model_retention_disturb_us": disturb * 1e6,
+        "model_error_pct": model_error(retention, retention_us),
+    }
+
+
+def model_error(model_us, transistor_us):
+    """|model - transistor| / transistor in percent."""
+    if not (math.isfinite(transistor_us) and transistor_us > 0):
+        raise RetentionError(f"the transistor retention {transistor_us} us gives no reference")
+    if not (math.isfinite(model_us) and model_us > 0):
+        raise RetentionError(f"the model retention {model_us} us is not a time")
+    return abs(model_us - transistor_us) / transistor_us * 100
+
+
 def main():
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         if name not in os.environ:
@@ -402,12 +447,16 @@ def main():
         # calibrate, and find the trips of a data cell at that code, each against its worst
         # background: unselected ones lift a bitline that a 1 must pull down, and zeros
         # leave a 0 alone
-        code, half, one, zero, held, (trip_one, trip_zero) = calibrate(workdir, vdd)
+        code, half, one, zero, held, (trip_one, trip_zero), record = calibrate(workdir, vdd)
 
         # hold the written levels
         waves = hold_to_crossing(workdir, held, trip_one, trip_zero)
         results = figures(waves, trip_one, trip_zero, held["one"], held["zero"])
-    except (RetentionError, wave.WaveError) as error:
+
+        # the same hold on the model, from tables of this run
+        path = model_file(workdir, vdd, code, half, held, record)
+        results.update(model_figures(workdir, path, code, half, results["retention_us"]))
+    except (RetentionError, wave.WaveError, model_params.ModelError, model.ModelRunError) as error:
         log(f"error: {error}")
         return 1
     results.update(cal_code=code - half / 2, replica_one_v=one, replica_zero_v=zero)
@@ -416,5 +465,8 @@ def main():
     return 0
 
 
+# Run the imported copy of this module, the one that model_params shares, so that its errors
+# are the ones main catches.
 if __name__ == "__main__":
-    sys.exit(main())
+    from meetmargin.retention import main as shared_main
+    sys.exit(shared_main())

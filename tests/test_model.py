@@ -1,0 +1,133 @@
+"""Tests of the model's parameter file, its measurements and its hold in Icarus"""
+
+import shutil
+
+import numpy as np
+import pytest
+
+from meetmargin import model, model_params, retention, wave
+
+VDD = 1.8
+
+
+def synthetic(idle_rise=0.2, disturb_rise=0.4, cap=5e-15):
+    """Parameters whose 0 rises at a fixed rate and whose read of a 0 fails at 1.3 V.
+
+    The bitline falls 0.5 V per volt of SN above 1.0 V, and code 11 with half off sits at
+    1.65 V, so the read flips where SN reaches 1.3 V.
+    """
+    levels = np.arange(0.0, 2.2001, 0.01)
+    ones = levels > 1.5
+    idle = np.where(ones, 0.0, -idle_rise * cap)
+    disturb = np.where(ones, 0.0, -disturb_rise * cap)
+    ramp = np.linspace(0.9, 1.9, 11)
+    bitline = 1.8 - 0.5 * np.clip(ramp - 1.0, 0, None)
+    codes = np.arange(16)
+    return {
+        "vdd": VDD, "temp": 27.0, "sn_one": 1.9, "sn_zero": 0.9, "access_ns": 3.0,
+        "wbl_high_ns": 8.0, "background_ones": 1.9, "background_zeros": 0.9,
+        "leak_idle": (levels, idle), "leak_disturb": (levels, disturb),
+        "c_sn": (levels[::10], np.full(len(levels[::10]), cap)),
+        "rbl_ones": (ramp, bitline), "rbl_zeros": (ramp, bitline),
+        "vref_half0": (codes, 1.32 + 0.03 * codes),
+        "vref_half1": (codes, 1.305 + 0.03 * codes),
+    }
+
+
+def test_bitline_table_is_the_tap_plus_the_held_input():
+    print("a linear ramp of latch inputs around a 1.7 V tap")
+    levels = np.linspace(1.0, 1.9, 8)
+    inputs = -0.3 * (levels - 1.0)
+    grid, bitline = model_params.bitline_tables(levels, inputs, 1.7, VDD)
+    assert np.interp(1.5, grid, bitline) == pytest.approx(1.7 - 0.15, abs=1e-6)
+    assert grid[0] == pytest.approx(1.0) and grid[-1] == pytest.approx(1.9)
+
+
+def test_bitline_table_refuses_a_falling_ramp():
+    print("ramp levels that fall")
+    with pytest.raises(model_params.ModelError):
+        model_params.bitline_tables([1.9, 1.0], [0.0, 0.1], 1.7, VDD)
+
+
+def test_energy_of_a_known_current():
+    print("1 uA drawn for the whole window of one cycle")
+    time = np.linspace(0, 200e-9, 2001)
+    current = np.full_like(time, -1e-6)
+    waves = wave.Waves(["time", "i(vmacro)"], np.column_stack([time, current]))
+    energy = model_params.energy(waves, "i(vmacro)", VDD, 0, 1)
+    assert energy == pytest.approx(1e-6 * 50e-9 * VDD * 1e12, rel=1e-3)
+    print("the same current given back must fail")
+    waves = wave.Waves(["time", "i(vmacro)"], np.column_stack([time, -current]))
+    with pytest.raises(model_params.ModelError):
+        model_params.energy(waves, "i(vmacro)", VDD, 0, 1)
+
+
+def test_high_time_of_a_pulse():
+    print("a 7.5 ns pulse from 30 ns")
+    time = np.linspace(0, 100e-9, 10001)
+    level = np.where((time >= 30e-9) & (time < 37.5e-9), VDD, 0.0)
+    waves = wave.Waves(["time", "v(wbl)"], np.column_stack([time, level]))
+    assert model_params.high_time(waves, "v(wbl)", VDD / 2, 0, 100e-9) == pytest.approx(7.5e-9, abs=2e-11)
+    with pytest.raises(model_params.ModelError):
+        model_params.high_time(waves, "v(wbl)", VDD / 2, 50e-9, 100e-9)
+
+
+def test_model_error_in_both_orders():
+    print("a model 10 % long, then 30 % short")
+    assert retention.model_error(110.0, 100.0) == pytest.approx(10.0)
+    assert retention.model_error(70.0, 100.0) == pytest.approx(30.0)
+    with pytest.raises(retention.RetentionError):
+        retention.model_error(100.0, 0.0)
+    with pytest.raises(retention.RetentionError):
+        retention.model_error(float("nan"), 100.0)
+
+
+def test_parameter_file_round_trip(tmp_path):
+    print("write a parameter file and read it back")
+    path = tmp_path / "params.txt"
+    model_params.write(path, synthetic(), ["synthetic"])
+    params = model_params.read(path)
+    assert params["sn_one"] == pytest.approx(1.9)
+    assert np.allclose(params["leak_idle"][1], synthetic()["leak_idle"][1])
+
+
+def test_garbled_and_short_parameter_files_fail(tmp_path):
+    print("a garbled number, then a missing table")
+    path = tmp_path / "params.txt"
+    model_params.write(path, synthetic())
+    path.write_text(path.read_text().replace("sn_one 1.9", "sn_one 1.9x"))
+    with pytest.raises(model_params.ModelError):
+        model_params.read(path)
+    params = synthetic()
+    del params["c_sn"]
+    model_params.write(path, params)
+    with pytest.raises(model_params.ModelError):
+        model_params.read(path)
+    with pytest.raises(model_params.ModelError):
+        model_params.read(tmp_path / "absent.txt")
+
+
+needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="no Icarus")
+
+
+@needs_icarus
+def test_model_hold_of_a_known_drift(tmp_path):
+    print("a 0 rising 0.2 V/s idle and 0.4 V/s disturbed fails at 1.3 V")
+    path = tmp_path / "params.txt"
+    model_params.write(path, synthetic())
+    idle = model.hold_retention(tmp_path, path, 11, 0, disturb=False)
+    disturb = model.hold_retention(tmp_path, path, 11, 0, disturb=True)
+    assert idle == pytest.approx(2.0, rel=0.01)
+    assert disturb == pytest.approx(1.0, rel=0.01)
+
+
+@needs_icarus
+def test_model_refuses_a_garbled_file(tmp_path):
+    print("a parameter line the model cannot parse")
+    path = tmp_path / "params.txt"
+    model_params.write(path, synthetic())
+    path.write_text(path.read_text() + "leak_idle 2.3 1e-15 7\n")
+    with pytest.raises(model.ModelRunError):
+        model.hold_retention(tmp_path, path, 11, 1, disturb=False)
+    with pytest.raises(model.ModelRunError):
+        model.hold_retention(tmp_path, tmp_path / "absent.txt", 11, 1, disturb=False)
