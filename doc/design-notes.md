@@ -232,6 +232,52 @@ A sense_mc run with mismatch costs about 3.3 CPU minutes at ss and 2.8 at ff, ag
 
 **Three decks held one netlist.** The crossing decks sense_forced and supply_rise were copies of the sense deck's netlist, and only one of them was checked against it. Fix: the netlist lives in benches/sense_path.sp, and each deck places its own supply and control around it. With the supply ahead of the include the assembled deck holds the same elements in the same order as before, and `signoff sim` sense_mc ss (nominal) printed exactly the figures of the clean-clone run.
 
+## Controller
+
+gc_ctrl registers every output on the falling edge of clk. The registers that a refresh does not use are clocked through two of the kit's clock-gate cells (sky130_fd_sc_hd__dlclkp_1), so a refresh burst clocks 29 of the 81 flops.
+
+| Gated clock | Registers | Enabled |
+|---|---|---|
+| user_clk | din, rdata (32 flops) | in reset, at the edge that takes a write, at the edge after a read |
+| search_clk | step, trial code and level of the search, code, half (20 flops) | in reset and while calibrating |
+
+The cell gates the rising edge of its clock, so it is fed the inverted clock and the gated edge falls with clk. Its latch is open while clk is high, so the enable may settle anywhere in the high phase, and it holds the enable through the low phase, while the gated clock is high. Both gates are enabled in reset, so the gated registers take their reset values at the same falling edge as the others.
+
+Icarus compiles the kit's own functional model of the cell from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog` (primitives.v and sky130_fd_sc_hd.v with `-DFUNCTIONAL -DUNIT_DELAY=`), in the Makefile's rtl target, the logic bench and the pytest tests. The model's gates have no delay, so the gated clock settles within the time step of the edge, before any nonblocking update, and the gated registers sample the same values as the others.
+
+A rising edge of cal_req during a calibration starts it again from the first refresh. Before, it was ignored, and a request made during the power-up calibration was answered by a search that had begun before the request.
+
+Note that cal_fail is raised when the replica 0 lies above 14.5 LSB, although the budget of the replica levels (meetmargin architecture, Budgets) lets the 0 sit at tap 15 or above for a quarter LSB of error. The code is still applied.
+
+### Logic bench
+
+The logic bench (`python3 -m meetmargin.logic`) writes the model's parameter file with `python3 -m meetmargin.model_params` at tt, then compiles and runs the testbench (tb/gc_ctrl_tb.sv) and the reset test (tb/gc_ctrl_reset.sv) in Icarus with that file. It prints `failures` (both benches), `search_cycles` (the testbench) and `unknown_outputs` (the reset test). It fails when a tool or the kit's cell models are missing, a run exits non-zero, or a bench's output does not end with its counts and figure.
+
+The testbench drives gc_ctrl around gc_macro_model and checks every falling edge: ce is low whenever busy is low, ready is low while calibrating or while refresh rows are pending, no request is taken while rows are pending, rdin carries the row's replica pattern, rdata changes only with a user read and then matches a reference memory, and no output is unknown. Its cases are:
+
+| Case | Checked |
+|---|---|
+| Calibration sweep | replica_shift_v from -0.60 to 0.30 V in 30 mV steps, each calibrated on cal_req. The code, half and cal_fail must match the trip points that a second model instance finds by reading both replicas at every setting, with the array copied into it. Both ends must saturate somewhere in the sweep |
+| Random traffic | 200 requests from a fixed seed, half of them writes |
+| Requests with refreshes | 300 requests presented every cycle while rfsh_req is raised every 37 cycles. Every request is taken and every row is refreshed exactly once a request |
+| Stopped clock | rfsh_req held 24 cycles, longer than a burst, with busy high throughout, then lowered and the clock stopped once busy falls. The next request is raised (once also lowered and raised again) with the clock stopped, and must be served |
+| cal_req in traffic | 200 requests with refreshes, cal_req after 100, then every row read back |
+| Reset in a high phase | rst_n falls 10 ns into the high phase of a write. No output moves before the falling edge, and the reset values appear at it |
+
+The reset test counts the outputs that are unknown at a falling edge after reset: at power-up with the clock running, with rst_n asserted and released in high phases, asserted with the clock stopped, in a 5 ns pulse inside a low phase, and with rfsh_req and cal_req held high through reset.
+
+| Figure | Value | Limit |
+|---|---|---|
+| failures | 0 | at most 0 |
+| search_cycles | 29 (28 on cal_req) | at most 64 |
+| unknown_outputs | 0 | at most 0 |
+
+These come from `signoff sim signoff/meetmargin.toml logic -j 1` (tt, the model on parameters simulated in the same run), which took 3.1 CPU minutes. meetmargin.model_params took 2.4 of them while another bench ran beside it, and the two Icarus benches about 38 s, most of it in the model's update of the storage nodes at each edge.
+
+The planted fault tests/faults/search_weight_early.patch gives each weight of the search to the step before the one that reads its result. Applied to a copy of the tree, the same `signoff sim` there gave failures = 36, so logic_bench fails on it (3.4 CPU minutes).
+
+**The testbench dropped a refresh request raised with the clock stopped.** When the clock started again, the bench saw busy low at the first rising edge and took the request as served, because no falling edge had yet sampled it. The burst then began at the next falling edge, after the bench had stopped the clock again, and ce was left high (testbench on a parameter file written by hand, before meetmargin.model_params landed). gc_ctrl was right, since busy answers a request only from the falling edge after it rises, and busy is also high for user traffic. Fix in the testbench, which is also the rule for the system that drives rfsh_req and cal_req: lower a request only when busy is seen high at a rising edge after at least one falling edge with the request high, and stop the clock only when busy is low after that.
+
 ## CPU time
 
 The last clean-clone run of `.ci/run` (`make test`) on this 8-core machine, with the bitline freeze in, took 71 minutes of wall time and 487 CPU minutes, measured with `/usr/bin/time -v` over the whole run with an empty HOME, and ended SIGNOFF PASS on signoff/gc_array.toml and SIGNOFF OPEN on signoff/meetmargin.toml. The two runs before the freeze took 55 and 52 minutes and 367 and 366 CPU minutes. signoff schedules the runs of every bench on all cores at once. CPU time of single runs in the last run, read from the process table every 15 s (so each is short by up to 15 s, and runs shorter than that, such as the DC runs of the DAC taps, are barely seen):
