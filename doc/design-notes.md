@@ -245,6 +245,8 @@ The cell gates the rising edge of its clock, so it is fed the inverted clock and
 
 Icarus compiles the kit's own functional model of the cell from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog` (primitives.v and sky130_fd_sc_hd.v with `-DFUNCTIONAL -DUNIT_DELAY=`), in the Makefile's rtl target, the logic bench and the pytest tests. The model's gates have no delay, so the gated clock settles within the time step of the edge, before any nonblocking update, and the gated registers sample the same values as the others.
 
+With the gates in, `signoff sim signoff/meetmargin.toml macro --corner tt -j 1` (extracted array, schematic periphery, gc_ctrl in Icarus through d_cosim) gave bit_errors = 0, cal_cycles = 28, cal_error_lsb = 0.171 and cal_fail = 0, with the replicas at 4.03 and 13.80 LSB, in 44.1 CPU minutes. gc_ctrl's macro-side outputs under the macro bench's own user (benches/macro_ctrl.sv, on the stand-in of the macro) match those of the controller without the gates at every edge.
+
 A rising edge of cal_req during a calibration starts it again from the first refresh. Before, it was ignored, and a request made during the power-up calibration was answered by a search that had begun before the request.
 
 Note that cal_fail is raised when the replica 0 lies above 14.5 LSB, although the budget of the replica levels (meetmargin architecture, Budgets) lets the 0 sit at tap 15 or above for a quarter LSB of error. The code is still applied.
