@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := build/rtl/macro_ctrl.vvp
 
-.PHONY: deps rtl layout picture macro test crossings readme clean
+.PHONY: deps rtl layout flow picture macro test crossings readme clean
 
 deps: build/deps.stamp
 
@@ -24,6 +24,12 @@ layout: build/layout/gc_array.gds
 
 build/layout/gc_array.gds: layout/gc_array.py
 	$(PYTHON) layout/gc_array.py $@
+
+# routed gc_ctrl from the stock flow, whose netlist, parasitics and area other benches read
+flow: build/flow/gc_ctrl.v
+
+build/flow/gc_ctrl.v: flow/config.mk flow/constraint.sdc flow/run.sh rtl/gc_ctrl.sv
+	flow/run.sh build/flow
 
 # picture of the drawn array for the docs
 picture: doc/gc_array_layout.png

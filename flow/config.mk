@@ -1,0 +1,27 @@
+# gc_ctrl on the stock flow, sky130hd
+
+FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+
+export DESIGN_NAME     = gc_ctrl
+export DESIGN_NICKNAME = gc_ctrl
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES = $(abspath $(FLOW_DIR)/../rtl/gc_ctrl.sv)
+export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
+
+# Timing corners
+# The stock flow repairs one corner unless it is given both. The kit has no
+# sky130_fd_sc_hd view at 1.62 or 1.98 V, so the nearest outside the range are
+# used: ss at 1.60 V and -40 C, which is slower than ss at 1.60 V and 100 C
+# (cold is slower at this supply), and ff at 1.95 V and -40 C, the highest
+# supply the kit has, where the registers are fastest.
+LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# Floorplan and repair
+export CORE_UTILIZATION  = 40
+export PLACE_DENSITY     = 0.60
+export HOLD_SLACK_MARGIN = 0.1
+export TNS_END_PERCENT   = 100

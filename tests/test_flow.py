@@ -1,0 +1,125 @@
+"""Tests of the flow bench's report parsing"""
+
+import json
+
+import pytest
+
+from meetmargin import flow
+
+STA_LOG = """\
+Startpoint: code[2]$_SDFFE_NN0P_
+Endpoint: code[2] (output port clocked by clk)
+            2.466   slack (MET)
+unannotated_loads 0
+endpoints 138
+setup_slack 2.465933305126266
+hold_slack 0.5939018334112525
+"""
+
+ROUTE_LOG = """\
+[INFO DRT-0194] Start detail routing.
+[INFO DRT-0199]   Number of violations = 126.
+[INFO DRT-0199]   Number of violations = 31.
+[INFO DRT-0199]   Number of violations = {final}.
+[INFO DRT-0198] Complete detail routing.
+[INFO ANT-0002] Found 0 net violations.
+[INFO ANT-0001] Found 0 pin violations.
+[INFO ANT-0002] Found {nets} net violations.
+[INFO ANT-0001] Found {pins} pin violations.
+"""
+
+DRC_ENTRY = """\
+violation type: Short
+\tsrcs: net _123_ net _456_
+\tbbox = ( 10.1, 20.2 ) - ( 10.3, 20.4 ) on Layer met1
+"""
+
+CONFIG = """\
+LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(LIB_DIR)/slow.lib
+export FAST_LIB_FILES = $(LIB_DIR)/fast.lib
+"""
+
+
+def test_sta_known_answer():
+    print("reading a timing log with both slacks")
+    setup, hold = flow.parse_sta(STA_LOG)
+    assert setup == pytest.approx(2.4659333)
+    assert hold == pytest.approx(0.5939018)
+
+
+@pytest.mark.parametrize("broken", [
+    STA_LOG.replace("hold_slack 0.5939018334112525\n", ""),
+    STA_LOG.replace("setup_slack 2.465933305126266", "setup_slack INF"),
+    STA_LOG.replace("setup_slack 2.465933305126266", "setup_slack 1e+30"),
+    STA_LOG.replace("endpoints 138", "endpoints 0"),
+    STA_LOG.replace("unannotated_loads 0", "unannotated_loads 3"),
+    STA_LOG + "Warning: There are 4 unconstrained endpoints.\n",
+    STA_LOG + "hold_slack 0.1\n",
+    "",
+])
+def test_sta_broken_log_fails(broken):
+    print("reading a timing log that must be refused")
+    with pytest.raises(flow.FlowError):
+        flow.parse_sta(broken)
+
+
+def test_drc_known_answer():
+    print("counting detailed-route violations")
+    assert flow.parse_drc("", ROUTE_LOG.format(final=0, nets=0, pins=0)) == 0
+    assert flow.parse_drc(DRC_ENTRY * 2, ROUTE_LOG.format(final=2, nets=0, pins=0)) == 2
+
+
+@pytest.mark.parametrize("report, log", [
+    (DRC_ENTRY, ROUTE_LOG.format(final=0, nets=0, pins=0)),
+    ("", ROUTE_LOG.format(final=3, nets=0, pins=0)),
+    ("garbage line\n", ROUTE_LOG.format(final=0, nets=0, pins=0)),
+    ("", ""),
+    ("", ROUTE_LOG.format(final=0, nets=0, pins=0).replace("[INFO DRT-0198] Complete detail routing.\n", "")),
+])
+def test_drc_inconsistent_fails(report, log):
+    print("refusing a DRC report that disagrees with its log")
+    with pytest.raises(flow.FlowError):
+        flow.parse_drc(report, log)
+
+
+def test_antenna_takes_last_check():
+    print("counting antenna violations of the last check")
+    assert flow.parse_antenna(ROUTE_LOG.format(final=0, nets=0, pins=0)) == 0
+    assert flow.parse_antenna(ROUTE_LOG.format(final=0, nets=2, pins=3)) == 3
+    with pytest.raises(flow.FlowError):
+        flow.parse_antenna("[INFO DRT-0198] Complete detail routing.\n")
+
+
+def test_missing_reports_fail(tmp_path):
+    print("refusing a flow folder without reports")
+    with pytest.raises(flow.FlowError):
+        flow.route_violations(tmp_path)
+    with pytest.raises(flow.FlowError):
+        flow.area(tmp_path)
+
+
+def test_area(tmp_path):
+    print("reading the routed area")
+    assert flow.parse_area(json.dumps({"finish__design__instance__area": 5617.89})) == 5617.89
+    with pytest.raises(flow.FlowError):
+        flow.parse_area("{\"finish__design__die__area\": 10015}")
+    with pytest.raises(flow.FlowError):
+        flow.parse_area("not json")
+
+
+def test_corner_libraries(monkeypatch):
+    print("reading the corner libraries from the configuration")
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    libraries = flow.corner_libraries(CONFIG)
+    assert str(libraries["slow"]) == "/kit/sky130A/libs.ref/sky130_fd_sc_hd/lib/slow.lib"
+    assert str(libraries["fast"]) == "/kit/sky130A/libs.ref/sky130_fd_sc_hd/lib/fast.lib"
+    with pytest.raises(flow.FlowError):
+        flow.corner_libraries(CONFIG.replace("export FAST_LIB_FILES", "# FAST_LIB_FILES"))
+
+
+def test_flow_configuration_names_real_libraries():
+    print("checking that the committed configuration names the kit's files")
+    for corner, library in flow.corner_libraries().items():
+        assert library.is_file(), f"{corner}: {library}"
