@@ -21,7 +21,19 @@ export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Floorplan and repair
+# The margin keeps the met3 pins at the left and right edges clear of the via
+# stacks of a met4 stripe that lands at the edge of the core.
 export CORE_UTILIZATION  = 40
+export CORE_MARGIN       = 4
 export PLACE_DENSITY     = 0.60
 export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT   = 100
+
+# Clock tree
+# The stock tree used clkbuf_16 at the root and at each of its 8 leaves, and
+# balanced them with dummy loads, for 79 registers. That was half of the
+# refresh burst's energy, so the tree is built of clkbuf_2 and clkbuf_4 with
+# no dummy load. CTS_ARGS replaces the flow's own arguments, which it repeats.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+  -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4} \
+  -root_buf sky130_fd_sc_hd__clkbuf_4 -dont_use_dummy_load

@@ -1,10 +1,14 @@
 """Tests of the flow bench's report parsing"""
 
 import json
+import subprocess
+from pathlib import Path
 
 import pytest
 
-from meetmargin import flow
+from meetmargin import burst, flow
+
+ROOT = Path(__file__).resolve().parent.parent
 
 STA_LOG = """\
 Startpoint: code[2]$_SDFFE_NN0P_
@@ -123,3 +127,88 @@ def test_flow_configuration_names_real_libraries():
     print("checking that the committed configuration names the kit's files")
     for corner, library in flow.corner_libraries().items():
         assert library.is_file(), f"{corner}: {library}"
+
+
+# Burst energy parsing
+BENCH_LOG = """\
+burst: calibrated in 30 cycles, code 8 half 1
+burst: 16 rows refreshed
+burst_cycles 17
+burst_window_ns 850.000
+"""
+
+POWER_LOG = """\
+Annotated 1945 pin activities.
+vcd          1945
+unannotated     0
+Group                    Internal    Switching      Leakage        Total
+                            Power        Power        Power        Power (Watts)
+------------------------------------------------------------------------
+Sequential           6.614159e-05 3.284676e-06 6.378148e-10 6.942691e-05  39.9%
+Combinational        1.233421e-05 7.471598e-06 1.362699e-09 1.980716e-05  11.4%
+Clock                4.242708e-05 4.241442e-05 5.538086e-10 8.484205e-05  48.7%
+Macro                0.000000e+00 0.000000e+00 0.000000e+00 0.000000e+00   0.0%
+Pad                  0.000000e+00 0.000000e+00 0.000000e+00 0.000000e+00   0.0%
+------------------------------------------------------------------------
+Total                1.209028e-04 5.317069e-05 2.554313e-09 1.740761e-04 100.0%
+"""
+
+
+def test_bench_known_answer():
+    print("reading the burst testbench's output")
+    assert burst.parse_bench(BENCH_LOG, "burst") == (17, 850.0)
+
+
+@pytest.mark.parametrize("broken", [
+    BENCH_LOG.replace("burst_window_ns 850.000", "burst_window_ns 860.000"),
+    BENCH_LOG.replace("burst_cycles 17\n", ""),
+    BENCH_LOG + "burst: FAIL busy still high after 40 cycles\n",
+    BENCH_LOG.replace("burst_cycles 17", "burst_cycles x"),
+    "",
+])
+def test_bench_broken_output_fails(broken):
+    print("refusing testbench output that must fail")
+    with pytest.raises(burst.BurstError):
+        burst.parse_bench(broken, "burst")
+
+
+def test_power_known_answer():
+    print("reading a power report")
+    groups = burst.parse_power(POWER_LOG)
+    assert groups["Total"][3] == pytest.approx(1.740761e-4)
+    assert groups["Clock"][3] == pytest.approx(8.484205e-5)
+
+
+@pytest.mark.parametrize("broken", [
+    POWER_LOG.replace("unannotated     0", "unannotated     12"),
+    POWER_LOG.replace("vcd          1945", "vcd          0"),
+    POWER_LOG.replace("Total                1.209028e-04", "Total                nan?"),
+    POWER_LOG.replace("Total ", "Sum "),
+    POWER_LOG.replace("1.740761e-04 100.0%", "0.000000e+00 100.0%"),
+    "",
+])
+def test_power_broken_report_fails(broken):
+    print("refusing a power report that must fail")
+    with pytest.raises(burst.BurstError):
+        burst.parse_power(broken)
+
+
+def test_burst_testbench_on_rtl(tmp_path):
+    print("running the burst testbench on the RTL in Icarus")
+    models = burst.kit_folder() / "verilog"
+    subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", f"-DUNIT_DELAY={burst.UNIT_DELAY}",
+                    "-s", burst.TOP, "-o", str(tmp_path / "rtl.vvp"), str(burst.TESTBENCH),
+                    str(ROOT / "rtl" / "gc_ctrl.sv"), str(models / "primitives.v"),
+                    str(models / "sky130_fd_sc_hd.v")], check=True)
+    result = subprocess.run(["vvp", "-n", str(tmp_path / "rtl.vvp"), f"+vcd={tmp_path / 'b.vcd'}"],
+                            capture_output=True, text=True, check=True)
+    print(result.stdout)
+    cycles, length = burst.parse_bench(result.stdout, "burst")
+    assert "16 rows refreshed" in result.stdout
+    assert 16 < cycles <= 20
+    assert (tmp_path / "b.vcd").stat().st_size > 0
+
+
+def test_missing_flow_fails(tmp_path):
+    print("refusing a flow folder without a routed netlist")
+    assert burst.main(["--flow", str(tmp_path), "--work", str(tmp_path / "work")]) == 1

@@ -232,6 +232,50 @@ A sense_mc run with mismatch costs about 3.3 CPU minutes at ss and 2.8 at ff, ag
 
 **Three decks held one netlist.** The crossing decks sense_forced and supply_rise were copies of the sense deck's netlist, and only one of them was checked against it. Fix: the netlist lives in benches/sense_path.sp, and each deck places its own supply and control around it. With the supply ahead of the include the assembled deck holds the same elements in the same order as before, and `signoff sim` sense_mc ss (nominal) printed exactly the figures of the clean-clone run.
 
+## Flow
+
+gc_ctrl is placed and routed by the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform sky130hd) through `flow/run.sh`, which runs it on one thread into the folder that you give it. `make flow` builds it into build/flow, where the routed netlist (6_final.v), its parasitics (6_final.spef) and the final metrics lie under results/, logs/ and reports/. The flow bench (`python3 -m meetmargin.flow`) runs the flow afresh in its own folder and then times the routed netlist with OpenSTA, one Liberty corner at a time, with the committed constraints, the 5 % derate and the extracted parasitics.
+
+The flow repairs both corners at once (CORNERS = slow fast). The kit has no sky130_fd_sc_hd Liberty at 1.62 or 1.98 V, so each corner takes the nearest file outside the range:
+
+| Corner | Liberty | Why |
+|---|---|---|
+| slow | ss, 1.60 V, -40 C | Cold is slower than hot at this supply. On the same routed netlist it gave 2.50 ns of setup slack against 2.83 ns for ss, 1.60 V, 100 C |
+| fast | ff, 1.95 V, -40 C | 1.95 V is the highest supply the kit has. Its registers are faster than at 100 C, and it gave 0.166 ns of hold slack against 0.181 ns |
+
+Every register takes the falling edge, and the macro starts its access on the rising edge, so every port budget counts from the rising edge at the clk port. The reasons are written beside each number in flow/constraint.sdc.
+
+| Ports | Budget from the rising edge | Reason |
+|---|---|---|
+| rst_n, req, we, addr, wdata, rfsh_req, cal_req | arrive 0.5 to 15 ns after | The user launches them from the rising edge, which leaves gc_ctrl 10 ns before the falling edge |
+| dout, rdout | arrive 1 to 10 ns after | The plan allows the access 5 ns at ss from the fall of the read wordline, which follows the rising edge by a few gates |
+| mwe, rfsh, rwe, maddr, din, rdin | settled 2 ns before, held 20 ns after | The macro's inputs must hold until its one-shots end, at least 5 ns before the falling edge |
+| ce, code, half | settled 20 ns before, held 20 ns after | The reference needs 20 ns to settle after ce rises or the code moves |
+| ready, rdata, busy, cal_done, cal_fail | settled 10 ns before | The user's registers take the rising edge |
+
+Every input is driven by a buf_4 and every output carries 30 fF.
+
+**The read data's budget failed the search arithmetic at the slow corner.** With dout and rdout settled only 20 ns after the rising edge, the path from rdout through the search's adders to code[2] and code[3] had 5 ns. The flow's repair left it 0.26 ns short at the slow corner after global routing and 0.055 ns short in its final report (first flow run). The plan's access limit bounds the read data much earlier, so the budget was taken from it (10 ns), and the logic was left as it is. The path from rdout to code[2] now has 9.0 ns of slack at the slow corner.
+
+**Port pins met the power grid at the right edge.** In a trial run with a sky130_fd_sc_hd__dlclkp_1 instance gating the rdata registers (a scratch copy of the RTL, to make sure the flow takes the clock gate), the core grew so that a met4 stripe landed at its right edge. Nine port nets on met3 broke the metal spacing to the stripe's via stacks, and the detailed router was still at those 9 violations after 10 CPU minutes, when it was stopped. Fix: CORE_MARGIN of 4 um, after which the same trial routed with no violation. The trial also showed that synthesis keeps the cell, that the clock tree builder gives its gated clock its own tree, and that OpenSTA times its gating check (22 ns of slack at slow).
+
+**The stock clock tree cost half of the refresh burst's energy.** For 79 registers the flow built a tree of nine clkbuf_16 and balanced it with dummy loads (two bufinv_16 among them). The clock then cost 7.84 pJ a cycle with the data still, 3.6 pJ of it in those buffers and loads, and a refresh burst cost 155.0 pJ. Fix: the tree is built of clkbuf_2 and clkbuf_4 with no dummy load (CTS_ARGS in flow/config.mk). The clock now costs 5.70 pJ a cycle and the burst 118.6 pJ, and the slack at both corners moved by less than 0.04 ns.
+
+Note that sky130_fd_sc_hd has no plain falling-edge flip-flop, so every register is a dfxtp behind its own inv_1, which the flow clones next to each register. Of the 5.70 pJ a cycle, 3.17 pJ goes into the registers' clock pins, 1.50 pJ into the nine clkbuf_4 and 1.03 pJ into those inverters.
+
+The burst's energy (`python3 -m meetmargin.burst`) comes from the routed netlist, simulated in Icarus with the kit's functional cell models (registers switch 0.1 ns after their clock), through reset and calibration against a behavioural stand-in for the macro whose rows hold a checkerboard. The VCD covers exactly the burst's 17 cycles of 50 ns, which hold the rise of rfsh_req and every edge until busy has fallen after the request was lowered, and OpenSTA reads it with the routed parasitics and the typical Liberty (tt, 1.8 V, 25 C). The energy is the reported power times the window. The clock's energy a cycle is taken the same way from four clocked cycles after the burst, when nothing else moves. In the trial with the clock gate, the gated branch showed no power in cycles when its gate was closed, so the report follows the gate.
+
+| Figure | Value | Run |
+|---|---|---|
+| Setup slack, slow / fast | 2.465 / 4.174 ns | `signoff sim signoff/meetmargin.toml flow`, 3.0 CPU minutes |
+| Hold slack, slow / fast | 0.583 / 0.178 ns | the same run |
+| Route and antenna violations | 0 | the same run |
+| Cell area (no fill) | 5273 um2 in a die of 11252 um2 | the same run |
+| Refresh burst, tt | 118.6 pJ over 17 cycles | `python3 -m meetmargin.burst` on `make flow`, 1.7 CPU s |
+| Clock a cycle, data still, tt | 5.70 pJ | the same run |
+
+The plan budgets about 30 pJ for gc_ctrl's clock over one burst with clock gating. Without gating the burst costs 118.6 pJ, which is 2.4 uW at one burst every 50 us. In the gating trial above, gating only the 16 rdata registers brought the burst to 108.4 pJ.
+
 ## CPU time
 
 The last clean-clone run of `.ci/run` (`make test`) on this 8-core machine, with the bitline freeze in, took 71 minutes of wall time and 487 CPU minutes, measured with `/usr/bin/time -v` over the whole run with an empty HOME, and ended SIGNOFF PASS on signoff/gc_array.toml and SIGNOFF OPEN on signoff/meetmargin.toml. The two runs before the freeze took 55 and 52 minutes and 367 and 366 CPU minutes. signoff schedules the runs of every bench on all cores at once. CPU time of single runs in the last run, read from the process table every 15 s (so each is short by up to 15 s, and runs shorter than that, such as the DC runs of the DAC taps, are barely seen):
