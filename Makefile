@@ -7,7 +7,7 @@ RTL := build/rtl/macro_ctrl.vvp
 CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 CELL_MODELS := -DFUNCTIONAL -DUNIT_DELAY= $(CELLS)/primitives.v $(CELLS)/sky130_fd_sc_hd.v
 
-.PHONY: deps rtl layout picture macro test crossings readme clean
+.PHONY: deps rtl layout flow picture macro test crossings readme clean
 
 deps: build/deps.stamp
 
@@ -28,6 +28,12 @@ layout: build/layout/gc_array.gds
 
 build/layout/gc_array.gds: layout/gc_array.py
 	$(PYTHON) layout/gc_array.py $@
+
+# routed gc_ctrl from the stock flow, whose netlist, parasitics and area other benches read
+flow: build/flow/gc_ctrl.v
+
+build/flow/gc_ctrl.v: flow/config.mk flow/constraint.sdc flow/run.sh rtl/gc_ctrl.sv
+	flow/run.sh build/flow
 
 # picture of the drawn array for the docs
 picture: doc/gc_array_layout.png
