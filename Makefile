@@ -7,7 +7,7 @@ RTL := build/rtl/macro_ctrl.vvp
 CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 CELL_MODELS := -DFUNCTIONAL -DUNIT_DELAY= $(CELLS)/primitives.v $(CELLS)/sky130_fd_sc_hd.v
 
-.PHONY: deps rtl layout flow picture macro test crossings readme clean
+.PHONY: deps rtl layout flow picture macro test crossings readme datasheet clean
 
 deps: build/deps.stamp
 
@@ -46,7 +46,7 @@ macro: deps rtl layout
 	signoff sim signoff/meetmargin.toml macro --corner tt
 
 # measurement tests, then every configuration
-test: deps rtl layout
+test: deps rtl layout flow
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
@@ -56,6 +56,12 @@ crossings: deps rtl layout
 
 readme: deps
 	$(PYTHON) scripts/readme_table.py
+
+# datasheet figures, area and plots from the last signoff runs in build/signoff
+datasheet: deps layout flow
+	$(PYTHON) scripts/datasheet.py
+	$(PYTHON) scripts/area.py
+	$(PYTHON) scripts/plots.py
 
 clean:
 	rm -rf build

@@ -179,16 +179,16 @@ def array_core(gds):
 
 
 def controller(metrics):
-    """Placed standard-cell area and core area of the routed gc_ctrl in um2."""
+    """Standard-cell area and die area of the routed gc_ctrl in um2."""
     if not metrics.is_file():
         raise AreaError(f"{metrics} is missing; run make flow")
     data = json.loads(metrics.read_text())
     try:
         cells = float(data["finish__design__instance__area"])
-        core = float(data["finish__design__core__area"])
+        die = float(data["finish__design__die__area"])
     except (KeyError, TypeError, ValueError) as error:
         raise AreaError(f"{metrics} lacks the final area figures: {error}") from error
-    return cells, core
+    return cells, die
 
 
 def table(blocks, core, gc_ctrl):
@@ -211,7 +211,7 @@ def table(blocks, core, gc_ctrl):
                      f"estimate: {entry['area']:,.0f} um2 of devices x {LAYOUT_FACTOR:g}"))
     cells, core_area = gc_ctrl
     rows.append(("gc_ctrl (routed standard cells)", f"{core_area:,.0f}",
-                 f"routed core of the flow, {cells:,.0f} um2 of it in cells"))
+                 f"die of the routed flow, {cells:,.0f} um2 of it in cells"))
     total = array_area + estimate + core_area
     rows.append(("Total", f"{total:,.0f}",
                  f"estimate: {array_area + low + core_area:,.0f} to "
@@ -225,7 +225,7 @@ def table(blocks, core, gc_ctrl):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gds", type=Path, default=ROOT / "build/layout/gc_array.gds")
-    parser.add_argument("--metrics", type=Path, default=ROOT / "build/flow/metrics.json")
+    parser.add_argument("--metrics", type=Path, default=ROOT / "build/flow/logs/sky130hd/gc_ctrl/base/6_report.json")
     parser.add_argument("--datasheet", type=Path, default=ROOT / "doc/datasheet.md")
     parser.add_argument("--print", action="store_true", help="print the table only")
     args = parser.parse_args(argv)
