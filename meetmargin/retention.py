@@ -71,12 +71,26 @@ def pwl(levels, vdd):
     return "pwl(" + " ".join(f"{time:.4e} {value:.4g}" for time, value in points) + ")"
 
 
-def macro_deck(title, program, vdd, code, half, initial, control, own_supply=False):
+def clock_source(vdd, cycles):
+    """Clock source text: free-running, or a number of pulses and then low."""
+    if cycles is None:
+        return f"vclock clock_source 0 pulse(0 {vdd} {PERIOD} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})"
+    points = [(0.0, 0.0)]
+    for cycle in range(cycles):
+        rise = (cycle + 1) * PERIOD
+        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + PERIOD / 2, vdd),
+                   (rise + PERIOD / 2 + EDGE, 0.0)]
+    return "vclock clock_source 0 pwl(" + " ".join(f"{time:.4e} {value:.4g}" for time, value in points) + ")"
+
+
+def macro_deck(title, program, vdd, code, half, initial, control, own_supply=False,
+               clock_cycles=None):
     """A deck that runs gc_macro through a program of cycles, one dict of levels a cycle.
 
     A cycle's dict may also hold its own code and half, in place of the given ones. din
     drives data columns 0 to 7 and dinh columns 8 to 15. With own_supply the macro draws
-    from vmacro alone, so that its energy can be read apart from the drivers'.
+    from vmacro alone, so that its energy can be read apart from the drivers'. With
+    clock_cycles the clock stops low after that many pulses.
     """
     names = ["ce", "we", "rfsh", "rwe", "a0", "a1", "a2", "a3", "rdin", "din", "dinh"]
     lines = [title,
@@ -86,7 +100,7 @@ def macro_deck(title, program, vdd, code, half, initial, control, own_supply=Fal
              f".include {ROOT / 'benches/bench_cells.sp'}",
              "vsupply vdd 0 {vdd}",
              *(["vmacro vdd_macro 0 {vdd}"] if own_supply else []),
-             f"vclock clock_source 0 pulse(0 {vdd} {PERIOD} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
+             clock_source(vdd, clock_cycles),
              "rclock clock_source clock_in 1k",
              "xclock clock_in clk vdd 0 clock_buffer"]
 

@@ -131,3 +131,21 @@ def test_model_refuses_a_garbled_file(tmp_path):
         model.hold_retention(tmp_path, path, 11, 1, disturb=False)
     with pytest.raises(model.ModelRunError):
         model.hold_retention(tmp_path, tmp_path / "absent.txt", 11, 1, disturb=False)
+
+
+@needs_icarus
+def test_model_standby_power_of_known_energies(tmp_path):
+    print("16 refreshes of 10 pJ and a 40 pJ burst each 50 us over 0.5 uW of leakage")
+    from meetmargin import standby
+    params = synthetic(idle_rise=0.0, disturb_rise=0.0)
+    params.update(e_refresh_pj=10.0, e_burst_pj=40.0, p_idle_uw=0.5)
+    path = tmp_path / "params.txt"
+    model_params.write(path, params)
+    power, errors = standby.standby_power(tmp_path, path, 50e-6, 11, 0)
+    assert errors == 0
+    assert power == pytest.approx(4.5, rel=1e-3)
+    print("the same without the burst's energy")
+    del params["e_burst_pj"]
+    model_params.write(path, params)
+    power, errors = standby.standby_power(tmp_path, path, 50e-6, 11, 0)
+    assert power == pytest.approx(3.7, rel=1e-3)
