@@ -200,9 +200,9 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     results = {}
     try:
-        # macro energy and leakage, and gc_ctrl's clock per burst
-        refresh, idle = refresh_and_idle(workdir, vdd)
+        # gc_ctrl's clock per burst first, since it is cheap, then the macro's energy and leakage
         burst = burst_energy()
+        refresh, idle = refresh_and_idle(workdir, vdd)
 
         # retention of this corner on transistors, and the model's tables from the same run
         code, half, _, _, held, (trip_one, trip_zero), record = retention.calibrate(workdir, vdd)
