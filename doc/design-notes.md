@@ -139,6 +139,50 @@ At tt the array's own supply takes back 14.7 nA, which the macro's figure nets a
 
 **The refresh bench could not see a missing write-back.** Row 0 had been written at full level just before, so a plain read printed the same figure. Fix: row 0 starts 40 mV below vdd, about 70 mV above its trip at tt, and the bench prints energy_pj only when all 17 storage nodes are back above vdd before the next access and the row reads back as ones. A first try at vdd - 80 mV read every cell as 0, below the trip at code 10.5. At tt the refresh costs 6.77 pJ (`signoff sim` refresh tt, schematic), above the 4.90 pJ of a row that needed no restoring.
 
+## Model
+
+The model, `gc_macro_model` in model/gc_macro_model.sv, runs in Icarus (`iverilog -g2012`) with the ports of gc_macro in the same order. It holds one real storage level per cell, `sn[row][column]` with the replica in column 16, and moves each level between accesses as dV/dt = -I(V)/C(V). I is the lone cell's current out of its storage node with WBL at 0 V, or with WBL at vdd for the measured WBL high time after each write of 1 in the column (or throughout, when a bench sets `disturb_hold`). I is linear between table points 5 mV apart, so each segment is solved in closed form and a level that meets I = 0 settles there without passing it. A read compares each column's read bitline at SAE, looked up against the cell's level, with the DAC tap of the code and half, and a latch output of 1 means the bitline lies below the tap. The bitline is blended between its table over zeros and its table over ones by the mean level of the column's 15 unselected cells. A write or a refresh sets the written levels. Each read, write and refresh adds its energy, the idle power accrues with time, and a rising clk edge after 1 us without one adds the clock's energy of a refresh burst.
+
+The model reads every number from the file that you name with `+model_params=PATH`, and stops with `$fatal` if the plusarg or the file is missing or a line does not parse. `python3 -m meetmargin.model_params FILE`, run from a command bench so that $SIGNOFF_HEADER and $SIGNOFF_NETLIST are set, writes that file at the bench's corner. Its format is given at the top of meetmargin/model_params.py. The energies are optional, and the model prints a line for each one that the file leaves out and counts it as 0.
+
+| Parameter | Simulation |
+|---|---|
+| leak_idle, leak_disturb | Lone gc_cell, storage node forced from a source, DC sweep from 0 to vdd + 0.4 V in 5 mV steps, WBL at 0 V and at vdd, the hold deck's gmin of 1e-18 S |
+| c_sn | The same cell, small-signal capacitance at 1 MHz every 50 mV |
+| vref_half0, vref_half1 | ref_dac alone, an operating point at each of the 32 settings, unloaded as in the dac bench |
+| rbl_ones, rbl_zeros | One read of the storage ramp in row 0 of gc_macro (extracted array), eight levels over ones and eight over zeros, given as the static tap plus the held latch input difference at SAE and resampled every 5 mV along a monotone curve |
+| sn_one, sn_zero, wbl_high_ns, access_ns | The same deck's write of row 1 and its read |
+| e_write_pj, e_read_pj, e_refresh_pj | The same deck, each access from its ce rise to the next one (model_params only) |
+| p_idle_uw, e_refresh_pj | The standby bench's own deck, a refresh of a row of ones and then the clock stopped (standby bench only) |
+| e_burst_pj | `python3 -m meetmargin.burst` (standby bench only) |
+
+The retention bench builds its file from its own run. The lone cell and DAC decks cost about 2 s, and the bitline tables, written levels and access time come from the calibration deck's read of the ramp at the placed code (or the trip deck's, when the code is not among the candidates). model/hold_tb.sv writes every row with ones in columns 0 to 7 and zeros in 8 to 15, stops the clock, and reads one row at a time at times that grow by 20 % until a read fails, then runs again from just before the last passing read in steps of 0.2 %. It runs once with WBL idle and once with every WBL at vdd, and model_retention_us is the shorter, as retention_us is on transistors. The two Icarus runs cost about 3 s a corner.
+
+| Corner | retention_us | model_retention_us | model_error_pct |
+|---|---|---|---|
+| tt, 27 C | 9,588,750 | 9,639,710 | 0.53 |
+| tt, 70 C | 87,552 | 88,389 | 0.96 |
+| fs, 70 C | 41,089 | 41,430 | 0.83 |
+| ss, 70 C | 79,116 | 79,627 | 0.65 |
+| sf, 70 C | 79,753 | 80,426 | 0.84 |
+| ff, 70 C | 97,114 | 98,459 | 1.39 |
+
+Each row is `signoff sim signoff/meetmargin.toml retention --corner X -j 1` (extracted array, schematic periphery). Such a run also runs the corner at 70 C, and the pair cost 10.4 CPU minutes at tt, 10.2 at fs, 10.0 at ss, 6.9 at sf and 13.0 at ff on the shared machine. The model adds about 5 CPU s to each run. The ss corner itself runs at 0 C, where the stored 0 was still below its trip at the end of the 60 s record, so that run printed no figure (the retention bench as it stood, before the model is reached) and the table gives ss at 70 C only.
+
+The standby bench (`python3 -m meetmargin.standby`) takes the burst energy from the burst command, simulates one refresh of a row of ones at code 11 with half followed by 2 us with the clock stopped, measures the 27 C retention with the retention bench's own functions, and then runs model/standby_tb.sv with every row refreshed once each interval. standby_uw refreshes every 50 us and standby_half_uw at half the transistor retention. The bench also prints standby power at intervals from 20 us to 1 s (standby_uw_at_50us and so on) and writes them to standby_intervals.csv in its run folder for the datasheet. The retention spread comes from 32 lone cells with the kit's mismatch, each swept as above and held on the model with its own leakage tables (the read path and C_SN stay nominal).
+
+**Icarus took a table as a keyword.** The first model named a table index `table`, which is a Verilog keyword for primitives, and failed to parse. Fix: the index is named `kind`.
+
+**A case statement on strings dispatched the parameter file wrongly.** In Icarus 13 `case (key)` on a string compiled, but at run time each comparison reported an operand width mismatch, and the points of one table landed in another, which then failed its rising check. Fix: an if-else chain compares the strings. Icarus also lacks `string.getc` (indexing serves) and refuses a function port that is not an input.
+
+**A model hold cost 45 CPU s a case.** The rows are written 50 ns apart, so 16 rows of ones and zeros hold 32 distinct levels, which overflowed the 16 levels that each update solved once, and every read then solved all 272 cells; the hold read every 0.5 % of elapsed time, 3,700 reads to 11 s. Fix: each row's levels are solved once per update, the benches keep no view of `sn` between accesses (VIEW_STEP_V = 0), and the hold reads coarsely and then finely around the failure. On the same file at tt 27 C both holds together now cost 2.8 CPU s, compile included, and give 11.137 and 8.846 s against 11.113 and 8.835 s, within the old spacing of 0.5 %.
+
+**The parameter file landed in the project's root.** signoff starts a command bench in the project's root, and the relative OUTFILE was taken from there. Fix: a relative name is taken in $SIGNOFF_DIR.
+
+**The mismatched cells were all alike.** The header that signoff writes sets `MC_MM_SWITCH=0` and `.option seed=1`, so a deck that only includes it draws no mismatch: four lone cells gave the same idle leakage at 1.8 V (0.175 fA) to four digits. Fix: the mismatch deck sets `.param MC_MM_SWITCH=1` after the header, and the same four cells then gave 0.088 to 0.145 fA. The seed stays fixed, and two runs wrote the same tables byte for byte. The bench fails if all 32 cells give one retention.
+
+**model_params costs about 3 CPU minutes.** A run at tt, whose macro deck holds a write, the ramp read, a refresh and an idle cycle, took 187 CPU s, and with two more idle cycles it took 185 s, so loading the macro's netlist sets its cost, not the cycles (`signoff sim` on a scratch configuration that adds a command bench for it). It stays above the 2 CPU minutes that the plan gives it. The retention and standby benches do not run this deck.
+
 ## Supply rise
 
 **A stored 1 is lost when the supply rises between its write and its read.** SAE is timed from the timing column, whose device has the row select at the present supply as its gate, while a stored 1 keeps the level it was written at. After a rise SAE comes early and a 1 has not yet pulled its bitline below the held reference. Not fixed: a timing cell written with its row is not built. The crossing bench crossings/supply_rise.sp (the sense path deck, calibrated and written at vdd minus the rise, with the supply stepped to vdd at the falling edge before the final reads) measures what a 1 survives. Each run is `signoff sim crossings/meetmargin.toml supply_rise --corner C --samples 0 -j 1 --at vdd=1.98 --at rise=R`, about 2.5 CPU minutes, schematic periphery with the drawn array's wire loads. The smallest latch input of a 1 over the 17 columns:
