@@ -1,7 +1,5 @@
 """Tests of the model's parameter file, its measurements and its hold in Icarus"""
 
-import shutil
-
 import numpy as np
 import pytest
 
@@ -107,10 +105,6 @@ def test_garbled_and_short_parameter_files_fail(tmp_path):
         model_params.read(tmp_path / "absent.txt")
 
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="no Icarus")
-
-
-@needs_icarus
 def test_model_hold_of_a_known_drift(tmp_path):
     print("a 0 rising 0.2 V/s idle and 0.4 V/s disturbed fails at 1.3 V")
     path = tmp_path / "params.txt"
@@ -121,7 +115,6 @@ def test_model_hold_of_a_known_drift(tmp_path):
     assert disturb == pytest.approx(1.0, rel=0.01)
 
 
-@needs_icarus
 def test_model_refuses_a_garbled_file(tmp_path):
     print("a parameter line the model cannot parse")
     path = tmp_path / "params.txt"
@@ -133,7 +126,6 @@ def test_model_refuses_a_garbled_file(tmp_path):
         model.hold_retention(tmp_path, tmp_path / "absent.txt", 11, 1, disturb=False)
 
 
-@needs_icarus
 def test_model_standby_power_of_known_energies(tmp_path):
     print("16 refreshes of 10 pJ and a 40 pJ burst each 50 us over 0.5 uW of leakage")
     from meetmargin import standby
