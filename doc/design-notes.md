@@ -171,6 +171,19 @@ Each row is `signoff sim signoff/meetmargin.toml retention --corner X -j 1` (ext
 
 The standby bench (`python3 -m meetmargin.standby`) takes the burst energy from the burst command, simulates one refresh of a row of ones at code 11 with half followed by 2 us with the clock stopped, measures the 27 C retention with the retention bench's own functions, and then runs model/standby_tb.sv with every row refreshed once each interval. standby_uw refreshes every 50 us and standby_half_uw at half the transistor retention. The bench also prints standby power at intervals from 20 us to 1 s (standby_uw_at_50us and so on) and writes them to standby_intervals.csv in its run folder for the datasheet. The retention spread comes from 32 lone cells with the kit's mismatch, each swept as above and held on the model with its own leakage tables (the read path and C_SN stay nominal).
 
+The burst command has not landed, so the standby bench fails at its first step. For one run a stand-in that printed the plan's 30 pJ was placed in the package and removed afterwards (`signoff sim signoff/meetmargin.toml standby --corner tt -j 1`, extracted array, 9.3 CPU minutes in all). It gave these figures, of which only the burst energy is not simulated:
+
+| Figure | Value |
+|---|---|
+| refresh_pj, one row of ones | 7.80 pJ |
+| idle_uw | 0.137 uW |
+| retention_us, transistors | 9.59 s |
+| standby_uw, every 50 us | 3.23 uW |
+| standby_half_uw, every 4.79 s | 0.137 uW |
+| Retention spread over 32 mismatched cells (model) | shortest 8.16 s, mean 9.68 s, sigma 0.71 s |
+
+**The standby bench's idle power is lower than the idle bench's.** At tt the standby deck gives 0.137 uW and the idle bench 0.226 uW (`signoff sim` idle tt, extracted array, today's design). Copies of the standby deck run with `ngspice -b` gave 0.138 uW with a 0.5 ns maximum step, 0.137 uW with no initial storage levels and with zeros in rows 1 to 15, 0.149 uW with the latches holding zeros, and 0.136 uW with a second clock pulse after the refresh with ce low, as at the end of a burst. The cause was not traced further. Its refresh of 7.80 pJ also sits below the refresh bench's 8.12 pJ at tt (`signoff sim` refresh tt), and 7.78 pJ with a 0.5 ns step, so the step does not explain it either.
+
 **Icarus took a table as a keyword.** The first model named a table index `table`, which is a Verilog keyword for primitives, and failed to parse. Fix: the index is named `kind`.
 
 **A case statement on strings dispatched the parameter file wrongly.** In Icarus 13 `case (key)` on a string compiled, but at run time each comparison reported an operand width mismatch, and the points of one table landed in another, which then failed its rising check. Fix: an if-else chain compares the strings. Icarus also lacks `string.getc` (indexing serves) and refuses a function port that is not an input.
