@@ -192,7 +192,7 @@ The burst command has not landed, so the standby bench fails at its first step. 
 
 **The parameter file landed in the project's root.** signoff starts a command bench in the project's root, and the relative OUTFILE was taken from there. Fix: a relative name is taken in $SIGNOFF_DIR.
 
-**The mismatched cells were all alike.** The header that signoff writes sets `MC_MM_SWITCH=0` and `.option seed=1`, so a deck that only includes it draws no mismatch: four lone cells gave the same idle leakage at 1.8 V (0.175 fA) to four digits. Fix: the mismatch deck sets `.param MC_MM_SWITCH=1` after the header, and the same four cells then gave 0.088 to 0.145 fA. The seed stays fixed, and two runs wrote the same tables byte for byte. The bench fails if all 32 cells give one retention.
+**The mismatched cells were all alike.** For a nominal run the header that signoff writes sets `MC_MM_SWITCH=0` and `.option seed=1` (a mismatch sample gets `MC_MM_SWITCH=1` and its own number as the seed), so a nominal deck that only includes it draws no mismatch: four lone cells gave the same idle leakage at 1.8 V (0.175 fA) to four digits. Fix: the mismatch deck sets `.param MC_MM_SWITCH=1` after the header, and the same four cells then gave 0.088 to 0.145 fA. The seed stays fixed, and two runs wrote the same tables byte for byte. The bench fails if all 32 cells give one retention.
 
 **model_params costs about 3 CPU minutes.** A run at tt, whose macro deck holds a write, the ramp read, a refresh and an idle cycle, took 187 CPU s, and with two more idle cycles it took 185 s, so loading the macro's netlist sets its cost, not the cycles (`signoff sim` on a scratch configuration that adds a command bench for it). It stays above the 2 CPU minutes that the plan gives it. The retention and standby benches do not run this deck.
 
