@@ -235,23 +235,26 @@ def high_time(waves, name, level, start, stop):
     return fall - rise
 
 
-def access_time(waves, vdd, cycle):
-    """Rising clk to the last dout edge of a read."""
-    start = (cycle + 1) * retention.PERIOD - retention.PERIOD / 4
-    stop = (cycle + 1.5) * retention.PERIOD
-    clock = retention.first_rise(waves, "v(clk)", vdd / 2, start, stop)
-    last = None
-    for column in range(16):
-        name = f"v(dout{column})"
+def access_time(waves, vdd, cycles):
+    """Rising clk to the last output edge of a read, in the first of cycles whose read moves
+    an output. A read that latches what the one before it did moves none."""
+    for cycle in cycles:
+        start = (cycle + 1) * retention.PERIOD - retention.PERIOD / 4
+        stop = (cycle + 1.5) * retention.PERIOD
+        clock = retention.first_rise(waves, "v(clk)", vdd / 2, start, stop)
         mask = (waves.time >= clock) & (waves.time <= stop)
-        values = waves[name][mask]
-        moved = np.flatnonzero(np.diff(values > vdd / 2))
-        if len(moved):
-            when = float(waves.time[mask][moved[-1] + 1])
-            last = when if last is None or when > last else last
-    if last is None:
-        raise ModelError(f"no dout moves in the read of cycle {cycle}, so it gives no access time")
-    return last - clock
+        last = None
+        for name in [f"v(dout{column})" for column in range(16)] + ["v(rdout)"]:
+            if name not in waves:
+                continue
+            moved = np.flatnonzero(np.diff(waves[name][mask] > vdd / 2))
+            if len(moved):
+                when = float(waves.time[mask][moved[-1] + 1])
+                last = when if last is None or when > last else last
+        if last is not None:
+            return last - clock
+    raise ModelError(f"no output moves in the reads of cycles {list(cycles)}, so they give no "
+                     "access time")
 
 
 def energy(waves, source, vdd, cycle, periods):
@@ -295,7 +298,7 @@ def macro(workdir, vdd, tap):
         sn_zero=float(waves.at(f"v({probes[1]})", written)),
         wbl_high_ns=high_time(waves, "v(xmacro.wbl0)", vdd / 2, (write + 0.5) * retention.PERIOD,
                               (write + 1.5) * retention.PERIOD) * 1e9,
-        access_ns=access_time(waves, vdd, read) * 1e9,
+        access_ns=access_time(waves, vdd, [read]) * 1e9,
         e_write_pj=energy(waves, "i(vmacro)", vdd, write, 1),
         e_read_pj=energy(waves, "i(vmacro)", vdd, read, 1),
         e_refresh_pj=energy(waves, "i(vmacro)", vdd, refresh, 1.5),

@@ -173,7 +173,7 @@ def calibrate(workdir, vdd):
     levels, initial = ramp(vdd, 2)
     stop = (len(program) + 0.5) * PERIOD
     nodes = [storage_node(0, PROBE_ONE), storage_node(1, PROBE_ZERO)]
-    save = ["v(clk)", "v(xmacro.sae)", "v(xmacro.wbl0)", "v(xmacro.xcol16.rhold)", "v(xmacro.xcol16.vhold)", "v(xmacro.vref)",
+    save = ["v(clk)", "v(xmacro.sae)", "v(xmacro.wbl0)", "v(rdout)", "v(xmacro.xcol16.rhold)", "v(xmacro.xcol16.vhold)", "v(xmacro.vref)",
             "v(xmacro.xref.t0)", "v(xmacro.xref.t15)"] + [f"v({node})" for node in nodes]
     save += ramp_save()
     control = ["save " + " ".join(save), f"tran 0.1n {stop:.4e} 0 0.5n", "write calibrate.raw"]
@@ -419,7 +419,7 @@ def model_file(workdir, vdd, code, half, held, record):
     tap = float(params[f"vref_half{half}"][1][code])
     params.update(model_params.ramp_read(waves, vdd, levels, cycle, tap))
     params.update(sn_one=held["one"], sn_zero=held["zero"], wbl_high_ns=held["wbl_high_ns"],
-                  access_ns=model_params.access_time(waves, vdd, cycle) * 1e9,
+                  access_ns=model_params.access_time(waves, vdd, [cycle, 2, 3]) * 1e9,
                   background_ones=vdd + BACKGROUND, background_zeros=BACKGROUND_ZERO)
     path = workdir / "model_params.txt"
     model_params.write(path, params, [

@@ -141,3 +141,36 @@ def test_model_standby_power_of_known_energies(tmp_path):
     model_params.write(path, params)
     power, errors = standby.standby_power(tmp_path, path, 50e-6, 11, 0)
     assert power == pytest.approx(3.7, rel=1e-3)
+
+
+def clocked(outputs):
+    """Clock rising at each period and one output per entry of outputs: (cycle, delay) or None."""
+    time = np.linspace(0, 300e-9, 30001)
+    clock = np.zeros_like(time)
+    for cycle in range(5):
+        rise = (cycle + 1) * 50e-9
+        clock = np.where((time >= rise) & (time < rise + 25e-9), VDD, clock)
+    columns = [time, clock]
+    names = ["time", "v(clk)"]
+    for index, edge in enumerate(outputs):
+        level = np.zeros_like(time)
+        if edge is not None:
+            cycle, delay = edge
+            level = np.where(time >= (cycle + 1) * 50e-9 + delay, VDD, 0.0)
+        names.append(f"v(dout{index})")
+        columns.append(level)
+    return wave.Waves(names, np.column_stack(columns))
+
+
+def test_access_time_is_the_last_output_edge():
+    print("two outputs rising 2 ns and 3 ns after the clock of cycle 1")
+    waves = clocked([(1, 2e-9), (1, 3e-9)])
+    assert model_params.access_time(waves, VDD, [1]) == pytest.approx(3e-9, abs=2e-11)
+
+
+def test_access_time_takes_the_next_read_that_moves():
+    print("no output moves in cycle 1, one moves 2.5 ns into cycle 3")
+    waves = clocked([(3, 2.5e-9)])
+    assert model_params.access_time(waves, VDD, [1, 3]) == pytest.approx(2.5e-9, abs=2e-11)
+    with pytest.raises(model_params.ModelError):
+        model_params.access_time(waves, VDD, [1, 2])
