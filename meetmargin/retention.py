@@ -203,7 +203,7 @@ def calibrate(workdir, vdd):
     if (code, half) in CANDIDATES:
         cycle = len(reads) + 2 + CANDIDATES.index((code, half))
         trips = trips_from_read(waves, vdd, levels, cycle)
-        record = (waves, levels, cycle)
+        record = (waves, levels, cycle, [cycle, *reads])
     else:
         log(f"code {code} half {half} is not among the candidate reads, reading the ramp again")
         trips, record = trip_deck(workdir, vdd, code, half)
@@ -262,7 +262,7 @@ def trip_deck(workdir, vdd, code, half):
                f"tran 0.1n {2.5 * PERIOD:.4e} 0 0.5n", "write trip.raw"]
     run(macro_deck("retention trip", program, vdd, code, half, initial, control), "trip", workdir)
     waves = wave.read_raw(workdir / "trip.raw")
-    return trips_from_read(waves, vdd, levels, 0), (waves, levels, 0)
+    return trips_from_read(waves, vdd, levels, 0), (waves, levels, 0, [0])
 
 
 def first_rise(waves, name, level, start, stop):
@@ -415,11 +415,11 @@ def model_file(workdir, vdd, code, half, held, record):
     params = {"vdd": vdd, "temp": float(os.environ["SIGNOFF_TEMP"])}
     params.update(model_params.cells(workdir, vdd))
     params.update(model_params.dac(workdir, vdd))
-    waves, levels, cycle = record
+    waves, levels, cycle, reads = record
     tap = float(params[f"vref_half{half}"][1][code])
     params.update(model_params.ramp_read(waves, vdd, levels, cycle, tap))
     params.update(sn_one=held["one"], sn_zero=held["zero"], wbl_high_ns=held["wbl_high_ns"],
-                  access_ns=model_params.access_time(waves, vdd, [cycle, 2, 3]) * 1e9,
+                  access_ns=model_params.access_time(waves, vdd, reads) * 1e9,
                   background_ones=vdd + BACKGROUND, background_zeros=BACKGROUND_ZERO)
     path = workdir / "model_params.txt"
     model_params.write(path, params, [
