@@ -71,12 +71,26 @@ def pwl(levels, vdd):
     return "pwl(" + " ".join(f"{time:.4e} {value:.4g}" for time, value in points) + ")"
 
 
-def macro_deck(title, program, vdd, code, half, initial, control, own_supply=False):
+def clock_source(vdd, cycles):
+    """Clock source text: free-running, or a number of pulses and then low."""
+    if cycles is None:
+        return f"vclock clock_source 0 pulse(0 {vdd} {PERIOD} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})"
+    points = [(0.0, 0.0)]
+    for cycle in range(cycles):
+        rise = (cycle + 1) * PERIOD
+        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + PERIOD / 2, vdd),
+                   (rise + PERIOD / 2 + EDGE, 0.0)]
+    return "vclock clock_source 0 pwl(" + " ".join(f"{time:.4e} {value:.4g}" for time, value in points) + ")"
+
+
+def macro_deck(title, program, vdd, code, half, initial, control, own_supply=False,
+               clock_cycles=None):
     """A deck that runs gc_macro through a program of cycles, one dict of levels a cycle.
 
     A cycle's dict may also hold its own code and half, in place of the given ones. din
     drives data columns 0 to 7 and dinh columns 8 to 15. With own_supply the macro draws
-    from vmacro alone, so that its energy can be read apart from the drivers'.
+    from vmacro alone, so that its energy can be read apart from the drivers'. With
+    clock_cycles the clock stops low after that many pulses.
     """
     names = ["ce", "we", "rfsh", "rwe", "a0", "a1", "a2", "a3", "rdin", "din", "dinh"]
     lines = [title,
@@ -86,7 +100,7 @@ def macro_deck(title, program, vdd, code, half, initial, control, own_supply=Fal
              f".include {ROOT / 'benches/bench_cells.sp'}",
              "vsupply vdd 0 {vdd}",
              *(["vmacro vdd_macro 0 {vdd}"] if own_supply else []),
-             f"vclock clock_source 0 pulse(0 {vdd} {PERIOD} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
+             clock_source(vdd, clock_cycles),
              "rclock clock_source clock_in 1k",
              "xclock clock_in clk vdd 0 clock_buffer"]
 
@@ -159,7 +173,7 @@ def calibrate(workdir, vdd):
     levels, initial = ramp(vdd, 2)
     stop = (len(program) + 0.5) * PERIOD
     nodes = [storage_node(0, PROBE_ONE), storage_node(1, PROBE_ZERO)]
-    save = ["v(clk)", "v(xmacro.sae)", "v(xmacro.wbl0)", "v(xmacro.xcol16.rhold)", "v(xmacro.xcol16.vhold)", "v(xmacro.vref)",
+    save = ["v(clk)", "v(xmacro.sae)", "v(xmacro.wbl0)", "v(rdout)", "v(xmacro.xcol16.rhold)", "v(xmacro.xcol16.vhold)", "v(xmacro.vref)",
             "v(xmacro.xref.t0)", "v(xmacro.xref.t15)"] + [f"v({node})" for node in nodes]
     save += ramp_save()
     control = ["save " + " ".join(save), f"tran 0.1n {stop:.4e} 0 0.5n", "write calibrate.raw"]
@@ -189,7 +203,7 @@ def calibrate(workdir, vdd):
     if (code, half) in CANDIDATES:
         cycle = len(reads) + 2 + CANDIDATES.index((code, half))
         trips = trips_from_read(waves, vdd, levels, cycle)
-        record = (waves, levels, cycle)
+        record = (waves, levels, cycle, [cycle, *reads])
     else:
         log(f"code {code} half {half} is not among the candidate reads, reading the ramp again")
         trips, record = trip_deck(workdir, vdd, code, half)
@@ -248,7 +262,7 @@ def trip_deck(workdir, vdd, code, half):
                f"tran 0.1n {2.5 * PERIOD:.4e} 0 0.5n", "write trip.raw"]
     run(macro_deck("retention trip", program, vdd, code, half, initial, control), "trip", workdir)
     waves = wave.read_raw(workdir / "trip.raw")
-    return trips_from_read(waves, vdd, levels, 0), (waves, levels, 0)
+    return trips_from_read(waves, vdd, levels, 0), (waves, levels, 0, [0])
 
 
 def first_rise(waves, name, level, start, stop):
@@ -401,11 +415,11 @@ def model_file(workdir, vdd, code, half, held, record):
     params = {"vdd": vdd, "temp": float(os.environ["SIGNOFF_TEMP"])}
     params.update(model_params.cells(workdir, vdd))
     params.update(model_params.dac(workdir, vdd))
-    waves, levels, cycle = record
+    waves, levels, cycle, reads = record
     tap = float(params[f"vref_half{half}"][1][code])
     params.update(model_params.ramp_read(waves, vdd, levels, cycle, tap))
     params.update(sn_one=held["one"], sn_zero=held["zero"], wbl_high_ns=held["wbl_high_ns"],
-                  access_ns=model_params.access_time(waves, vdd, cycle) * 1e9,
+                  access_ns=model_params.access_time(waves, vdd, reads) * 1e9,
                   background_ones=vdd + BACKGROUND, background_zeros=BACKGROUND_ZERO)
     path = workdir / "model_params.txt"
     model_params.write(path, params, [

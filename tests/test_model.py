@@ -1,7 +1,5 @@
 """Tests of the model's parameter file, its measurements and its hold in Icarus"""
 
-import shutil
-
 import numpy as np
 import pytest
 
@@ -107,10 +105,6 @@ def test_garbled_and_short_parameter_files_fail(tmp_path):
         model_params.read(tmp_path / "absent.txt")
 
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="no Icarus")
-
-
-@needs_icarus
 def test_model_hold_of_a_known_drift(tmp_path):
     print("a 0 rising 0.2 V/s idle and 0.4 V/s disturbed fails at 1.3 V")
     path = tmp_path / "params.txt"
@@ -121,7 +115,6 @@ def test_model_hold_of_a_known_drift(tmp_path):
     assert disturb == pytest.approx(1.0, rel=0.01)
 
 
-@needs_icarus
 def test_model_refuses_a_garbled_file(tmp_path):
     print("a parameter line the model cannot parse")
     path = tmp_path / "params.txt"
@@ -131,3 +124,53 @@ def test_model_refuses_a_garbled_file(tmp_path):
         model.hold_retention(tmp_path, path, 11, 1, disturb=False)
     with pytest.raises(model.ModelRunError):
         model.hold_retention(tmp_path, tmp_path / "absent.txt", 11, 1, disturb=False)
+
+
+def test_model_standby_power_of_known_energies(tmp_path):
+    print("16 refreshes of 10 pJ and a 40 pJ burst each 50 us over 0.5 uW of leakage")
+    from meetmargin import standby
+    params = synthetic(idle_rise=0.0, disturb_rise=0.0)
+    params.update(e_refresh_pj=10.0, e_burst_pj=40.0, p_idle_uw=0.5)
+    path = tmp_path / "params.txt"
+    model_params.write(path, params)
+    power, errors = standby.standby_power(tmp_path, path, 50e-6, 11, 0)
+    assert errors == 0
+    assert power == pytest.approx(4.5, rel=1e-3)
+    print("the same without the burst's energy")
+    del params["e_burst_pj"]
+    model_params.write(path, params)
+    power, errors = standby.standby_power(tmp_path, path, 50e-6, 11, 0)
+    assert power == pytest.approx(3.7, rel=1e-3)
+
+
+def clocked(outputs):
+    """Clock rising at each period and one output per entry of outputs: (cycle, delay) or None."""
+    time = np.linspace(0, 300e-9, 30001)
+    clock = np.zeros_like(time)
+    for cycle in range(5):
+        rise = (cycle + 1) * 50e-9
+        clock = np.where((time >= rise) & (time < rise + 25e-9), VDD, clock)
+    columns = [time, clock]
+    names = ["time", "v(clk)"]
+    for index, edge in enumerate(outputs):
+        level = np.zeros_like(time)
+        if edge is not None:
+            cycle, delay = edge
+            level = np.where(time >= (cycle + 1) * 50e-9 + delay, VDD, 0.0)
+        names.append(f"v(dout{index})")
+        columns.append(level)
+    return wave.Waves(names, np.column_stack(columns))
+
+
+def test_access_time_is_the_last_output_edge():
+    print("two outputs rising 2 ns and 3 ns after the clock of cycle 1")
+    waves = clocked([(1, 2e-9), (1, 3e-9)])
+    assert model_params.access_time(waves, VDD, [1]) == pytest.approx(3e-9, abs=2e-11)
+
+
+def test_access_time_takes_the_next_read_that_moves():
+    print("no output moves in cycle 1, one moves 2.5 ns into cycle 3")
+    waves = clocked([(3, 2.5e-9)])
+    assert model_params.access_time(waves, VDD, [1, 3]) == pytest.approx(2.5e-9, abs=2e-11)
+    with pytest.raises(model_params.ModelError):
+        model_params.access_time(waves, VDD, [1, 2])
