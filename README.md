@@ -73,6 +73,7 @@ You need:
 - The SKY130 kit under `$PDK_ROOT` (`sky130A`). Icarus compiles its functional models of the sky130_fd_sc_hd cells for gc_ctrl's clock gates.
 - Python 3 with numpy, scipy, pytest, matplotlib and the klayout module, which draws the array core (`requirements.txt`; the Makefile installs them).
 - Magic and Netgen, which signoff runs for the array's DRC, LVS and extraction.
+- OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys, OpenROAD and OpenSTA, which place and route gc_ctrl on sky130_fd_sc_hd (`flow/run.sh`) and time and power the routed netlist.
 
 ## Running
 
@@ -88,6 +89,14 @@ Run each block's shortest bench at the crossings of the corners, and a calibrati
 
     make crossings
 
+Build the routed gc_ctrl into `build/flow` (about 4 CPU minutes). `make test` does this first, because the standby bench reads the routed netlist for the controller's energy over a refresh burst:
+
+    make flow
+
+Fill the datasheet's figures, area and plots from the last `make test` in `build/signoff`:
+
+    make datasheet
+
 A single bench at one corner runs with `signoff sim signoff/meetmargin.toml BENCH --corner CORNER`. Every bench of that configuration simulates the extracted array, so run `make layout` first, and `make rtl` for the benches that simulate gc_ctrl, because signoff builds nothing.
 
 ## Files
@@ -97,10 +106,13 @@ A single bench at one corner runs with `signoff sim signoff/meetmargin.toml BENC
 | `circuits/` | one hand-written SPICE subcircuit a block |
 | `layout/gc_array.py` | the klayout.db script that draws the array core (`make layout`, GDS in `build/`) |
 | `rtl/gc_ctrl.sv` | the controller |
+| `model/` | the real-number SystemVerilog model of gc_macro and its Icarus benches for retention and standby |
+| `flow/` | the stock OpenROAD flow's configuration, constraints and run script for gc_ctrl |
 | `benches/` | ngspice decks, bench drivers and the co-simulation wrapper `macro_ctrl.sv` |
 | `meetmargin/` | measurement code of the benches |
 | `tb/` | Icarus testbenches of gc_ctrl: a smoke bench on a stand-in of the macro, and the testbench and reset test around the model that the logic bench runs |
 | `tests/` | pytest tests, with inputs written here in `tests/cases/` |
 | `signoff/` | sign-off configuration, the specification table and the open items |
 | `crossings/` | configurations, a forced-code sense deck and its measurement, used only by `make crossings` |
-| `doc/` | design review table and design notes |
+| `scripts/` | generators of the README's table, the datasheet's figures, area and plots, and the crossing runs |
+| `doc/` | datasheet, design review table, design notes and crossing runs |

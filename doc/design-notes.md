@@ -184,6 +184,12 @@ The burst command has not landed, so the standby bench fails at its first step. 
 
 **The standby bench's idle power is lower than the idle bench's.** At tt the standby deck gives 0.137 uW and the idle bench 0.226 uW (`signoff sim` idle tt, extracted array, today's design). Copies of the standby deck run with `ngspice -b` gave 0.138 uW with a 0.5 ns maximum step, 0.137 uW with no initial storage levels and with zeros in rows 1 to 15, 0.149 uW with the latches holding zeros, and 0.136 uW with a second clock pulse after the refresh with ce low, as at the end of a burst. The cause was not traced further. Its refresh of 7.80 pJ also sits below the refresh bench's 8.12 pJ at tt (`signoff sim` refresh tt), and 7.78 pJ with a 0.5 ns step, so the step does not explain it either.
 
+With the burst command on the routed gc_ctrl (clock gates in, 72.93 pJ for a 17-cycle burst at tt), `signoff sim signoff/meetmargin.toml standby --corner tt -j 1` gave standby_uw = 4.09 uW with every row refreshed each 50 us and standby_half_uw = 0.137 uW at half of the 9.59 s retention, with refresh_pj = 7.80 pJ and idle_uw = 0.137 uW (extracted array and the model, 10.9 CPU minutes). Of the 4.09 uW, 2.50 uW is the 16 row refreshes, 1.46 uW gc_ctrl's burst and 0.14 uW idle leakage. The burst costs more than twice the plan's 30 pJ, so the clock line of the plan's standby budget is missed while the row is met.
+
+The planted fault tests/faults/ref_dac_footer_on.patch ties the reference string's footer on. Applied to a clone, the same command gave idle_uw = 24.1 uW and standby_uw = 28.7 uW, so standby_power fails on it (11.5 CPU minutes). The fault reaches the row only through the standby bench's idle deck, which fills the model's p_idle_uw.
+
+**The model places the replica 1 lower than the whole macro.** Calibrated in the logic bench on parameters from `meetmargin.model_params` at tt, the model puts the replica 1 at about 2.25 LSB and ends at code 8 with half off, while the macro bench at tt puts it at 4.03 LSB, with the replica 0 at 13.80 LSB and the reference 0.17 LSB from their midpoint. The model's bitline tables come from a ramp read in the data columns of row 0, blended by the background of the column. The replica column is not read in that ramp, which is the likely cause, but the difference was not traced. The retention rows are not touched by it, because the retention bench fills its tables from its own calibration at its own code, but the logic bench's calibration sweep runs on those levels. Not mended: a ramp read in the replica column was not built.
+
 **Icarus took a table as a keyword.** The first model named a table index `table`, which is a Verilog keyword for primitives, and failed to parse. Fix: the index is named `kind`.
 
 **A case statement on strings dispatched the parameter file wrongly.** In Icarus 13 `case (key)` on a string compiled, but at run time each comparison reported an operand width mismatch, and the points of one table landed in another, which then failed its rising check. Fix: an if-else chain compares the strings. Icarus also lacks `string.getc` (indexing serves) and refuses a function port that is not an input.
