@@ -61,9 +61,10 @@ finding belongs to a part that is not built yet, the row says so, and the part s
    * - 7
      - A free-running clock on gc_ctrl costs about 22 uW in standby.
      - serious
-     - The clock runs only for accesses and refresh bursts. Clock energy per burst is a
-       model figure.
-     - not built yet: standby bench and model (``signoff/pending``)
+     - The clock runs only for accesses and refresh bursts. The energy of gc_ctrl over
+       one burst comes from OpenSTA's power report on the routed netlist with the
+       activity of a gate-level burst in Icarus, and the model adds it once a burst.
+     - standby bench ``standby_uw`` (burst_pj printed beside it)
    * - 8
      - ngspice's default gmin lifts a stored 0 by about 1 pA, more than the junction.
      - serious
@@ -230,8 +231,9 @@ finding belongs to a part that is not built yet, the row says so, and the part s
      - serious
      - One request refreshes all 16 rows in a burst. The registers that a refresh does not
        use (din, rdata, the search and its code) sit behind two of the kit's clock-gate
-       cells.
-     - not built yet: standby bench, flow and model (``signoff/pending``)
+       cells, so a burst clocks 29 of the 81 flops. A burst costs 72.9 pJ against 118.6 pJ
+       without the gates, more than the plan's 30 pJ (next table).
+     - standby bench ``standby_uw``; the planted fault ref_dac_footer_on
    * - 37
      - The calibration error's allowances fill the limit before the replica latch's offset.
      - serious
@@ -420,6 +422,20 @@ what the benches measure, from the runs named in each line.
      - at most 0.1 uW
      - 0.226 uW
      - clean-clone ``signoff run``, idle tt (extracted array)
+   * - Refresh energy, all rows ones
+     - at most 7 pJ a row
+     - 8.12 pJ in the refresh bench, 7.80 pJ in the standby bench's own refresh deck
+     - clean-clone ``signoff run``, refresh tt; ``signoff sim`` standby tt (extracted
+       array)
+   * - gc_ctrl's energy per refresh burst, with clock gating
+     - about 30 pJ
+     - 72.9 pJ over 17 cycles (3.0 pJ a cycle in the clock network and register clock
+       pins)
+     - ``python3 -m meetmargin.burst`` on ``make flow`` (routed netlist, tt Liberty)
+   * - Standby at tt 27 C, every row each 50 us
+     - about 2.9 uW (refresh 2.2, clock 0.6, idle 0.1)
+     - 4.09 uW (refresh 2.50, burst 1.46, idle 0.14), inside the 6 uW limit
+     - ``signoff sim`` standby tt (model on block simulations of the extracted array)
    * - CPU per run
      - macro 10 min, sense_mc 1.5 min, retention 4 min, dac and refresh 2 min; the whole
        of CI under 220 CPU minutes
