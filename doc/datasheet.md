@@ -61,13 +61,26 @@ A user who streams requests every cycle while a refresh is pending is held off b
 
 ## Calibration
 
-gc_ctrl calibrates after every reset, and again on each rising edge of cal_req. It first refreshes all 16 rows with the replica column taking its pattern (a 0 on row 1 and a 1 elsewhere), so that the replica 1 is read over a background of ones, the worst case for a 1. It then searches the replica 1 on row 0 and the replica 0 on row 1, four coarse reads and one half-LSB read each, and applies the midpoint in half-LSB steps. Your data is refreshed, not lost, during calibration.
+gc_ctrl calibrates after every reset, and again on each rising edge of cal_req. A rising edge of cal_req during a calibration starts it again from the first refresh. It first refreshes all 16 rows with the replica column taking its pattern (a 0 on row 1 and a 1 elsewhere), so that the replica 1 is read over a background of ones, the worst case for a 1. It then searches the replica 1 on row 0 and the replica 0 on row 1, four coarse reads and one half-LSB read each, and applies the midpoint in half-LSB steps. Your data is refreshed, not lost, during calibration.
 
 A code found at one end of the temperature and supply ranges reads correctly at the other end. On the sense path, codes found at 1.62 V 0 C and at 1.98 V 70 C were each read at the opposite temperature at 1.62 and 1.98 V at tt, ss and ff without an error (`make crossings`, recorded in doc/crossings.md). You therefore need not raise cal_req when the temperature or the supply moves inside the operating range. Raise it if cal_fail is high after a calibration, and after any change of the supply by more than 0.18 V that was not followed by a refresh of every row.
 
 ## Refresh and standby
 
-A stored 0 rises towards its read trip through the write device's drain junction, and this sets the retention. On the extracted array with the calibrated reference a level holds for 9.6 s at tt 27 C and for 41.1 ms (fs) to 97.1 ms (ff) at 70 C, with a 0 under write disturb crossing first. In standby you raise rfsh_req at a fixed interval, clock gc_ctrl until busy falls after you have lowered the request, and stop the clock low. The specification's standby figure is taken with every row refreshed each 50 us. Any interval up to half the retention at the hottest temperature of use keeps the data.
+A stored 0 rises towards its read trip through the write device's drain junction, and this sets the retention. On the extracted array with the calibrated reference a level holds for 9.6 s at tt 27 C and for 41.1 ms (fs) to 97.1 ms (ff) at 70 C, with a 0 under write disturb crossing first. Over 32 lone cells with the kit's mismatch the model gives a shortest retention of 8.16 s at tt 27 C, against 9.68 s on average.
+
+In standby you raise rfsh_req at a fixed interval, keep clocking gc_ctrl until you have seen busy high at a rising edge, lower the request, clock on until busy is low, and stop the clock low. A burst refreshes all 16 rows in 17 cycles. Any interval up to half the retention at the hottest temperature of use keeps the data. The standby power at tt 27 C comes from the model on block simulations of the macro and on the routed gc_ctrl:
+
+| Refresh interval | Standby power |
+|---|---|
+| 20 us | 10.0 uW |
+| 50 us | 4.09 uW |
+| 100 us | 2.11 uW |
+| 1 ms | 0.335 uW |
+| 100 ms | 0.139 uW |
+| 4.79 s (half the 27 C retention) | 0.137 uW |
+
+At 50 us, 2.50 uW of it is the 16 row refreshes (7.80 pJ each), 1.46 uW is gc_ctrl over the burst (72.9 pJ, of which the clock network and the register clock pins take 3.0 pJ a cycle) and 0.14 uW is idle leakage. Note that the idle bench puts the macro's idle power at 0.226 uW at the same corner, so the longest intervals carry that difference. The figures come from `signoff sim signoff/meetmargin.toml standby --corner tt`.
 
 A stored 1 is lost if the supply rises by more than 0.18 V between its last refresh and its next read, because SAE is timed from a device whose gate follows the present supply. Refresh every row after such a rise before you read it.
 
