@@ -26,8 +26,6 @@ SAE, so that a read compares it with the vref tables as the latch compares its i
 
 import math
 import os
-import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -72,17 +70,10 @@ def log(message):
 
 def run(deck, name, workdir):
     """Run one deck with ngspice in workdir and return its log; fail on any error."""
-    path = workdir / f"{name}.sp"
-    path.write_text(deck)
-    (workdir / ".spiceinit").write_text(retention.SPICEINIT)
-    log(f"simulating {name}")
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True,
-                            text=True)
-    text = result.stdout + result.stderr
-    (workdir / f"{name}.log").write_text(text)
-    if result.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
-        raise ModelError(f"{name}: ngspice failed, see {workdir / (name + '.log')}")
-    return text
+    try:
+        return retention.run(deck, name, workdir)
+    except retention.RetentionError as error:
+        raise ModelError(str(error)) from error
 
 
 def header():

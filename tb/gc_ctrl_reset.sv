@@ -27,47 +27,10 @@ module gc_ctrl_reset;
   logic [3:0]  maddr, code;
   logic [15:0] din, dout;
 
-  gc_ctrl dut (
-    .clk      (clk),
-    .rst_n    (rst_n),
-    .req      (req),
-    .we       (we),
-    .addr     (addr),
-    .wdata    (wdata),
-    .ready    (ready),
-    .rdata    (rdata),
-    .rfsh_req (rfsh_req),
-    .busy     (busy),
-    .cal_req  (cal_req),
-    .cal_done (cal_done),
-    .cal_fail (cal_fail),
-    .ce       (ce),
-    .mwe      (mwe),
-    .rfsh     (rfsh),
-    .rwe      (rwe),
-    .maddr    (maddr),
-    .din      (din),
-    .rdin     (rdin),
-    .code     (code),
-    .half     (half),
-    .dout     (dout),
-    .rdout    (rdout)
-  );
+  gc_ctrl dut (.*);
 
-  gc_macro_model macro (
-    .clk   (clk),
-    .ce    (ce),
-    .we    (mwe),
-    .rfsh  (rfsh),
-    .rwe   (rwe),
-    .addr  (maddr),
-    .din   (din),
-    .rdin  (rdin),
-    .code  (code),
-    .half  (half),
-    .dout  (dout),
-    .rdout (rdout)
-  );
+  // the macro side of gc_ctrl names we and addr for the macro
+  gc_macro_model macro (.*, .we(mwe), .addr(maddr));
 
   task automatic check(input string name, input logic ok, input string detail);
     checks = checks + 1;
