@@ -110,8 +110,29 @@ puts "hold_slack [worst_slack -min]"
 """
 
 
-def parse_sta(text):
+# OpenSTA's warnings for a SPEF name that the netlist lacks
+MISSING_NAME = re.compile(r"^Warning 16(?:48|50): .*? (?:instance|net) (\S+?)(?::\S+)? not found\.\s*$", re.M)
+
+
+def antenna_diodes(def_text):
+    """Instances of the kit's antenna diode in a DEF's components."""
+    return set(re.findall(r"^\s*-\s+(\S+)\s+sky130_fd_sc_hd__diode_\d+\b", def_text, re.M))
+
+
+def without_diode_warnings(text, diodes):
+    """The log without the warnings on antenna diodes, which the netlist leaves out.
+
+    The routed Verilog drops the diodes that the router inserts, since they have no
+    timing arcs, but the SPEF still names them on their nets.
+    """
+    def keep(match):
+        return "" if match.group(1) in diodes else match.group(0)
+    return MISSING_NAME.sub(keep, text)
+
+
+def parse_sta(text, diodes=frozenset()):
     """Worst setup and hold slack in ns from the timing script's log."""
+    text = without_diode_warnings(text, diodes)
     figures = {}
     for name in ("setup_slack", "hold_slack", "endpoints", "unannotated_loads"):
         found = re.findall(rf"^{name} (\S+)\s*$", text, re.M)
@@ -157,7 +178,10 @@ def time_corner(work, corner, library):
     (work / f"sta_{corner}.log").write_text(text)
     if result.returncode != 0:
         raise FlowError(f"sta failed at {corner} with exit code {result.returncode}")
-    return parse_sta(text)
+    placed = results_dir(work) / "6_final.def"
+    if not placed.is_file():
+        raise FlowError(f"missing {placed}")
+    return parse_sta(text, antenna_diodes(placed.read_text()))
 
 
 # Route checks

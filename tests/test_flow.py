@@ -212,3 +212,21 @@ def test_burst_testbench_on_rtl(tmp_path):
 def test_missing_flow_fails(tmp_path):
     print("refusing a flow folder without a routed netlist")
     assert burst.main(["--flow", str(tmp_path), "--work", str(tmp_path / "work")]) == 1
+
+
+DIODE_WARNINGS = ("Warning 1648: 6_final.spef line 9313, instance ANTENNA_1:DIODE not found.\n"
+                  "Warning 1650: 6_final.spef line 9318, net ANTENNA_1 not found.\n")
+
+
+def test_sta_passes_warnings_on_placed_diodes_only():
+    print("SPEF names of antenna diodes that the routed netlist leaves out")
+    diodes = flow.antenna_diodes("COMPONENTS 2 ;\n    - ANTENNA_1 sky130_fd_sc_hd__diode_2 + PLACED"
+                                 " ( 68540 38080 ) N ;\n    - _10_ sky130_fd_sc_hd__inv_2 + PLACED"
+                                 " ( 1 2 ) N ;\nEND COMPONENTS\n")
+    assert diodes == {"ANTENNA_1"}
+    setup, hold = flow.parse_sta(DIODE_WARNINGS + STA_LOG, diodes)
+    assert setup == pytest.approx(2.465933305126266)
+    with pytest.raises(flow.FlowError):
+        flow.parse_sta(DIODE_WARNINGS + STA_LOG)
+    with pytest.raises(flow.FlowError):
+        flow.parse_sta(DIODE_WARNINGS.replace("ANTENNA_1", "_10_") + STA_LOG, diodes)
