@@ -40,13 +40,13 @@ The table below is the last `signoff run signoff/meetmargin.toml` on this tree, 
 | Retention at 27 C with the calibrated reference (extracted array) | at least 100 | 9.5888e+06 | us | tt | 9.5888e+06 | 9.5888e+06 | met on the schematic |
 | Retention at 70 C, stretch (extracted array) | at least 40 | 41089 | us | fs temp=70 | 41089 | 97114 | met on the schematic (stretch) |
 | Energy of one row refresh, all ones, 1.8 V and 27 C (extracted array) | at most 10 | 8.1182 | pJ | tt | 8.1182 | 8.1182 | met on the schematic |
-| Standby power with every row refreshed each 50 us, typical and 27 C (model) | at most 6 |  | uW |  |  |  | not measured |
-| Standby power with refresh at half the 27 C retention, stretch (model) | at most 1 |  | uW |  |  |  | not measured (stretch) |
-| Model retention against the extracted array at 70 C | at most 20 |  | % |  |  |  | not measured |
-| Model retention against the extracted array at 27 C | at most 20 |  | % |  |  |  | not measured |
-| Self-checking bench of the controller around the model, failed checks | at most 0 |  |  |  |  |  | not measured |
-| Longest reference search over the bench's replica levels (model) | at most 64 |  | cycles |  |  |  | not measured |
-| Controller outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Standby power with every row refreshed each 50 us, typical and 27 C (model) | at most 6 | 4.0927 | uW | tt | 4.0927 | 4.0927 | met on the schematic |
+| Standby power with refresh at half the 27 C retention, stretch (model) | at most 1 | 0.13721 | uW | tt | 0.13721 | 0.13721 | met on the schematic (stretch) |
+| Model retention against the extracted array at 70 C | at most 20 | 1.3856 | % | ff temp=70 | 0.64606 | 1.3856 | met on the schematic |
+| Model retention against the extracted array at 27 C | at most 20 | 0.53148 | % | tt | 0.53148 | 0.53148 | met on the schematic |
+| Self-checking bench of the controller around the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Longest reference search over the bench's replica levels (model) | at most 64 | 29 | cycles | tt | 29 | 29 | met on the schematic |
+| Controller outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Worst setup slack of the routed controller, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed controller, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Detailed-route and antenna violations of the routed controller | at most 0 |  |  |  |  |  | not measured |
@@ -60,9 +60,11 @@ The table below is the last `signoff run signoff/meetmargin.toml` on this tree, 
 | Storage nodes of the refreshed row back above vdd before the next access, of 17 (transistors) | at least 17 | 17 |  | tt | 17 | 17 | met on the schematic |
 <!-- results: end -->
 
-The table comes from the clean-clone run of `.ci/run` made at the end of this landing, on this 8-core machine (71 minutes, 487 CPU minutes). On the extracted array the macro calibrates itself in 28 cycles and reads the checkerboard and its inverse at 20 MHz without a bit error at all five corners, every row refreshed before it is read. The read access takes 1.57 to 4.71 ns, and the calibrated reference sits 0.07 to 0.48 LSB from the replica midpoint. Every column latch of the 40 mismatch samples of the sense path resolves both replica levels, and a calibration with row 0's data columns at zero reads back without an error at ff. A stored level holds until it crosses its read trip after 9.6 s at tt 27 C and 41.1 to 97.1 ms at 70 C (fs to ff), with the 0 under write disturb crossing first. A row refresh costs 8.12 pJ at tt 27 C, and the refresh bench's planted fault (no write-back) is caught. The array core passes DRC and LVS, its read window at ss is 260.9 mV at the bitlines and 256.2 mV at the latch inputs, and its planted layout fault is caught by LVS (SIGNOFF PASS on signoff/gc_array.toml).
+The table comes from the clean-clone run of `.ci/run` on commit 57bcd7c (80.5 minutes on this 8-core machine, 478 CPU minutes). On the extracted array the macro calibrates itself in 28 cycles and reads the checkerboard and its inverse at 20 MHz without a bit error at all five corners, every row refreshed before it is read. The read access takes 1.57 to 4.71 ns. A stored level holds for 9.6 s at tt 27 C and 41.1 to 97.1 ms at 70 C, and the real-number model gives the same retention within 1.4 % at every corner. The model puts the standby power at 4.09 uW with every row refreshed each 50 us and 0.137 uW at half the 27 C retention. The controller's testbench and reset test around the model pass, and the planted faults in the refresh, the reference's footer (caught by the model's standby power), the controller's search and the array's layout are all caught. The array core passes DRC and LVS with a read window of 260.9 mV at ss (SIGNOFF PASS on signoff/gc_array.toml).
 
-What is not met: the idle supply (0.226 uW at tt 27 C against the plan's 0.1 uW, 14.0 uW at ff 1.98 V 70 C against 6 uW), the reference's settling (33.9 ns at ss against 20 ns, out of reach for a resistor string within 20 uA), the raised read-wordline level (90 to 225 mV between a row of ones and a row of zeros as the wordline ends, against 50 mV), and the cost of CI (487 CPU minutes against 220, so it would not land within 120 minutes on a 2-core machine). The real-number model, the standby and logic benches, the controller's flow and the datasheet are not built. `signoff/pending` gives the best figure and the reason for each.
+In that run the flow bench stopped on OpenSTA's warnings about an antenna diode that the router had inserted and the routed netlist leaves out, so its three rows show no figure above. The bench now passes exactly those warnings, and `signoff sim signoff/meetmargin.toml flow` on commit 1b90249 gives 1.31 ns of setup slack, 0.18 ns of hold slack and no route or antenna violation. That commit was not run through the whole CI again.
+
+What is not met: the idle supply (0.226 uW at tt 27 C against the plan's 0.1 uW, 14.0 uW at ff 1.98 V 70 C against 6 uW), the reference's settling (33.9 ns at ss against 20 ns), the raised read-wordline level (90 to 225 mV between a row of ones and a row of zeros, against 50 mV), and the cost of CI (478 CPU minutes against 220). `signoff/pending` gives the best figure and the reason for each. The datasheet is doc/datasheet.md.
 
 ## Tools
 
