@@ -404,6 +404,19 @@ The last clean-clone run of `.ci/run` (`make test`) on this 8-core machine, with
 
 This is over the 220 CPU minutes that CI must stay under to land on a 2-core machine within 120 minutes (487 CPU minutes would take about four hours there), and one macro run is over the 30 CPU minutes allowed a single run. The freeze made the macro about a fifth dearer: `signoff sim` macro took 53.2 CPU minutes at tt and 50.8 at ss with it, against 43.9 and 45.1 before (the same loaded machine). The macro run grew from about 32 CPU minutes on the schematic array before the array was drawn, and the schematic array costs as many Newton iterations as the extracted one (next section), so that growth came from the changes to the circuit since then or from the machine's load, not from the wire capacitors. Note that CPU time on this machine moves by up to a third with its load: the same 0.75 us window of the macro took 236 s at a load of 4 and 307 s at a load of 7. The next section gives what was tried on the macro bench.
 
+The clean-clone `.ci/run` on 57bcd7c, with the model, standby, logic and flow benches added, took 80.5 minutes on 8 cores and 478 CPU minutes (`/usr/bin/time`). Its ngspice processes, sampled every 15 s, account for 451 of them. The rest is the flow (about 4 CPU minutes in `make flow` and about 4 in the flow bench), Icarus, Magic and Netgen.
+
+| Bench (ngspice only) | Runs | CPU min a run | CPU min |
+|---|---|---|---|
+| macro | 5 | 46.1 to 52.0 | 244.8 |
+| sense_mc | 46 | 2.3 to 3.3 | 132.8 |
+| retention, with the model | 6 | up to 4.6 a deck | 34.3 |
+| standby | 1 | 8.8 over its decks | 8.8 |
+| idle | 5 | 1.4 to 1.9 | 8.4 |
+| logic (model_params at tt) | 1 | 3.0 | 3.0 |
+| faults: ref_dac_footer_on, search_weight_early, refresh_no_writeback | 3 | 9.5, 2.4 and 2.1 | 14.0 |
+| refresh, array_window, dac_settle, dac | 8 | under 2.4 | 5.1 |
+
 ## Cost of the macro bench
 
 On the extracted array the macro bench costs about 44 CPU minutes a corner with the configuration's options, against 32 on the schematic array. Almost all of it is the transient itself. In a 0.75 us run of the bench at tt, device evaluation took 73 % of the analysis time and the LU factorisation 15 %, at about 5 Newton iterations for each time point. An active cycle takes 250 to 300 accepted time points and an idle cycle about 160, because the 0.5 ns maximum step sets the step through most of a quiet phase.
