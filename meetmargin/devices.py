@@ -1,0 +1,111 @@
+"""Read devices of the bit cell, the timing cell and the array, against the cell's device"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+READ_DEVICE = "sky130_fd_pr__nfet_01v8"
+CELLS = ("gc_cell", "gc_timing_cell", "gc_array")
+READ_NET = re.compile(r"(.*\.)?(rbl\d*|tbl)$")
+
+
+class DeviceError(RuntimeError):
+    """The netlist does not hold the cells or devices that the count needs."""
+
+
+def log(message):
+    print(f"devices: {message}", file=sys.stderr, flush=True)
+
+
+def read_lines(path, seen=None):
+    """Return the netlist's lines with continuations joined, following .include."""
+    seen = set() if seen is None else seen
+    path = Path(path).resolve()
+    if path in seen:
+        return []
+    seen.add(path)
+    if not path.is_file():
+        raise DeviceError(f"{path} is missing")
+
+    # join continuation lines
+    joined = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+
+    lines = []
+    for line in joined:
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            lines += read_lines(path.parent / words[1].strip("\"'"), seen)
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(lines):
+    """Map each subcircuit's name to its device lines."""
+    found = {}
+    name = None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            name = words[1]
+            found[name] = []
+        elif keyword == ".ends":
+            name = None
+        elif name is not None and keyword[0] in "xm":
+            found[name].append(words)
+    return found
+
+
+def read_devices(devices):
+    """Return the model of every nfet whose channel ends on a read or timing bitline."""
+    models = []
+    for words in devices:
+        model = next((w for w in words[1:] if w.startswith("sky130_fd_pr__")), None)
+        if model is None or "nfet" not in model:
+            continue
+        drain, source = words[1], words[3]
+        if READ_NET.match(drain.lower()) or READ_NET.match(source.lower()):
+            models.append(model)
+    return models
+
+
+def count(netlist):
+    """Return {cell: (read devices, read devices of another model)}."""
+    cells = subcircuits(read_lines(netlist))
+    result = {}
+    for cell in CELLS:
+        if cell not in cells:
+            raise DeviceError(f"the netlist holds no subcircuit {cell}")
+        models = read_devices(cells[cell])
+        if not models:
+            raise DeviceError(f"{cell} holds no read device")
+        result[cell] = (len(models), sum(model != READ_DEVICE for model in models))
+    return result
+
+
+def main():
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        raise DeviceError("SIGNOFF_NETLIST is not set")
+    result = count(netlist)
+    for cell, (total, wrong) in result.items():
+        log(f"{cell}: {total} read devices, {wrong} of them not {READ_DEVICE}")
+    print(f"read_devices = {sum(total for total, _ in result.values())}")
+    print(f"wrong_read_devices = {sum(wrong for _, wrong in result.values())}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except DeviceError as error:
+        print(f"devices: {error}", file=sys.stderr)
+        sys.exit(1)
