@@ -124,7 +124,7 @@ module gc_ctrl (
 
   // Flag a search that ended at an end of its range
   // A level of 1 tripped even at code 0 with half set, and 63 never tripped at code 15
-  // with half set, so the replica lies outside the string and the midpoint is not placed.
+  // with half set. The midpoint is still applied, with that end in place of the level.
   assign one_saturated  = (level_one == 6'd1) || (level_one == 6'd63);
   assign zero_saturated = (level == 6'd1) || (level == 6'd63);
 

@@ -2,7 +2,7 @@
 
 meetmargin is a 256-bit embedded DRAM macro for SKY130, organised as 16 rows of 16 bits, for a supply of 1.62 to 1.98 V and 0 to 70 C. It is meant for an always-on line buffer that must hold its data at a few microwatts.
 
-Each bit is a hybrid 2T gain cell. A pfet_01v8 write device charges a storage node, which is the gate of an nfet_01v8 read device and has a MOS capacitor of its own. A read pulls the row's read wordline (RWLB) down to a raised low level, a stored 1 then discharges its read bitline (RBL), and a StrongARM latch on each column compares the bitline with a shared reference, VREF. A written 0 sits near the write device's threshold rather than at ground, and both bitline levels move with corner, temperature and time since refresh. The macro therefore places VREF itself at power-up: a replica column holds a 1 and a 0, and the controller binary-searches the code of a 4-bit resistor-string DAC at which the replica latch trips on each level, then keeps the midpoint.
+Each bit is a hybrid 2T gain cell. A pfet_01v8 write device charges a storage node, which is the gate of an nfet_01v8_lvt read device and has a MOS capacitor of its own. The specification names an nfet_01v8 read device, so the cell deviates from it. A read pulls the row's read wordline (RWLB) down to a raised low level, a stored 1 then discharges its read bitline (RBL), and a StrongARM latch on each column compares the bitline with a shared reference, VREF. A written 0 sits near the write device's threshold rather than at ground, and both bitline levels move with corner, temperature and time since refresh. The macro therefore places VREF itself at power-up: a replica column holds a 1 and a 0, and the controller binary-searches the code of a 4-bit resistor-string DAC at which the replica latch trips on each level, then keeps the midpoint.
 
 The macro consists of two parts that you place together:
 
@@ -42,14 +42,17 @@ The clock idles low. An access starts on its rising edge, and the bitlines are p
 | cal_req | in | 1 | Calibration request, a four-phase handshake with busy |
 | busy | out | 1 | High while a sampled request is still high, while rows are pending, during calibration and while the DAC is powered. Stop the clock only while busy is low |
 | cal_done | out | 1 | The reference search has ended and its code is applied |
-| cal_fail | out | 1 | A replica level lay outside the DAC's span, so the midpoint was not placed |
+| cal_fail | out | 1 | A replica search ended at an end of its range (a level below -0.5 LSB or above 14.5 LSB). The midpoint is applied all the same |
 
 ## Timing
 
-All user inputs are sampled, and all outputs change, on the falling edge of clk.
+gc_ctrl samples every user input, and changes every user output, on the falling edge of clk. Launch the inputs from the rising edge and capture the outputs on the rising edge. The routed gc_ctrl is timed for that window alone (slow and fast corners with a 5 % derate), so logic that changes the inputs on the falling edge is not timed.
 
 | Parameter | Value | Unit | Notes |
 |---|---|---|---|
+| Input hold after the rising edge | 0.5 | ns | rst_n, req, we, addr, wdata, rfsh_req and cal_req change no sooner than this after the rising edge |
+| Input settled after the rising edge | 15 | ns | The same inputs settle no later than this, 10 ns before the falling edge that samples them |
+| Output valid before the rising edge | 10 | ns | ready, rdata, busy, cal_done and cal_fail are valid at least this long before the next rising edge |
 | Clock period | 50 | ns | 20 MHz |
 | Request to access | 0.5 | cycles | The access runs in the high phase after the falling edge that takes the request |
 | Read latency | 1 | cycle | rdata is valid after the falling edge that follows the access |
@@ -63,7 +66,9 @@ A user who streams requests every cycle while a refresh is pending is held off b
 
 gc_ctrl calibrates after every reset, and again on each rising edge of cal_req. A rising edge of cal_req during a calibration starts it again from the first refresh. It first refreshes all 16 rows with the replica column taking its pattern (a 0 on row 1 and a 1 elsewhere), so that the replica 1 is read over a background of ones, the worst case for a 1. It then searches the replica 1 on row 0 and the replica 0 on row 1, four coarse reads and one half-LSB read each, and applies the midpoint in half-LSB steps. Your data is refreshed, not lost, during calibration.
 
-A code found at one end of the temperature and supply ranges reads correctly at the other end. On the sense path, codes found at 1.62 V 0 C and at 1.98 V 70 C were each read at the opposite temperature at 1.62 and 1.98 V at tt, ss and ff without an error (`make crossings`, recorded in doc/crossings.md). You therefore need not raise cal_req when the temperature or the supply moves inside the operating range. Raise it if cal_fail is high after a calibration, and after any change of the supply by more than 0.18 V that was not followed by a refresh of every row.
+A code found at one end of the temperature and supply ranges reads correctly at the other end. On the sense path, codes found at 1.62 V 0 C and at 1.98 V 70 C were each read at the opposite temperature at 1.62 and 1.98 V at tt, ss and ff without an error (`make crossings`, recorded in doc/crossings.md). You therefore need not raise cal_req when the temperature or the supply moves inside the operating range. Raise it after any change of the supply by more than 0.18 V that was not followed by a refresh of every row.
+
+When cal_fail is high, the search for a replica ended at an end of its range, and the applied midpoint takes that end in place of the replica's level. A replica 0 between 14.5 and 15 LSB, inside the string, also raises it. A new calibration at the same supply and temperature ends the same way, so raise cal_req after cal_fail only once the supply or the temperature has moved.
 
 ## Refresh and standby
 
