@@ -62,7 +62,11 @@ xmacro clk ce we rfsh rwe a0 a1 a2 a3 din din din din din din din din din din di
 .control
 set num_threads=1
 save v(clk) v(dout0) v(rdout) i(vmacro)
-tran 1n 3u 0 10n
+
+* resolve the leakage with a 0.5 ns step
+* A 10 ns step overstated the idle power at tt by about 75 %. Halving 0.5 ns to 0.25 ns
+* moves it by 4 %, so the step is held at 0.5 ns.
+tran 0.5n 3u 0 0.5n
 
 * average over the last microsecond, long after the last edge
 * At 0 C the idle current is a few nanoamperes, and nodes that are still settling can

@@ -277,13 +277,12 @@ finding belongs to a part that is not built yet, the row says so, and the part s
      - serious
      - Each row's follower is footed by an nfet that opens only while the row is
        selected. The idle bench stops the clock low with ce low after one read and prints
-       the supply over the last microsecond of a 3 us record: 0.225 uW at tt 27 C and
-       13.9 uW at ff 1.98 V 70 C (clean-clone ``signoff run``, extracted array). Both are
-       over their bars, so ``idle_power_typical`` and ``idle_power`` stand in
-       ``signoff/pending``. A copy of the idle deck with a supply for each block puts 87 nA
-       of the 125 nA at tt in the 17 columns, 48 nA of it flowing from the precharged
-       bitlines into the array, 32 nA in timing_ctrl and 20 nA in the decoder, so no one
-       block can bring it to the plan's 56 nA (design notes, Standby).
+       the supply over the last microsecond of a 3 us record (row 54 for its step). Both
+       the typical and the ff figure are over their bars (budget lines below), so
+       ``idle_power_typical`` and ``idle_power`` stand in ``signoff/pending``. A copy of
+       the idle deck with a supply for each block, at the former 10 ns step, put 87 nA of
+       125 nA at tt in the 17 columns, 48 nA of it flowing from the precharged bitlines into
+       the array, 32 nA in timing_ctrl and 20 nA in the decoder (design notes, Standby).
      - idle bench ``idle_uw`` at every corner (rows ``idle_power_typical`` and
        ``idle_power``)
    * - 42
@@ -393,6 +392,13 @@ finding belongs to a part that is not built yet, the row says so, and the part s
        timing cell written with its row is not built.
      - crossings/supply_rise.sp (design notes); ``signoff/pending``
 
+   * - 54
+     - The idle bench's 10 ns maximum step overstated the idle power at tt 27 C (0.226
+       against 0.127 uW at 0.5 ns).
+     - moderate
+     - The idle deck runs at a 0.5 ns step. Halving it to 0.25 ns moves the figure by 4.1 %.
+     - ``signoff sim`` idle tt at 0.5 and 0.25 ns (design notes, Standby)
+
 Budgets beside the rows
 -----------------------
 
@@ -420,8 +426,8 @@ what the benches measure, from the runs named in each line.
        ``signoff/pending``)
    * - Idle leakage, tt 27 C
      - at most 0.1 uW
-     - 0.226 uW
-     - clean-clone ``signoff run``, idle tt (extracted array)
+     - 0.127 uW
+     - ``signoff sim`` idle tt at a 0.5 ns step (extracted array)
    * - Refresh energy, all rows ones
      - at most 7 pJ a row
      - 8.12 pJ in the refresh bench, 7.80 pJ in the standby bench's own refresh deck

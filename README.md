@@ -64,7 +64,7 @@ The table comes from the clean-clone run of `.ci/run` on commit 57bcd7c (80.5 mi
 
 In that run the flow bench stopped on OpenSTA's warnings about an antenna diode that the router had inserted and the routed netlist leaves out, so its three rows show no figure above. The bench now passes exactly those warnings, and `signoff sim signoff/meetmargin.toml flow` on commit 1b90249 gives 1.31 ns of setup slack, 0.18 ns of hold slack and no route or antenna violation. That commit was not run through the whole CI again.
 
-What is not met: the idle supply (0.226 uW at tt 27 C against the plan's 0.1 uW, 14.0 uW at ff 1.98 V 70 C against 6 uW), the reference's settling (33.9 ns at ss against 20 ns), the raised read-wordline level (90 to 225 mV between a row of ones and a row of zeros, against 50 mV), and the cost of CI (478 CPU minutes against 220). `signoff/pending` gives the best figure and the reason for each. The datasheet is doc/datasheet.md.
+What is not met: the idle supply (0.127 uW at tt 27 C against the plan's 0.1 uW in `signoff sim` idle tt, 14.0 uW at ff 1.98 V 70 C against 6 uW), the reference's settling (33.9 ns at ss against 20 ns), the raised read-wordline level (90 to 225 mV between a row of ones and a row of zeros, against 50 mV), and the cost of CI (478 CPU minutes against 220). `signoff/pending` gives the best figure and the reason for each. The datasheet is doc/datasheet.md.
 
 ## Tools
 

@@ -85,7 +85,7 @@ In standby you raise rfsh_req at a fixed interval, keep clocking gc_ctrl until y
 | 100 ms | 0.139 uW |
 | 4.79 s (half the 27 C retention) | 0.137 uW |
 
-At 50 us, 2.50 uW of it is the 16 row refreshes (7.80 pJ each), 1.46 uW is gc_ctrl over the burst (72.9 pJ, of which the clock network and the register clock pins take 3.0 pJ a cycle) and 0.14 uW is idle leakage. Note that the idle bench puts the macro's idle power at 0.226 uW at the same corner, so the longest intervals carry that difference. The figures come from `signoff sim signoff/meetmargin.toml standby --corner tt`.
+At 50 us, 2.50 uW of it is the 16 row refreshes (7.80 pJ each), 1.46 uW is gc_ctrl over the burst (72.9 pJ, of which the clock network and the register clock pins take 3.0 pJ a cycle) and 0.14 uW is idle leakage. The figures come from `signoff sim signoff/meetmargin.toml standby --corner tt`.
 
 A stored 1 is lost if the supply rises by more than 0.18 V between its last refresh and its next read, because SAE is timed from a device whose gate follows the present supply. Refresh every row after such a rise before you read it.
 

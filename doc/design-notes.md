@@ -122,7 +122,7 @@ The pnps hold RWLB one Vbe above vss, 0.75 to 0.86 V at SAE, where the pfet foll
 
 **The idle bench printed a negative power when cold.** At 0 C and 1.98 V (a crossing run of `make crossings`) the supply delivered less charge than it took back over the 200 ns after the last edge, because nodes were still settling against a leakage of a few nanoamperes, and the bench printed -0.0485 uW. Fix: the record runs 3 us and the average is taken over its last microsecond, and a record whose net charge is not drawn from the supply prints no figure, so its run fails. At ss 1.62 V 0 C it now prints 0.093 uW (`signoff sim` idle ss, 2.1 CPU min).
 
-**The idle power is spread over the periphery.** A scratch copy of the idle deck that gives every block its own supply source (extracted array, each block's average over the last microsecond, about 2.2 CPU minutes a run) splits the idle current as below. The totals agree with `signoff sim` idle at both corners (125.16 nA and 7038.9 nA).
+**The idle power is spread over the periphery.** A scratch copy of the idle deck that gives every block its own supply source (extracted array, each block's average over the last microsecond, about 2.2 CPU minutes a run, with the idle deck's former 10 ns maximum step) splits the idle current as below. The totals agree with `signoff sim` idle at both corners (125.16 nA and 7038.9 nA).
 
 | Block | tt, 27 C | ff, 1.98 V, 70 C |
 |---|---|---|
@@ -182,7 +182,7 @@ The burst command has not landed, so the standby bench fails at its first step. 
 | standby_half_uw, every 4.79 s | 0.137 uW |
 | Retention spread over 32 mismatched cells (model) | shortest 8.16 s, mean 9.68 s, sigma 0.71 s |
 
-**The standby bench's idle power is lower than the idle bench's.** At tt the standby deck gives 0.137 uW and the idle bench 0.226 uW (`signoff sim` idle tt, extracted array, today's design). Copies of the standby deck run with `ngspice -b` gave 0.138 uW with a 0.5 ns maximum step, 0.137 uW with no initial storage levels and with zeros in rows 1 to 15, 0.149 uW with the latches holding zeros, and 0.136 uW with a second clock pulse after the refresh with ce low, as at the end of a burst. The cause was not traced further. Its refresh of 7.80 pJ also sits below the refresh bench's 8.12 pJ at tt (`signoff sim` refresh tt), and 7.78 pJ with a 0.5 ns step, so the step does not explain it either.
+**The idle bench's step did not resolve the idle current.** The idle bench ran with a 10 ns maximum step and printed 0.226 uW at tt 27 C, while the standby deck, whose idle term feeds the model, gave 0.137 uW. The step was the cause. The same bench gave 0.1273 uW with a 0.5 ns maximum step (`signoff sim` idle tt, extracted array, 5.1 CPU minutes) and 0.1325 uW with 0.25 ns (7.6 CPU minutes), which moves the figure by 4.1 %. Fix: the idle deck runs with a 0.5 ns maximum step, so the 0.226 uW of the earlier runs was an overestimate and the model's idle term agrees with the bench within about 8 %. The standby deck's refresh of 7.80 pJ sits below the refresh bench's 8.12 pJ at tt (`signoff sim` refresh tt), and 7.78 pJ with a 0.5 ns step, so the step does not explain that difference, which was not traced.
 
 With the burst command on the routed gc_ctrl (clock gates in, 72.93 pJ for a 17-cycle burst at tt), `signoff sim signoff/meetmargin.toml standby --corner tt -j 1` gave standby_uw = 4.09 uW with every row refreshed each 50 us and standby_half_uw = 0.137 uW at half of the 9.59 s retention, with refresh_pj = 7.80 pJ and idle_uw = 0.137 uW (extracted array and the model, 10.9 CPU minutes). Of the 4.09 uW, 2.50 uW is the 16 row refreshes, 1.46 uW gc_ctrl's burst and 0.14 uW idle leakage. The burst costs more than twice the plan's 30 pJ, so the clock line of the plan's standby budget is missed while the row is met.
 
