@@ -15,10 +15,10 @@
 * threshold it conducts about 0.5 to 0.7 of what 14 cells do (tt, 27 C, SN at vdd + 0.1 V).
 .subckt unselected_cells wbl rbl vdd vss
 xmw held vdd wbl vdd sky130_fd_pr__pfet_01v8 w=5.88 l=0.5 ad=1.68 as=1.68 pd=19.88 ps=19.88 $ 14 write devices
-xmr rbl held vdd vss sky130_fd_pr__nfet_01v8_lvt w=5.88 l=1 ad=1.68 as=1.68 pd=19.88 ps=19.88 $ 14 read devices on idle RWLBs
+xmr rbl held vdd vss sky130_fd_pr__nfet_01v8 w=5.88 l=1 ad=1.68 as=1.68 pd=19.88 ps=19.88 $ 14 read devices on idle RWLBs
 xmc vss held vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=36.12 ps=36.12 $ 14 storage capacitors
 xdw edge vdd wbl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.84 ps=2.84 $ 2 dummy-row write devices
-xdr rbl edge vdd vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.84 ps=2.84 $ 2 dummy-row read devices
+xdr rbl edge vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.84 ps=2.84 $ 2 dummy-row read devices
 xdc vss edge vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ 2 dummy-row storage capacitors
 .ends unselected_cells
 
@@ -26,13 +26,13 @@ xdc vss edge vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=
 * The drawn timing device is two fingers of 1.47 um around one drain, which puts 0.41 um2
 * and 3.5 um of junction on the timing bitline, half of what the schematic cell's one finger does.
 .subckt drawn_timing_cell rwlb rsel tbl vdd vss
-xma tbl rsel rwlb vss sky130_fd_pr__nfet_01v8_lvt w=1.47 l=0.5 ad=0.2058 as=0.41895 pd=1.75 ps=3.51
-xmb rwlb rsel tbl vss sky130_fd_pr__nfet_01v8_lvt w=1.47 l=0.5 ad=0.41895 as=0.2058 pd=3.51 ps=1.75
+xma tbl rsel rwlb vss sky130_fd_pr__nfet_01v8 w=1.47 l=0.5 ad=0.2058 as=0.41895 pd=1.75 ps=3.51
+xmb rwlb rsel tbl vss sky130_fd_pr__nfet_01v8 w=1.47 l=0.5 ad=0.41895 as=0.2058 pd=3.51 ps=1.75
 .ends drawn_timing_cell
 
 * timing cells of rows 2 to 15 and the two dummy rows, deselected
 .subckt unselected_timing tbl vdd vss
-xmr tbl vss vdd vss sky130_fd_pr__nfet_01v8_lvt w=47.04 l=0.5 ad=6.586 as=13.405 pd=56 ps=112.3 $ 16 drawn timing cells, gate on a low RSEL, source on an idle RWLB
+xmr tbl vss vdd vss sky130_fd_pr__nfet_01v8 w=47.04 l=0.5 ad=6.586 as=13.405 pd=56 ps=112.3 $ 16 drawn timing cells, gate on a low RSEL, source on an idle RWLB
 .ends unselected_timing
 
 * wire on a storage node as drawn

@@ -13,13 +13,12 @@ xrp rwlb rsel vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 
 * pull the read wordline down to a raised low level
 * The lvt pfet is a source follower with its gate at vss, so the selected RWLB stops near
-* its threshold with body effect, 0.45 to 0.77 V over the corners. It follows the write
-* pfet's threshold, which sets a written 0, so the 0 cell stays off at sf and fs, and it
-* draws no standby current. The level still rises with the current of the 1 cells in the
-* row, and the timing device on the same RWLB follows that. Biased pnp emitter followers
-* held a row of ones and a row of zeros within 50 mV, but at one Vbe above vss a 1 that had
-* decayed 40 mV below vdd no longer read, so they are not used.
-xrf rwlb fall_b foot vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ sinks 17 cell currents and the timing device's
+* its threshold. It follows the write pfet's threshold, which sets a written 0, so the 0
+* cell stays off at sf and fs, and it draws no standby current. Its n-well is tied to
+* RWLB, which removes the body effect and lowers the level by about 0.15 V, so that a 1
+* still turns the nfet_01v8 read device well on at ss. The level still rises with the
+* current of the 1 cells in the row, and the timing device on the same RWLB follows that.
+xrf rwlb fall_b foot rwlb sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ sinks 17 cell currents and the timing device's
 
 * foot the follower while the row is idle
 * An idle follower sits at Vgs = 0 and its lvt leakage was most of the macro's standby

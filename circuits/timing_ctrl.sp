@@ -63,7 +63,7 @@ xen vdd vdd rwl_en row_off vdd vss logic_nand3
 xes row_off row_on vdd vss logic_inv wn=0.84 wp=1.68
 xel1 vdd row_on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the RWLB restore pfet's gate
 xel2 row_on row_load vdd vss logic_inv wn=1 wp=2 $ the follower's gate driver
-xel3 vss row_on vss vss sky130_fd_pr__nfet_01v8_lvt w=2.94 l=0.5 ad=0.853 as=0.853 pd=6.46 ps=6.46 $ the timing device's gate
+xel3 vss row_on vss vss sky130_fd_pr__nfet_01v8 w=2.94 l=0.5 ad=0.853 as=0.853 pd=6.46 ps=6.46 $ the timing device's gate
 xeb row_on row_ended vdd vss logic_inv
 
 * freeze the bitline samples once the wordline has ended

@@ -392,6 +392,12 @@ finding belongs to a part that is not built yet, the row says so, and the part s
        timing cell written with its row is not built.
      - crossings/supply_rise.sp (design notes); ``signoff/pending``
 
+   * - 52
+     - Read devices were nfet_01v8_lvt, not the specified nfet_01v8.
+     - serious
+     - nfet_01v8 read and timing devices. The follower's n-well on RWLB lowers the level
+       0.08 to 0.21 V, so a 1 conducts at ss.
+     - row ``read_device``; sense_mc and macro at every corner
    * - 54
      - The idle bench's 10 ns maximum step overstated the idle power at tt 27 C (0.226
        against 0.127 uW at 0.5 ns).
@@ -415,13 +421,13 @@ what the benches measure, from the runs named in each line.
      - Run
    * - Window at the bitlines, fresh data, worst background
      - at least 250 mV at SAE, every corner
-     - 260.9 mV at the bitlines and 256.2 mV at the latch inputs at ss, the smallest of
-       the five corners (extracted array), 6 mV over the plan
-     - ``signoff sim signoff/gc_array.toml array_window`` ss (rows ``array_window`` and
-       ``array_window_held``)
+     - 273.0 mV at the bitlines (ss) and 265.4 mV at the latch inputs (sf), the smallest
+       of the five corners (extracted array), 15 mV over the plan
+     - ``signoff sim signoff/gc_array.toml array_window`` at each corner (rows
+       ``array_window`` and ``array_window_held``, run at ss and sf)
    * - Raised RWLB level, row of ones against row of zeros
      - within 50 mV, every corner
-     - 90 (ss) to 225 mV (ff) apart as the wordline ends, 158 mV at tt
+     - 90 (ss) to 236 mV (ff) apart as the wordline ends, 155 mV at tt
      - clean-clone ``signoff run``, sense_mc, sense path (row ``raised_level``, in
        ``signoff/pending``)
    * - Idle leakage, tt 27 C

@@ -96,9 +96,8 @@ box(bit, POLY, 0.5, 2.61, 0.82, 2.92)
 square(bit, LICON, 0.635, 2.755, 0.17)
 box(bit, NPC, 0.45, 2.57, 0.82, 2.94)
 
-# read device MR, lvt
+# read device MR
 box(bit, DIFF, 0.215, 2.06, 1.785, 2.48)
-box(bit, LVTN, 0.035, 1.88, 1.965, 2.66)
 box(bit, NSDM, 0.085, 0.575, 1.915, 2.605)
 square(bit, LICON, 0.36, Y_RWLB, 0.17)
 square(bit, MCON, 0.36, Y_RWLB, 0.17)
@@ -147,7 +146,6 @@ timing = layout.create_cell("gc_array_timing")
 rails(timing, TIMING_W)
 box(timing, DIFF, 1.0, 0.70, 2.47, 2.55)
 box(timing, NSDM, 0.875, 0.575, 2.595, 2.675)
-box(timing, LVTN, 0.82, 0.805, 2.78, 2.445)
 box(timing, POLY, 0.49, 0.985, 2.60, 1.485)
 box(timing, POLY, 0.49, 1.765, 2.60, 2.265)
 box(timing, POLY, 0.49, 0.985, 0.925, 2.265)

@@ -1,6 +1,6 @@
 # meetmargin
 
-meetmargin is a 256-bit gain-cell eDRAM macro for SKY130, 16 rows by 16 columns, for 1.62 to 1.98 V and 0 to 70 C. Each bit is a hybrid 2T cell: a pfet_01v8 write device charges the storage node, which is the gate of an nfet_01v8_lvt read device, with a MOS capacitor of its own. The specification names an nfet_01v8 read device, so the cell deviates from it (signoff/pending, read_device). A written 0 sits near the write pfet's threshold rather than at ground, and the read-bitline levels of a 0 and a 1 move with corner, temperature and time since refresh. The macro therefore finds its own sense reference at power-up: a replica column holds a 1 and a 0, and the controller binary-searches the code of a 4-bit resistor-string DAC at which the replica latch trips on each, then keeps the midpoint.
+meetmargin is a 256-bit gain-cell eDRAM macro for SKY130, 16 rows by 16 columns, for 1.62 to 1.98 V and 0 to 70 C. Each bit is a hybrid 2T cell: a pfet_01v8 write device charges the storage node, which is the gate of an nfet_01v8 read device, with a MOS capacitor of its own. A written 0 sits near the write pfet's threshold rather than at ground, and the read-bitline levels of a 0 and a 1 move with corner, temperature and time since refresh. The macro therefore finds its own sense reference at power-up: a replica column holds a 1 and a 0, and the controller binary-searches the code of a 4-bit resistor-string DAC at which the replica latch trips on each, then keeps the midpoint.
 
 ```
    clk rst_n req we addr wdata rfsh_req cal_req     ready busy rdata cal_done

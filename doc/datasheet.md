@@ -2,7 +2,7 @@
 
 meetmargin is a 256-bit embedded DRAM macro for SKY130, organised as 16 rows of 16 bits, for a supply of 1.62 to 1.98 V and 0 to 70 C. It is meant for an always-on line buffer that must hold its data at a few microwatts.
 
-Each bit is a hybrid 2T gain cell. A pfet_01v8 write device charges a storage node, which is the gate of an nfet_01v8_lvt read device and has a MOS capacitor of its own. The specification names an nfet_01v8 read device, so the cell deviates from it. A read pulls the row's read wordline (RWLB) down to a raised low level, a stored 1 then discharges its read bitline (RBL), and a StrongARM latch on each column compares the bitline with a shared reference, VREF. A written 0 sits near the write device's threshold rather than at ground, and both bitline levels move with corner, temperature and time since refresh. The macro therefore places VREF itself at power-up: a replica column holds a 1 and a 0, and the controller binary-searches the code of a 4-bit resistor-string DAC at which the replica latch trips on each level, then keeps the midpoint.
+Each bit is a hybrid 2T gain cell. A pfet_01v8 write device charges a storage node, which is the gate of an nfet_01v8 read device and has a MOS capacitor of its own. A read pulls the row's read wordline (RWLB) down to a raised low level, a stored 1 then discharges its read bitline (RBL), and a StrongARM latch on each column compares the bitline with a shared reference, VREF. A written 0 sits near the write device's threshold rather than at ground, and both bitline levels move with corner, temperature and time since refresh. The macro therefore places VREF itself at power-up: a replica column holds a 1 and a 0, and the controller binary-searches the code of a 4-bit resistor-string DAC at which the replica latch trips on each level, then keeps the midpoint.
 
 The macro consists of two parts that you place together:
 
