@@ -391,19 +391,110 @@ finding belongs to a part that is not built yet, the row says so, and the part s
        so the supply may rise by no more than 0.18 V between two refreshes of a row. A
        timing cell written with its row is not built.
      - crossings/supply_rise.sp (design notes); ``signoff/pending``
-
    * - 52
      - Read devices were nfet_01v8_lvt, not the specified nfet_01v8.
      - serious
      - nfet_01v8 read and timing devices. The follower's n-well on RWLB lowers the level
        0.08 to 0.21 V, so a 1 conducts at ss.
      - row ``read_device``; sense_mc and macro at every corner
+   * - 53
+     - Every periphery pfet that is off in idle is a plain pfet_01v8, 15 to 48 nA a micron
+       at ff 1.98 V 70 C, so the idle macro draws 13.9 uW at ff against 6.
+     - serious
+     - Not built. The plan's cut to pfet_01v8_hvt where a device is off with voltage
+       across it, with the detector and the DAC switches kept as they are, is not in the
+       circuits yet.
+     - rows ``idle_power_typical`` and ``idle_power``; ``idle_hvt`` in
+       ``signoff/pending``
    * - 54
      - The idle bench's 10 ns maximum step overstated the idle power at tt 27 C (0.226
        against 0.127 uW at 0.5 ns).
      - moderate
      - The idle deck runs at a 0.5 ns step. Halving it to 0.25 ns moves the figure by 4.1 %.
      - ``signoff sim`` idle tt at 0.5 and 0.25 ns (design notes, Standby)
+   * - 55
+     - A refresh request raised after a falling edge and lowered at the next rising edge
+       with busy high, as the datasheet says, is never taken under line-buffer traffic
+       (0 of 3 on the model).
+     - serious
+     - Not built. Four-phase acknowledges, rfsh_ack and cal_ack, are planned.
+     - ``handshake_ack`` in ``signoff/pending``
+   * - 56
+     - The retention bench holds lone schematic cells, and the model takes its leakage from
+       the same cells, so their agreement tests the integrator. A hold of the whole
+       extracted array at fs 70 C crossed at 44.8 ms against the bench's 41.1 ms, in runs
+       made for the review with the lvt read devices.
+     - moderate
+     - Not built. A hold of the extracted array's own storage nodes, with the model
+       compared against it, is not written.
+     - ``retention_array_hold`` in ``signoff/pending``
+   * - 57
+     - The detector trips only 77 mV above a row of ones' RWLB at sf 1.62 V 0 C, a crossing
+       that no run covers.
+     - moderate
+     - Not run again since the follower's level was lowered by 0.08 to 0.21 V, and the
+       crossing is not in ``make crossings``.
+     - ``detector_margin`` in ``signoff/pending``
+   * - 58
+     - The model places the replica 1 at 2.25 LSB against 4.03 LSB on transistors at tt
+       (with the lvt read devices), and the logic bench calibrates on the model.
+     - moderate
+     - Not fixed. The difference is in the design notes (Model) only.
+     - ``model_replica`` in ``signoff/pending``
+   * - 59
+     - The documents say more than the runs, and a user misses the port's timing window,
+       the energy per read and write, a timing diagram and the connections of gc_ctrl to
+       gc_macro.
+     - moderate
+     - The datasheet's Timing table gives the window that the flow times, and both
+       documents name the run that made their figures and its verdict. The energy per
+       access, the timing diagram and the connections are not written.
+     - ``datasheet_tables`` in ``signoff/pending``
+   * - 60
+     - retention.py and model_params.py import each other, deck builders are spread over
+       five modules, tb/ holds two controller testbenches, and the design notes mix the
+       design with its history.
+     - low
+     - Not done. Each is to be taken up when its files are next changed.
+     - ``structure`` in ``signoff/pending``
+   * - 61
+     - CI's target of 220 CPU minutes cannot be met with the benches that the
+       specification requires (478 in the last clean clone).
+     - moderate
+     - The target is retired. CI may not grow past 530 CPU minutes, and a 2-core machine
+       would not land it.
+     - ``ci_cost`` in ``signoff/pending``; CPU time in the design notes
+   * - 62
+     - An hvt detector trips at or below the planned lower RWLB floor (0.568 V against
+       0.579 V at sf 1.62 V 0 C), so SAE would never fire.
+     - serious
+     - The plan keeps the detector lvt behind an hvt header. Not built with the hvt cut.
+     - ``idle_hvt`` in ``signoff/pending``
+   * - 63
+     - A replica pfet left passing a 0 has no DC level, so a level set from it drifts down
+       by 70 to 95 mV a decade.
+     - serious
+     - Applies to the planned replica loop for RWLB, which is not built. The RWLB level is
+       set by each row's follower.
+     - ``raised_level`` in ``signoff/pending``
+   * - 64
+     - The planned RWLB loop must hold 97 ohm or less at ff within about 1 ns, against a
+       row current of 287 to 806 uA.
+     - moderate
+     - Applies to the planned loop, which is not built.
+     - ``raised_level`` in ``signoff/pending``
+   * - 65
+     - Acknowledges that fall when the work is done are pulses that a slow requester
+       misses.
+     - moderate
+     - Applies to the planned acknowledges, which are not built.
+     - ``handshake_ack`` in ``signoff/pending``
+   * - 66
+     - Made hvt, the DAC's tap switches would slow its settling by about 13 % for no
+       leakage saved.
+     - moderate
+     - The plan keeps the tap switches and the half-shift pair as they are.
+     - ``idle_hvt`` in ``signoff/pending``
 
 Budgets beside the rows
 -----------------------
