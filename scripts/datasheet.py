@@ -118,7 +118,10 @@ def main(argv=None):
         log(f"error: {error}")
         return 1
 
-    if not replace_block(args.datasheet, "figures", f"scripts/datasheet.py from {args.build}", text):
+    # name the build folder relative to the project, so that no machine path is committed
+    build = args.build.resolve()
+    build = build.relative_to(ROOT) if build.is_relative_to(ROOT) else build
+    if not replace_block(args.datasheet, "figures", f"scripts/datasheet.py from {build}", text):
         log(f"{args.datasheet} lacks the figures markers")
         return 1
     log(f"wrote {len(text.splitlines()) - 2} figures into {args.datasheet}")
