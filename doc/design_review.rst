@@ -432,7 +432,8 @@ finding belongs to a part that is not built yet, the row says so, and the part s
      - The detector trips only 77 mV above a row of ones' RWLB at sf 1.62 V 0 C, a crossing
        that no run covers.
      - moderate
-     - Not run again since the follower's level was lowered by 0.08 to 0.21 V, and the
+     - The follower's level is now 0.08 to 0.21 V lower. At that crossing array_window
+       gives 305.3 and 295.8 mV, so SAE fires. The trip margin was not measured, and the
        crossing is not in ``make crossings``.
      - ``detector_margin`` in ``signoff/pending``
    * - 58

@@ -84,13 +84,14 @@ def clock_source(vdd, cycles):
 
 
 def macro_deck(title, program, vdd, code, half, initial, control, own_supply=False,
-               clock_cycles=None):
+               clock_cycles=None, nodeset=None):
     """A deck that runs gc_macro through a program of cycles, one dict of levels a cycle.
 
     A cycle's dict may also hold its own code and half, in place of the given ones. din
     drives data columns 0 to 7 and dinh columns 8 to 15. With own_supply the macro draws
     from vmacro alone, so that its energy can be read apart from the drivers'. With
-    clock_cycles the clock stops low after that many pulses.
+    clock_cycles the clock stops low after that many pulses. nodeset guides the operating
+    point to the given levels.
     """
     names = ["ce", "we", "rfsh", "rwe", "a0", "a1", "a2", "a3", "rdin", "din", "dinh"]
     lines = [title,
@@ -129,6 +130,8 @@ def macro_deck(title, program, vdd, code, half, initial, control, own_supply=Fal
     # storage nodes set at the start
     for node, level in initial.items():
         lines.append(f".ic v({node})={level:.4f}")
+    for node, level in (nodeset or {}).items():
+        lines.append(f".nodeset v({node})={level:.4f}")
     # the header carries the configuration's options, chgtol among them
     lines += [".option klu", ".control", *control, ".endc", ".end", ""]
     return "\n".join(lines)

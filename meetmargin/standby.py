@@ -59,10 +59,20 @@ def refresh_and_idle(workdir, vdd):
         initial[retention.storage_node(0, column)] = vdd + DECAYED
     outputs = [f"v(dout{index})" for index in range(16)] + ["v(rdout)"]
     nodes = [f"v({retention.storage_node(0, column)})" for column in range(retention.COLUMNS)]
+
+    # set every output latch as a read of ones leaves it
+    # The operating point may otherwise leave a latch at its metastable point, which then
+    # draws about 1 mA until the first read sets it and counts in the refresh energy.
+    latches = {}
+    for column in range(retention.COLUMNS):
+        latches[f"xmacro.xcol{column}.q"] = vdd
+        latches[f"xmacro.xcol{column}.qb"] = 0.0
+
     control = ["save v(clk) i(vmacro) " + " ".join(outputs + nodes),
                f"tran 0.1n {IDLE_RECORD:.4e} 0 {MAXIMUM_STEP:.4e}", "write standby.raw"]
     deck = retention.macro_deck("meetmargin standby: one refresh, then idle", program, vdd, *CODE,
-                                initial, control, own_supply=True, clock_cycles=1)
+                                initial, control, own_supply=True, clock_cycles=1,
+                                nodeset=latches)
     retention.run(deck, "standby", workdir)
     waves = wave.read_raw(workdir / "standby.raw")
     return refresh_figures(waves, vdd)

@@ -183,6 +183,8 @@ The burst command has not landed, so the standby bench fails at its first step. 
 | standby_half_uw, every 4.79 s | 0.137 uW |
 | Retention spread over 32 mismatched cells (model) | shortest 8.16 s, mean 9.68 s, sigma 0.71 s |
 
+**The standby deck's operating point left a column latch metastable.** With the nfet_01v8 read devices in, the standby bench printed a refresh of 57.97 pJ and standby_uw = 20.1 uW at tt against the 6 uW limit (`signoff sim` standby tt, extracted array), while the refresh bench gave 7.30 pJ for the same refresh. A probe of the deck showed the macro drawing 1.12 mA from the start of the record until the first rising edge, and an operating point of the same deck put the output latch of column 0 at q = qb = 0.86 V. The operating point had found the latch's metastable point, which a real latch never holds, and its crowbar current fell inside the refresh's window. Fix: the standby deck sets every output latch with a nodeset as a read of ones leaves it (q at vdd, qb at 0 V). The probe then drew 13.4 uA before the edge, which is the reference string, and the bench gave a refresh of 7.33 pJ and standby_uw = 3.94 uW (`signoff sim` standby tt, 12.2 CPU minutes).
+
 **The idle bench's step did not resolve the idle current.** The idle bench ran with a 10 ns maximum step and printed 0.226 uW at tt 27 C, while the standby deck, whose idle term feeds the model, gave 0.137 uW. The step was the cause. The same bench gave 0.1273 uW with a 0.5 ns maximum step (`signoff sim` idle tt, extracted array, 5.1 CPU minutes) and 0.1325 uW with 0.25 ns (7.6 CPU minutes), which moves the figure by 4.1 %. Fix: the idle deck runs with a 0.5 ns maximum step, so the 0.226 uW of the earlier runs was an overestimate and the model's idle term agrees with the bench within about 8 %. The standby deck's refresh of 7.80 pJ sits below the refresh bench's 8.12 pJ at tt (`signoff sim` refresh tt), and 7.78 pJ with a 0.5 ns step, so the step does not explain that difference, which was not traced.
 
 With the burst command on the routed gc_ctrl (clock gates in, 72.93 pJ for a 17-cycle burst at tt), `signoff sim signoff/meetmargin.toml standby --corner tt -j 1` gave standby_uw = 4.09 uW with every row refreshed each 50 us and standby_half_uw = 0.137 uW at half of the 9.59 s retention, with refresh_pj = 7.80 pJ and idle_uw = 0.137 uW (extracted array and the model, 10.9 CPU minutes). Of the 4.09 uW, 2.50 uW is the 16 row refreshes, 1.46 uW gc_ctrl's burst and 0.14 uW idle leakage. The burst costs more than twice the plan's 30 pJ, so the clock line of the plan's standby budget is missed while the row is met.
