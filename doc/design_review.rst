@@ -174,9 +174,9 @@ finding belongs to a part that is not built yet, the row says so, and the part s
    * - 27
      - The read wordline's low level is set by charge sharing on a shared clamp.
      - moderate
-     - Each row driver pulls RWLB down through its own lvt pfet source follower. The
-       level is 0.45 to 0.77 V, and an all-ones row sits 0.08 to 0.21 V above an all-zeros
-       row, against the 50 mV aim. The timing device shares the row's RWLB, so the swing of
+     - Each row driver pulls RWLB down through its own lvt pfet source follower, its
+       n-well on RWLB. The level is 0.30 to 0.63 V as the wordline ends, and a row of ones
+       sits 0.09 to 0.24 V above a row of zeros (sense path), against the 50 mV aim. The timing device shares the row's RWLB, so the swing of
        a 1 at SAE still tracks. Not closed: the aim is open.
      - array block bench at all five corners; a printed bench figure is not built yet
    * - 28
@@ -267,8 +267,8 @@ finding belongs to a part that is not built yet, the row says so, and the part s
        trip. A resting 1 prints its margin above its trip (``one_margin_mv``). The trips
        are read in the calibration deck, from one row holding a ramp of levels over a
        background of ones (columns 0 to 7) and of zeros (8 to 15). On the extracted array
-       the 0 under write disturb crosses after 9.6 s at tt 27 C and after 41.1 (fs) to
-       97.1 ms (ff) at 70 C, and the resting 1 sits 74 to 187 mV above its trip (last
+       the 0 under write disturb crosses after 10.2 s at tt 27 C and after 42.5 (fs) to
+       101 ms (ff) at 70 C, and the resting 1 sits 56 to 185 mV above its trip (last
        clean-clone ``signoff run``).
      - retention bench ``retention_us`` and ``one_margin_mv`` at every corner;
        ``tests/test_retention.py`` (a 0 that never crosses fails)
@@ -290,7 +290,7 @@ finding belongs to a part that is not built yet, the row says so, and the part s
        the kindest row.
      - serious
      - Not fixed. The sense path prints the level as the wordline ends for row 0 of ones
-       against row 1 of zeros at every corner: 90 (ss) to 225 mV (ff) apart against the
+       against row 1 of zeros at every corner: 90 (ss) to 236 mV (ff) apart against the
        plan's 50 mV (last clean-clone ``signoff run``). Six pull-downs were tried (design notes, Row decoder). Two biased pnp
        emitter followers met 50 mV at all five corners, but held RWLB one Vbe above vss,
        where a 1 decayed 40 mV below vdd read as 0 in the refresh bench, so the lvt pfet
@@ -337,10 +337,8 @@ finding belongs to a part that is not built yet, the row says so, and the part s
      - Row 0 starts 40 mV below vdd, about 70 mV above its read trip at tt, and the bench
        prints ``energy_pj`` only when all 17 storage nodes of row 0 are back above vdd
        before the next access and the row reads back as ones. 6.77 pJ at tt (``signoff
-       sim`` refresh tt, schematic), and 8.12 pJ on the extracted array with the bitline
-       freeze (last clean-clone ``signoff run``), of which about 0.7 pJ appears in the
-       record of the supply current just after the decision and was not found in a run
-       with a supply for each block (design notes, Timing). A planted fault
+       sim`` refresh tt, schematic), and 7.30 pJ on the extracted array with the bitline
+       freeze and the nfet_01v8 read devices (last clean-clone ``signoff run``). A planted fault
        starts the write chain from we alone, so a refresh leaves its row decayed. On the
        extracted array it gave restored 0 with all 17 cells still reading 1, so the row
        ``refresh_restored`` fails by value (``signoff sim`` refresh tt on a patched copy).
@@ -524,13 +522,12 @@ what the benches measure, from the runs named in each line.
        ``signoff/pending``)
    * - Idle leakage, tt 27 C
      - at most 0.1 uW
-     - 0.127 uW
-     - ``signoff sim`` idle tt at a 0.5 ns step (extracted array)
+     - 0.126 uW
+     - clean-clone ``signoff run``, idle tt at a 0.5 ns step (extracted array)
    * - Refresh energy, all rows ones
      - at most 7 pJ a row
-     - 8.12 pJ in the refresh bench, 7.80 pJ in the standby bench's own refresh deck
-     - clean-clone ``signoff run``, refresh tt; ``signoff sim`` standby tt (extracted
-       array)
+     - 7.30 pJ in the refresh bench, 7.33 pJ in the standby bench's own refresh deck
+     - clean-clone ``signoff run``, refresh tt and standby tt (extracted array)
    * - gc_ctrl's energy per refresh burst, with clock gating
      - about 30 pJ
      - 72.9 pJ over 17 cycles (3.0 pJ a cycle in the clock network and register clock
@@ -538,11 +535,13 @@ what the benches measure, from the runs named in each line.
      - ``python3 -m meetmargin.burst`` on ``make flow`` (routed netlist, tt Liberty)
    * - Standby at tt 27 C, every row each 50 us
      - about 2.9 uW (refresh 2.2, clock 0.6, idle 0.1)
-     - 4.09 uW (refresh 2.50, burst 1.46, idle 0.14), inside the 6 uW limit
-     - ``signoff sim`` standby tt (model on block simulations of the extracted array)
+     - 3.94 uW (refresh 2.35, burst 1.46, idle 0.14), inside the 6 uW limit
+     - clean-clone ``signoff run``, standby tt (model on block simulations of the
+       extracted array)
    * - CPU per run
      - macro 10 min, sense_mc 1.5 min, retention 4 min, dac and refresh 2 min; the whole
-       of CI under 220 CPU minutes
-     - macro 51.2 to 57.5 min, sense_mc 2.5 to 3.9 min, retention about 6.4 min, refresh
-       2.5 min, idle 1.9 to 2.1 min; 487 CPU minutes in all
-     - clean-clone ``.ci/run`` (``make test``), process table every 15 s
+       of CI under 220 CPU minutes, later at most 530 (row 61)
+     - macro 50.0 to 55.1 min, sense_mc 2.1 to 4.0 min, retention 6.2 to 8.3 min, idle 4.5
+       to 4.8 min, refresh 3.3 min; 530.6 CPU minutes in all
+     - clean-clone ``.ci/run`` on a2ad701 (``/usr/bin/time``; each run's wall time from
+       its folder's file times, one thread a run)

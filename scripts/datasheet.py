@@ -24,6 +24,7 @@ SOURCES = {
     "logic": "RTL in Icarus around the model",
     "flow": "routed gc_ctrl, OpenROAD",
     "array_window": "extracted array",
+    "read_device": "netlists of the schematic cells and the extracted array",
 }
 MODEL_FIGURES = {"retention.model_error_pct": "model against the extracted array"}
 

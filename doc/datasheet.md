@@ -56,7 +56,7 @@ gc_ctrl samples every user input, and changes every user output, on the falling 
 | Clock period | 50 | ns | 20 MHz |
 | Request to access | 0.5 | cycles | The access runs in the high phase after the falling edge that takes the request |
 | Read latency | 1 | cycle | rdata is valid after the falling edge that follows the access |
-| Read access, RWLB falling to latched output | 1.57 to 4.71 | ns | Inside gc_macro, extracted array, every corner |
+| Read access, RWLB falling to latched output | 1.62 to 4.80 | ns | Inside gc_macro, extracted array, every corner, checkerboard and its inverse |
 | Calibration after reset | 28 | cycles | 16 refreshes that write the replica pattern, two searches of 5 reads, then the code is applied |
 | Refresh burst | 16 | cycles | One row a cycle, plus the handshake |
 
@@ -66,68 +66,69 @@ A user who streams requests every cycle while a refresh is pending is held off b
 
 gc_ctrl calibrates after every reset, and again on each rising edge of cal_req. A rising edge of cal_req during a calibration starts it again from the first refresh. It first refreshes all 16 rows with the replica column taking its pattern (a 0 on row 1 and a 1 elsewhere), so that the replica 1 is read over a background of ones, the worst case for a 1. It then searches the replica 1 on row 0 and the replica 0 on row 1, four coarse reads and one half-LSB read each, and applies the midpoint in half-LSB steps. Your data is refreshed, not lost, during calibration.
 
-A code found at one end of the temperature and supply ranges reads correctly at the other end. On the sense path, codes found at 1.62 V 0 C and at 1.98 V 70 C were each read at the opposite temperature at 1.62 and 1.98 V at tt, ss and ff without an error (`make crossings`, recorded in doc/crossings.md). You therefore need not raise cal_req when the temperature or the supply moves inside the operating range. Raise it after any change of the supply by more than 0.18 V that was not followed by a refresh of every row.
+A code found at one end of the temperature and supply ranges reads correctly at the other end. On the sense path, codes found at 1.62 V 0 C and at 1.98 V 70 C were each read at the opposite temperature at 1.62 and 1.98 V at tt, ss and ff without an error (`make crossings`, recorded in doc/crossings.md). Those runs, and the supply-rise limit below, were made before the read devices became nfet_01v8 and have not been run again. You therefore need not raise cal_req when the temperature or the supply moves inside the operating range. Raise it after any change of the supply by more than 0.18 V that was not followed by a refresh of every row.
 
 When cal_fail is high, the search for a replica ended at an end of its range, and the applied midpoint takes that end in place of the replica's level. A replica 0 between 14.5 and 15 LSB, inside the string, also raises it. A new calibration at the same supply and temperature ends the same way, so raise cal_req after cal_fail only once the supply or the temperature has moved.
 
 ## Refresh and standby
 
-A stored 0 rises towards its read trip through the write device's drain junction, and this sets the retention. On the extracted array with the calibrated reference a level holds for 9.6 s at tt 27 C and for 41.1 ms (fs) to 97.1 ms (ff) at 70 C, with a 0 under write disturb crossing first. Over 32 lone cells with the kit's mismatch the model gives a shortest retention of 8.16 s at tt 27 C, against 9.68 s on average.
+A stored 0 rises towards its read trip through the write device's drain junction, and this sets the retention. On the extracted array with the calibrated reference a level holds for 10.2 s at tt 27 C and for 42.5 ms (fs) to 101 ms (ff) at 70 C, with a 0 under write disturb crossing first. Over 32 lone cells with the kit's mismatch the model gives a shortest retention of 8.64 s at tt 27 C, against 10.1 s on average.
 
 In standby you raise rfsh_req at a fixed interval, keep clocking gc_ctrl until you have seen busy high at a rising edge, lower the request, clock on until busy is low, and stop the clock low. A burst refreshes all 16 rows in 17 cycles. Any interval up to half the retention at the hottest temperature of use keeps the data. The standby power at tt 27 C comes from the model on block simulations of the macro and on the routed gc_ctrl:
 
 | Refresh interval | Standby power |
 |---|---|
-| 20 us | 10.0 uW |
-| 50 us | 4.09 uW |
-| 100 us | 2.11 uW |
-| 1 ms | 0.335 uW |
-| 100 ms | 0.139 uW |
-| 4.79 s (half the 27 C retention) | 0.137 uW |
+| 20 us | 9.65 uW |
+| 50 us | 3.94 uW |
+| 100 us | 2.04 uW |
+| 1 ms | 0.329 uW |
+| 100 ms | 0.141 uW |
+| 5.10 s (half the 27 C retention) | 0.139 uW |
 
-At 50 us, 2.50 uW of it is the 16 row refreshes (7.80 pJ each), 1.46 uW is gc_ctrl over the burst (72.9 pJ, of which the clock network and the register clock pins take 3.0 pJ a cycle) and 0.14 uW is idle leakage. The figures come from `signoff sim signoff/meetmargin.toml standby --corner tt`.
+At 50 us, 2.35 uW of it is the 16 row refreshes (7.33 pJ each), 1.46 uW is gc_ctrl over the burst (72.9 pJ, of which the clock network and the register clock pins take 3.0 pJ a cycle) and 0.14 uW is idle leakage. The figures come from the standby bench at tt in the last clean-clone run of `.ci/run` (model on block simulations of the extracted array and on the routed gc_ctrl).
 
 A stored 1 is lost if the supply rises by more than 0.18 V between its last refresh and its next read, because SAE is timed from a device whose gate follows the present supply. Refresh every row after such a rise before you read it.
 
 ## Figures
 
-Every row of the specification, and the project's own rows, from the last clean-clone run of `.ci/run`. The margin is the distance from the limit on the safe side, so a negative margin is a missed row. Rows that are missed stand in signoff/pending with their best figure and reason. In that run the flow bench stopped on a warning about an antenna diode, which it now passes, and `signoff sim signoff/meetmargin.toml flow` then gave 1.31 ns of setup slack, 0.18 ns of hold slack and no violation.
+Every row of the specification, and the project's own rows, from the last clean-clone run of `.ci/run`. The margin is the distance from the limit on the safe side, so a negative margin is a missed row. Rows that are missed stand in signoff/pending with their best figure and reason. That run, on commit a2ad701, ended SIGNOFF PASS on signoff/gc_array.toml and SIGNOFF OPEN on signoff/meetmargin.toml.
 
 <!-- figures: begin -->
-<!-- generated by scripts/datasheet.py from /work/main/build/signoff -->
+<!-- generated by scripts/datasheet.py from build/signoff -->
 | Figure | Value | Limit | Margin | Unit | Status | Source |
 |---|---|---|---|---|---|---|
 | Checkerboard and inverse at 20 MHz after calibration, bit errors, typical (transistors) | 0 | at most 0 | 0 |  | met on the schematic | `signoff run signoff/meetmargin.toml`, bench macro, tt; extracted array, schematic periphery, gc_ctrl in Icarus |
 | Checkerboard and inverse at 20 MHz after calibration, bit errors (transistors) | 0 | at most 0 | 0 |  | met on the schematic | `signoff run signoff/meetmargin.toml`, bench macro, tt; extracted array, schematic periphery, gc_ctrl in Icarus |
-| Read access, read wordline asserted to latched output (extracted array) | 4.7134 | at most 8 | 3.287 | ns | met on the schematic | `signoff run signoff/meetmargin.toml`, bench macro, ss; extracted array, schematic periphery, gc_ctrl in Icarus |
+| Read access, read wordline asserted to latched output (extracted array) | 4.8032 | at most 8 | 3.197 | ns | met on the schematic | `signoff run signoff/meetmargin.toml`, bench macro, ss; extracted array, schematic periphery, gc_ctrl in Icarus |
 | Clock cycles from reset release to the end of the reference search (transistors) | 28 | at most 64 | 36 | cycles | met on the schematic | `signoff run signoff/meetmargin.toml`, bench macro, tt; extracted array, schematic periphery, gc_ctrl in Icarus |
-| Calibrated reference against the replica midpoint (transistors) | 0.47784 | at most 1 | 0.5222 | LSB | met on the schematic | `signoff run signoff/meetmargin.toml`, bench macro, ss; extracted array, schematic periphery, gc_ctrl in Icarus |
+| Calibrated reference against the replica midpoint (transistors) | 0.15755 | at most 1 | 0.8425 | LSB | met on the schematic | `signoff run signoff/meetmargin.toml`, bench macro, sf; extracted array, schematic periphery, gc_ctrl in Icarus |
 | Column latches that misread either replica level at the calibrated code, 20 mismatch samples (transistors) | 0 | at most 0 | 0 |  | met on the schematic | `signoff run signoff/meetmargin.toml`, bench sense_mc, ss sample 1; schematic sense path |
 | Reference DAC step, largest of the 15 (transistors) | 35.36 | at most 40 | 4.64 | mV | met on the schematic | `signoff run signoff/meetmargin.toml`, bench dac, ff; schematic |
-| Retention at 70 C with the calibrated reference (extracted array) | 41089 | at least 10 | 4.108e+04 | us | met on the schematic | `signoff run signoff/meetmargin.toml`, bench retention, fs temp=70; extracted array, schematic periphery |
-| Retention at 27 C with the calibrated reference (extracted array) | 9.5888e+06 | at least 100 | 9.589e+06 | us | met on the schematic | `signoff run signoff/meetmargin.toml`, bench retention, tt; extracted array, schematic periphery |
-| Retention at 70 C, stretch (extracted array) | 41089 | at least 40 | 4.105e+04 | us | met on the schematic (stretch) | `signoff run signoff/meetmargin.toml`, bench retention, fs temp=70; extracted array, schematic periphery |
-| Energy of one row refresh, all ones, 1.8 V and 27 C (extracted array) | 8.1182 | at most 10 | 1.882 | pJ | met on the schematic | `signoff run signoff/meetmargin.toml`, bench refresh, tt; extracted array, schematic periphery |
-| Standby power with every row refreshed each 50 us, typical and 27 C (model) | 4.0927 | at most 6 | 1.907 | uW | met on the schematic | `signoff run signoff/meetmargin.toml`, bench standby, tt; model, from block simulations and gc_ctrl's routed netlist |
-| Standby power with refresh at half the 27 C retention, stretch (model) | 0.13721 | at most 1 | 0.8628 | uW | met on the schematic (stretch) | `signoff run signoff/meetmargin.toml`, bench standby, tt; model, from block simulations and gc_ctrl's routed netlist |
-| Model retention against the extracted array at 70 C | 1.3856 | at most 20 | 18.61 | % | met on the schematic | `signoff run signoff/meetmargin.toml`, bench retention, ff temp=70; model against the extracted array |
-| Model retention against the extracted array at 27 C | 0.53148 | at most 20 | 19.47 | % | met on the schematic | `signoff run signoff/meetmargin.toml`, bench retention, tt; model against the extracted array |
+| Retention at 70 C with the calibrated reference (extracted array) | 42499 | at least 10 | 4.249e+04 | us | met on the schematic | `signoff run signoff/meetmargin.toml`, bench retention, fs temp=70; extracted array, schematic periphery |
+| Retention at 27 C with the calibrated reference (extracted array) | 1.0204e+07 | at least 100 | 1.02e+07 | us | met on the schematic | `signoff run signoff/meetmargin.toml`, bench retention, tt; extracted array, schematic periphery |
+| Retention at 70 C, stretch (extracted array) | 42499 | at least 40 | 4.246e+04 | us | met on the schematic (stretch) | `signoff run signoff/meetmargin.toml`, bench retention, fs temp=70; extracted array, schematic periphery |
+| Energy of one row refresh, all ones, 1.8 V and 27 C (extracted array) | 7.298 | at most 10 | 2.702 | pJ | met on the schematic | `signoff run signoff/meetmargin.toml`, bench refresh, tt; extracted array, schematic periphery |
+| Standby power with every row refreshed each 50 us, typical and 27 C (model) | 3.9424 | at most 6 | 2.058 | uW | met on the schematic | `signoff run signoff/meetmargin.toml`, bench standby, tt; model, from block simulations and gc_ctrl's routed netlist |
+| Standby power with refresh at half the 27 C retention, stretch (model) | 0.13872 | at most 1 | 0.8613 | uW | met on the schematic (stretch) | `signoff run signoff/meetmargin.toml`, bench standby, tt; model, from block simulations and gc_ctrl's routed netlist |
+| Model retention against the extracted array at 70 C | 0.49604 | at most 20 | 19.5 | % | met on the schematic | `signoff run signoff/meetmargin.toml`, bench retention, sf temp=70; model against the extracted array |
+| Model retention against the extracted array at 27 C | 0.15347 | at most 20 | 19.85 | % | met on the schematic | `signoff run signoff/meetmargin.toml`, bench retention, tt; model against the extracted array |
 | Self-checking bench of the controller around the model, failed checks | 0 | at most 0 | 0 |  | met on the schematic | `signoff run signoff/meetmargin.toml`, bench logic, tt; RTL in Icarus around the model |
 | Longest reference search over the bench's replica levels (model) | 29 | at most 64 | 35 | cycles | met on the schematic | `signoff run signoff/meetmargin.toml`, bench logic, tt; RTL in Icarus around the model |
 | Controller outputs unknown after reset in Icarus | 0 | at most 0 | 0 |  | met on the schematic | `signoff run signoff/meetmargin.toml`, bench logic, tt; RTL in Icarus around the model |
-| Worst setup slack of the routed controller, slow and fast, 5% derate | - | at least 0 | - | ns | not measured | `signoff run signoff/meetmargin.toml`, bench flow; routed gc_ctrl, OpenROAD |
-| Worst hold slack of the routed controller, slow and fast, 5% derate | - | at least 0 | - | ns | not measured | `signoff run signoff/meetmargin.toml`, bench flow; routed gc_ctrl, OpenROAD |
-| Detailed-route and antenna violations of the routed controller | - | at most 0 | - |  | not measured | `signoff run signoff/meetmargin.toml`, bench flow; routed gc_ctrl, OpenROAD |
+| Worst setup slack of the routed controller, slow and fast, 5% derate | 1.314 | at least 0 | 1.314 | ns | met | `signoff run signoff/meetmargin.toml`, bench flow, tt; routed gc_ctrl, OpenROAD |
+| Worst hold slack of the routed controller, slow and fast, 5% derate | 0.1789 | at least 0 | 0.1789 | ns | met | `signoff run signoff/meetmargin.toml`, bench flow, tt; routed gc_ctrl, OpenROAD |
+| Detailed-route and antenna violations of the routed controller | 0 | at most 0 | 0 |  | met | `signoff run signoff/meetmargin.toml`, bench flow, tt; routed gc_ctrl, OpenROAD |
+| Read and timing devices of the bit cell, the timing cell and the extracted array that are not nfet_01v8 | 0 | at most 0 | 0 |  | met on the schematic | `signoff run signoff/meetmargin.toml`, bench read_device, tt; netlists of the schematic cells and the extracted array |
 | Reference DAC step, largest of the 15, 20 mismatch samples (transistors) | 37.08 | at most 40 | 2.92 | mV | met on the schematic | `signoff run signoff/meetmargin.toml`, bench dac, ff sample 6; schematic |
-| Supply power with the clock stopped, ce low and the latches set, typical and 27 C (transistors) | 0.22589 | at most 0.1 | -0.1259 | uW | missed on the schematic | `signoff run signoff/meetmargin.toml`, bench idle, tt; extracted array, schematic periphery |
-| Supply power with the clock stopped, ce low and the latches set (transistors) | 14.028 | at most 6 | -8.028 | uW | missed on the schematic | `signoff run signoff/meetmargin.toml`, bench idle, ff; extracted array, schematic periphery |
+| Supply power with the clock stopped, ce low and the latches set, typical and 27 C (transistors) | 0.12622 | at most 0.1 | -0.02622 | uW | missed on the schematic | `signoff run signoff/meetmargin.toml`, bench idle, tt; extracted array, schematic periphery |
+| Supply power with the clock stopped, ce low and the latches set (transistors) | 13.898 | at most 6 | -7.898 | uW | missed on the schematic | `signoff run signoff/meetmargin.toml`, bench idle, ff; extracted array, schematic periphery |
 | Reference settling within 1/8 LSB after dac_en rises, with the 17 hold loads (transistors) | 33.857 | at most 20 | -13.86 | ns | missed on the schematic | `signoff run signoff/meetmargin.toml`, bench dac_settle, ss; schematic |
-| Raised RWLB level as the wordline ends, row 0 of ones against row 1 of zeros (transistors, sense path) | 224.84 | at most 50 | -174.8 | mV | missed on the schematic | `signoff run signoff/meetmargin.toml`, bench sense_mc, ff; schematic sense path |
-| Highest written 1 of row 0 above vdd (transistors, sense path) | 95.666 | at most 100 | 4.334 | mV | met on the schematic | `signoff run signoff/meetmargin.toml`, bench sense_mc, ff; schematic sense path |
+| Raised RWLB level as the wordline ends, row 0 of ones against row 1 of zeros (transistors, sense path) | 236.39 | at most 50 | -186.4 | mV | missed on the schematic | `signoff run signoff/meetmargin.toml`, bench sense_mc, ff; schematic sense path |
+| Highest written 1 of row 0 above vdd (transistors, sense path) | 95.302 | at most 100 | 4.698 | mV | met on the schematic | `signoff run signoff/meetmargin.toml`, bench sense_mc, ff; schematic sense path |
 | Columns that misread either row after calibrating with row 0's data columns at zero (transistors, sense path) | 0 | at most 0 | 0 |  | met on the schematic | `signoff run signoff/meetmargin.toml`, bench sense_mc, ff row0_data=0; schematic sense path |
 | Storage nodes of the refreshed row back above vdd before the next access, of 17 (transistors) | 17 | at least 17 | 0 |  | met on the schematic | `signoff run signoff/meetmargin.toml`, bench refresh, tt; extracted array, schematic periphery |
-| Bitline window at SAE, highest read 1 over ones against lowest read 0, 17 columns (extracted array) | 260.91 | at least 250 | 10.91 | mV | met | `signoff run signoff/gc_array.toml`, bench array_window, ss; extracted array |
-| Window on the latch inputs at SAE, highest held 1 over ones against lowest held 0, 17 columns (extracted array) | 256.16 | at least 250 | 6.16 | mV | met | `signoff run signoff/gc_array.toml`, bench array_window, ss; extracted array |
+| Bitline window at SAE, highest read 1 over ones against lowest read 0, 17 columns (extracted array) | 273 | at least 250 | 23 | mV | met | `signoff run signoff/gc_array.toml`, bench array_window, ss; extracted array |
+| Window on the latch inputs at SAE, highest held 1 over ones against lowest held 0, 17 columns (extracted array) | 265.37 | at least 250 | 15.37 | mV | met | `signoff run signoff/gc_array.toml`, bench array_window, sf; extracted array |
 <!-- figures: end -->
 
 ## Area

@@ -420,6 +420,20 @@ The clean-clone `.ci/run` on 57bcd7c, with the model, standby, logic and flow be
 | faults: ref_dac_footer_on, search_weight_early, refresh_no_writeback | 3 | 9.5, 2.4 and 2.1 | 14.0 |
 | refresh, array_window, dac_settle, dac | 8 | under 2.4 | 5.1 |
 
+The clean-clone `.ci/run` on a2ad701, with the nfet_01v8 read devices, the idle bench's 0.5 ns step and the array's window rows at ss and sf, took 82.9 minutes on 8 cores and 530.6 CPU minutes (`/usr/bin/time` over the whole run with an empty HOME), 0.6 over the 530 allowed. It ended SIGNOFF PASS on signoff/gc_array.toml and SIGNOFF OPEN on signoff/meetmargin.toml. The times below are each run's wall time, from the first to the last file of its run folder, with one thread a run and at most eight runs on the eight cores, so they stand close to CPU time but were not read from the process table.
+
+| Bench | Runs | Minutes a run | Minutes in all |
+|---|---|---|---|
+| macro | 5 | 50.0 to 55.1 | 263.0 |
+| sense_mc | 46 | 2.1 to 4.0 | 148.1 |
+| retention, with the model | 6 | 6.2 to 8.3 | 45.5 |
+| idle | 5 | 4.5 to 4.8 | 23.0 |
+| standby | 1 | 11.7 | 11.7 |
+| logic, refresh, flow | 3 | 3.3 to 3.5 | 10.1 |
+| dac, dac_settle, read_device | 51 | under 1.0 | 2.4 |
+
+The faults took 639 s of wall time in signoff's own report and the gc_array configuration 221 s for its window runs.
+
 ## Cost of the macro bench
 
 On the extracted array the macro bench costs about 44 CPU minutes a corner with the configuration's options, against 32 on the schematic array. Almost all of it is the transient itself. In a 0.75 us run of the bench at tt, device evaluation took 73 % of the analysis time and the LU factorisation 15 %, at about 5 Newton iterations for each time point. An active cycle takes 250 to 300 accepted time points and an idle cycle about 160, because the 0.5 ns maximum step sets the step through most of a quiet phase.
