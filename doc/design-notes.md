@@ -52,7 +52,7 @@ A 0 draws at most 0.42 % of a 1's current on the same level, so 3 sigma of cell 
 
 **A diode to vss did not hold the level.** An nfet_01v8_lvt diode as the pull-down sat at 0.71 V for a ones row and drifted to 0.48 V for a zeros row (tt). Fix: the source follower above.
 
-**An nfet_01v8 read device was too weak at ss over the follower's level.** With the follower's n-well at vdd, its body effect held the selected RWLB at 0.75 V at ss 1.62 V 0 C, and an nfet_01v8 read device discharged its RBL at only 0.1 V/ns there. The cell then took an nfet_01v8_lvt, against the specification. Fix: the follower's n-well is tied to RWLB. In DC decks of the follower at 5 to 300 uA this lowers the level by 0.08 to 0.21 V at every corner, and a 1 on the nfet_01v8 then carries 4.71 uA at ss, against 4.17 uA on the lvt device over the former level. The timing cell and the sense path's merged cells took the same device, and the layout lost its lvt implant.
+**An nfet_01v8 read device was too weak at ss over the follower's level.** With the follower's n-well at vdd, its body effect held the selected RWLB at 0.75 V at ss 1.62 V 0 C, and an nfet_01v8 read device discharged its RBL at only 0.1 V/ns there. The cell then took an nfet_01v8_lvt, against the specification. Fix: the follower's n-well is tied to RWLB. In DC decks of the follower at 5 to 300 uA this lowers the level by 0.08 to 0.21 V at every corner, and a 1 on the nfet_01v8 then carries 4.71 uA at ss, against 4.17 uA on the lvt device over the former level. The timing cell and the sense path's merged cells took the same device, and the layout lost its lvt implant. Of the rows in signoff/pending, raised_level moved from 224.8 to 236.4 mV at ff (5 %), and idle_power_typical, idle_power and dac_settling did not grow (clean-clone `signoff run` on a2ad701 against the runs before, idle at the same 0.5 ns step).
 
 ## Calibration
 
