@@ -23,43 +23,43 @@ CPU time is user plus system time of `signoff sim` and every simulation it ran. 
 
 | Block | Bench | Crossing | Command | CPU s | Figures | Result |
 |---|---|---|---|---|---|---|
-| ref_dac | dac | ss, 1.98 V, 0 C, passives high | `signoff sim signoff/meetmargin.toml dac --corner ss --at vdd=1.98 --at temp=0 --samples 0 -j 1 --out build/crossings/dac.ss_1v98_0c` | 3 | lsb_mv 35.42, lsb_min_mv 35.41, span_mv 531.2, half_mv 17.72, on_ua 13.28 | pass: row dac_lsb met: 35.42 mV (at most 40) at ss temp=0.0 vdd=1.98 |
-| ref_dac | dac | ff, 1.62 V, 70 C, passives low | `signoff sim signoff/meetmargin.toml dac --corner ff --at vdd=1.62 --at temp=70 --samples 0 -j 1 --out build/crossings/dac.ff_1v62_70c` | 3 | lsb_mv 28.91, lsb_min_mv 28.89, span_mv 433.5, half_mv 14.47, on_ua 13.6 | pass: row dac_lsb met: 28.91 mV (at most 40) at ff temp=70.0 vdd=1.62 |
-| ref_dac | dac | sf, 1.98 V, 0 C, passives typical | `signoff sim signoff/meetmargin.toml dac --corner sf --at vdd=1.98 --at temp=0 --samples 0 -j 1 --out build/crossings/dac.sf_1v98_0c` | 4 | lsb_mv 35.46, lsb_min_mv 35.45, span_mv 531.8, half_mv 17.74, on_ua 14.87 | pass: row dac_lsb met: 35.46 mV (at most 40) at sf temp=0.0 vdd=1.98 |
-| ref_dac | dac | fs, 1.98 V, 0 C, passives typical | `signoff sim signoff/meetmargin.toml dac --corner fs --at vdd=1.98 --at temp=0 --samples 0 -j 1 --out build/crossings/dac.fs_1v98_0c` | 4 | lsb_mv 35.45, lsb_min_mv 35.44, span_mv 531.7, half_mv 17.73, on_ua 14.87 | pass: row dac_lsb met: 35.45 mV (at most 40) at fs temp=0.0 vdd=1.98 |
-| ref_dac | dac | ff, 1.98 V, 70 C, passives high | `signoff sim crossings/meetmargin.toml dac --corner ff_passives_high --samples 0 -j 1 --out build/crossings/dac.ff_passives_high` | 3 | lsb_mv 35.27, lsb_min_mv 35.24, span_mv 528.9, half_mv 17.65, on_ua 12.58 | pass: row dac_lsb met: 35.27 mV (at most 40) at ff_passives_high |
-| ref_dac | dac | ss, 1.62 V, 0 C, passives low | `signoff sim crossings/meetmargin.toml dac --corner ss_passives_low --samples 0 -j 1 --out build/crossings/dac.ss_passives_low` | 5 | lsb_mv 29.02, lsb_min_mv 29.01, span_mv 435.3, half_mv 14.53, on_ua 14.44 | pass: row dac_lsb met: 29.02 mV (at most 40) at ss_passives_low |
-| ref_dac | dac_settle | ss, 1.98 V, 0 C, passives high | `signoff sim signoff/meetmargin.toml dac_settle --corner ss --at vdd=1.98 --at temp=0 --samples 0 -j 1 --out build/crossings/dac_settle.ss_1v98_0c` | 86 | lsb_mv 35.57, lsb_min_mv 34.99, span_mv 530.8, half_mv 17.71, settle_ns 32.24, off_na 0.02784, on_ua 14.72, energy_pj 1.219, recharge_pj 0.2958 | **fail**: lsb_mv = 35.572, at most 40 (row dac_lsb's limit); settle_ns = 32.24, at most 20 (row dac_settling's limit); on_ua = 14.721, at most 20 (plan's ref_dac budget, no row) |
-| ref_dac | dac_settle | ff, 1.62 V, 70 C, passives low | `signoff sim signoff/meetmargin.toml dac_settle --corner ff --at vdd=1.62 --at temp=70 --samples 0 -j 1 --out build/crossings/dac_settle.ff_1v62_70c` | 75 | lsb_mv 28.99, lsb_min_mv 28.8, span_mv 433.4, half_mv 14.47, settle_ns 26.65, off_na 5.668, on_ua 14.1, energy_pj 1.036, recharge_pj 0.1841 | **fail**: lsb_mv = 28.99, at most 40 (row dac_lsb's limit); settle_ns = 26.654, at most 20 (row dac_settling's limit); on_ua = 14.1, at most 20 (plan's ref_dac budget, no row) |
-| ref_dac | dac_settle | sf, 1.98 V, 0 C, passives typical | `signoff sim signoff/meetmargin.toml dac_settle --corner sf --at vdd=1.98 --at temp=0 --samples 0 -j 1 --out build/crossings/dac_settle.sf_1v98_0c` | 48 | lsb_mv 35.53, lsb_min_mv 35.27, span_mv 531.6, half_mv 17.71, settle_ns 29.4, off_na 0.01586, on_ua 15.96, energy_pj 1.38, recharge_pj 0.2769 | **fail**: lsb_mv = 35.528, at most 40 (row dac_lsb's limit); settle_ns = 29.402, at most 20 (row dac_settling's limit); on_ua = 15.958, at most 20 (plan's ref_dac budget, no row) |
-| ref_dac | dac_settle | fs, 1.98 V, 0 C, passives typical | `signoff sim signoff/meetmargin.toml dac_settle --corner fs --at vdd=1.98 --at temp=0 --samples 0 -j 1 --out build/crossings/dac_settle.fs_1v98_0c` | 55 | lsb_mv 35.56, lsb_min_mv 35.28, span_mv 531.5, half_mv 17.71, settle_ns 28.19, off_na 0.3485, on_ua 15.72, energy_pj 1.38, recharge_pj 0.2942 | **fail**: lsb_mv = 35.56, at most 40 (row dac_lsb's limit); settle_ns = 28.188, at most 20 (row dac_settling's limit); on_ua = 15.72, at most 20 (plan's ref_dac budget, no row) |
-| ref_dac | dac_settle | ff, 1.98 V, 70 C, passives high | `signoff sim crossings/meetmargin.toml dac_settle --corner ff_passives_high --samples 0 -j 1 --out build/crossings/dac_settle.ff_passives_high` | 105 | lsb_mv 35.31, lsb_min_mv 34.74, span_mv 528.4, half_mv 17.63, settle_ns 33.02, off_na 7.973, on_ua 12.7, energy_pj 1.152, recharge_pj 0.2458 | **fail**: lsb_mv = 35.311, at most 40 (row dac_lsb's limit); settle_ns = 33.022, at most 20 (row dac_settling's limit); on_ua = 12.701, at most 20 (plan's ref_dac budget, no row) |
-| ref_dac | dac_settle | ss, 1.62 V, 0 C, passives low | `signoff sim crossings/meetmargin.toml dac_settle --corner ss_passives_low --samples 0 -j 1 --out build/crossings/dac_settle.ss_passives_low` | 76 | lsb_mv 29.28, lsb_min_mv 28.74, span_mv 435.2, half_mv 14.52, settle_ns 27.49, off_na 0.002835, on_ua 15.06, energy_pj 1.106, recharge_pj 0.1738 | **fail**: lsb_mv = 29.282, at most 40 (row dac_lsb's limit); settle_ns = 27.49, at most 20 (row dac_settling's limit); on_ua = 15.062, at most 20 (plan's ref_dac budget, no row) |
-| gc_macro with the clock stopped | idle | ss, 1.98 V, 0 C, passives high | `signoff sim signoff/meetmargin.toml idle --corner ss --at vdd=1.98 --at temp=0 --samples 0 -j 1 --out build/crossings/idle.ss_1v98_0c` | 176 | charge -1.665e-14, idle_na 16.65, idle_uw 0.03296 | pass: row idle_power met: 0.03295817 uW (at most 6) at ss temp=0.0 vdd=1.98; idle_uw = 0.032958, at least 0 (a supply power below zero means that the bench did not resolve it) |
-| gc_macro with the clock stopped | idle | ff, 1.62 V, 70 C, passives low | `signoff sim signoff/meetmargin.toml idle --corner ff --at vdd=1.62 --at temp=70 --samples 0 -j 1 --out build/crossings/idle.ff_1v62_70c` | 133 | charge -3.754e-12, idle_na 3754, idle_uw 6.081 | **fail**: row idle_power missed: 6.080748 uW (at most 6) at ff temp=70.0 vdd=1.62; idle_uw = 6.0807, at least 0 (a supply power below zero means that the bench did not resolve it) |
-| gc_macro with the clock stopped | idle | sf, 1.98 V, 0 C, passives typical | `signoff sim signoff/meetmargin.toml idle --corner sf --at vdd=1.98 --at temp=0 --samples 0 -j 1 --out build/crossings/idle.sf_1v98_0c` | 140 | charge -3.16e-13, idle_na 316, idle_uw 0.6256 | pass: row idle_power met: 0.6256097 uW (at most 6) at sf temp=0.0 vdd=1.98; idle_uw = 0.62561, at least 0 (a supply power below zero means that the bench did not resolve it) |
-| gc_macro with the clock stopped | idle | fs, 1.98 V, 0 C, passives typical | `signoff sim signoff/meetmargin.toml idle --corner fs --at vdd=1.98 --at temp=0 --samples 0 -j 1 --out build/crossings/idle.fs_1v98_0c` | 149 | charge -1.617e-13, idle_na 161.7, idle_uw 0.3201 | pass: row idle_power met: 0.3201296 uW (at most 6) at fs temp=0.0 vdd=1.98; idle_uw = 0.32013, at least 0 (a supply power below zero means that the bench did not resolve it) |
-| gc_macro with the clock stopped | idle | ff, 1.98 V, 70 C, passives high | `signoff sim crossings/meetmargin.toml idle --corner ff_passives_high --samples 0 -j 1 --out build/crossings/idle.ff_passives_high` | 133 | charge -7.085e-12, idle_na 7085, idle_uw 14.03 | **fail**: row idle_power missed: 14.02816 uW (at most 6) at ff_passives_high; idle_uw = 14.028, at least 0 (a supply power below zero means that the bench did not resolve it) |
-| gc_macro with the clock stopped | idle | ss, 1.62 V, 0 C, passives low | `signoff sim crossings/meetmargin.toml idle --corner ss_passives_low --samples 0 -j 1 --out build/crossings/idle.ss_passives_low` | 126 | charge -5.458e-14, idle_na 54.58, idle_uw 0.08842 | pass: row idle_power met: 0.08842292 uW (at most 6) at ss_passives_low; idle_uw = 0.088423, at least 0 (a supply power below zero means that the bench did not resolve it) |
-| gc_macro | refresh | ss, 1.98 V, 0 C, passives high | `signoff sim signoff/meetmargin.toml refresh --corner ss --at vdd=1.98 --at temp=0 --samples 0 -j 1 --out build/crossings/refresh.ss_1v98_0c` | 196 | charge -4.47e-12, level 1.98..2.0652, restored 17, ones 17, energy_pj 8.851 | pass: row refresh_restored met: 17 (at least 17) at ss temp=0.0 vdd=1.98; ones = 17, at least 17 (row 0 read back after its refresh, the bench's own count) |
-| gc_macro | refresh | ff, 1.62 V, 70 C, passives low | `signoff sim signoff/meetmargin.toml refresh --corner ff --at vdd=1.62 --at temp=70 --samples 0 -j 1 --out build/crossings/refresh.ff_1v62_70c` | 169 | charge -4.004e-12, level 1.62..1.6893, restored 17, ones 17, energy_pj 6.487 | pass: row refresh_restored met: 17 (at least 17) at ff temp=70.0 vdd=1.62; ones = 17, at least 17 (row 0 read back after its refresh, the bench's own count) |
-| gc_macro | refresh | sf, 1.98 V, 0 C, passives typical | `signoff sim signoff/meetmargin.toml refresh --corner sf --at vdd=1.98 --at temp=0 --samples 0 -j 1 --out build/crossings/refresh.sf_1v98_0c` | 205 | charge -5.373e-12, level 1.98..2.0608, restored 17, ones 17, energy_pj 10.64 | pass: row refresh_restored met: 17 (at least 17) at sf temp=0.0 vdd=1.98; ones = 17, at least 17 (row 0 read back after its refresh, the bench's own count) |
-| gc_macro | refresh | fs, 1.98 V, 0 C, passives typical | `signoff sim signoff/meetmargin.toml refresh --corner fs --at vdd=1.98 --at temp=0 --samples 0 -j 1 --out build/crossings/refresh.fs_1v98_0c` | 167 | charge -5.058e-12, level 1.98..2.0736, restored 17, ones 17, energy_pj 10.01 | pass: row refresh_restored met: 17 (at least 17) at fs temp=0.0 vdd=1.98; ones = 17, at least 17 (row 0 read back after its refresh, the bench's own count) |
-| gc_macro | refresh | ff, 1.98 V, 70 C, passives high | `signoff sim crossings/meetmargin.toml refresh --corner ff_passives_high --samples 0 -j 1 --out build/crossings/refresh.ff_passives_high` | 200 | charge -6.101e-12, level 1.98..2.0756, restored 17, ones 17, energy_pj 12.08 | pass: row refresh_restored met: 17 (at least 17) at ff_passives_high; ones = 17, at least 17 (row 0 read back after its refresh, the bench's own count) |
-| gc_macro | refresh | ss, 1.62 V, 0 C, passives low | `signoff sim crossings/meetmargin.toml refresh --corner ss_passives_low --samples 0 -j 1 --out build/crossings/refresh.ss_passives_low` | 174 | charge -3.775e-12, level 1.62..1.6782, restored 17, ones 17, energy_pj 6.115 | pass: row refresh_restored met: 17 (at least 17) at ss_passives_low; ones = 17, at least 17 (row 0 read back after its refresh, the bench's own count) |
-| sense path | sense_mc | ss, 1.98 V, 0 C, passives high | `signoff sim signoff/meetmargin.toml sense_mc --corner ss --at vdd=1.98 --at temp=0 --samples 0 -j 1 --out build/crossings/sense_mc.ss_1v98_0c` | 397 | errors 0, min_input_mv 208.6, min_input_one_mv 236.7, min_input_zero_mv 208.6, cal_code 8, row0_ones 0, raised_ones_v 0.7296, raised_zeros_v 0.7088, raised_spread_mv 20.81, written_one_mv 88.7, coupling_step_mv 73.48, replica_offset_above_mv -3.178, replica_offset_below_mv 3.662 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
-| sense path | sense_mc | ff, 1.62 V, 70 C, passives low | `signoff sim signoff/meetmargin.toml sense_mc --corner ff --at vdd=1.62 --at temp=70 --samples 0 -j 1 --out build/crossings/sense_mc.ff_1v62_70c` | 357 | errors 0, min_input_mv 187.4, min_input_one_mv 187.4, min_input_zero_mv 188.2, cal_code 7.5, row0_ones 0, raised_ones_v 0.4693, raised_zeros_v 0.453, raised_spread_mv 16.32, written_one_mv 71.94, coupling_step_mv 59.64, replica_offset_above_mv -1.951, replica_offset_below_mv 7.372 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
-| sense path | sense_mc | sf, 1.98 V, 0 C, passives typical | `signoff sim signoff/meetmargin.toml sense_mc --corner sf --at vdd=1.98 --at temp=0 --samples 0 -j 1 --out build/crossings/sense_mc.sf_1v98_0c` | 345 | errors 0, min_input_mv 230.9, min_input_one_mv 238.4, min_input_zero_mv 230.9, cal_code 7.5, row0_ones 0, raised_ones_v 0.7743, raised_zeros_v 0.7458, raised_spread_mv 28.54, written_one_mv 84.45, coupling_step_mv 69.06, replica_offset_above_mv -9.356, replica_offset_below_mv 5.034 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
-| sense path | sense_mc | fs, 1.98 V, 0 C, passives typical | `signoff sim signoff/meetmargin.toml sense_mc --corner fs --at vdd=1.98 --at temp=0 --samples 0 -j 1 --out build/crossings/sense_mc.fs_1v98_0c` | 347 | errors 0, min_input_mv 238.8, min_input_one_mv 272.6, min_input_zero_mv 238.8, cal_code 7, row0_ones 0, raised_ones_v 0.566, raised_zeros_v 0.5448, raised_spread_mv 21.24, written_one_mv 96.8, coupling_step_mv 81.5, replica_offset_above_mv -8.498, replica_offset_below_mv 4.037 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
-| sense path | sense_mc | ff, 1.98 V, 70 C, passives high | `signoff sim crossings/meetmargin.toml sense_mc --corner ff_passives_high --samples 0 -j 1 --out build/crossings/sense_mc.ff_passives_high` | 314 | errors 0, min_input_mv 231.7, min_input_one_mv 251.9, min_input_zero_mv 231.7, cal_code 7, row0_ones 0, raised_ones_v 0.5497, raised_zeros_v 0.519, raised_spread_mv 30.69, written_one_mv 98.82, coupling_step_mv 83.7, replica_offset_above_mv -6.155, replica_offset_below_mv 10.82 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
-| sense path | sense_mc | ss, 1.62 V, 0 C, passives low | `signoff sim crossings/meetmargin.toml sense_mc --corner ss_passives_low --samples 0 -j 1 --out build/crossings/sense_mc.ss_passives_low` | 312 | errors 0, min_input_mv 137.9, min_input_one_mv 137.9, min_input_zero_mv 149.2, cal_code 9, row0_ones 0, raised_ones_v 0.6552, raised_zeros_v 0.6409, raised_spread_mv 14.35, written_one_mv 61.34, coupling_step_mv 48.55, replica_offset_above_mv -4.919, replica_offset_below_mv 0.5973 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
-| gc_array (extracted) | array_window | ss, 1.98 V, 0 C, passives high | `signoff sim signoff/gc_array.toml array_window --corner ss --at vdd=1.98 --at temp=0 --samples 0 -j 1 --out build/crossings/array_window.ss_1v98_0c` | 227 | sense_one 1.53e-07, sense_zero 2.028e-07, level_one 1.5798..1.5824, level_zero 1.9712..1.9724, one_mv 397.6, zero_mv 8.834, window_mv 388.8, held_one 1.6158..1.6184, held_zero 1.9953..1.9969, held_window_mv 376.9 | pass: row array_window met: 388.755 mV (at least 250) at ss temp=0.0 vdd=1.98 |
-| gc_array (extracted) | array_window | ff, 1.62 V, 70 C, passives low | `signoff sim signoff/gc_array.toml array_window --corner ff --at vdd=1.62 --at temp=70 --samples 0 -j 1 --out build/crossings/array_window.ff_1v62_70c` | 203 | sense_one 1.528e-07, sense_zero 2.026e-07, level_one 1.2914..1.2933, level_zero 1.6129..1.6141, one_mv 326.7, zero_mv 7.145, window_mv 319.6, held_one 1.3242..1.3264, held_zero 1.6323..1.6339, held_window_mv 305.9 | pass: row array_window met: 319.589 mV (at least 250) at ff temp=70.0 vdd=1.62 |
-| gc_array (extracted) | array_window | sf, 1.98 V, 0 C, passives typical | `signoff sim signoff/gc_array.toml array_window --corner sf --at vdd=1.98 --at temp=0 --samples 0 -j 1 --out build/crossings/array_window.sf_1v98_0c` | 221 | sense_one 1.527e-07, sense_zero 2.025e-07, level_one 1.538..1.5407, level_zero 1.9678..1.969, one_mv 439.3, zero_mv 12.22, window_mv 427.1, held_one 1.579..1.5816, held_zero 1.9747..1.9764, held_window_mv 393.1 | pass: row array_window met: 427.092 mV (at least 250) at sf temp=0.0 vdd=1.98 |
-| gc_array (extracted) | array_window | fs, 1.98 V, 0 C, passives typical | `signoff sim signoff/gc_array.toml array_window --corner fs --at vdd=1.98 --at temp=0 --samples 0 -j 1 --out build/crossings/array_window.fs_1v98_0c` | 222 | sense_one 1.522e-07, sense_zero 2.021e-07, level_one 1.5438..1.546, level_zero 1.9746..1.976, one_mv 434, zero_mv 5.432, window_mv 428.5, held_one 1.5831..1.5858, held_zero 1.9963..1.9981, held_window_mv 410.5 | pass: row array_window met: 428.538 mV (at least 250) at fs temp=0.0 vdd=1.98 |
-| gc_array (extracted) | array_window | ff, 1.98 V, 70 C, passives high | `signoff sim crossings/gc_array.toml array_window --corner ff_passives_high --samples 0 -j 1 --out build/crossings/array_window.ff_passives_high` | 187 | sense_one 1.52e-07, sense_zero 2.019e-07, level_one 1.53..1.5321, level_zero 1.9743..1.9758, one_mv 447.9, zero_mv 5.734, window_mv 442.2, held_one 1.5714..1.5739, held_zero 1.9947..1.9966, held_window_mv 420.8 | pass: row array_window met: 442.209 mV (at least 250) at ff_passives_high |
-| gc_array (extracted) | array_window | ss, 1.62 V, 0 C, passives low | `signoff sim crossings/gc_array.toml array_window --corner ss_passives_low --samples 0 -j 1 --out build/crossings/array_window.ss_passives_low` | 235 | sense_one 1.557e-07, sense_zero 2.049e-07, level_one 1.3362..1.3396, level_zero 1.6103..1.6112, one_mv 280.4, zero_mv 9.703, window_mv 270.7, held_one 1.3599..1.3633, held_zero 1.6288..1.63, held_window_mv 265.4 | pass: row array_window met: 270.678 mV (at least 250) at ss_passives_low |
-| gc_macro | refresh | ss, 1.62 V, 0 C, passives high (locked ss corner, for comparison) | `signoff sim signoff/meetmargin.toml refresh --corner ss --samples 0 -j 1 --out build/crossings/refresh.ss_locked` | 174 | charge -3.614e-12, level 1.62..1.6782, restored 17, ones 17, energy_pj 5.855 | pass: row refresh_restored met: 17 (at least 17) at ss; ones = 17, at least 17 (row 0 read back after its refresh, the bench's own count) |
+| ref_dac | dac | ss, 1.98 V, 0 C, passives high | `signoff sim signoff/meetmargin.toml dac --corner ss --at vdd=1.98 --at temp=0 --samples 0 -j 1 --out build/crossings/dac.ss_1v98_0c` | 2 | lsb_mv 35.42, lsb_min_mv 35.41, span_mv 531.2, half_mv 17.72, on_ua 13.28 | pass: row dac_lsb met: 35.42 mV (at most 40) at ss temp=0.0 vdd=1.98 |
+| ref_dac | dac | ff, 1.62 V, 70 C, passives low | `signoff sim signoff/meetmargin.toml dac --corner ff --at vdd=1.62 --at temp=70 --samples 0 -j 1 --out build/crossings/dac.ff_1v62_70c` | 2 | lsb_mv 28.91, lsb_min_mv 28.89, span_mv 433.5, half_mv 14.47, on_ua 13.6 | pass: row dac_lsb met: 28.91 mV (at most 40) at ff temp=70.0 vdd=1.62 |
+| ref_dac | dac | sf, 1.98 V, 0 C, passives typical | `signoff sim signoff/meetmargin.toml dac --corner sf --at vdd=1.98 --at temp=0 --samples 0 -j 1 --out build/crossings/dac.sf_1v98_0c` | 3 | lsb_mv 35.46, lsb_min_mv 35.45, span_mv 531.8, half_mv 17.74, on_ua 14.87 | pass: row dac_lsb met: 35.46 mV (at most 40) at sf temp=0.0 vdd=1.98 |
+| ref_dac | dac | fs, 1.98 V, 0 C, passives typical | `signoff sim signoff/meetmargin.toml dac --corner fs --at vdd=1.98 --at temp=0 --samples 0 -j 1 --out build/crossings/dac.fs_1v98_0c` | 3 | lsb_mv 35.45, lsb_min_mv 35.44, span_mv 531.7, half_mv 17.73, on_ua 14.87 | pass: row dac_lsb met: 35.45 mV (at most 40) at fs temp=0.0 vdd=1.98 |
+| ref_dac | dac | ff, 1.98 V, 70 C, passives high | `signoff sim crossings/meetmargin.toml dac --corner ff_passives_high --samples 0 -j 1 --out build/crossings/dac.ff_passives_high` | 2 | lsb_mv 35.27, lsb_min_mv 35.24, span_mv 528.9, half_mv 17.65, on_ua 12.58 | pass: row dac_lsb met: 35.27 mV (at most 40) at ff_passives_high |
+| ref_dac | dac | ss, 1.62 V, 0 C, passives low | `signoff sim crossings/meetmargin.toml dac --corner ss_passives_low --samples 0 -j 1 --out build/crossings/dac.ss_passives_low` | 3 | lsb_mv 29.02, lsb_min_mv 29.01, span_mv 435.3, half_mv 14.53, on_ua 14.44 | pass: row dac_lsb met: 29.02 mV (at most 40) at ss_passives_low |
+| ref_dac | dac_settle | ss, 1.98 V, 0 C, passives high | `signoff sim signoff/meetmargin.toml dac_settle --corner ss --at vdd=1.98 --at temp=0 --samples 0 -j 1 --out build/crossings/dac_settle.ss_1v98_0c` | 41 | lsb_mv 35.57, lsb_min_mv 34.99, span_mv 530.8, half_mv 17.71, settle_ns 32.24, off_na 0.02784, on_ua 14.72, energy_pj 1.219, recharge_pj 0.2958 | **fail**: lsb_mv = 35.572, at most 40 (row dac_lsb's limit); settle_ns = 32.24, at most 20 (row dac_settling's limit); on_ua = 14.721, at most 20 (plan's ref_dac budget, no row) |
+| ref_dac | dac_settle | ff, 1.62 V, 70 C, passives low | `signoff sim signoff/meetmargin.toml dac_settle --corner ff --at vdd=1.62 --at temp=70 --samples 0 -j 1 --out build/crossings/dac_settle.ff_1v62_70c` | 40 | lsb_mv 28.99, lsb_min_mv 28.8, span_mv 433.4, half_mv 14.47, settle_ns 26.65, off_na 5.668, on_ua 14.1, energy_pj 1.036, recharge_pj 0.1841 | **fail**: lsb_mv = 28.99, at most 40 (row dac_lsb's limit); settle_ns = 26.654, at most 20 (row dac_settling's limit); on_ua = 14.1, at most 20 (plan's ref_dac budget, no row) |
+| ref_dac | dac_settle | sf, 1.98 V, 0 C, passives typical | `signoff sim signoff/meetmargin.toml dac_settle --corner sf --at vdd=1.98 --at temp=0 --samples 0 -j 1 --out build/crossings/dac_settle.sf_1v98_0c` | 45 | lsb_mv 35.53, lsb_min_mv 35.27, span_mv 531.6, half_mv 17.71, settle_ns 29.4, off_na 0.01586, on_ua 15.96, energy_pj 1.38, recharge_pj 0.2769 | **fail**: lsb_mv = 35.528, at most 40 (row dac_lsb's limit); settle_ns = 29.402, at most 20 (row dac_settling's limit); on_ua = 15.958, at most 20 (plan's ref_dac budget, no row) |
+| ref_dac | dac_settle | fs, 1.98 V, 0 C, passives typical | `signoff sim signoff/meetmargin.toml dac_settle --corner fs --at vdd=1.98 --at temp=0 --samples 0 -j 1 --out build/crossings/dac_settle.fs_1v98_0c` | 45 | lsb_mv 35.56, lsb_min_mv 35.28, span_mv 531.5, half_mv 17.71, settle_ns 28.19, off_na 0.3485, on_ua 15.72, energy_pj 1.38, recharge_pj 0.2942 | **fail**: lsb_mv = 35.56, at most 40 (row dac_lsb's limit); settle_ns = 28.188, at most 20 (row dac_settling's limit); on_ua = 15.72, at most 20 (plan's ref_dac budget, no row) |
+| ref_dac | dac_settle | ff, 1.98 V, 70 C, passives high | `signoff sim crossings/meetmargin.toml dac_settle --corner ff_passives_high --samples 0 -j 1 --out build/crossings/dac_settle.ff_passives_high` | 43 | lsb_mv 35.31, lsb_min_mv 34.74, span_mv 528.4, half_mv 17.63, settle_ns 33.02, off_na 7.973, on_ua 12.7, energy_pj 1.152, recharge_pj 0.2458 | **fail**: lsb_mv = 35.311, at most 40 (row dac_lsb's limit); settle_ns = 33.022, at most 20 (row dac_settling's limit); on_ua = 12.701, at most 20 (plan's ref_dac budget, no row) |
+| ref_dac | dac_settle | ss, 1.62 V, 0 C, passives low | `signoff sim crossings/meetmargin.toml dac_settle --corner ss_passives_low --samples 0 -j 1 --out build/crossings/dac_settle.ss_passives_low` | 47 | lsb_mv 29.28, lsb_min_mv 28.74, span_mv 435.2, half_mv 14.52, settle_ns 27.49, off_na 0.002835, on_ua 15.06, energy_pj 1.106, recharge_pj 0.1738 | **fail**: lsb_mv = 29.282, at most 40 (row dac_lsb's limit); settle_ns = 27.49, at most 20 (row dac_settling's limit); on_ua = 15.062, at most 20 (plan's ref_dac budget, no row) |
+| gc_macro with the clock stopped | idle | ss, 1.98 V, 0 C, passives high | `signoff sim signoff/meetmargin.toml idle --corner ss --at vdd=1.98 --at temp=0 --samples 0 -j 1 --out build/crossings/idle.ss_1v98_0c` | 264 | charge -9.475e-15, idle_na 9.475, idle_uw 0.01876 | pass: row idle_power met: 0.01876133 uW (at most 6) at ss temp=0.0 vdd=1.98; idle_uw = 0.018761, at least 0 (a supply power below zero means that the bench did not resolve it) |
+| gc_macro with the clock stopped | idle | ff, 1.62 V, 70 C, passives low | `signoff sim signoff/meetmargin.toml idle --corner ff --at vdd=1.62 --at temp=70 --samples 0 -j 1 --out build/crossings/idle.ff_1v62_70c` | 262 | charge -3.634e-12, idle_na 3634, idle_uw 5.888 | pass: row idle_power met: 5.887862 uW (at most 6) at ff temp=70.0 vdd=1.62; idle_uw = 5.8879, at least 0 (a supply power below zero means that the bench did not resolve it) |
+| gc_macro with the clock stopped | idle | sf, 1.98 V, 0 C, passives typical | `signoff sim signoff/meetmargin.toml idle --corner sf --at vdd=1.98 --at temp=0 --samples 0 -j 1 --out build/crossings/idle.sf_1v98_0c` | 288 | charge -1.147e-14, idle_na 11.47, idle_uw 0.02271 | pass: row idle_power met: 0.02270836 uW (at most 6) at sf temp=0.0 vdd=1.98; idle_uw = 0.022708, at least 0 (a supply power below zero means that the bench did not resolve it) |
+| gc_macro with the clock stopped | idle | fs, 1.98 V, 0 C, passives typical | `signoff sim signoff/meetmargin.toml idle --corner fs --at vdd=1.98 --at temp=0 --samples 0 -j 1 --out build/crossings/idle.fs_1v98_0c` | 270 | charge -2.015e-13, idle_na 201.5, idle_uw 0.399 | pass: row idle_power met: 0.3989484 uW (at most 6) at fs temp=0.0 vdd=1.98; idle_uw = 0.39895, at least 0 (a supply power below zero means that the bench did not resolve it) |
+| gc_macro with the clock stopped | idle | ff, 1.98 V, 70 C, passives high | `signoff sim crossings/meetmargin.toml idle --corner ff_passives_high --samples 0 -j 1 --out build/crossings/idle.ff_passives_high` | 249 | charge -7.022e-12, idle_na 7022, idle_uw 13.9 | **fail**: row idle_power missed: 13.90381 uW (at most 6) at ff_passives_high; idle_uw = 13.904, at least 0 (a supply power below zero means that the bench did not resolve it) |
+| gc_macro with the clock stopped | idle | ss, 1.62 V, 0 C, passives low | `signoff sim crossings/meetmargin.toml idle --corner ss_passives_low --samples 0 -j 1 --out build/crossings/idle.ss_passives_low` | 276 | charge -4.28e-15, idle_na 4.28, idle_uw 0.006933 | pass: row idle_power met: 0.006932923 uW (at most 6) at ss_passives_low; idle_uw = 0.0069329, at least 0 (a supply power below zero means that the bench did not resolve it) |
+| gc_macro | refresh | ss, 1.98 V, 0 C, passives high | `signoff sim signoff/meetmargin.toml refresh --corner ss --at vdd=1.98 --at temp=0 --samples 0 -j 1 --out build/crossings/refresh.ss_1v98_0c` | 159 | charge -4.397e-12, level 1.98..2.0637, restored 17, ones 17, energy_pj 8.705 | pass: row refresh_restored met: 17 (at least 17) at ss temp=0.0 vdd=1.98; ones = 17, at least 17 (row 0 read back after its refresh, the bench's own count) |
+| gc_macro | refresh | ff, 1.62 V, 70 C, passives low | `signoff sim signoff/meetmargin.toml refresh --corner ff --at vdd=1.62 --at temp=70 --samples 0 -j 1 --out build/crossings/refresh.ff_1v62_70c` | 140 | charge -4.593e-12, level 1.62..1.689, restored 17, ones 17, energy_pj 7.441 | pass: row refresh_restored met: 17 (at least 17) at ff temp=70.0 vdd=1.62; ones = 17, at least 17 (row 0 read back after its refresh, the bench's own count) |
+| gc_macro | refresh | sf, 1.98 V, 0 C, passives typical | `signoff sim signoff/meetmargin.toml refresh --corner sf --at vdd=1.98 --at temp=0 --samples 0 -j 1 --out build/crossings/refresh.sf_1v98_0c` | 156 | charge -5.189e-12, level 1.98..2.0595, restored 17, ones 17, energy_pj 10.27 | pass: row refresh_restored met: 17 (at least 17) at sf temp=0.0 vdd=1.98; ones = 17, at least 17 (row 0 read back after its refresh, the bench's own count) |
+| gc_macro | refresh | fs, 1.98 V, 0 C, passives typical | `signoff sim signoff/meetmargin.toml refresh --corner fs --at vdd=1.98 --at temp=0 --samples 0 -j 1 --out build/crossings/refresh.fs_1v98_0c` | 148 | charge -5.06e-12, level 1.98..2.0724, restored 17, ones 17, energy_pj 10.02 | pass: row refresh_restored met: 17 (at least 17) at fs temp=0.0 vdd=1.98; ones = 17, at least 17 (row 0 read back after its refresh, the bench's own count) |
+| gc_macro | refresh | ff, 1.98 V, 70 C, passives high | `signoff sim crossings/meetmargin.toml refresh --corner ff_passives_high --samples 0 -j 1 --out build/crossings/refresh.ff_passives_high` | 152 | charge -7.374e-12, level 1.98..2.0749, restored 17, ones 17, energy_pj 14.6 | pass: row refresh_restored met: 17 (at least 17) at ff_passives_high; ones = 17, at least 17 (row 0 read back after its refresh, the bench's own count) |
+| gc_macro | refresh | ss, 1.62 V, 0 C, passives low | `signoff sim crossings/meetmargin.toml refresh --corner ss_passives_low --samples 0 -j 1 --out build/crossings/refresh.ss_passives_low` | 144 | charge -3.729e-12, level 1.62..1.6773, restored 17, ones 17, energy_pj 6.04 | pass: row refresh_restored met: 17 (at least 17) at ss_passives_low; ones = 17, at least 17 (row 0 read back after its refresh, the bench's own count) |
+| sense path | sense_mc | ss, 1.98 V, 0 C, passives high | `signoff sim signoff/meetmargin.toml sense_mc --corner ss --at vdd=1.98 --at temp=0 --samples 0 -j 1 --out build/crossings/sense_mc.ss_1v98_0c` | 293 | errors 0, min_input_mv 233.6, min_input_one_mv 233.6, min_input_zero_mv 233.6, cal_code 7.5, row0_ones 0, raised_ones_v 0.5942, raised_zeros_v 0.5754, raised_spread_mv 18.84, written_one_mv 87.81, coupling_step_mv 72.55, replica_offset_above_mv -7.562, replica_offset_below_mv 2.997 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
+| sense path | sense_mc | ff, 1.62 V, 70 C, passives low | `signoff sim signoff/meetmargin.toml sense_mc --corner ff --at vdd=1.62 --at temp=70 --samples 0 -j 1 --out build/crossings/sense_mc.ff_1v62_70c` | 254 | errors 0, min_input_mv 182.2, min_input_one_mv 198.1, min_input_zero_mv 182.2, cal_code 7.5, row0_ones 0, raised_ones_v 0.3587, raised_zeros_v 0.3444, raised_spread_mv 14.38, written_one_mv 71.17, coupling_step_mv 59, replica_offset_above_mv -0.649, replica_offset_below_mv 6.763 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
+| sense path | sense_mc | sf, 1.98 V, 0 C, passives typical | `signoff sim signoff/meetmargin.toml sense_mc --corner sf --at vdd=1.98 --at temp=0 --samples 0 -j 1 --out build/crossings/sense_mc.sf_1v98_0c` | 280 | errors 0, min_input_mv 227.5, min_input_one_mv 227.5, min_input_zero_mv 252.9, cal_code 7, row0_ones 0, raised_ones_v 0.6431, raised_zeros_v 0.6221, raised_spread_mv 21.04, written_one_mv 83.41, coupling_step_mv 68.2, replica_offset_above_mv -14.01, replica_offset_below_mv 4.114 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
+| sense path | sense_mc | fs, 1.98 V, 0 C, passives typical | `signoff sim signoff/meetmargin.toml sense_mc --corner fs --at vdd=1.98 --at temp=0 --samples 0 -j 1 --out build/crossings/sense_mc.fs_1v98_0c` | 308 | errors 0, min_input_mv 249.8, min_input_one_mv 261.9, min_input_zero_mv 249.8, cal_code 7, row0_ones 0, raised_ones_v 0.4469, raised_zeros_v 0.4218, raised_spread_mv 25.04, written_one_mv 95.58, coupling_step_mv 80.41, replica_offset_above_mv -3.972, replica_offset_below_mv 7.393 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
+| sense path | sense_mc | ff, 1.98 V, 70 C, passives high | `signoff sim crossings/meetmargin.toml sense_mc --corner ff_passives_high --samples 0 -j 1 --out build/crossings/sense_mc.ff_passives_high` | 285 | errors 0, min_input_mv 248.5, min_input_one_mv 260.2, min_input_zero_mv 248.5, cal_code 6.5, row0_ones 0, raised_ones_v 0.42, raised_zeros_v 0.3943, raised_spread_mv 25.67, written_one_mv 97.73, coupling_step_mv 82.86, replica_offset_above_mv -7.137, replica_offset_below_mv 10.74 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
+| sense path | sense_mc | ss, 1.62 V, 0 C, passives low | `signoff sim crossings/meetmargin.toml sense_mc --corner ss_passives_low --samples 0 -j 1 --out build/crossings/sense_mc.ss_passives_low` | 269 | errors 0, min_input_mv 146.7, min_input_one_mv 146.7, min_input_zero_mv 152.6, cal_code 9, row0_ones 0, raised_ones_v 0.5465, raised_zeros_v 0.5362, raised_spread_mv 10.35, written_one_mv 60.28, coupling_step_mv 47.83, replica_offset_above_mv -0.221, replica_offset_below_mv 1.461 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
+| gc_array (extracted) | array_window | ss, 1.98 V, 0 C, passives high | `signoff sim signoff/gc_array.toml array_window --corner ss --at vdd=1.98 --at temp=0 --samples 0 -j 1 --out build/crossings/array_window.ss_1v98_0c` | 199 | sense_one 1.53e-07, sense_zero 2.028e-07, level_one 1.588..1.5905, level_zero 1.9708..1.9722, one_mv 389.5, zero_mv 9.171, window_mv 380.4, held_one 1.624..1.6264, held_zero 1.9963..1.998, held_window_mv 369.9 | pass: row array_window met: 380.35 mV (at least 250) at ss temp=0.0 vdd=1.98 |
+| gc_array (extracted) | array_window | ff, 1.62 V, 70 C, passives low | `signoff sim signoff/gc_array.toml array_window --corner ff --at vdd=1.62 --at temp=70 --samples 0 -j 1 --out build/crossings/array_window.ff_1v62_70c` | 177 | sense_one 1.528e-07, sense_zero 2.026e-07, level_one 1.2879..1.2897, level_zero 1.6127..1.614, one_mv 330.3, zero_mv 7.289, window_mv 323, held_one 1.3203..1.3224, held_zero 1.6324..1.634, held_window_mv 310.1 | pass: row array_window met: 323.012 mV (at least 250) at ff temp=70.0 vdd=1.62 |
+| gc_array (extracted) | array_window | sf, 1.98 V, 0 C, passives typical | `signoff sim signoff/gc_array.toml array_window --corner sf --at vdd=1.98 --at temp=0 --samples 0 -j 1 --out build/crossings/array_window.sf_1v98_0c` | 188 | sense_one 1.527e-07, sense_zero 2.025e-07, level_one 1.5378..1.5405, level_zero 1.9674..1.9688, one_mv 439.5, zero_mv 12.58, window_mv 426.9, held_one 1.5809..1.5835, held_zero 1.9872..1.9889, held_window_mv 403.7 | pass: row array_window met: 426.915 mV (at least 250) at sf temp=0.0 vdd=1.98 |
+| gc_array (extracted) | array_window | fs, 1.98 V, 0 C, passives typical | `signoff sim signoff/gc_array.toml array_window --corner fs --at vdd=1.98 --at temp=0 --samples 0 -j 1 --out build/crossings/array_window.fs_1v98_0c` | 204 | sense_one 1.523e-07, sense_zero 2.021e-07, level_one 1.5552..1.5573, level_zero 1.9742..1.9757, one_mv 422.7, zero_mv 5.775, window_mv 416.9, held_one 1.5919..1.5944, held_zero 1.9966..1.9984, held_window_mv 402.2 | pass: row array_window met: 416.892 mV (at least 250) at fs temp=0.0 vdd=1.98 |
+| gc_array (extracted) | array_window | ff, 1.98 V, 70 C, passives high | `signoff sim crossings/gc_array.toml array_window --corner ff_passives_high --samples 0 -j 1 --out build/crossings/array_window.ff_passives_high` | 167 | sense_one 1.521e-07, sense_zero 2.019e-07, level_one 1.5312..1.5332, level_zero 1.9739..1.9755, one_mv 446.8, zero_mv 6.141, window_mv 440.6, held_one 1.5739..1.5764, held_zero 2.0009..2.0028, held_window_mv 424.5 | pass: row array_window met: 440.644 mV (at least 250) at ff_passives_high |
+| gc_array (extracted) | array_window | ss, 1.62 V, 0 C, passives low | `signoff sim crossings/gc_array.toml array_window --corner ss_passives_low --samples 0 -j 1 --out build/crossings/array_window.ss_passives_low` | 177 | sense_one 1.557e-07, sense_zero 2.048e-07, level_one 1.3429..1.3463, level_zero 1.6101..1.6111, one_mv 273.7, zero_mv 9.879, window_mv 263.8, held_one 1.3664..1.3697, held_zero 1.6294..1.6306, held_window_mv 259.6 | pass: row array_window met: 263.842 mV (at least 250) at ss_passives_low |
+| gc_macro | refresh | ss, 1.62 V, 0 C, passives high (locked ss corner, for comparison) | `signoff sim signoff/meetmargin.toml refresh --corner ss --samples 0 -j 1 --out build/crossings/refresh.ss_locked` | 127 | charge -3.696e-12, level 1.62..1.6773, restored 17, ones 17, energy_pj 5.987 | pass: row refresh_restored met: 17 (at least 17) at ss; ones = 17, at least 17 (row 0 read back after its refresh, the bench's own count) |
 
 The netlists of each bench, as `signoff sim` reported them. A block that is not named as a schematic (gc_array in the macro benches) is simulated from its extracted layout.
 
@@ -85,24 +85,24 @@ Each code is read at the far end of the temperature range, at both ends of the s
 
 | Process | Run | Condition | Command | CPU s | Figures | Result |
 |---|---|---|---|---|---|---|
-| tt | calibration | tt, 1.62 V, 0 C, calibration | `signoff sim signoff/meetmargin.toml sense_mc --corner tt --at vdd=1.62 --at temp=0 --samples 0 -j 1 --out build/crossings/cal.tt.cold` | 476 | errors 0, min_input_mv 164, min_input_one_mv 172.5, min_input_zero_mv 164, cal_code 8.5, row0_ones 0, raised_ones_v 0.5933, raised_zeros_v 0.5745, raised_spread_mv 18.82, written_one_mv 63.25, coupling_step_mv 50.58, replica_offset_above_mv -12.07, replica_offset_below_mv 3.152 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
-| tt | read | tt, 1.98 V, 70 C, code 9 half 1 | `signoff sim crossings/meetmargin.toml sense_forced --corner tt --at vdd=1.98 --at temp=70 --at code=9 --at half=1 --samples 0 -j 1 --out build/crossings/cal.tt.read_1.98v_70c` | 113 | replica_one_mv 206.6, replica_one_wrong 0, data_one_wrong 0, replica_zero_mv -194.4, replica_zero_wrong 0, data_zero_wrong 0, errors 0, min_input_mv 194.4, cal_code 8.5 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
-| tt | read | tt, 1.62 V, 70 C, code 9 half 1 | `signoff sim crossings/meetmargin.toml sense_forced --corner tt --at vdd=1.62 --at temp=70 --at code=9 --at half=1 --samples 0 -j 1 --out build/crossings/cal.tt.read_1.62v_70c` | 92 | replica_one_mv 126.9, replica_one_wrong 0, data_one_wrong 0, replica_zero_mv -159.8, replica_zero_wrong 0, data_zero_wrong 0, errors 0, min_input_mv 126.9, cal_code 8.5 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
-| ss | calibration | ss, 1.62 V, 0 C, calibration | `signoff sim signoff/meetmargin.toml sense_mc --corner ss --at vdd=1.62 --at temp=0 --samples 0 -j 1 --out build/crossings/cal.ss.cold` | 480 | errors 0, min_input_mv 135.2, min_input_one_mv 153.9, min_input_zero_mv 135.2, cal_code 9.5, row0_ones 0, raised_ones_v 0.6545, raised_zeros_v 0.6409, raised_spread_mv 13.56, written_one_mv 61.19, coupling_step_mv 48.56, replica_offset_above_mv 1.117, replica_offset_below_mv 7.605 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
-| ss | read | ss, 1.98 V, 70 C, code 10 half 1 | `signoff sim crossings/meetmargin.toml sense_forced --corner ss --at vdd=1.98 --at temp=70 --at code=10 --at half=1 --samples 0 -j 1 --out build/crossings/cal.ss.read_1.98v_70c` | 121 | replica_one_mv 200.9, replica_one_wrong 0, data_one_wrong 0, replica_zero_mv -160.2, replica_zero_wrong 0, data_zero_wrong 0, errors 0, min_input_mv 160.2, cal_code 9.5 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
-| ss | read | ss, 1.62 V, 70 C, code 10 half 1 | `signoff sim crossings/meetmargin.toml sense_forced --corner ss --at vdd=1.62 --at temp=70 --at code=10 --at half=1 --samples 0 -j 1 --out build/crossings/cal.ss.read_1.62v_70c` | 93 | replica_one_mv 120.7, replica_one_wrong 0, data_one_wrong 0, replica_zero_mv -132.5, replica_zero_wrong 0, data_zero_wrong 0, errors 0, min_input_mv 120.7, cal_code 9.5 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
-| ff | calibration | ff, 1.62 V, 0 C, calibration | `signoff sim signoff/meetmargin.toml sense_mc --corner ff --at vdd=1.62 --at temp=0 --samples 0 -j 1 --out build/crossings/cal.ff.cold` | 520 | errors 0, min_input_mv 174.5, min_input_one_mv 174.5, min_input_zero_mv 192.3, cal_code 7.5, row0_ones 0, raised_ones_v 0.5401, raised_zeros_v 0.5222, raised_spread_mv 17.98, written_one_mv 64.89, coupling_step_mv 52.19, replica_offset_above_mv -9.206, replica_offset_below_mv 6.067 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
-| ff | read | ff, 1.98 V, 70 C, code 8 half 1 | `signoff sim crossings/meetmargin.toml sense_forced --corner ff --at vdd=1.98 --at temp=70 --at code=8 --at half=1 --samples 0 -j 1 --out build/crossings/cal.ff.read_1.98v_70c` | 118 | replica_one_mv 187.1, replica_one_wrong 0, data_one_wrong 0, replica_zero_mv -214.1, replica_zero_wrong 0, data_zero_wrong 0, errors 0, min_input_mv 187.1, cal_code 7.5 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
-| ff | read | ff, 1.62 V, 70 C, code 8 half 1 | `signoff sim crossings/meetmargin.toml sense_forced --corner ff --at vdd=1.62 --at temp=70 --at code=8 --at half=1 --samples 0 -j 1 --out build/crossings/cal.ff.read_1.62v_70c` | 70 | replica_one_mv 107.3, replica_one_wrong 0, data_one_wrong 0, replica_zero_mv -189.1, replica_zero_wrong 0, data_zero_wrong 0, errors 0, min_input_mv 107.3, cal_code 7.5 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
-| tt | calibration | tt, 1.98 V, 70 C, calibration | `signoff sim signoff/meetmargin.toml sense_mc --corner tt --at vdd=1.98 --at temp=70 --samples 0 -j 1 --out build/crossings/cal.tt.hot` | 469 | errors 0, min_input_mv 228.4, min_input_one_mv 236.6, min_input_zero_mv 228.4, cal_code 7.5, row0_ones 0, raised_ones_v 0.6077, raised_zeros_v 0.5823, raised_spread_mv 25.41, written_one_mv 97.64, coupling_step_mv 82.49, replica_offset_above_mv -10.44, replica_offset_below_mv 7.611 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
-| tt | read | tt, 1.62 V, 0 C, code 8 half 1 | `signoff sim crossings/meetmargin.toml sense_forced --corner tt --at vdd=1.62 --at temp=0 --at code=8 --at half=1 --samples 0 -j 1 --out build/crossings/cal.tt.hot_read_1.62v_0c` | 102 | replica_one_mv 95.66, replica_one_wrong 0, data_one_wrong 0, replica_zero_mv -194.6, replica_zero_wrong 0, data_zero_wrong 0, errors 0, min_input_mv 95.66, cal_code 7.5 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
-| tt | read | tt, 1.98 V, 0 C, code 8 half 1 | `signoff sim crossings/meetmargin.toml sense_forced --corner tt --at vdd=1.98 --at temp=0 --at code=8 --at half=1 --samples 0 -j 1 --out build/crossings/cal.tt.hot_read_1.98v_0c` | 106 | replica_one_mv 179.3, replica_one_wrong 0, data_one_wrong 0, replica_zero_mv -220.1, replica_zero_wrong 0, data_zero_wrong 0, errors 0, min_input_mv 179.3, cal_code 7.5 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
-| ss | calibration | ss, 1.98 V, 70 C, calibration | `signoff sim signoff/meetmargin.toml sense_mc --corner ss --at vdd=1.98 --at temp=70 --samples 0 -j 1 --out build/crossings/cal.ss.hot` | 492 | errors 0, min_input_mv 212.4, min_input_one_mv 220.9, min_input_zero_mv 212.4, cal_code 8, row0_ones 0, raised_ones_v 0.6612, raised_zeros_v 0.6417, raised_spread_mv 19.52, written_one_mv 96.06, coupling_step_mv 80.8, replica_offset_above_mv -7.907, replica_offset_below_mv 3.175 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
-| ss | read | ss, 1.62 V, 0 C, code 8 half 0 | `signoff sim crossings/meetmargin.toml sense_forced --corner ss --at vdd=1.62 --at temp=0 --at code=8 --at half=0 --samples 0 -j 1 --out build/crossings/cal.ss.hot_read_1.62v_0c` | 113 | replica_one_mv 88.11, replica_one_wrong 0, data_one_wrong 0, replica_zero_mv -181.1, replica_zero_wrong 0, data_zero_wrong 0, errors 0, min_input_mv 88.11, cal_code 8 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
-| ss | read | ss, 1.98 V, 0 C, code 8 half 0 | `signoff sim crossings/meetmargin.toml sense_forced --corner ss --at vdd=1.98 --at temp=0 --at code=8 --at half=0 --samples 0 -j 1 --out build/crossings/cal.ss.hot_read_1.98v_0c` | 99 | replica_one_mv 150.3, replica_one_wrong 0, data_one_wrong 0, replica_zero_mv -219, replica_zero_wrong 0, data_zero_wrong 0, errors 0, min_input_mv 150.3, cal_code 8 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
-| ff | calibration | ff, 1.98 V, 70 C, calibration | `signoff sim signoff/meetmargin.toml sense_mc --corner ff --at vdd=1.98 --at temp=70 --samples 0 -j 1 --out build/crossings/cal.ff.hot` | 480 | errors 0, min_input_mv 240.3, min_input_one_mv 266.3, min_input_zero_mv 240.3, cal_code 7, row0_ones 0, raised_ones_v 0.5497, raised_zeros_v 0.5222, raised_spread_mv 27.54, written_one_mv 98.56, coupling_step_mv 83.49, replica_offset_above_mv -2.942, replica_offset_below_mv 10.49 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
-| ff | read | ff, 1.62 V, 0 C, code 7 half 0 | `signoff sim crossings/meetmargin.toml sense_forced --corner ff --at vdd=1.62 --at temp=0 --at code=7 --at half=0 --samples 0 -j 1 --out build/crossings/cal.ff.hot_read_1.62v_0c` | 101 | replica_one_mv 114.8, replica_one_wrong 0, data_one_wrong 0, replica_zero_mv -207.4, replica_zero_wrong 0, data_zero_wrong 0, errors 0, min_input_mv 114.8, cal_code 7 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
-| ff | read | ff, 1.98 V, 0 C, code 7 half 0 | `signoff sim crossings/meetmargin.toml sense_forced --corner ff --at vdd=1.98 --at temp=0 --at code=7 --at half=0 --samples 0 -j 1 --out build/crossings/cal.ff.hot_read_1.98v_0c` | 108 | replica_one_mv 181.9, replica_one_wrong 0, data_one_wrong 0, replica_zero_mv -241.5, replica_zero_wrong 0, data_zero_wrong 0, errors 0, min_input_mv 181.9, cal_code 7 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
+| tt | calibration | tt, 1.62 V, 0 C, calibration | `signoff sim signoff/meetmargin.toml sense_mc --corner tt --at vdd=1.62 --at temp=0 --samples 0 -j 1 --out build/crossings/cal.tt.cold` | 292 | errors 0, min_input_mv 161.5, min_input_one_mv 161.5, min_input_zero_mv 164.3, cal_code 8.5, row0_ones 0, raised_ones_v 0.4908, raised_zeros_v 0.4667, raised_spread_mv 24.13, written_one_mv 62.23, coupling_step_mv 49.74, replica_offset_above_mv -0.7447, replica_offset_below_mv 2.528 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
+| tt | read | tt, 1.98 V, 70 C, code 9 half 1 | `signoff sim crossings/meetmargin.toml sense_forced --corner tt --at vdd=1.98 --at temp=70 --at code=9 --at half=1 --samples 0 -j 1 --out build/crossings/cal.tt.read_1.98v_70c` | 67 | replica_one_mv 215.1, replica_one_wrong 0, data_one_wrong 0, replica_zero_mv -191.8, replica_zero_wrong 0, data_zero_wrong 0, errors 0, min_input_mv 191.8, cal_code 8.5 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
+| tt | read | tt, 1.62 V, 70 C, code 9 half 1 | `signoff sim crossings/meetmargin.toml sense_forced --corner tt --at vdd=1.62 --at temp=70 --at code=9 --at half=1 --samples 0 -j 1 --out build/crossings/cal.tt.read_1.62v_70c` | 40 | replica_one_mv 128.9, replica_one_wrong 0, data_one_wrong 0, replica_zero_mv -161, replica_zero_wrong 0, data_zero_wrong 0, errors 0, min_input_mv 128.9, cal_code 8.5 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
+| ss | calibration | ss, 1.62 V, 0 C, calibration | `signoff sim signoff/meetmargin.toml sense_mc --corner ss --at vdd=1.62 --at temp=0 --samples 0 -j 1 --out build/crossings/cal.ss.cold` | 280 | errors 0, min_input_mv 151.5, min_input_one_mv 153.8, min_input_zero_mv 151.5, cal_code 9, row0_ones 0, raised_ones_v 0.5426, raised_zeros_v 0.5334, raised_spread_mv 9.12, written_one_mv 60.41, coupling_step_mv 47.85, replica_offset_above_mv -10.21, replica_offset_below_mv 0.36 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
+| ss | read | ss, 1.98 V, 70 C, code 9 half 0 | `signoff sim crossings/meetmargin.toml sense_forced --corner ss --at vdd=1.98 --at temp=70 --at code=9 --at half=0 --samples 0 -j 1 --out build/crossings/cal.ss.read_1.98v_70c` | 58 | replica_one_mv 199.7, replica_one_wrong 0, data_one_wrong 0, replica_zero_mv -179.3, replica_zero_wrong 0, data_zero_wrong 0, errors 0, min_input_mv 179.3, cal_code 9 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
+| ss | read | ss, 1.62 V, 70 C, code 9 half 0 | `signoff sim crossings/meetmargin.toml sense_forced --corner ss --at vdd=1.62 --at temp=70 --at code=9 --at half=0 --samples 0 -j 1 --out build/crossings/cal.ss.read_1.62v_70c` | 45 | replica_one_mv 125.9, replica_one_wrong 0, data_one_wrong 0, replica_zero_mv -147.9, replica_zero_wrong 0, data_zero_wrong 0, errors 0, min_input_mv 125.9, cal_code 9 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
+| ff | calibration | ff, 1.62 V, 0 C, calibration | `signoff sim signoff/meetmargin.toml sense_mc --corner ff --at vdd=1.62 --at temp=0 --samples 0 -j 1 --out build/crossings/cal.ff.cold` | 286 | errors 0, min_input_mv 172.7, min_input_one_mv 185.5, min_input_zero_mv 172.7, cal_code 8, row0_ones 0, raised_ones_v 0.4342, raised_zeros_v 0.4164, raised_spread_mv 17.75, written_one_mv 64.06, coupling_step_mv 51.61, replica_offset_above_mv -9.586, replica_offset_below_mv 5.079 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
+| ff | read | ff, 1.98 V, 70 C, code 8 half 0 | `signoff sim crossings/meetmargin.toml sense_forced --corner ff --at vdd=1.98 --at temp=70 --at code=8 --at half=0 --samples 0 -j 1 --out build/crossings/cal.ff.read_1.98v_70c` | 64 | replica_one_mv 205.1, replica_one_wrong 0, data_one_wrong 0, replica_zero_mv -202.7, replica_zero_wrong 0, data_zero_wrong 0, errors 0, min_input_mv 202.7, cal_code 8 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
+| ff | read | ff, 1.62 V, 70 C, code 8 half 0 | `signoff sim crossings/meetmargin.toml sense_forced --corner ff --at vdd=1.62 --at temp=70 --at code=8 --at half=0 --samples 0 -j 1 --out build/crossings/cal.ff.read_1.62v_70c` | 54 | replica_one_mv 135.1, replica_one_wrong 0, data_one_wrong 0, replica_zero_mv -174.3, replica_zero_wrong 0, data_zero_wrong 0, errors 0, min_input_mv 135.1, cal_code 8 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
+| tt | calibration | tt, 1.98 V, 70 C, calibration | `signoff sim signoff/meetmargin.toml sense_mc --corner tt --at vdd=1.98 --at temp=70 --samples 0 -j 1 --out build/crossings/cal.tt.hot` | 303 | errors 0, min_input_mv 245, min_input_one_mv 255.6, min_input_zero_mv 245, cal_code 7, row0_ones 0, raised_ones_v 0.4661, raised_zeros_v 0.446, raised_spread_mv 20.05, written_one_mv 97, coupling_step_mv 81.79, replica_offset_above_mv 0.1221, replica_offset_below_mv 6.972 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
+| tt | read | tt, 1.62 V, 0 C, code 7 half 0 | `signoff sim crossings/meetmargin.toml sense_forced --corner tt --at vdd=1.62 --at temp=0 --at code=7 --at half=0 --samples 0 -j 1 --out build/crossings/cal.tt.hot_read_1.62v_0c` | 61 | replica_one_mv 29.23, replica_one_wrong 0, data_one_wrong 0, replica_zero_mv -210, replica_zero_wrong 0, data_zero_wrong 0, errors 0, min_input_mv 29.23, cal_code 7 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
+| tt | read | tt, 1.98 V, 0 C, code 7 half 0 | `signoff sim crossings/meetmargin.toml sense_forced --corner tt --at vdd=1.98 --at temp=0 --at code=7 --at half=0 --samples 0 -j 1 --out build/crossings/cal.tt.hot_read_1.98v_0c` | 67 | replica_one_mv 164.8, replica_one_wrong 0, data_one_wrong 0, replica_zero_mv -252.6, replica_zero_wrong 0, data_zero_wrong 0, errors 0, min_input_mv 164.8, cal_code 7 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
+| ss | calibration | ss, 1.98 V, 70 C, calibration | `signoff sim signoff/meetmargin.toml sense_mc --corner ss --at vdd=1.98 --at temp=70 --samples 0 -j 1 --out build/crossings/cal.ss.hot` | 288 | errors 0, min_input_mv 227.2, min_input_one_mv 234.9, min_input_zero_mv 227.2, cal_code 7.5, row0_ones 0, raised_ones_v 0.5168, raised_zeros_v 0.4993, raised_spread_mv 17.51, written_one_mv 94.93, coupling_step_mv 79.8, replica_offset_above_mv -9.75, replica_offset_below_mv 4.161 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
+| ss | read | ss, 1.62 V, 0 C, code 8 half 1 | `signoff sim crossings/meetmargin.toml sense_forced --corner ss --at vdd=1.62 --at temp=0 --at code=8 --at half=1 --samples 0 -j 1 --out build/crossings/cal.ss.hot_read_1.62v_0c` | 58 | replica_one_mv 81.24, replica_one_wrong 0, data_one_wrong 0, replica_zero_mv -197.1, replica_zero_wrong 0, data_zero_wrong 0, errors 0, min_input_mv 81.24, cal_code 7.5 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
+| ss | read | ss, 1.98 V, 0 C, code 8 half 1 | `signoff sim crossings/meetmargin.toml sense_forced --corner ss --at vdd=1.98 --at temp=0 --at code=8 --at half=1 --samples 0 -j 1 --out build/crossings/cal.ss.hot_read_1.98v_0c` | 53 | replica_one_mv 149.5, replica_one_wrong 0, data_one_wrong 0, replica_zero_mv -234.4, replica_zero_wrong 0, data_zero_wrong 0, errors 0, min_input_mv 149.5, cal_code 7.5 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
+| ff | calibration | ff, 1.98 V, 70 C, calibration | `signoff sim signoff/meetmargin.toml sense_mc --corner ff --at vdd=1.98 --at temp=70 --samples 0 -j 1 --out build/crossings/cal.ff.hot` | 290 | errors 0, min_input_mv 255.2, min_input_one_mv 260.9, min_input_zero_mv 255.2, cal_code 6.5, row0_ones 0, raised_ones_v 0.4234, raised_zeros_v 0.3981, raised_spread_mv 25.37, written_one_mv 98.07, coupling_step_mv 83.13, replica_offset_above_mv -7.88, replica_offset_below_mv 8.081 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
+| ff | read | ff, 1.62 V, 0 C, code 7 half 1 | `signoff sim crossings/meetmargin.toml sense_forced --corner ff --at vdd=1.62 --at temp=0 --at code=7 --at half=1 --samples 0 -j 1 --out build/crossings/cal.ff.hot_read_1.62v_0c` | 52 | replica_one_mv 79.68, replica_one_wrong 0, data_one_wrong 0, replica_zero_mv -223.5, replica_zero_wrong 0, data_zero_wrong 0, errors 0, min_input_mv 79.68, cal_code 6.5 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
+| ff | read | ff, 1.98 V, 0 C, code 7 half 1 | `signoff sim crossings/meetmargin.toml sense_forced --corner ff --at vdd=1.98 --at temp=0 --at code=7 --at half=1 --samples 0 -j 1 --out build/crossings/cal.ff.hot_read_1.98v_0c` | 67 | replica_one_mv 151.5, replica_one_wrong 0, data_one_wrong 0, replica_zero_mv -256.1, replica_zero_wrong 0, data_zero_wrong 0, errors 0, min_input_mv 151.5, cal_code 6.5 | pass: errors = 0, at most 0 (row sense_mismatch's limit, nominal sample) |
 
 The largest temperature step that a code survives, which the datasheet's rule on raising cal_req rests on, is therefore:
 
@@ -110,16 +110,16 @@ The largest temperature step that a code survives, which the datasheet's rule on
 |---|---|---|---|---|
 | tt | 1.62 V, 0 C | 8.5 LSB (code 9, half 1) | 1.98 V | 70 C, the whole range (the temperatures between were not run) |
 | tt | 1.62 V, 0 C | 8.5 LSB (code 9, half 1) | 1.62 V | 70 C, the whole range (the temperatures between were not run) |
-| ss | 1.62 V, 0 C | 9.5 LSB (code 10, half 1) | 1.98 V | 70 C, the whole range (the temperatures between were not run) |
-| ss | 1.62 V, 0 C | 9.5 LSB (code 10, half 1) | 1.62 V | 70 C, the whole range (the temperatures between were not run) |
-| ff | 1.62 V, 0 C | 7.5 LSB (code 8, half 1) | 1.98 V | 70 C, the whole range (the temperatures between were not run) |
-| ff | 1.62 V, 0 C | 7.5 LSB (code 8, half 1) | 1.62 V | 70 C, the whole range (the temperatures between were not run) |
-| tt | 1.98 V, 70 C | 7.5 LSB (code 8, half 1) | 1.62 V | 70 C, the whole range (the temperatures between were not run) |
-| tt | 1.98 V, 70 C | 7.5 LSB (code 8, half 1) | 1.98 V | 70 C, the whole range (the temperatures between were not run) |
-| ss | 1.98 V, 70 C | 8 LSB (code 8, half 0) | 1.62 V | 70 C, the whole range (the temperatures between were not run) |
-| ss | 1.98 V, 70 C | 8 LSB (code 8, half 0) | 1.98 V | 70 C, the whole range (the temperatures between were not run) |
-| ff | 1.98 V, 70 C | 7 LSB (code 7, half 0) | 1.62 V | 70 C, the whole range (the temperatures between were not run) |
-| ff | 1.98 V, 70 C | 7 LSB (code 7, half 0) | 1.98 V | 70 C, the whole range (the temperatures between were not run) |
+| ss | 1.62 V, 0 C | 9 LSB (code 9, half 0) | 1.98 V | 70 C, the whole range (the temperatures between were not run) |
+| ss | 1.62 V, 0 C | 9 LSB (code 9, half 0) | 1.62 V | 70 C, the whole range (the temperatures between were not run) |
+| ff | 1.62 V, 0 C | 8 LSB (code 8, half 0) | 1.98 V | 70 C, the whole range (the temperatures between were not run) |
+| ff | 1.62 V, 0 C | 8 LSB (code 8, half 0) | 1.62 V | 70 C, the whole range (the temperatures between were not run) |
+| tt | 1.98 V, 70 C | 7 LSB (code 7, half 0) | 1.62 V | 70 C, the whole range (the temperatures between were not run) |
+| tt | 1.98 V, 70 C | 7 LSB (code 7, half 0) | 1.98 V | 70 C, the whole range (the temperatures between were not run) |
+| ss | 1.98 V, 70 C | 7.5 LSB (code 8, half 1) | 1.62 V | 70 C, the whole range (the temperatures between were not run) |
+| ss | 1.98 V, 70 C | 7.5 LSB (code 8, half 1) | 1.98 V | 70 C, the whole range (the temperatures between were not run) |
+| ff | 1.98 V, 70 C | 6.5 LSB (code 7, half 1) | 1.62 V | 70 C, the whole range (the temperatures between were not run) |
+| ff | 1.98 V, 70 C | 6.5 LSB (code 7, half 1) | 1.98 V | 70 C, the whole range (the temperatures between were not run) |
 
 ## Failures
 
@@ -131,7 +131,6 @@ Each of these runs failed or missed its limit, and none has been mended. The row
 - dac_settle at fs, 1.98 V, 0 C, passives typical: settle_ns = 28.188, at most 20 (row dac_settling's limit) (`signoff sim signoff/meetmargin.toml dac_settle --corner fs --at vdd=1.98 --at temp=0 --samples 0 -j 1 --out build/crossings/dac_settle.fs_1v98_0c`)
 - dac_settle at ff, 1.98 V, 70 C, passives high: settle_ns = 33.022, at most 20 (row dac_settling's limit) (`signoff sim crossings/meetmargin.toml dac_settle --corner ff_passives_high --samples 0 -j 1 --out build/crossings/dac_settle.ff_passives_high`)
 - dac_settle at ss, 1.62 V, 0 C, passives low: settle_ns = 27.49, at most 20 (row dac_settling's limit) (`signoff sim crossings/meetmargin.toml dac_settle --corner ss_passives_low --samples 0 -j 1 --out build/crossings/dac_settle.ss_passives_low`)
-- idle at ff, 1.62 V, 70 C, passives low: row idle_power missed: 6.080748 uW (at most 6) at ff temp=70.0 vdd=1.62 (`signoff sim signoff/meetmargin.toml idle --corner ff --at vdd=1.62 --at temp=70 --samples 0 -j 1 --out build/crossings/idle.ff_1v62_70c`)
-- idle at ff, 1.98 V, 70 C, passives high: row idle_power missed: 14.02816 uW (at most 6) at ff_passives_high (`signoff sim crossings/meetmargin.toml idle --corner ff_passives_high --samples 0 -j 1 --out build/crossings/idle.ff_passives_high`)
+- idle at ff, 1.98 V, 70 C, passives high: row idle_power missed: 13.90381 uW (at most 6) at ff_passives_high (`signoff sim crossings/meetmargin.toml idle --corner ff_passives_high --samples 0 -j 1 --out build/crossings/idle.ff_passives_high`)
 
-The 55 runs took 169 CPU minutes in all.
+The 55 runs took 136 CPU minutes in all.

@@ -66,7 +66,7 @@ A user who streams requests every cycle while a refresh is pending is held off b
 
 gc_ctrl calibrates after every reset, and again on each rising edge of cal_req. A rising edge of cal_req during a calibration starts it again from the first refresh. It first refreshes all 16 rows with the replica column taking its pattern (a 0 on row 1 and a 1 elsewhere), so that the replica 1 is read over a background of ones, the worst case for a 1. It then searches the replica 1 on row 0 and the replica 0 on row 1, four coarse reads and one half-LSB read each, and applies the midpoint in half-LSB steps. Your data is refreshed, not lost, during calibration.
 
-A code found at one end of the temperature and supply ranges reads correctly at the other end. On the sense path, codes found at 1.62 V 0 C and at 1.98 V 70 C were each read at the opposite temperature at 1.62 and 1.98 V at tt, ss and ff without an error (`make crossings`, recorded in doc/crossings.md). Those runs, and the supply-rise limit below, were made before the read devices became nfet_01v8 and have not been run again. You therefore need not raise cal_req when the temperature or the supply moves inside the operating range. Raise it after any change of the supply by more than 0.18 V that was not followed by a refresh of every row.
+A code found at one end of the temperature and supply ranges reads correctly at the other end. On the sense path, codes found at 1.62 V 0 C and at 1.98 V 70 C were each read at the opposite temperature at 1.62 and 1.98 V at tt, ss and ff without an error (`make crossings`, recorded in doc/crossings.md). The supply-rise limit below was measured before the read devices became nfet_01v8 and has not been run again. You therefore need not raise cal_req when the temperature or the supply moves inside the operating range. Raise it after any change of the supply by more than 0.18 V that was not followed by a refresh of every row.
 
 When cal_fail is high, the search for a replica ended at an end of its range, and the applied midpoint takes that end in place of the replica's level. A replica 0 between 14.5 and 15 LSB, inside the string, also raises it. A new calibration at the same supply and temperature ends the same way, so raise cal_req after cal_fail only once the supply or the temperature has moved.
 
