@@ -5,6 +5,8 @@ import re
 import sys
 from pathlib import Path
 
+from meetmargin.netlist import NetlistError, included_files, read_subcircuits
+
 READ_DEVICE = "sky130_fd_pr__nfet_01v8"
 CELLS = ("gc_cell", "gc_timing_cell", "gc_array")
 READ_NET = re.compile(r"(.*\.)?(rbl\d*|tbl)$")
@@ -16,53 +18,6 @@ class DeviceError(RuntimeError):
 
 def log(message):
     print(f"devices: {message}", file=sys.stderr, flush=True)
-
-
-def read_lines(path, seen=None):
-    """Return the netlist's lines with continuations joined, following .include."""
-    seen = set() if seen is None else seen
-    path = Path(path).resolve()
-    if path in seen:
-        return []
-    seen.add(path)
-    if not path.is_file():
-        raise DeviceError(f"{path} is missing")
-
-    # join continuation lines
-    joined = []
-    for line in path.read_text().splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-
-    lines = []
-    for line in joined:
-        words = line.split()
-        if words and words[0].lower() == ".include":
-            lines += read_lines(path.parent / words[1].strip("\"'"), seen)
-        else:
-            lines.append(line)
-    return lines
-
-
-def subcircuits(lines):
-    """Map each subcircuit's name to its device lines."""
-    found = {}
-    name = None
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            name = words[1]
-            found[name] = []
-        elif keyword == ".ends":
-            name = None
-        elif name is not None and keyword[0] in "xm":
-            found[name].append(words)
-    return found
 
 
 def read_devices(devices):
@@ -80,12 +35,15 @@ def read_devices(devices):
 
 def count(netlist):
     """Return {cell: (read devices, read devices of another model)}."""
-    cells = subcircuits(read_lines(netlist))
+    try:
+        cells = read_subcircuits(included_files(Path(netlist)))
+    except NetlistError as error:
+        raise DeviceError(str(error)) from error
     result = {}
     for cell in CELLS:
         if cell not in cells:
             raise DeviceError(f"the netlist holds no subcircuit {cell}")
-        models = read_devices(cells[cell])
+        models = read_devices(cells[cell]["body"])
         if not models:
             raise DeviceError(f"{cell} holds no read device")
         result[cell] = (len(models), sum(model != READ_DEVICE for model in models))

@@ -11,6 +11,8 @@ from pathlib import Path
 from markers import replace_block
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from meetmargin.netlist import NetlistError, read_subcircuits, split_parameters  # noqa: E402
 
 # Footprint of one transistor finger beyond its gate, in um: a contacted diffusion
 # on one side along the channel, and diffusion and poly overhang across it
@@ -39,34 +41,6 @@ def log(message):
     print(f"area: {message}", file=sys.stderr, flush=True)
 
 
-def logical_lines(text):
-    """Lines with comments removed and continuations joined."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise AreaError(f"continuation with nothing before it: {raw!r}")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
-
-
-def split_parameters(words):
-    """Positional words and name=value pairs of an instance or subcircuit line."""
-    positional, parameters = [], {}
-    for word in words:
-        if "=" in word:
-            name, value = word.split("=", 1)
-            parameters[name.lower()] = value
-        else:
-            positional.append(word)
-    return positional, parameters
-
-
 def evaluate(value, scope):
     """A number, or a {expression} over the names in scope."""
     text = value.strip()
@@ -76,25 +50,6 @@ def evaluate(value, scope):
         return float(eval(text, {"__builtins__": {}}, dict(scope)))
     except Exception as error:
         raise AreaError(f"cannot evaluate {value!r} with {scope}: {error}") from error
-
-
-def read_subcircuits(paths):
-    """Subcircuit definitions: ports, default parameters and body lines."""
-    subcircuits = {}
-    for path in paths:
-        current = None
-        for line in logical_lines(path.read_text()):
-            words = line.split()
-            keyword = words[0].lower()
-            if keyword == ".subckt":
-                ports, defaults = split_parameters(words[2:])
-                current = {"ports": ports, "defaults": defaults, "body": []}
-                subcircuits[words[1].lower()] = current
-            elif keyword == ".ends":
-                current = None
-            elif current is not None:
-                current["body"].append(words)
-    return subcircuits
 
 
 def device_area(model, parameters, scope):
@@ -239,7 +194,7 @@ def main(argv=None):
         log(f"reading {args.metrics}")
         gc_ctrl = controller(args.metrics)
         text, total = table(blocks, core, gc_ctrl)
-    except AreaError as error:
+    except (AreaError, NetlistError) as error:
         log(f"error: {error}")
         return 1
     if args.print:
