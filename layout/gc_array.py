@@ -27,6 +27,7 @@ CELL_W = 3.2
 CELL_H = 4.0
 TIMING_W = 3.2
 STRAP_W = 2.0
+TAP_INSET = 0.135
 
 # met1 track centres in a row
 Y_VSS = 0.285
@@ -66,8 +67,13 @@ def bitline_tap(cell, x, y):
 
 
 def rails(cell, width):
-    """p-tap strip under the vss rail, and the vdd rail."""
-    box(cell, TAP, 0, 0.14, width, 0.43)
+    """p-tap under the vss rail, and the vdd rail.
+
+    The tap stops TAP_INSET short of each side of the cell, so that psdm encloses it
+    by 0.125 um at the ends of every row (psd.5a), and two abutted taps keep the
+    0.27 um tap spacing (difftap.3); the li rail joins the pieces.
+    """
+    box(cell, TAP, TAP_INSET, 0.14, width - TAP_INSET, 0.43)
     box(cell, PSDM, 0, 0.015, width, 0.555)
     box(cell, LI, 0, 0.16, width, 0.41)
     box(cell, MET1, 0, 0.10, width, 0.46)

@@ -231,7 +231,7 @@ Every 0 read correctly, with at least 132 mV. A stored 1 now survives 0.24 V at 
 
 ## The drawn array
 
-The array core is drawn by layout/gc_array.py with klayout.db (`make layout`, GDS in build/) and judged in its own configuration, signoff/gc_array.toml: DRC with no error (KLayout and Magic), LVS against circuits/gc_array.sp with unique match, and capacitance-only extraction. The core measures 62.80 by 72.00 um (4,522 um²) with a cell of 3.2 by 4.0 um. A planted fault leaves out the via of the timing bitline's tap, and LVS catches it. Every figure below comes from the extracted array, in `signoff run signoff/gc_array.toml` and `signoff sim` of its bench array_window.
+The array core is drawn by layout/gc_array.py with klayout.db (`make layout`, GDS in build/) and judged in its own configuration, signoff/gc_array.toml: DRC with no error (KLayout and Magic), LVS against circuits/gc_array.sp with unique match, and capacitance-only extraction. The core measures 62.80 by 72.00 um (4,522 um²) with a cell of 3.2 by 4.0 um. The sign-off's DRC (the kit's KLayout deck and Magic's full rules) passes a drawing in which psdm ends flush with a p-tap, so tests/test_layout.py checks on the drawn array that psdm and nsdm enclose every diffusion and tap by 0.125 um (psd.5a, nsd.5a), with no exception for butted junctions, of which the array has none. Each cell's p-tap stops 0.135 um short of the cell's sides for that enclosure at the ends of the rows; the li rail joins the pieces, which stand 0.27 um apart (difftap.3). A planted fault leaves out the via of the timing bitline's tap, and LVS catches it. Every figure below comes from the extracted array, in `signoff run signoff/gc_array.toml` and `signoff sim` of its bench array_window.
 
 | Net | Drawn, wire only (fF) | Schematic estimate (fF) |
 |---|---|---|
