@@ -61,7 +61,7 @@ The table below is the last `signoff run signoff/meetmargin.toml` on this tree, 
 | Storage nodes of the refreshed row back above vdd before the next access, of 17 (transistors) | at least 17 | 17 |  | tt | 17 | 17 | met on the schematic |
 <!-- results: end -->
 
-The table comes from the clean-clone run of `.ci/run` on commit a2ad701 (82.9 minutes on an 8-core machine, 530.6 CPU minutes), which ended SIGNOFF PASS on signoff/gc_array.toml and SIGNOFF OPEN on signoff/meetmargin.toml, every failed row of the latter being listed in `signoff/pending`. The clean-clone run on commit 07b9884, whose array core ends each cell's p-tap 0.135 um inside the cell, gave the same figure in every row of the table but the flow's three, and SIGNOFF PASS on signoff/gc_array.toml. It ran on a slower 8-core machine (140.2 minutes, 863.7 CPU minutes), where the flow bench did not finish within its 8-minute time-out, so the flow's rows were not measured in it and the verdict on signoff/meetmargin.toml was SIGNOFF FAIL; every time-out of that configuration is now doubled. `signoff sim signoff/meetmargin.toml flow` on the same machine, alone, then gave the table's 1.314 ns, 0.1789 ns and 0 in 7.7 minutes. On the extracted array the macro calibrates itself in 28 cycles and reads the checkerboard and its inverse at 20 MHz without a bit error at all five corners, every row refreshed before it is read. The read access takes 1.62 to 4.80 ns. A stored level holds for 10.2 s at tt 27 C and 42.5 to 101 ms at 70 C, and the real-number model gives the same retention within 0.5 % at every corner. The model puts the standby power at 3.94 uW with every row refreshed each 50 us and 0.139 uW at half the 27 C retention. The controller's testbench and reset test around the model pass, the routed controller has 1.31 ns of setup slack and 0.18 ns of hold slack with no route or antenna violation, and the planted faults in the refresh, the reference's footer (caught by the model's standby power), the controller's search and the array's layout are all caught. Every read and timing device of the cells and the extracted array is an nfet_01v8. The array core passes DRC and LVS with a read window of 273.0 mV at the bitlines (ss) and 265.4 mV at the latch inputs (sf).
+The table comes from the clean-clone run of `.ci/run` on commit a2ad701 (82.9 minutes on an 8-core machine, 530.6 CPU minutes), which ended SIGNOFF PASS on signoff/gc_array.toml and SIGNOFF OPEN on signoff/meetmargin.toml, every failed row of the latter being listed in `signoff/pending`. The clean-clone run on commit 07b9884, on a slower 8-core machine, gave the same figure in every row but the flow's three, whose bench did not finish within its time-out there; the design notes (CPU time) give that run and the doubled time-outs since. On the extracted array the macro calibrates itself in 28 cycles and reads the checkerboard and its inverse at 20 MHz without a bit error at all five corners, every row refreshed before it is read. The read access takes 1.62 to 4.80 ns. A stored level holds for 10.2 s at tt 27 C and 42.5 to 101 ms at 70 C, and the real-number model gives the same retention within 0.5 % at every corner. The model puts the standby power at 3.94 uW with every row refreshed each 50 us and 0.139 uW at half the 27 C retention. The controller's testbench and reset test around the model pass, the routed controller has 1.31 ns of setup slack and 0.18 ns of hold slack with no route or antenna violation, and the planted faults in the refresh, the reference's footer (caught by the model's standby power), the controller's search and the array's layout are all caught. Every read and timing device of the cells and the extracted array is an nfet_01v8. The array core passes DRC and LVS with a read window of 273.0 mV at the bitlines (ss) and 265.4 mV at the latch inputs (sf).
 
 What is not met: the idle supply (0.126 uW at tt 27 C against the plan's 0.1 uW, 13.9 uW at ff 1.98 V 70 C against 6 uW), the reference's settling (33.9 ns at ss against 20 ns) and the raised read-wordline level (90 to 236 mV between a row of ones and a row of zeros, against 50 mV). CI's cost of 530.6 CPU minutes (863.7 on the slower machine) is over the 530 allowed, and a 2-core machine would not finish it within 120 minutes. `signoff/pending` gives the best figure and the reason for each. The datasheet is doc/datasheet.md.
 

@@ -434,11 +434,11 @@ The clean-clone `.ci/run` on a2ad701, with the nfet_01v8 read devices, the idle 
 
 The faults took 639 s of wall time in signoff's own report and the gc_array configuration 221 s for its window runs.
 
-The clean-clone `.ci/run` on 07b9884, whose array core ends each cell's p-tap 0.135 um inside the cell, ran on a slower 8-core machine (Intel Xeon at 2.0 GHz) and took 140.2 minutes and 863.7 CPU minutes (`/usr/bin/time -v`, empty HOME). Every row of signoff/meetmargin.toml but the flow's gave the figure of the run on a2ad701, and signoff/gc_array.toml ended SIGNOFF PASS. The flow bench did not finish within its 8-minute time-out (`make flow` alone had taken 7 minutes on the idle machine before the benches began), so its three rows were not measured and signoff/meetmargin.toml ended SIGNOFF FAIL; the macro runs took 78 to 89 minutes from their deck to their last file, against a time-out of 90. The configuration now sets `patience = 2`, which doubles every time-out (a flow bench with a 1-minute time-out was stopped after 2 minutes by `signoff sim`). `signoff sim signoff/meetmargin.toml flow` on the same machine, alone, gave setup slack 1.314 ns, hold slack 0.1789 ns and no route violation in 7.7 minutes (7.45 CPU minutes). Times as in the table above, first to last file of each run folder, which for the macro includes the wait before its deck started:
+The clean-clone `.ci/run` on 07b9884, whose array core ends each cell's p-tap 0.135 um inside the cell, ran on a slower 8-core machine (Intel Xeon at 2.0 GHz) and took 140.2 minutes and 863.7 CPU minutes (`/usr/bin/time -v`, empty HOME). Every row of signoff/meetmargin.toml but the flow's gave the figure of the run on a2ad701, and signoff/gc_array.toml ended SIGNOFF PASS. The flow bench did not finish within its 8-minute time-out (`make flow` alone had taken 7 minutes on the idle machine before the benches began), so its three rows were not measured and signoff/meetmargin.toml ended SIGNOFF FAIL; the macro runs took 78 to 89 minutes from their deck to their last file, against a time-out of 90. The configuration now sets `patience = 2`, which doubles every time-out (a flow bench with a 1-minute time-out was stopped after 2 minutes by `signoff sim`). `signoff sim signoff/meetmargin.toml flow` on the same machine, alone, gave setup slack 1.314 ns, hold slack 0.1789 ns and no route violation in 7.7 minutes (7.45 CPU minutes). Times as in the table above, first to last file of each run folder, but for the macro from its deck to its last file, since its folder is written while it waits for a core:
 
 | Bench | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|
-| macro | 5 | 91.3 to 102.2 | 485.8 |
+| macro | 5 | 78 to 89 | 419 |
 | sense_mc | 46 | 4.8 to 6.1 | 251.0 |
 | retention, with the model | 6 | 9.8 to 12.1 | 65.4 |
 | idle | 5 | 8.6 to 9.1 | 44.5 |
