@@ -1,6 +1,7 @@
 # meetmargin build and checks
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MACRO_CONFIG := signoff/meetmargin.toml
 RTL := build/rtl/macro_ctrl.vvp
 
 # the kit's functional models of its standard cells, for the clock gate
@@ -45,10 +46,20 @@ doc/gc_array_layout.png: layout/gc_array.py
 macro: deps rtl layout
 	signoff sim signoff/meetmargin.toml macro --corner tt
 
-# measurement tests, then every configuration
-test: deps rtl layout flow
-	$(PYTHON) -m pytest -q tests
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+# measurement tests and the array's configuration while the flow runs, then the macro's
+# Only the macro configuration reads the routed gc_ctrl, and the flow keeps to one core.
+test: deps rtl layout
+	@mkdir -p build; \
+	$(MAKE) --no-print-directory flow > build/flow.out 2>&1 & flow=$$!; \
+	status=0; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	if [ $$status -eq 0 ]; then \
+	  for config in $(filter-out $(MACRO_CONFIG),$(CONFIGS)); do signoff run $$config || { status=1; break; }; done; \
+	fi; \
+	wait $$flow || { echo "make: the flow failed" >&2; status=1; }; \
+	cat build/flow.out; \
+	[ $$status -eq 0 ] || exit 1; \
+	signoff run $(MACRO_CONFIG)
 
 # shortest benches at the crossings of the corners, outside CI
 crossings: deps rtl layout

@@ -58,15 +58,16 @@ xmacro clk ce we rfsh rwe a0 a1 a2 a3 din din din din din din din din din din di
 * picoamperes a cell, far below the periphery's.
 .csparam supply_v={vdd}
 
-.option klu
+.option klu method=gear
 .control
 set num_threads=1
 save v(clk) v(dout0) v(rdout) i(vmacro)
 
-* resolve the leakage with a 0.5 ns step
-* A 10 ns step overstated the idle power at tt by about 75 %. Halving 0.5 ns to 0.25 ns
-* moves it by 4 %, so the step is held at 0.5 ns.
-tran 0.5n 3u 0 0.5n
+* resolve the leakage with gear integration and a 5 ns step
+* Trapezoidal integration left charge errors of the size of the idle current itself. At
+* ss 0 C it gave 4.28 nA at a 0.5 ns step and no net charge at 2 ns, where gear gives
+* 1.40 nA at both 2 and 5 ns. At ff 70 C both agree within 0.1 %.
+tran 0.5n 3u 0 5n
 
 * average over the last microsecond, long after the last edge
 * At 0 C the idle current is a few nanoamperes, and nodes that are still settling can

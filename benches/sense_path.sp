@@ -97,8 +97,16 @@ xrow1 pl1 ph0 rwl_en wwl_en rwlb1 wwlb1 rsel1 vdd 0 row_driver
 * enable inputs of the 14 deselected row drivers
 * One gate of 14 times the width on each enable line stands for their NAND3 inputs, with
 * the row's predecode line low as in a deselected row.
-xrwl_load 0 ph0 rwl_en rwl_load vdd 0 logic_nand3 wn=11.76 wp=11.76
-xwwl_load 0 ph0 wwl_en wwl_load vdd 0 logic_nand3 wn=11.76 wp=11.76
+.subckt deselected_row_gates a b c y vdd vss
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=11.76 l=0.15 ad=3.4104 as=3.4104 pd=24.1 ps=24.1
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=11.76 l=0.15 ad=3.4104 as=3.4104 pd=24.1 ps=24.1
+xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=11.76 l=0.15 ad=3.4104 as=3.4104 pd=24.1 ps=24.1
+xna y a m1 vss sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.4104 as=1.764 pd=24.1 ps=12.06
+xnb m1 b m2 vss sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=1.764 as=1.764 pd=12.06 ps=12.06
+xnc m2 c vss vss sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=1.764 as=3.4104 pd=12.06 ps=24.1
+.ends deselected_row_gates
+xrwl_load 0 ph0 rwl_en rwl_load vdd 0 deselected_row_gates
+xwwl_load 0 ph0 wwl_en wwl_load vdd 0 deselected_row_gates
 
 * predecode wires (estimate, as in row_decoder)
 cpl0 pl0 0 6f

@@ -59,7 +59,7 @@ xbr1 outr outr_b vdd vss logic_inv
 xbr2 outr_b clrb vdd vss logic_inv
 xset setb qb q vdd vss logic_nand2
 xclr clrb q qb vdd vss logic_nand2
-xout qb dout vdd vss logic_inv wn=0.84 wp=1.68 $ 10 fF of wire and the controller's input
+xout qb dout vdd vss logic_inv_0p84 $ 10 fF of wire and the controller's input
 
 * write data select
 xselb din_sel din_sel_b vdd vss logic_inv
@@ -68,6 +68,6 @@ xback q din_sel_b back_b vdd vss logic_nand2
 xdata user_b back_b data vdd vss logic_nand2
 
 * write bitline driver, two stages from wbl_en
-xgate data wbl_en wbl_b vdd vss logic_nand2 wn=1 wp=1
-xwbl wbl_b wbl vdd vss logic_inv wn=1 wp=2 $ about 14 fF of wire and drains
+xgate data wbl_en wbl_b vdd vss logic_nand2_1
+xwbl wbl_b wbl vdd vss logic_inv_1 $ about 14 fF of wire and drains
 .ends column_io

@@ -21,7 +21,7 @@ xsw vref selb tap well sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * half-LSB shift at the top
 * Both branches pass through an equal pfet, so the switch drop is common to both
 * states and the shift is exactly the half unit.
-xhalfb half halfb vdd vss logic_inv wn=0.84 wp=1.68
+xhalfb half halfb vdd vss logic_inv_0p84
 xmha t15 half vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=5.8 pd=41.2 ps=41.2 $ about 100 ohm at ss, tap 15 within 1/20 LSB of vdd
 xrh0 vdd upper vss sky130_fd_pr__res_high_po_0p69 l=4 $ half unit, one of a parallel pair
 xrh1 vdd upper vss sky130_fd_pr__res_high_po_0p69 l=4 $ half unit, one of a parallel pair

@@ -5,8 +5,8 @@
 
 * select the read wordline
 xrn pa pb rwl_en rsel_b vdd vss logic_nand3
-xri rsel_b rsel vdd vss logic_inv wn=0.84 wp=1.68 $ pull-up gate, timing device gate and the next inverter, about 15 fF
-xrg rsel fall_b vdd vss logic_inv wn=1 wp=2 $ follower gate, about 25 fF
+xri rsel_b rsel vdd vss logic_inv_0p84 $ pull-up gate, timing device gate and the next inverter, about 15 fF
+xrg rsel fall_b vdd vss logic_inv_1 $ follower gate, about 25 fF
 
 * restore the read wordline
 xrp rwlb rsel vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ restores RWLB within about 0.3 ns after sense
@@ -23,13 +23,13 @@ xrf rwlb fall_b foot rwlb sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 
 * foot the follower while the row is idle
 * An idle follower sits at Vgs = 0 and its lvt leakage was most of the macro's standby
 * current. The footer opens only while the row is selected.
-xfi rsel_b foot_on vdd vss logic_inv wn=0.84 wp=1.68
+xfi rsel_b foot_on vdd vss logic_inv_0p84
 xfn foot foot_on vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ a few mV at the 17 cells' current, so the low level stays the follower's
 
 * drive the write wordline
 xwn pa pb wwl_en wsel_b vdd vss logic_nand3
-xwi wsel_b wsel vdd vss logic_inv wn=0.64 wp=1.28
-xwd wsel wwlb vdd vss logic_inv wn=1.5 wp=3 $ 19 write gates and wire, about 20 fF
+xwi wsel_b wsel vdd vss logic_inv_0p64
+xwd wsel wwlb vdd vss logic_inv_1p5 $ 19 write gates and wire, about 20 fF
 .ends row_driver
 
 .subckt row_decoder a0 a1 a2 a3 rwl_en wwl_en rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6
@@ -46,21 +46,21 @@ xa3 a3 a3_b vdd vss logic_inv
 
 * predecode the low and high address pairs
 xpl0 a0_b a1_b pl0_b vdd vss logic_nand2
-xplb0 pl0_b pl0 vdd vss logic_inv wn=0.64 wp=1.28
+xplb0 pl0_b pl0 vdd vss logic_inv_0p64
 xpl1 a0 a1_b pl1_b vdd vss logic_nand2
-xplb1 pl1_b pl1 vdd vss logic_inv wn=0.64 wp=1.28
+xplb1 pl1_b pl1 vdd vss logic_inv_0p64
 xpl2 a0_b a1 pl2_b vdd vss logic_nand2
-xplb2 pl2_b pl2 vdd vss logic_inv wn=0.64 wp=1.28
+xplb2 pl2_b pl2 vdd vss logic_inv_0p64
 xpl3 a0 a1 pl3_b vdd vss logic_nand2
-xplb3 pl3_b pl3 vdd vss logic_inv wn=0.64 wp=1.28
+xplb3 pl3_b pl3 vdd vss logic_inv_0p64
 xph0 a2_b a3_b ph0_b vdd vss logic_nand2
-xphb0 ph0_b ph0 vdd vss logic_inv wn=0.64 wp=1.28
+xphb0 ph0_b ph0 vdd vss logic_inv_0p64
 xph1 a2 a3_b ph1_b vdd vss logic_nand2
-xphb1 ph1_b ph1 vdd vss logic_inv wn=0.64 wp=1.28
+xphb1 ph1_b ph1 vdd vss logic_inv_0p64
 xph2 a2_b a3 ph2_b vdd vss logic_nand2
-xphb2 ph2_b ph2 vdd vss logic_inv wn=0.64 wp=1.28
+xphb2 ph2_b ph2 vdd vss logic_inv_0p64
 xph3 a2 a3 ph3_b vdd vss logic_nand2
-xphb3 ph3_b ph3 vdd vss logic_inv wn=0.64 wp=1.28
+xphb3 ph3_b ph3 vdd vss logic_inv_0p64
 
 * row drivers
 xr0 pl0 ph0 rwl_en wwl_en rwlb0 wwlb0 rsel0 vdd vss row_driver

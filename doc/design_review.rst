@@ -211,8 +211,10 @@ finding belongs to a part that is not built yet, the row says so, and the part s
    * - 33
      - Refresh write-back of mixed data is not checked.
      - moderate
-     - The macro bench refreshes every row after writing each pattern and before reading
-       it, and the refresh reads count in ``bit_errors``.
+     - The macro bench refreshes every row after writing the checkerboard and before
+       reading it, and the refresh reads count in ``bit_errors``. The inverse is read
+       without a refresh between, so each cell's write-back is checked for one of its two
+       values, to keep the bench's 115 cycles inside CI's time.
      - macro bench ``bit_errors`` and ``refresh_reads``
    * - 34
      - The replica 1 is read over the kindest background.

@@ -40,9 +40,9 @@ HOLD_GMIN = 1e-18
 RAMP = (-0.8, 0.1)
 RAMP_POINTS = 8
 
-# Settings at which the ramp is read in the calibration deck, around the midpoints that the
-# macro bench places at the five corners (10.1 to 10.9 LSB)
-CANDIDATES = [(10, 0), (11, 1), (11, 0)]
+# Settings at which the ramp is read in the calibration deck, around the midpoints that this
+# calibration places at the six corners (7.5 to 9 LSB)
+CANDIDATES = [(8, 1), (9, 1), (9, 0), (10, 1)]
 
 STARTED = time.monotonic()
 
@@ -137,11 +137,21 @@ def macro_deck(title, program, vdd, code, half, initial, control, own_supply=Fal
     return "\n".join(lines)
 
 
+def spiceinit(workdir):
+    """Write ngspice's start-up file into workdir, unless it is there already.
+
+    Decks that run at once in one folder then never read it while it is rewritten.
+    """
+    path = workdir / ".spiceinit"
+    if not path.is_file() or path.read_text() != SPICEINIT:
+        path.write_text(SPICEINIT)
+
+
 def run(deck, name, workdir):
     """Run one deck with ngspice in workdir and return its log; fail on any error."""
     path = workdir / f"{name}.sp"
     path.write_text(deck)
-    (workdir / ".spiceinit").write_text(SPICEINIT)
+    spiceinit(workdir)
     log(f"simulating {name}")
     result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True,
                             text=True)

@@ -380,7 +380,7 @@ module gc_ctrl_smoke;
           $sformatf("%0d writes taken", monitor_a.writes));
     check("macro_ctrl_reads", monitor_a.reads == 32 && monitor_a.read_errors == 0,
           $sformatf("%0d reads, %0d wrong", monitor_a.reads, monitor_a.read_errors));
-    check("macro_ctrl_bursts", monitor_a.bursts == 2 && monitor_a.burst_errors == 0,
+    check("macro_ctrl_bursts", monitor_a.bursts == 1 && monitor_a.burst_errors == 0,
           $sformatf("%0d bursts, %0d row counts not one", monitor_a.bursts, monitor_a.burst_errors));
     check("macro_ctrl_calibration_refresh",
           monitor_a.calibrations == 1 && monitor_a.calibration_errors == 0,

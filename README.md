@@ -78,7 +78,7 @@ You need:
 
 ## Running
 
-Run the whole macro at the typical corner (reset, calibration, a checkerboard and its inverse at 20 MHz, every row refreshed before it is read) and print its figures:
+Run the whole macro at the typical corner (reset, calibration, a checkerboard and its inverse at 20 MHz, the checkerboard refreshed before it is read) and print its figures:
 
     make macro
 
@@ -90,7 +90,7 @@ Run each block's shortest bench at the crossings of the corners, and a calibrati
 
     make crossings
 
-Build the routed gc_ctrl into `build/flow` (about 4 CPU minutes). `make test` does this first, because the standby bench reads the routed netlist for the controller's energy over a refresh burst:
+Build the routed gc_ctrl into `build/flow` (about 7 minutes on one core). `make test` builds it while the tests and the array's configuration run, and starts the macro's configuration once it is done, because the standby bench reads the routed netlist for the controller's energy over a refresh burst:
 
     make flow
 

@@ -109,7 +109,7 @@ The pnps hold RWLB one Vbe above vss, 0.75 to 0.86 V at SAE, where the pfet foll
 
 **The trip search read levels that disagreed between its passes.** The bench found the storage level at which a read flips by reading 16 rows held at 16 levels in one run, a coarse pass over 0.5 V to vdd + 0.1 V and then a fine pass between the two coarse levels around the flip. A row's read depends on the levels in the other rows, because unselected cells above a falling bitline conduct (finding 28 of the review), so the fine pass, where every row is near the trip, saw a different background than the coarse pass. At tt 27 C the fine pass read every level from 1.713 to 1.807 V as a 1, and at sf 70 C its lowest level read as a 1 (`signoff run` retention). Fix: each pass reads row 0 once, with the levels of the ramp spread over its 16 data columns, while rows 1 to 15 and the replica column hold one fixed background. Each column's bitline then sees the same unselected cells whatever level it tests. The trip of a 1 is found over ones at vdd + 0.1 V and the trip of a 0 over zeros at the written 0's level, and each stored level is held to its own trip. The fine pass spans two coarse steps centred on the flip, 12 mV a level. At sf 70 C the trips are 1.549 V (1) and 1.538 V (0), at tt 70 C 1.679 and 1.667 V, and both levels hold past the 5 ms record (`signoff sim` retention, schematic).
 
-**The retention figure was the record's length.** The hold ran for 5 ms and printed 5000 us wherever nothing crossed, so retention_us could not fail. Fix: the hold deck runs at gmin 1e-18 S (at 1e-15 S gmin supplied about 40 % of a stored 0's pull-up at 27 C), first over 60 s and then again over one and a half times the first crossing, and a stored 0 that never reaches its trip is an error. The trips are read in the calibration deck itself. Rows 0 and 1 take the replica pattern with ones in data columns 0 to 7 and zeros in 8 to 15, row 2 holds a ramp of eight storage levels in each half, and the ramp row is read at the three settings around the midpoints that the macro bench places (10, 10.5 and 11 LSB). The placed code picks its read, and the trip is interpolated from the latch inputs on both sides of the flip. A code outside the three is read again in a deck of its own. At tt the whole bench took 5.2 minutes of wall time a run on the loaded machine, against about 15 with four trip decks (`signoff sim` retention tt, both tt runs). The 0 under write disturb crosses its trip after 10.5 s at 27 C and 91.6 ms at 70 C, and the resting 1 sits 65 mV and 116 mV above its trip (schematic).
+**The retention figure was the record's length.** The hold ran for 5 ms and printed 5000 us wherever nothing crossed, so retention_us could not fail. Fix: the hold deck runs at gmin 1e-18 S (at 1e-15 S gmin supplied about 40 % of a stored 0's pull-up at 27 C), first over 60 s and then again over one and a half times the first crossing, and a stored 0 that never reaches its trip is an error. The trips are read in the calibration deck itself. Rows 0 and 1 take the replica pattern with ones in data columns 0 to 7 and zeros in 8 to 15, row 2 holds a ramp of eight storage levels in each half, and the ramp row is read at four settings around the midpoints that the calibration places (7.5, 8.5, 9 and 9.5 LSB). The placed code picks its read, and the trip is interpolated from the latch inputs on both sides of the flip. A code outside the four is read again in a deck of its own, which costs about 3.5 minutes on the slower machine. Until the read settings were moved there from 10 to 11 LSB, where the midpoints lay before the read devices became nfet_01v8, every corner took that extra deck. At tt the whole bench took 5.2 minutes of wall time a run on the loaded machine, against about 15 with four trip decks (`signoff sim` retention tt, both tt runs). The 0 under write disturb crosses its trip after 10.5 s at 27 C and 91.6 ms at 70 C, and the resting 1 sits 65 mV and 116 mV above its trip (schematic).
 
 **The first ramp of the one-deck trip read was judged flat.** Below the read device's threshold the latch inputs stay within a few millivolts of each other and wander, so a check for a monotonic ramp over all eight levels failed at tt. Fix: only the two levels on each side of the flip are interpolated and must be monotonic.
 
@@ -447,6 +447,17 @@ The clean-clone `.ci/run` on 07b9884, whose array core ends each cell's p-tap 0.
 | dac, dac_settle, read_device | 47 | under 2.3 | 5.3 |
 
 The faults took 1266 s in signoff's own report.
+
+**The clean-clone CI on 72470f3 did not end within CI's two hours.** With the time-outs doubled, the work of the run on 07b9884 needs about 140 minutes on the slower machine. These changes cut it without easing a row:
+
+- Netlist loading. ngspice expanded each instance of a subcircuit with parameters in about 0.1 s: 1,000 instances of logic_inv took 114 s to load, and 9 s once the inverter had fixed sizes. Loading took 113 s of every deck that places gc_macro and 53 s of every sense_mc deck (hand runs of the decks that signoff wrote, with its start-up file). The gates are now one subcircuit for each size (logic_inv_0p64 to logic_inv_3, logic_nand2_1 and logic_nand2_4, and four timing_delay stages), each listed as a cell, and a sense_mc deck loads in 7.9 s.
+- The macro bench refreshes the checkerboard before reading it, and reads the inverse straight after writing it, so it runs 115 cycles instead of 131.
+- The retention calibration reads its trip ramp at the settings that it places now (see Retention), which saves a deck at every corner and in the standby bench.
+- The idle bench integrates with gear at a 5 ns maximum step, 2.7 minutes a run at ss against about 9 (see Standby).
+- The standby bench runs its macro deck beside the retention calibration, and holds its 32 mismatched cells on the model four at a time.
+- `make test` builds the flow while the tests and the array's configuration run, since only the macro's configuration reads it.
+
+**Fixed sizes moved the figures a little.** A width of 1 um lies on the boundary between two of the kit's nfet_01v8 bins (0.55 to 1 um and 1 to 3 um). The write gate of column 10, a NAND2 with 1 um nfets, took the lower bin inside the subcircuit with parameters and takes the upper one at a fixed size (`show` and `showmod` on the operating point of a sense_mc deck at ss, hand runs). The other widths of the gates were not checked against the bins. In sense_mc at ss without mismatch the smallest latch input moved from 131.0 to 131.7 mV, the raised spread from 89.7 to 88.8 mV and the written 1 from 59.43 to 59.37 mV, with the same code of 9.5 (`signoff sim` sense_mc ss, schematic). The refresh energy rose from 7.30 to 8.15 pJ at tt (`signoff sim` refresh tt, extracted array), inside the specification's 10 pJ. A width on a bin boundary makes a gate's model depend on how the netlist is written, and moving the gates' widths off the boundaries is not done.
 
 ## Cost of the macro bench
 
