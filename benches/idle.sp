@@ -66,7 +66,8 @@ save v(clk) v(dout0) v(rdout) i(vmacro)
 * resolve the leakage with gear integration and a 5 ns step
 * Trapezoidal integration left charge errors of the size of the idle current itself. At
 * ss 0 C it gave 4.28 nA at a 0.5 ns step and no net charge at 2 ns, where gear gives
-* 1.40 nA at both 2 and 5 ns. At ff 70 C both agree within 0.1 %.
+* 1.61 nA at 0.5 ns and 1.40 nA at 2 and 5 ns. At tt gear gives 72.6 nA at 0.5 ns and
+* 72.7 nA at 5 ns, and at ff 70 C both methods agree within 0.1 %.
 tran 0.5n 3u 0 5n
 
 * average over the last microsecond, long after the last edge

@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -32,8 +33,9 @@ PLOT_INTERVALS = (20e-6, 50e-6, 100e-6, 200e-6, 500e-6, 1e-3, 10e-3, 100e-3, 1.0
 # bursts a record holds: enough for 1 ms, at least 4 and at most 20
 BURSTS = (4, 20, 1e-3)
 
-# mismatched lone cells whose leakage gives the retention spread
+# mismatched lone cells whose leakage gives the retention spread, and the model runs at once
 SAMPLES = 32
+MODEL_RUNS = 4
 
 STARTED = time.monotonic()
 
@@ -184,7 +186,7 @@ def mismatch_deck(vdd, count):
 def mismatch_spread(workdir, vdd, params, code, half, count=SAMPLES):
     """Model retention of count mismatched cells: the shortest, the mean and the sigma."""
     model_params.run(mismatch_deck(vdd, count), "mismatch", workdir)
-    times = []
+    paths = []
     for index in range(count):
         sample = dict(params)
         for label in ("idle", "disturb"):
@@ -192,10 +194,19 @@ def mismatch_spread(workdir, vdd, params, code, half, count=SAMPLES):
             sample[f"leak_{label}"] = (data[:, 0], data[:, 1])
         path = workdir / f"mismatch_{index}.txt"
         model_params.write(path, sample, [f"mismatched cell {index}"])
-        idle = model.hold_retention(workdir, path, code, half, disturb=False)
-        disturb = model.hold_retention(workdir, path, code, half, disturb=True)
-        times.append(min(idle, disturb))
-    times = np.array(times) * 1e6
+        paths.append(path)
+
+    # hold each cell on the model, four Icarus runs at a time on one image
+    if not (workdir / "hold_tb.vvp").is_file():
+        model.build(workdir, "hold_tb", model.ROOT / "model/hold_tb.sv")
+
+    def shortest(index):
+        holds = [model.hold_retention(workdir, paths[index], code, half, disturb=disturb,
+                                      tag=f"_{index}") for disturb in (False, True)]
+        return min(holds)
+
+    with ThreadPoolExecutor(max_workers=MODEL_RUNS) as pool:
+        times = np.array(list(pool.map(shortest, range(count)))) * 1e6
     if np.ptp(times) == 0:
         raise StandbyError(f"all {count} mismatched cells hold alike, so the mismatch is not on")
     return times
@@ -210,12 +221,18 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     results = {}
     try:
-        # gc_ctrl's clock per burst first, since it is cheap, then the macro's energy and leakage
+        # gc_ctrl's clock per burst first, since it is cheap
         burst = burst_energy()
-        refresh, idle = refresh_and_idle(workdir, vdd)
 
-        # retention of this corner on transistors, and the model's tables from the same run
-        code, half, _, _, held, (trip_one, trip_zero), record = retention.calibrate(workdir, vdd)
+        # the macro's energy and leakage beside the retention of this corner on transistors
+        # The two decks are independent, so the bench runs them at once, one thread each, and
+        # its time falls from their sum to the longer of them.
+        retention.spiceinit(workdir)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            macro_energy = pool.submit(refresh_and_idle, workdir, vdd)
+            code, half, _, _, held, (trip_one, trip_zero), record = retention.calibrate(workdir,
+                                                                                        vdd)
+            refresh, idle = macro_energy.result()
         waves = retention.hold_to_crossing(workdir, held, trip_one, trip_zero)
         hold = retention.figures(waves, trip_one, trip_zero, held["one"], held["zero"])
         path = retention.model_file(workdir, vdd, code, half, held, record)

@@ -136,6 +136,8 @@ The pnps hold RWLB one Vbe above vss, 0.75 to 0.86 V at SAE, where the pfet foll
 
 At tt the array's own supply takes back 14.7 nA, which the macro's figure nets against the rest, so the periphery draws about 140 nA. The 0.1 uW of the plan is 55.6 nA at 1.8 V. No single block holds enough of it for a local fix to reach that figure, and ref_dac holds about 1 %. A split inside the macro's blocks was not obtained. A 0 V source on every instance of one column, timing_ctrl and one row driver slowed the run from about 2 to more than 17 CPU minutes, where it was stopped, and the devices' own drain currents did not add up to the blocks' supply currents. A deck of one column_io alone, biased as in idle (precharge on, track and sae low, RBL and VREF at vdd from their own sources, the output latch set either way, with a nodeset, because the operating point leaves it halfway), draws 1.9 to 2.2 nA at tt, 0.24 to 0.48 nA in each of its logic gates, and 178 to 224 nA at ff, under 1 CPU s a run. In the macro a column draws 5.1 nA at tt. A 0 V source between the array and the RBL ports of columns 0 and 16 in the scratch macro deck measures 2.80 nA flowing from each column into the array at tt (1.9 CPU minutes), so 47.6 nA of the macro's 125 nA leaves the precharged bitlines into the array, the largest single part. With 0 V sources on every RWLB and row select line and on one write bitline as well (2.0 CPU minutes), 3.0 nA of it comes back out through the 16 RWLB lines into the decoder and 0.08 nA through write bitline 0 (about 1.4 nA if every column is alike), and the rest leaves through the array's own vss and vdd pins. Which devices of the array carry it was not traced. At ff the column's own logic accounts for its share.
 
+**The idle figure depended on the integration method.** At ss 0 C the idle bench's trapezoidal integration gave 4.28 nA at its 0.5 ns step and no net charge at all at 2 ns, while gear gave 1.61 nA at 0.5 ns and 1.40 nA at both 2 and 5 ns. At tt gear gave 72.6 nA at 0.5 ns and 72.7 nA at 5 ns against 70.1 nA from the trapezoidal rule at 0.5 ns, and at ff 70 C the two methods agreed within 0.1 % (7,017 and 7,019 nA). Those are hand runs of the idle decks that signoff wrote for the clean-clone run on 07b9884, with the method and step edited. Which nodes carry the trapezoidal rule's error was not traced. Fix: the idle bench integrates with gear at a 5 ns maximum step, which also cuts a run from about 9 to about 3 minutes on the slower machine.
+
 ## Refresh
 
 **The refresh bench could not see a missing write-back.** Row 0 had been written at full level just before, so a plain read printed the same figure. Fix: row 0 starts 40 mV below vdd, about 70 mV above its trip at tt, and the bench prints energy_pj only when all 17 storage nodes are back above vdd before the next access and the row reads back as ones. A first try at vdd - 80 mV read every cell as 0, below the trip at code 10.5. At tt the refresh costs 6.77 pJ (`signoff sim` refresh tt, schematic), above the 4.90 pJ of a row that needed no restoring.
