@@ -452,14 +452,14 @@ The faults took 1266 s in signoff's own report.
 
 **The clean-clone CI on 72470f3 did not end within CI's two hours.** With the time-outs doubled, the work of the run on 07b9884 needs about 140 minutes on the slower machine. These changes cut it without easing a row:
 
-- Netlist loading. ngspice expanded each instance of a subcircuit with parameters in about 0.1 s: 1,000 instances of logic_inv took 114 s to load, and 9 s once the inverter had fixed sizes. Loading took 113 s of every deck that places gc_macro and 53 s of every sense_mc deck (hand runs of the decks that signoff wrote, with its start-up file). The gates are now one subcircuit for each size (logic_inv_0p64 to logic_inv_3, logic_nand2_1 and logic_nand2_4, and four timing_delay stages), each listed as a cell, and a sense_mc deck loads in 7.9 s.
+- Netlist loading. ngspice expanded each instance of a subcircuit with parameters in about 0.1 s: 1,000 instances of logic_inv took 114 s to load, and 9 s once the inverter had fixed sizes. Loading took 113 s of the macro deck at tt and 53 s of a sense_mc deck at ss (hand runs of the decks that signoff wrote for the run on 07b9884, with its start-up file). The gates are now one subcircuit for each size (logic_inv_0p64 to logic_inv_3, logic_nand2_1 and logic_nand2_4, and four timing_delay stages), each listed as a cell, and a sense_mc deck loads in 7.9 s.
 - The macro bench refreshes the checkerboard before reading it, and reads the inverse straight after writing it, so it runs 115 cycles instead of 131.
 - The retention calibration reads its trip ramp at the settings that it places now (see Retention), which saves a deck at every corner and in the standby bench.
 - The idle bench integrates with gear at a 5 ns maximum step, 2.7 minutes a run at ss against about 9 (see Standby).
 - The standby bench runs its macro deck beside the retention calibration, and holds its 32 mismatched cells on the model four at a time.
 - `make test` builds the flow while the tests and the array's configuration run, since only the macro's configuration reads it.
 
-**Fixed sizes moved the figures a little.** A width of 1 um lies on the boundary between two of the kit's nfet_01v8 bins (0.55 to 1 um and 1 to 3 um). The write gate of column 10, a NAND2 with 1 um nfets, took the lower bin inside the subcircuit with parameters and takes the upper one at a fixed size (`show` and `showmod` on the operating point of a sense_mc deck at ss, hand runs). The other widths of the gates were not checked against the bins. In sense_mc at ss without mismatch the smallest latch input moved from 131.0 to 131.7 mV, the raised spread from 89.7 to 88.8 mV and the written 1 from 59.43 to 59.37 mV, with the same code of 9.5 (`signoff sim` sense_mc ss, schematic). The refresh energy rose from 7.30 to 8.15 pJ at tt (`signoff sim` refresh tt, extracted array), inside the specification's 10 pJ. A width on a bin boundary makes a gate's model depend on how the netlist is written, and moving the gates' widths off the boundaries is not done.
+**Fixed sizes moved the figures.** A width of 1 um lies on the boundary between two of the kit's nfet_01v8 bins (0.55 to 1 um and 1 to 3 um). The write gate of column 10, a NAND2 with 1 um nfets, took the lower bin inside the subcircuit with parameters and takes the upper one at a fixed size (`show` and `showmod` on the operating point of a sense_mc deck at ss, hand runs). The other widths of the gates were not checked against the bins. In sense_mc at ss without mismatch the smallest latch input moved from 131.0 to 131.7 mV, the raised spread from 89.7 to 88.8 mV and the written 1 from 59.43 to 59.37 mV, with the same code of 9.5 (`signoff sim` sense_mc ss, schematic). The refresh energy rose by 12 %, from 7.30 to 8.15 pJ at tt (`signoff sim` refresh tt, extracted array), inside the specification's 10 pJ but over the plan's 7 pJ, and which gate's bin moved it was not traced. A width on a bin boundary makes a gate's model depend on how the netlist is written, and moving the gates' widths off the boundaries is not done.
 
 ## Cost of the macro bench
 
