@@ -339,8 +339,9 @@ finding belongs to a part that is not built yet, the row says so, and the part s
      - Row 0 starts 40 mV below vdd, about 70 mV above its read trip at tt, and the bench
        prints ``energy_pj`` only when all 17 storage nodes of row 0 are back above vdd
        before the next access and the row reads back as ones. 6.77 pJ at tt (``signoff
-       sim`` refresh tt, schematic), and 7.30 pJ on the extracted array with the bitline
-       freeze and the nfet_01v8 read devices (last clean-clone ``signoff run``). A planted fault
+       sim`` refresh tt, schematic), and 8.15 pJ on the extracted array with the bitline
+       freeze, the nfet_01v8 read devices and fixed-size gates (clean-clone ``signoff run``
+       on e436e1f). A planted fault
        starts the write chain from we alone, so a refresh leaves its row decayed. On the
        extracted array it gave restored 0 with all 17 cells still reading 1, so the row
        ``refresh_restored`` fails by value (``signoff sim`` refresh tt on a patched copy).
@@ -513,23 +514,26 @@ what the benches measure, from the runs named in each line.
      - Run
    * - Window at the bitlines, fresh data, worst background
      - at least 250 mV at SAE, every corner
-     - 273.0 mV at the bitlines (ss) and 265.4 mV at the latch inputs (sf), the smallest
-       of the five corners (extracted array), 15 mV over the plan
-     - ``signoff sim signoff/gc_array.toml array_window`` at each corner (rows
+     - 271.4 mV at the bitlines and 266.8 mV at the latch inputs (both ss), the smallest
+       of the corners that the rows run (extracted array), 16 mV over the plan
+     - clean-clone ``signoff run signoff/gc_array.toml`` on e436e1f (rows
        ``array_window`` and ``array_window_held``, run at ss and sf)
    * - Raised RWLB level, row of ones against row of zeros
      - within 50 mV, every corner
-     - 90 (ss) to 236 mV (ff) apart as the wordline ends, 155 mV at tt
-     - clean-clone ``signoff run``, sense_mc, sense path (row ``raised_level``, in
+     - 89 (ss) to 235 mV (ff) apart as the wordline ends
+     - clean-clone ``signoff run`` on e436e1f, sense_mc, sense path (row ``raised_level``, in
        ``signoff/pending``)
    * - Idle leakage, tt 27 C
      - at most 0.1 uW
-     - 0.126 uW
-     - clean-clone ``signoff run``, idle tt at a 0.5 ns step (extracted array)
+     - 0.131 uW
+     - clean-clone ``signoff run`` on e436e1f, idle tt, gear at a 5 ns step (extracted
+       array)
    * - Refresh energy, all rows ones
      - at most 7 pJ a row
-     - 7.30 pJ in the refresh bench, 7.33 pJ in the standby bench's own refresh deck
-     - clean-clone ``signoff run``, refresh tt and standby tt (extracted array)
+     - 8.15 pJ in the refresh bench, over the plan since the gates took fixed sizes
+       (7.30 pJ before), and 7.33 pJ in the standby bench's own refresh deck
+     - clean-clone ``signoff run`` on e436e1f, refresh tt and standby tt (extracted
+       array)
    * - gc_ctrl's energy per refresh burst, with clock gating
      - about 30 pJ
      - 72.9 pJ over 17 cycles (3.0 pJ a cycle in the clock network and register clock
@@ -537,13 +541,14 @@ what the benches measure, from the runs named in each line.
      - ``python3 -m meetmargin.burst`` on ``make flow`` (routed netlist, tt Liberty)
    * - Standby at tt 27 C, every row each 50 us
      - about 2.9 uW (refresh 2.2, clock 0.6, idle 0.1)
-     - 3.94 uW (refresh 2.35, burst 1.46, idle 0.14), inside the 6 uW limit
-     - clean-clone ``signoff run``, standby tt (model on block simulations of the
-       extracted array)
+     - 3.94 uW (refresh 2.35, burst 1.46, idle 0.13), inside the 6 uW limit
+     - clean-clone ``signoff run`` on e436e1f, standby tt (model on block simulations of
+       the extracted array)
    * - CPU per run
      - macro 10 min, sense_mc 1.5 min, retention 4 min, dac and refresh 2 min; the whole
        of CI under 220 CPU minutes, later at most 530 (row 61)
-     - macro 50.0 to 55.1 min, sense_mc 2.1 to 4.0 min, retention 6.2 to 8.3 min, idle 4.5
-       to 4.8 min, refresh 3.3 min; 530.6 CPU minutes in all
-     - clean-clone ``.ci/run`` on a2ad701 (``/usr/bin/time``; each run's wall time from
+     - macro 61.1 to 67.9 min, sense_mc 3.3 to 5.1 min, retention 4.7 to 6.5 min, idle
+       1.7 to 1.9 min, refresh 2.2 min; 616.8 CPU minutes and 89.3 minutes in all on an
+       8-core Xeon at 2.0 GHz, where the run on 07b9884 took 863.7 and 140.2
+     - clean-clone ``.ci/run`` on e436e1f (``/usr/bin/time``; each run's wall time from
        its folder's file times, one thread a run)

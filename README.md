@@ -31,19 +31,19 @@ The table below is the last `signoff run signoff/meetmargin.toml` on this tree, 
 |---|---|---|---|---|---|---|---|
 | Checkerboard and inverse at 20 MHz after calibration, bit errors, typical (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Checkerboard and inverse at 20 MHz after calibration, bit errors (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Read access, read wordline asserted to latched output (extracted array) | at most 8 | 4.8032 | ns | ss | 1.6171 | 4.8032 | met on the schematic |
+| Read access, read wordline asserted to latched output (extracted array) | at most 8 | 4.8182 | ns | ss | 1.6148 | 4.8182 | met on the schematic |
 | Clock cycles from reset release to the end of the reference search (transistors) | at most 64 | 28 | cycles | tt | 28 | 28 | met on the schematic |
-| Calibrated reference against the replica midpoint (transistors) | at most 1 | 0.15755 | LSB | sf | 0.037661 | 0.15755 | met on the schematic |
+| Calibrated reference against the replica midpoint (transistors) | at most 1 | 0.59627 | LSB | sf | 0.070276 | 0.59627 | met on the schematic |
 | Column latches that misread either replica level at the calibrated code, 20 mismatch samples (transistors) | at most 0 | 0 |  | ss sample 1 | 0 | 0 | met on the schematic |
 | Reference DAC step, largest of the 15 (transistors) | at most 40 | 35.36 | mV | ff | 28.84 | 35.36 | met on the schematic |
-| Retention at 70 C with the calibrated reference (extracted array) | at least 10 | 42499 | us | fs temp=70 | 42499 | 1.0056e+05 | met on the schematic |
-| Retention at 27 C with the calibrated reference (extracted array) | at least 100 | 1.0204e+07 | us | tt | 1.0204e+07 | 1.0204e+07 | met on the schematic |
-| Retention at 70 C, stretch (extracted array) | at least 40 | 42499 | us | fs temp=70 | 42499 | 1.0056e+05 | met on the schematic (stretch) |
-| Energy of one row refresh, all ones, 1.8 V and 27 C (extracted array) | at most 10 | 7.298 | pJ | tt | 7.298 | 7.298 | met on the schematic |
-| Standby power with every row refreshed each 50 us, typical and 27 C (model) | at most 6 | 3.9424 | uW | tt | 3.9424 | 3.9424 | met on the schematic |
-| Standby power with refresh at half the 27 C retention, stretch (model) | at most 1 | 0.13872 | uW | tt | 0.13872 | 0.13872 | met on the schematic (stretch) |
-| Model retention against the extracted array at 70 C | at most 20 | 0.49604 | % | sf temp=70 | 0.2866 | 0.49604 | met on the schematic |
-| Model retention against the extracted array at 27 C | at most 20 | 0.15347 | % | tt | 0.15347 | 0.15347 | met on the schematic |
+| Retention at 70 C with the calibrated reference (extracted array) | at least 10 | 42718 | us | fs temp=70 | 42718 | 96475 | met on the schematic |
+| Retention at 27 C with the calibrated reference (extracted array) | at least 100 | 1.0216e+07 | us | tt | 1.0216e+07 | 1.0216e+07 | met on the schematic |
+| Retention at 70 C, stretch (extracted array) | at least 40 | 42718 | us | fs temp=70 | 42718 | 96475 | met on the schematic (stretch) |
+| Energy of one row refresh, all ones, 1.8 V and 27 C (extracted array) | at most 10 | 8.1521 | pJ | tt | 8.1521 | 8.1521 | met on the schematic |
+| Standby power with every row refreshed each 50 us, typical and 27 C (model) | at most 6 | 3.938 | uW | tt | 3.938 | 3.938 | met on the schematic |
+| Standby power with refresh at half the 27 C retention, stretch (model) | at most 1 | 0.1346 | uW | tt | 0.1346 | 0.1346 | met on the schematic (stretch) |
+| Model retention against the extracted array at 70 C | at most 20 | 0.42199 | % | sf temp=70 | 0.18357 | 0.42199 | met on the schematic |
+| Model retention against the extracted array at 27 C | at most 20 | 0.043376 | % | tt | 0.043376 | 0.043376 | met on the schematic |
 | Self-checking bench of the controller around the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Longest reference search over the bench's replica levels (model) | at most 64 | 29 | cycles | tt | 29 | 29 | met on the schematic |
 | Controller outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
@@ -51,19 +51,19 @@ The table below is the last `signoff run signoff/meetmargin.toml` on this tree, 
 | Worst hold slack of the routed controller, slow and fast, 5% derate | at least 0 | 0.1789 | ns | tt | 0.1789 | 0.1789 | met |
 | Detailed-route and antenna violations of the routed controller | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Read and timing devices of the bit cell, the timing cell and the extracted array that are not nfet_01v8 | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Reference DAC step, largest of the 15, 20 mismatch samples (transistors) | at most 40 | 37.08 | mV | ff sample 6 | 29.46 | 37.08 | met on the schematic |
-| Supply power with the clock stopped, ce low and the latches set, typical and 27 C (transistors) | at most 0.1 | 0.12622 | uW | tt | 0.12622 | 0.12622 | missed on the schematic |
-| Supply power with the clock stopped, ce low and the latches set (transistors) | at most 6 | 13.898 | uW | ff | 0.006928 | 13.898 | missed on the schematic |
-| Reference settling within 1/8 LSB after dac_en rises, with the 17 hold loads (transistors) | at most 20 | 33.857 | ns | ss | 33.857 | 33.857 | missed on the schematic |
-| Raised RWLB level as the wordline ends, row 0 of ones against row 1 of zeros (transistors, sense path) | at most 50 | 236.39 | mV | ff | 89.689 | 236.39 | missed on the schematic |
-| Highest written 1 of row 0 above vdd (transistors, sense path) | at most 100 | 95.302 | mV | ff | 59.427 | 95.302 | met on the schematic |
+| Reference DAC step, largest of the 15, 20 mismatch samples (transistors) | at most 40 | 36.64 | mV | ff sample 18 | 29.44 | 36.64 | met on the schematic |
+| Supply power with the clock stopped, ce low and the latches set, typical and 27 C (transistors) | at most 0.1 | 0.13092 | uW | tt | 0.13092 | 0.13092 | missed on the schematic |
+| Supply power with the clock stopped, ce low and the latches set (transistors) | at most 6 | 13.892 | uW | ff | 0.0026032 | 13.892 | missed on the schematic |
+| Reference settling within 1/8 LSB after dac_en rises, with the 17 hold loads (transistors) | at most 20 | 33.858 | ns | ss | 33.858 | 33.858 | missed on the schematic |
+| Raised RWLB level as the wordline ends, row 0 of ones against row 1 of zeros (transistors, sense path) | at most 50 | 235.18 | mV | ff | 88.778 | 235.18 | missed on the schematic |
+| Highest written 1 of row 0 above vdd (transistors, sense path) | at most 100 | 95.038 | mV | ff | 59.365 | 95.038 | met on the schematic |
 | Columns that misread either row after calibrating with row 0's data columns at zero (transistors, sense path) | at most 0 | 0 |  | ff row0_data=0 | 0 | 0 | met on the schematic |
 | Storage nodes of the refreshed row back above vdd before the next access, of 17 (transistors) | at least 17 | 17 |  | tt | 17 | 17 | met on the schematic |
 <!-- results: end -->
 
-The table comes from the clean-clone run of `.ci/run` on commit a2ad701 (82.9 minutes on an 8-core machine, 530.6 CPU minutes), which ended SIGNOFF PASS on signoff/gc_array.toml and SIGNOFF OPEN on signoff/meetmargin.toml, every failed row of the latter being listed in `signoff/pending`. The clean-clone run on commit 07b9884, on a slower 8-core machine, gave the same figure in every row but the flow's three, whose bench did not finish within its time-out there; the design notes (CPU time) give that run and the doubled time-outs since. On the extracted array the macro calibrates itself in 28 cycles and reads the checkerboard and its inverse at 20 MHz without a bit error at all five corners, every row refreshed before it is read. The read access takes 1.62 to 4.80 ns. A stored level holds for 10.2 s at tt 27 C and 42.5 to 101 ms at 70 C, and the real-number model gives the same retention within 0.5 % at every corner. The model puts the standby power at 3.94 uW with every row refreshed each 50 us and 0.139 uW at half the 27 C retention. The controller's testbench and reset test around the model pass, the routed controller has 1.31 ns of setup slack and 0.18 ns of hold slack with no route or antenna violation, and the planted faults in the refresh, the reference's footer (caught by the model's standby power), the controller's search and the array's layout are all caught. Every read and timing device of the cells and the extracted array is an nfet_01v8. The array core passes DRC and LVS with a read window of 273.0 mV at the bitlines (ss) and 265.4 mV at the latch inputs (sf).
+The table comes from the clean-clone run of `.ci/run` on commit e436e1f (89.3 minutes on an 8-core Intel Xeon at 2.0 GHz, 616.8 CPU minutes), which ended SIGNOFF PASS on signoff/gc_array.toml and SIGNOFF OPEN on signoff/meetmargin.toml, every failed row of the latter being listed in `signoff/pending`. On the extracted array the macro calibrates itself in 28 cycles and reads the checkerboard and its inverse at 20 MHz without a bit error at all five corners, the checkerboard refreshed before it is read. The read access takes 1.61 to 4.82 ns. A stored level holds for 10.2 s at tt 27 C and 42.7 to 96.5 ms at 70 C, and the real-number model gives the same retention within 0.5 % at every corner. The model puts the standby power at 3.94 uW with every row refreshed each 50 us and 0.135 uW at half the 27 C retention. The controller's testbench and reset test around the model pass, the routed controller has 1.31 ns of setup slack and 0.18 ns of hold slack with no route or antenna violation, and the planted faults in the refresh, the reference's footer (caught by the model's standby power), the controller's search and the array's layout are all caught. Every read and timing device of the cells and the extracted array is an nfet_01v8. The array core passes DRC and LVS with a read window of 271.4 mV at the bitlines and 266.8 mV at the latch inputs (both at ss).
 
-What is not met: the idle supply (0.126 uW at tt 27 C against the plan's 0.1 uW, 13.9 uW at ff 1.98 V 70 C against 6 uW), the reference's settling (33.9 ns at ss against 20 ns) and the raised read-wordline level (90 to 236 mV between a row of ones and a row of zeros, against 50 mV). CI's cost of 530.6 CPU minutes (863.7 on the slower machine) is over the 530 allowed, and a 2-core machine would not finish it within 120 minutes. `signoff/pending` gives the best figure and the reason for each. The datasheet is doc/datasheet.md.
+What is not met: the idle supply (0.131 uW at tt 27 C against the plan's 0.1 uW, 13.9 uW at ff 1.98 V 70 C against 6 uW), the reference's settling (33.9 ns at ss against 20 ns) and the raised read-wordline level (89 to 235 mV between a row of ones and a row of zeros, against 50 mV). CI's cost of 616.8 CPU minutes on that machine is over the 530 allowed, and a 2-core machine would not finish it within 120 minutes (design notes, CPU time). `signoff/pending` gives the best figure and the reason for each. The datasheet is doc/datasheet.md.
 
 ## Tools
 

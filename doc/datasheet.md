@@ -56,7 +56,7 @@ gc_ctrl samples every user input, and changes every user output, on the falling 
 | Clock period | 50 | ns | 20 MHz |
 | Request to access | 0.5 | cycles | The access runs in the high phase after the falling edge that takes the request |
 | Read latency | 1 | cycle | rdata is valid after the falling edge that follows the access |
-| Read access, RWLB falling to latched output | 1.62 to 4.80 | ns | Inside gc_macro, extracted array, every corner, checkerboard and its inverse |
+| Read access, RWLB falling to latched output | 1.61 to 4.82 | ns | Inside gc_macro, extracted array, every corner, checkerboard and its inverse |
 | Calibration after reset | 28 | cycles | 16 refreshes that write the replica pattern, two searches of 5 reads, then the code is applied |
 | Refresh burst | 16 | cycles | One row a cycle, plus the handshake |
 
@@ -72,20 +72,20 @@ When cal_fail is high, the search for a replica ended at an end of its range, an
 
 ## Refresh and standby
 
-A stored 0 rises towards its read trip through the write device's drain junction, and this sets the retention. On the extracted array with the calibrated reference a level holds for 10.2 s at tt 27 C and for 42.5 ms (fs) to 101 ms (ff) at 70 C, with a 0 under write disturb crossing first. Over 32 lone cells with the kit's mismatch the model gives a shortest retention of 8.64 s at tt 27 C, against 10.1 s on average.
+A stored 0 rises towards its read trip through the write device's drain junction, and this sets the retention. On the extracted array with the calibrated reference a level holds for 10.2 s at tt 27 C and for 42.7 ms (fs) to 96.5 ms (ff) at 70 C, with a 0 under write disturb crossing first. Over 32 lone cells with the kit's mismatch the model gives a shortest retention of 8.64 s at tt 27 C, against 10.1 s on average.
 
 In standby you raise rfsh_req at a fixed interval, keep clocking gc_ctrl until you have seen busy high at a rising edge, lower the request, clock on until busy is low, and stop the clock low. A burst refreshes all 16 rows in 17 cycles. Any interval up to half the retention at the hottest temperature of use keeps the data. The standby power at tt 27 C comes from the model on block simulations of the macro and on the routed gc_ctrl:
 
 | Refresh interval | Standby power |
 |---|---|
-| 20 us | 9.65 uW |
+| 20 us | 9.64 uW |
 | 50 us | 3.94 uW |
 | 100 us | 2.04 uW |
-| 1 ms | 0.329 uW |
-| 100 ms | 0.141 uW |
-| 5.10 s (half the 27 C retention) | 0.139 uW |
+| 1 ms | 0.325 uW |
+| 100 ms | 0.136 uW |
+| 5.11 s (half the 27 C retention) | 0.135 uW |
 
-At 50 us, 2.35 uW of it is the 16 row refreshes (7.33 pJ each), 1.46 uW is gc_ctrl over the burst (72.9 pJ, of which the clock network and the register clock pins take 3.0 pJ a cycle) and 0.14 uW is idle leakage. The figures come from the standby bench at tt in the last clean-clone run of `.ci/run` (model on block simulations of the extracted array and on the routed gc_ctrl).
+At 50 us, 2.35 uW of it is the 16 row refreshes (7.33 pJ each), 1.46 uW is gc_ctrl over the burst (72.9 pJ, of which the clock network and the register clock pins take 3.0 pJ a cycle) and 0.13 uW is idle leakage. The figures come from the standby bench at tt in the last clean-clone run of `.ci/run` (model on block simulations of the extracted array and on the routed gc_ctrl).
 
 A stored 1 is lost if the supply rises by more than 0.18 V between its last refresh and its next read, because SAE is timed from a device whose gate follows the present supply. Refresh every row after such a rise before you read it.
 
@@ -99,19 +99,19 @@ Every row of the specification, and the project's own rows, from the last clean-
 |---|---|---|---|---|---|---|
 | Checkerboard and inverse at 20 MHz after calibration, bit errors, typical (transistors) | 0 | at most 0 | 0 |  | met on the schematic | `signoff run signoff/meetmargin.toml`, bench macro, tt; extracted array, schematic periphery, gc_ctrl in Icarus |
 | Checkerboard and inverse at 20 MHz after calibration, bit errors (transistors) | 0 | at most 0 | 0 |  | met on the schematic | `signoff run signoff/meetmargin.toml`, bench macro, tt; extracted array, schematic periphery, gc_ctrl in Icarus |
-| Read access, read wordline asserted to latched output (extracted array) | 4.8032 | at most 8 | 3.197 | ns | met on the schematic | `signoff run signoff/meetmargin.toml`, bench macro, ss; extracted array, schematic periphery, gc_ctrl in Icarus |
+| Read access, read wordline asserted to latched output (extracted array) | 4.8182 | at most 8 | 3.182 | ns | met on the schematic | `signoff run signoff/meetmargin.toml`, bench macro, ss; extracted array, schematic periphery, gc_ctrl in Icarus |
 | Clock cycles from reset release to the end of the reference search (transistors) | 28 | at most 64 | 36 | cycles | met on the schematic | `signoff run signoff/meetmargin.toml`, bench macro, tt; extracted array, schematic periphery, gc_ctrl in Icarus |
-| Calibrated reference against the replica midpoint (transistors) | 0.15755 | at most 1 | 0.8425 | LSB | met on the schematic | `signoff run signoff/meetmargin.toml`, bench macro, sf; extracted array, schematic periphery, gc_ctrl in Icarus |
+| Calibrated reference against the replica midpoint (transistors) | 0.59627 | at most 1 | 0.4037 | LSB | met on the schematic | `signoff run signoff/meetmargin.toml`, bench macro, sf; extracted array, schematic periphery, gc_ctrl in Icarus |
 | Column latches that misread either replica level at the calibrated code, 20 mismatch samples (transistors) | 0 | at most 0 | 0 |  | met on the schematic | `signoff run signoff/meetmargin.toml`, bench sense_mc, ss sample 1; schematic sense path |
 | Reference DAC step, largest of the 15 (transistors) | 35.36 | at most 40 | 4.64 | mV | met on the schematic | `signoff run signoff/meetmargin.toml`, bench dac, ff; schematic |
-| Retention at 70 C with the calibrated reference (extracted array) | 42499 | at least 10 | 4.249e+04 | us | met on the schematic | `signoff run signoff/meetmargin.toml`, bench retention, fs temp=70; extracted array, schematic periphery |
-| Retention at 27 C with the calibrated reference (extracted array) | 1.0204e+07 | at least 100 | 1.02e+07 | us | met on the schematic | `signoff run signoff/meetmargin.toml`, bench retention, tt; extracted array, schematic periphery |
-| Retention at 70 C, stretch (extracted array) | 42499 | at least 40 | 4.246e+04 | us | met on the schematic (stretch) | `signoff run signoff/meetmargin.toml`, bench retention, fs temp=70; extracted array, schematic periphery |
-| Energy of one row refresh, all ones, 1.8 V and 27 C (extracted array) | 7.298 | at most 10 | 2.702 | pJ | met on the schematic | `signoff run signoff/meetmargin.toml`, bench refresh, tt; extracted array, schematic periphery |
-| Standby power with every row refreshed each 50 us, typical and 27 C (model) | 3.9424 | at most 6 | 2.058 | uW | met on the schematic | `signoff run signoff/meetmargin.toml`, bench standby, tt; model, from block simulations and gc_ctrl's routed netlist |
-| Standby power with refresh at half the 27 C retention, stretch (model) | 0.13872 | at most 1 | 0.8613 | uW | met on the schematic (stretch) | `signoff run signoff/meetmargin.toml`, bench standby, tt; model, from block simulations and gc_ctrl's routed netlist |
-| Model retention against the extracted array at 70 C | 0.49604 | at most 20 | 19.5 | % | met on the schematic | `signoff run signoff/meetmargin.toml`, bench retention, sf temp=70; model against the extracted array |
-| Model retention against the extracted array at 27 C | 0.15347 | at most 20 | 19.85 | % | met on the schematic | `signoff run signoff/meetmargin.toml`, bench retention, tt; model against the extracted array |
+| Retention at 70 C with the calibrated reference (extracted array) | 42718 | at least 10 | 4.271e+04 | us | met on the schematic | `signoff run signoff/meetmargin.toml`, bench retention, fs temp=70; extracted array, schematic periphery |
+| Retention at 27 C with the calibrated reference (extracted array) | 1.0216e+07 | at least 100 | 1.022e+07 | us | met on the schematic | `signoff run signoff/meetmargin.toml`, bench retention, tt; extracted array, schematic periphery |
+| Retention at 70 C, stretch (extracted array) | 42718 | at least 40 | 4.268e+04 | us | met on the schematic (stretch) | `signoff run signoff/meetmargin.toml`, bench retention, fs temp=70; extracted array, schematic periphery |
+| Energy of one row refresh, all ones, 1.8 V and 27 C (extracted array) | 8.1521 | at most 10 | 1.848 | pJ | met on the schematic | `signoff run signoff/meetmargin.toml`, bench refresh, tt; extracted array, schematic periphery |
+| Standby power with every row refreshed each 50 us, typical and 27 C (model) | 3.938 | at most 6 | 2.062 | uW | met on the schematic | `signoff run signoff/meetmargin.toml`, bench standby, tt; model, from block simulations and gc_ctrl's routed netlist |
+| Standby power with refresh at half the 27 C retention, stretch (model) | 0.1346 | at most 1 | 0.8654 | uW | met on the schematic (stretch) | `signoff run signoff/meetmargin.toml`, bench standby, tt; model, from block simulations and gc_ctrl's routed netlist |
+| Model retention against the extracted array at 70 C | 0.42199 | at most 20 | 19.58 | % | met on the schematic | `signoff run signoff/meetmargin.toml`, bench retention, sf temp=70; model against the extracted array |
+| Model retention against the extracted array at 27 C | 0.043376 | at most 20 | 19.96 | % | met on the schematic | `signoff run signoff/meetmargin.toml`, bench retention, tt; model against the extracted array |
 | Self-checking bench of the controller around the model, failed checks | 0 | at most 0 | 0 |  | met on the schematic | `signoff run signoff/meetmargin.toml`, bench logic, tt; RTL in Icarus around the model |
 | Longest reference search over the bench's replica levels (model) | 29 | at most 64 | 35 | cycles | met on the schematic | `signoff run signoff/meetmargin.toml`, bench logic, tt; RTL in Icarus around the model |
 | Controller outputs unknown after reset in Icarus | 0 | at most 0 | 0 |  | met on the schematic | `signoff run signoff/meetmargin.toml`, bench logic, tt; RTL in Icarus around the model |
@@ -119,16 +119,16 @@ Every row of the specification, and the project's own rows, from the last clean-
 | Worst hold slack of the routed controller, slow and fast, 5% derate | 0.1789 | at least 0 | 0.1789 | ns | met | `signoff run signoff/meetmargin.toml`, bench flow, tt; routed gc_ctrl, OpenROAD |
 | Detailed-route and antenna violations of the routed controller | 0 | at most 0 | 0 |  | met | `signoff run signoff/meetmargin.toml`, bench flow, tt; routed gc_ctrl, OpenROAD |
 | Read and timing devices of the bit cell, the timing cell and the extracted array that are not nfet_01v8 | 0 | at most 0 | 0 |  | met on the schematic | `signoff run signoff/meetmargin.toml`, bench read_device, tt; netlists of the schematic cells and the extracted array |
-| Reference DAC step, largest of the 15, 20 mismatch samples (transistors) | 37.08 | at most 40 | 2.92 | mV | met on the schematic | `signoff run signoff/meetmargin.toml`, bench dac, ff sample 6; schematic |
-| Supply power with the clock stopped, ce low and the latches set, typical and 27 C (transistors) | 0.12622 | at most 0.1 | -0.02622 | uW | missed on the schematic | `signoff run signoff/meetmargin.toml`, bench idle, tt; extracted array, schematic periphery |
-| Supply power with the clock stopped, ce low and the latches set (transistors) | 13.898 | at most 6 | -7.898 | uW | missed on the schematic | `signoff run signoff/meetmargin.toml`, bench idle, ff; extracted array, schematic periphery |
-| Reference settling within 1/8 LSB after dac_en rises, with the 17 hold loads (transistors) | 33.857 | at most 20 | -13.86 | ns | missed on the schematic | `signoff run signoff/meetmargin.toml`, bench dac_settle, ss; schematic |
-| Raised RWLB level as the wordline ends, row 0 of ones against row 1 of zeros (transistors, sense path) | 236.39 | at most 50 | -186.4 | mV | missed on the schematic | `signoff run signoff/meetmargin.toml`, bench sense_mc, ff; schematic sense path |
-| Highest written 1 of row 0 above vdd (transistors, sense path) | 95.302 | at most 100 | 4.698 | mV | met on the schematic | `signoff run signoff/meetmargin.toml`, bench sense_mc, ff; schematic sense path |
+| Reference DAC step, largest of the 15, 20 mismatch samples (transistors) | 36.64 | at most 40 | 3.36 | mV | met on the schematic | `signoff run signoff/meetmargin.toml`, bench dac, ff sample 18; schematic |
+| Supply power with the clock stopped, ce low and the latches set, typical and 27 C (transistors) | 0.13092 | at most 0.1 | -0.03092 | uW | missed on the schematic | `signoff run signoff/meetmargin.toml`, bench idle, tt; extracted array, schematic periphery |
+| Supply power with the clock stopped, ce low and the latches set (transistors) | 13.892 | at most 6 | -7.892 | uW | missed on the schematic | `signoff run signoff/meetmargin.toml`, bench idle, ff; extracted array, schematic periphery |
+| Reference settling within 1/8 LSB after dac_en rises, with the 17 hold loads (transistors) | 33.858 | at most 20 | -13.86 | ns | missed on the schematic | `signoff run signoff/meetmargin.toml`, bench dac_settle, ss; schematic |
+| Raised RWLB level as the wordline ends, row 0 of ones against row 1 of zeros (transistors, sense path) | 235.18 | at most 50 | -185.2 | mV | missed on the schematic | `signoff run signoff/meetmargin.toml`, bench sense_mc, ff; schematic sense path |
+| Highest written 1 of row 0 above vdd (transistors, sense path) | 95.038 | at most 100 | 4.962 | mV | met on the schematic | `signoff run signoff/meetmargin.toml`, bench sense_mc, ff; schematic sense path |
 | Columns that misread either row after calibrating with row 0's data columns at zero (transistors, sense path) | 0 | at most 0 | 0 |  | met on the schematic | `signoff run signoff/meetmargin.toml`, bench sense_mc, ff row0_data=0; schematic sense path |
 | Storage nodes of the refreshed row back above vdd before the next access, of 17 (transistors) | 17 | at least 17 | 0 |  | met on the schematic | `signoff run signoff/meetmargin.toml`, bench refresh, tt; extracted array, schematic periphery |
-| Bitline window at SAE, highest read 1 over ones against lowest read 0, 17 columns (extracted array) | 273 | at least 250 | 23 | mV | met | `signoff run signoff/gc_array.toml`, bench array_window, ss; extracted array |
-| Window on the latch inputs at SAE, highest held 1 over ones against lowest held 0, 17 columns (extracted array) | 265.37 | at least 250 | 15.37 | mV | met | `signoff run signoff/gc_array.toml`, bench array_window, sf; extracted array |
+| Bitline window at SAE, highest read 1 over ones against lowest read 0, 17 columns (extracted array) | 271.42 | at least 250 | 21.42 | mV | met | `signoff run signoff/gc_array.toml`, bench array_window, ss; extracted array |
+| Window on the latch inputs at SAE, highest held 1 over ones against lowest held 0, 17 columns (extracted array) | 266.75 | at least 250 | 16.75 | mV | met | `signoff run signoff/gc_array.toml`, bench array_window, ss; extracted array |
 <!-- figures: end -->
 
 ## Area

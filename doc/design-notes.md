@@ -461,6 +461,20 @@ The faults took 1266 s in signoff's own report.
 
 **Fixed sizes moved the figures.** A width of 1 um lies on the boundary between two of the kit's nfet_01v8 bins (0.55 to 1 um and 1 to 3 um). The write gate of column 10, a NAND2 with 1 um nfets, took the lower bin inside the subcircuit with parameters and takes the upper one at a fixed size (`show` and `showmod` on the operating point of a sense_mc deck at ss, hand runs). The other widths of the gates were not checked against the bins. In sense_mc at ss without mismatch the smallest latch input moved from 131.0 to 131.7 mV, the raised spread from 89.7 to 88.8 mV and the written 1 from 59.43 to 59.37 mV, with the same code of 9.5 (`signoff sim` sense_mc ss, schematic). The refresh energy rose by 12 %, from 7.30 to 8.15 pJ at tt (`signoff sim` refresh tt, extracted array), inside the specification's 10 pJ but over the plan's 7 pJ, and which gate's bin moved it was not traced. A width on a bin boundary makes a gate's model depend on how the netlist is written, and moving the gates' widths off the boundaries is not done.
 
+The clean-clone `.ci/run` on e436e1f, with these changes, took 89.3 minutes and 616.8 CPU minutes on the same slower machine (`/usr/bin/time -v`, empty HOME), against 140.2 and 863.7 on 07b9884. It ended SIGNOFF PASS on signoff/gc_array.toml and SIGNOFF OPEN on signoff/meetmargin.toml with every failed row in signoff/pending. The tests, the array's configuration and the flow took the first 8 minutes, the macro's benches the next 74, and its planted faults the last 7.5. The mismatch samples of sense_mc drew other values than before, since the netlist's instances changed (the smallest latch input of sample 1 at ss went from 117.9 to 69.8 mV). No sample misread, and the smallest latch input over the 40 samples is now 47.7 mV (sample 13 at ss) against 72.2 mV (sample 15 at ss) in the earlier draw, while the run without mismatch at ss gives 131.7 against 131.0 mV. Times as in the table above:
+
+| Bench | Runs | Minutes a run | Minutes in all |
+|---|---|---|---|
+| macro | 5 | 61.1 to 67.9 | 321.7 |
+| sense_mc | 46 | 3.3 to 5.1 | 194.3 |
+| retention, with the model | 6 | 4.7 to 6.5 | 33.8 |
+| idle | 5 | 1.7 to 1.9 | 8.7 |
+| standby (two decks at once for part of its run) | 1 | 7.1 | 7.1 |
+| flow, logic, refresh | 3 | 2.2 to 6.2 | 13.3 |
+| dac, dac_settle, read_device | 47 | under 1.3 | 3.6 |
+
+The faults took 451 s in signoff's own report: 7.5 minutes for ref_dac_footer_on (the standby bench), 4.7 for search_weight_early and 3.0 for refresh_no_writeback. The gc_array configuration ended in about 6 minutes.
+
 ## Cost of the macro bench
 
 On the extracted array the macro bench costs about 44 CPU minutes a corner with the configuration's options, against 32 on the schematic array. Almost all of it is the transient itself. In a 0.75 us run of the bench at tt, device evaluation took 73 % of the analysis time and the LU factorisation 15 %, at about 5 Newton iterations for each time point. An active cycle takes 250 to 300 accepted time points and an idle cycle about 160, because the 0.5 ns maximum step sets the step through most of a quiet phase.
