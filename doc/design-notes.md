@@ -477,7 +477,7 @@ The faults took 451 s in signoff's own report: 7.5 minutes for ref_dac_footer_on
 
 ## Cost of the macro bench
 
-On the extracted array the macro bench costs about 44 CPU minutes a corner with the configuration's options, against 32 on the schematic array. Almost all of it is the transient itself. In a 0.75 us run of the bench at tt, device evaluation took 73 % of the analysis time and the LU factorisation 15 %, at about 5 Newton iterations for each time point. An active cycle takes 250 to 300 accepted time points and an idle cycle about 160, because the 0.5 ns maximum step sets the step through most of a quiet phase.
+The runs in this section were made before the gates took fixed sizes and the bench dropped its second refresh burst. Since then a run takes 61 to 68 minutes on the slower machine (see CPU time). On the extracted array the macro bench costs about 44 CPU minutes a corner with the configuration's options, against 32 on the schematic array. Almost all of it is the transient itself. In a 0.75 us run of the bench at tt, device evaluation took 73 % of the analysis time and the LU factorisation 15 %, at about 5 Newton iterations for each time point. An active cycle takes 250 to 300 accepted time points and an idle cycle about 160, because the 0.5 ns maximum step sets the step through most of a quiet phase.
 
 The falling clock edge takes about 55 points a cycle, most of them in 10 to 20 ps steps over the 1.3 ns that follow the edge. They come from the switching itself, not from breakpoints. timing_ctrl's NAND3 gates for dac_en and rwl_en switch first (their stack nodes, xde.m1 and xde.m2, idle at 2.0 to 2.3 V and discharge at up to 90 V/ns, the fastest edges in the macro), then the predecoders and the DAC's switch gates as gc_ctrl's outputs arrive 0.2 ns later, and last the precharge and latch clear of the 17 columns, 1.06 to 1.34 ns after the edge. The end of the clock's 0.3 ns edge and the start of the bridges' 100 ps ramps each cut the step to 2 to 8 ps, which accounts for about 6 of the 55 points, so no edge time or breakpoint can save more without moving the inputs against the edge.
 
