@@ -63,7 +63,7 @@ The table below is the last `signoff run signoff/meetmargin.toml` on this tree, 
 
 The table comes from the clean-clone run of `.ci/run` on commit e436e1f (89.3 minutes on an 8-core Intel Xeon at 2.0 GHz, 616.8 CPU minutes), which ended SIGNOFF PASS on signoff/gc_array.toml and SIGNOFF OPEN on signoff/meetmargin.toml, every failed row of the latter being listed in `signoff/pending`. On the extracted array the macro calibrates itself in 28 cycles and reads the checkerboard and its inverse at 20 MHz without a bit error at all five corners, the checkerboard refreshed before it is read. The read access takes 1.61 to 4.82 ns. A stored level holds for 10.2 s at tt 27 C and 42.7 to 96.5 ms at 70 C, and the real-number model gives the same retention within 0.5 % at every corner. The model puts the standby power at 3.94 uW with every row refreshed each 50 us and 0.135 uW at half the 27 C retention. The controller's testbench and reset test around the model pass, the routed controller has 1.31 ns of setup slack and 0.18 ns of hold slack with no route or antenna violation, and the planted faults in the refresh, the reference's footer (caught by the model's standby power), the controller's search and the array's layout are all caught. Every read and timing device of the cells and the extracted array is an nfet_01v8. The array core passes DRC and LVS with a read window of 271.4 mV at the bitlines and 266.8 mV at the latch inputs (both at ss).
 
-What is not met: the idle supply (0.131 uW at tt 27 C against the plan's 0.1 uW, 13.9 uW at ff 1.98 V 70 C against 6 uW), the reference's settling (33.9 ns at ss against 20 ns) and the raised read-wordline level (89 to 235 mV between a row of ones and a row of zeros, against 50 mV). CI's cost of 616.8 CPU minutes on that machine is over the 530 allowed, and a 2-core machine would not finish it within 120 minutes (design notes, CPU time). `signoff/pending` gives the best figure and the reason for each. The datasheet is doc/datasheet.md.
+What is not met: the idle supply (0.131 uW at tt 27 C against the plan's 0.1 uW, 13.9 uW at ff 1.98 V 70 C against 6 uW), the reference's settling (33.9 ns at ss against 20 ns) and the raised read-wordline level (89 to 235 mV between a row of ones and a row of zeros, against 50 mV). CI's cost of 616.8 CPU minutes on that machine (683.3 in a second run of the same work) is over the 530 allowed, and a 2-core machine would not finish it within 120 minutes (design notes, CPU time). `signoff/pending` gives the best figure and the reason for each. The datasheet is doc/datasheet.md.
 
 ## Tools
 

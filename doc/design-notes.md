@@ -475,6 +475,8 @@ The clean-clone `.ci/run` on e436e1f, with these changes, took 89.3 minutes and 
 
 The faults took 451 s in signoff's own report: 7.5 minutes for ref_dac_footer_on (the standby bench), 4.7 for search_weight_early and 3.0 for refresh_no_writeback. The gc_array configuration ended in about 6 minutes.
 
+A second clean-clone `.ci/run`, on 409ce28, which differs from e436e1f in its documents alone, gave the same table and took 98.9 minutes and 683.3 CPU minutes on the same machine: the macro runs took 65 to 74 minutes from their deck to their last file, and the faults 461 s. The same work thus costs about a tenth more from one run to the next there, and CI's two hours keep a margin of 18 to 26 %.
+
 ## Cost of the macro bench
 
 The runs in this section were made before the gates took fixed sizes and the bench dropped its second refresh burst. Since then a run takes 61 to 68 minutes on the slower machine (see CPU time). On the extracted array the macro bench costs about 44 CPU minutes a corner with the configuration's options, against 32 on the schematic array. Almost all of it is the transient itself. In a 0.75 us run of the bench at tt, device evaluation took 73 % of the analysis time and the LU factorisation 15 %, at about 5 Newton iterations for each time point. An active cycle takes 250 to 300 accepted time points and an idle cycle about 160, because the 0.5 ns maximum step sets the step through most of a quiet phase.
