@@ -60,14 +60,20 @@ def figure(text, name, run):
         raise ModelRunError(f"{run}: {name} = {found[0]} is not a number") from None
 
 
+def hold_image(workdir):
+    """The compiled hold bench in workdir, built on first use."""
+    image = Path(workdir) / "hold_tb.vvp"
+    if not image.is_file():
+        image = build(workdir, "hold_tb", ROOT / "model/hold_tb.sv")
+    return image
+
+
 def hold_retention(workdir, params, code, half, disturb, stop_s=200.0, tag=""):
     """Retention of the held pattern on the model, in seconds, coarse and then fine.
 
     tag goes into the names of the logs, so that holds run at once keep their own.
     """
-    image = Path(workdir) / "hold_tb.vvp"
-    if not image.is_file():
-        image = build(workdir, "hold_tb", ROOT / "model/hold_tb.sv")
+    image = hold_image(workdir)
     label = ("disturb" if disturb else "idle") + tag
     settings = {"code": code, "half": half, "disturb": int(disturb), "stop_s": stop_s}
     coarse = figure(simulate(image, params, {**settings, "ratio": COARSE_RATIO, "first_ns": 100},

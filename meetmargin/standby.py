@@ -197,8 +197,7 @@ def mismatch_spread(workdir, vdd, params, code, half, count=SAMPLES):
         paths.append(path)
 
     # hold each cell on the model, four Icarus runs at a time on one image
-    if not (workdir / "hold_tb.vvp").is_file():
-        model.build(workdir, "hold_tb", model.ROOT / "model/hold_tb.sv")
+    model.hold_image(workdir)
 
     def shortest(index):
         holds = [model.hold_retention(workdir, paths[index], code, half, disturb=disturb,
